@@ -1,0 +1,363 @@
+* study bench, golden-section search of minimum D-Q delay, clock-to-Q, power and driver gains
+*@ may_fail tq_r:cap_r tdq_r:cap_r tcq_r:cap_r tq_f:cap_f tdq_f:cap_f tcq_f:cap_f
+*@ records {{refine_records}}
+
+{{models}}
+{{cells}}
+.temp {{temp}}
+
+* TIMING
+* Clock edges are the clock source's midpoints. Edge 1 stores 0, edge 2 tests
+* rising data, edge 3 stores 1 and edge 4 tests falling data. Both drivers
+* invert, so both sources run inverted. Q is read `late` after each edge,
+* before the clock falls.
+.param vdd = {{vdd}}
+.param period = {{period_ns}}n
+.param slew = {{slew_ps}}p
+.param t1 = {period/4}
+.param t2 = {t1 + period}
+.param t3 = {t2 + period}
+.param t4 = {t3 + period}
+.param late = {0.45*period}
+.csparam vdd_v = {vdd}
+.csparam period_v = {period}
+.csparam slew_v = {slew}
+.csparam t1_v = {t1}
+.csparam t2_v = {t2}
+.csparam t3_v = {t3}
+.csparam t4_v = {t4}
+.csparam late_v = {late}
+
+* DRIVER INVERTER
+.subckt drive_inv in out vpwr vgnd s=1
+xn out in vgnd vgnd sky130_fd_pr__nfet_01v8 w={0.42*s} l=0.15
++ ad={0.42*s*0.29} as={0.42*s*0.29} pd={2*(0.42*s+0.29)} ps={2*(0.42*s+0.29)}
+xp out in vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w={0.42*s*{{ratio}}} l=0.15
++ ad={0.42*s*{{ratio}}*0.29} as={0.42*s*{{ratio}}*0.29}
++ pd={2*(0.42*s*{{ratio}}+0.29)} ps={2*(0.42*s*{{ratio}}+0.29)}
+.ends
+
+* SUPPLIES
+vdut vpwr_unit 0 {vdd}
+vdrv_clk vpwr_clk 0 {vdd}
+vdrv_d vpwr_d 0 {vdd}
+vload vpwr_load 0 {vdd}
+* The dummy inverters' own switching is charged to neither driver.
+vdummy vpwr_dummy 0 {vdd}
+
+* CLOCK PATH
+vclk clk_src 0 PULSE({vdd} 0 {t1 - slew/2} {slew} {slew} {period/2 - slew} {period})
+vsense_clk_in clk_src clk_in 0
+xdrv_clk clk_in clk_out vpwr_clk 0 drive_inv s={{clk_scale}}
+vsense_clk_out clk_out clk 0
+{{clk_dummy_lines}}
+
+* DATA PATH
+* Three sources in series: the test edges, the toggling data of the power
+* run and a level for held data. The control section sets them with alter
+* from vectors, which keeps the times in full precision and needs no reset.
+vdata d_src d_toggle PWL(0 {vdd} {t2 - slew/2} {vdd} {t2 + slew/2} 0 {t4 - slew/2} 0 {t4 + slew/2} {vdd})
+vtoggle d_toggle d_level PULSE(0 0 {t2 - period/2 - slew/2} {slew} {slew} {period - slew} {2*period})
+vhold d_level 0 DC 0
+vsense_d_in d_src d_in 0
+xdrv_d d_in d_out vpwr_d 0 drive_inv s={{d_scale}}
+vsense_d_out d_out d 0
+{{d_dummy_lines}}
+
+* UNIT AND LOAD
+xunit clk d 0 0 vpwr_unit vpwr_unit q {{cell}}
+vclk_load clk_load 0 PULSE(0 {vdd} {t1 - slew/2} {slew} {slew} {period/2 - slew} {period})
+{{load_lines}}
+
+.control
+set num_threads=1
+save clk d q vsense_clk_in#branch vsense_clk_out#branch vsense_d_in#branch vsense_d_out#branch
+save vdut#branch vdrv_clk#branch vdrv_d#branch vload#branch vdummy#branch
+
+* THRESHOLDS AND WINDOWS
+* Windows and the first level sample start a quarter period before the clock
+* edge under test. At the clock's fall before that, the load copies' input
+* gates can pull Q through mid-rail for a moment, which a wider window would
+* take for Q's edge.
+let vin_rise = vdd_v*{{in_rise_pct}}/100
+let vin_fall = vdd_v*{{in_fall_pct}}/100
+let vout_rise = vdd_v*{{out_rise_pct}}/100
+let vout_fall = vdd_v*{{out_fall_pct}}/100
+let vhalf = vdd_v/2
+let open_r = t2_v - period_v/4
+let close_r = t2_v + period_v/4
+let sample_r = t2_v + late_v
+let open_f = t4_v - period_v/4
+let close_f = t4_v + period_v/4
+let sample_f = t4_v + late_v
+let stop = sample_f + 20e-12
+
+* Driver gains come from the toggling run. The clock's is taken on edge 3,
+* with data steady. The data's spans the whole period around the data rise
+* before edge 4, so the charge the clock couples in on its fall and rise
+* cancels and a transmission-gate input swings its node fully, as it does in
+* the pin capacitance measurement.
+let clk_gain_from = t3_v - period_v/4
+let clk_gain_to = t3_v + period_v/4
+let d_gain_from = t4_v - 3*period_v/4
+let d_gain_to = t4_v + period_v/4
+
+let power_from = t2_v - period_v/4
+let power_to = power_from + {{power_cycles}}*period_v
+let power_stop = power_to + 20e-12
+
+* DATA WAVE
+let wave = vector(10)
+let wave[0] = 0
+let wave[1] = vdd_v
+let wave[3] = vdd_v
+let wave[5] = 0
+let wave[7] = 0
+let wave[9] = vdd_v
+
+* GOLDEN-SECTION STATE
+* A point that does not capture scores 1 s, worse than any delay. On a tie
+* the upper part of the bracket is kept, which is the captured side.
+let golden = (sqrt(5) - 1)/2
+let low_r = {{bracket_low_r}}
+let high_r = {{bracket_high_r}}
+let low_f = {{bracket_low_f}}
+let high_f = {{bracket_high_f}}
+let c_r = high_r - golden*(high_r - low_r)
+let d_r = low_r + golden*(high_r - low_r)
+let c_f = high_f - golden*(high_f - low_f)
+let d_f = low_f + golden*(high_f - low_f)
+let score_c_r = 1
+let score_d_r = 1
+let score_c_f = 1
+let score_d_f = 1
+let probe_r = c_r
+let probe_f = c_f
+let upper_r = 0
+let upper_f = 0
+let score_r = 1
+let score_f = 1
+let best_r = 1
+let best_f = 1
+let best_off_r = {{bracket_mid_r}}
+let best_off_f = {{bracket_mid_f}}
+let best_step_r = 0
+let best_step_f = 0
+
+let step = 1
+while step le {{golden_steps}}
+
+  * NEXT PROBES
+  if step eq 1
+    let probe_r = c_r
+    let probe_f = c_f
+  end
+  if step eq 2
+    let probe_r = d_r
+    let probe_f = d_f
+    let upper_r = 1
+    let upper_f = 1
+  end
+  if step gt 2
+    if score_c_r lt score_d_r
+      let high_r = d_r
+      let d_r = c_r
+      let score_d_r = score_c_r
+      let c_r = high_r - golden*(high_r - low_r)
+      let probe_r = c_r
+      let upper_r = 0
+    else
+      let low_r = c_r
+      let c_r = d_r
+      let score_c_r = score_d_r
+      let d_r = low_r + golden*(high_r - low_r)
+      let probe_r = d_r
+      let upper_r = 1
+    end
+    if score_c_f lt score_d_f
+      let high_f = d_f
+      let d_f = c_f
+      let score_d_f = score_c_f
+      let c_f = high_f - golden*(high_f - low_f)
+      let probe_f = c_f
+      let upper_f = 0
+    else
+      let low_f = c_f
+      let c_f = d_f
+      let score_c_f = score_d_f
+      let d_f = low_f + golden*(high_f - low_f)
+      let probe_f = d_f
+      let upper_f = 1
+    end
+  end
+
+  let wave[2] = t2_v - probe_r - slew_v/2
+  let wave[4] = t2_v - probe_r + slew_v/2
+  let wave[6] = t4_v - probe_f - slew_v/2
+  let wave[8] = t4_v - probe_f + slew_v/2
+  alter @vdata[pwl] = wave
+
+  * A 20 ps step limit puts D-Q within about 1 ps of a 2 ps limit at a
+  * eighth of the run time.
+  tran 2p $&stop 0 20p
+
+  meas tran q_before_r find v(q) at=$&open_r
+  meas tran q_after_r find v(q) at=$&sample_r
+  meas tran q_before_f find v(q) at=$&open_f
+  meas tran q_after_f find v(q) at=$&sample_f
+  let cap_r = (q_before_r lt vhalf)*(q_after_r gt vhalf)
+  let cap_f = (q_before_f gt vhalf)*(q_after_f lt vhalf)
+
+  meas tran td_r when v(d)=$&vin_rise rise=1 from=$&open_r to=$&close_r
+  meas tran tq_r when v(q)=$&vout_rise rise=1 from=$&open_r to=$&sample_r
+  meas tran td_f when v(d)=$&vin_fall fall=1 from=$&open_f to=$&close_f
+  meas tran tq_f when v(q)=$&vout_fall fall=1 from=$&open_f to=$&sample_f
+
+  * SCORES
+  set tdq_r_text = ""
+  set tdq_f_text = ""
+  let score_r = 1
+  let score_f = 1
+  if cap_r
+    let tdq_r = tq_r - td_r
+    let score_r = tdq_r
+    set tdq_r_text = "$&tdq_r"
+  end
+  if cap_f
+    let tdq_f = tq_f - td_f
+    let score_f = tdq_f
+    set tdq_f_text = "$&tdq_f"
+  end
+  if upper_r
+    let score_d_r = score_r
+  else
+    let score_c_r = score_r
+  end
+  if upper_f
+    let score_d_f = score_f
+  else
+    let score_c_f = score_f
+  end
+  if score_r lt best_r
+    let best_r = score_r
+    let best_off_r = probe_r
+    let best_step_r = step
+  end
+  if score_f lt best_f
+    let best_f = score_f
+    let best_off_f = probe_f
+    let best_step_f = step
+  end
+
+  echo "NS step=$&step low_r=$&low_r high_r=$&high_r off_r=$&probe_r tdq_r=$tdq_r_text cap_r=$&cap_r low_f=$&low_f high_f=$&high_f off_f=$&probe_f tdq_f=$tdq_f_text cap_f=$&cap_f"
+  destroy all
+  let step = step + 1
+end
+
+* EVALUATION AT THE BEST POINTS
+let wave[2] = t2_v - best_off_r - slew_v/2
+let wave[4] = t2_v - best_off_r + slew_v/2
+let wave[6] = t4_v - best_off_f - slew_v/2
+let wave[8] = t4_v - best_off_f + slew_v/2
+alter @vdata[pwl] = wave
+tran 2p $&stop 0 20p
+
+meas tran q_before_r find v(q) at=$&open_r
+meas tran q_after_r find v(q) at=$&sample_r
+meas tran q_before_f find v(q) at=$&open_f
+meas tran q_after_f find v(q) at=$&sample_f
+let cap_r = (q_before_r lt vhalf)*(q_after_r gt vhalf)
+let cap_f = (q_before_f gt vhalf)*(q_after_f lt vhalf)
+
+meas tran td_r when v(d)=$&vin_rise rise=1 from=$&open_r to=$&close_r
+meas tran tc_r when v(clk)=$&vin_rise rise=1 from=$&open_r to=$&close_r
+meas tran tq_r when v(q)=$&vout_rise rise=1 from=$&open_r to=$&sample_r
+let setup_r = tc_r - td_r
+set tdq_r_text = ""
+set tcq_r_text = ""
+if cap_r
+  let tdq_r = tq_r - td_r
+  let tcq_r = tq_r - tc_r
+  set tdq_r_text = "$&tdq_r"
+  set tcq_r_text = "$&tcq_r"
+end
+
+meas tran td_f when v(d)=$&vin_fall fall=1 from=$&open_f to=$&close_f
+meas tran tc_f when v(clk)=$&vin_rise rise=1 from=$&open_f to=$&close_f
+meas tran tq_f when v(q)=$&vout_fall fall=1 from=$&open_f to=$&sample_f
+let setup_f = tc_f - td_f
+set tdq_f_text = ""
+set tcq_f_text = ""
+if cap_f
+  let tdq_f = tq_f - td_f
+  let tcq_f = tq_f - tc_f
+  set tdq_f_text = "$&tdq_f"
+  set tcq_f_text = "$&tcq_f"
+end
+
+echo "NS final=1 best_step_r=$&best_step_r off_r=$&best_off_r setup_r=$&setup_r tdq_r=$tdq_r_text tcq_r=$tcq_r_text cap_r=$&cap_r best_step_f=$&best_step_f off_f=$&best_off_f setup_f=$&setup_f tdq_f=$tdq_f_text tcq_f=$tcq_f_text cap_f=$&cap_f"
+destroy all
+
+* POWER
+* Toggling data first, then data held at 0 and at 1. The window starts after
+* the first clock cycle and spans whole cycles.
+let wave[1] = 0
+let wave[3] = 0
+let wave[9] = 0
+alter @vdata[pwl] = wave
+let toggle = vector(7)
+let toggle[0] = vdd_v
+let toggle[1] = 0
+let toggle[2] = t2_v - period_v/2 - slew_v/2
+let toggle[3] = slew_v
+let toggle[4] = slew_v
+let toggle[5] = period_v - slew_v
+let toggle[6] = 2*period_v
+let held = 0
+set held_fields = "activity=1"
+
+let run = 0
+while run lt 3
+  if run eq 1
+    let toggle[0] = 0
+    let held = vdd_v
+    set held_fields = "activity=0 d_held=0"
+  end
+  if run eq 2
+    let held = 0
+    set held_fields = "activity=0 d_held=1"
+  end
+  alter @vtoggle[pulse] = toggle
+  alter @vhold[dc] = held
+  tran 2p $&power_stop 0 20p
+
+  meas tran i_unit avg i(vdut) from=$&power_from to=$&power_to
+  meas tran i_clk avg i(vdrv_clk) from=$&power_from to=$&power_to
+  meas tran i_d avg i(vdrv_d) from=$&power_from to=$&power_to
+  meas tran i_load avg i(vload) from=$&power_from to=$&power_to
+  meas tran i_dummy avg i(vdummy) from=$&power_from to=$&power_to
+  let p_unit = -vdd_v*i_unit
+  let p_clk = -vdd_v*i_clk
+  let p_d = -vdd_v*i_d
+  let p_load = -vdd_v*i_load
+  let p_dummy = -vdd_v*i_dummy
+
+  * DRIVER GAINS
+  set gain_fields = ""
+  if run eq 0
+    meas tran q_clk_in integ i(vsense_clk_in) from=$&clk_gain_from to=$&clk_gain_to
+    meas tran q_clk_load integ i(vsense_clk_out) from=$&clk_gain_from to=$&clk_gain_to
+    meas tran q_d_in integ i(vsense_d_in) from=$&d_gain_from to=$&d_gain_to
+    meas tran q_d_load integ i(vsense_d_out) from=$&d_gain_from to=$&d_gain_to
+    let gain_clk = -q_clk_load/q_clk_in
+    let gain_d = -q_d_load/q_d_in
+    set gain_fields = "q_clk_in=$&q_clk_in q_clk_load=$&q_clk_load q_d_in=$&q_d_in q_d_load=$&q_d_load gain_clk=$&gain_clk gain_d=$&gain_d"
+  end
+
+  echo "NS power=$&run $held_fields p_unit=$&p_unit p_clk=$&p_clk p_d=$&p_d p_load=$&p_load p_dummy=$&p_dummy $gain_fields"
+  destroy all
+  let run = run + 1
+end
+.endc
+
+.end

@@ -1,0 +1,147 @@
+#include "bench/sizing.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <stdexcept>
+#include <string>
+
+#include "spice/kit.hpp"
+#include "spice/template.hpp"
+
+namespace ns::bench {
+
+namespace {
+
+// A pin's rising and falling charge must agree this closely. A larger gap
+// means the window closed before the cell settled.
+constexpr double charge_mismatch = 0.01;
+
+// Rounding guard, in units of Cmin, so a pin that is an exact multiple of
+// Cmin short of the target does not get one dummy more.
+constexpr double count_guard = 1e-9;
+
+std::string text(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%g", value);
+  return buffer;
+}
+
+double positive(const spice::Record& record, const std::string& key) {
+  const double value = record.at(key);
+  if (!std::isfinite(value) || value <= 0)
+    throw std::runtime_error("input capacitance " + key + " = " + text(value) + " F is not positive");
+  return value;
+}
+
+void require_settled(const std::string& what, double rise, double fall) {
+  const double mean = 0.5 * (rise + fall);
+  if (std::abs(rise - fall) > charge_mismatch * mean) {
+    throw std::runtime_error("input capacitance of " + what + ": rise " + text(rise) + " F and fall " +
+                             text(fall) + " F differ by more than " + text(100 * charge_mismatch) +
+                             " %, so the charge window did not settle");
+  }
+}
+
+}  // namespace
+
+// INPUT CAPACITANCE
+
+engine::Job plan_input_cap(const Config& config, const Corner& corner, const CellEntry& cell,
+                           const liberty::KitHeader&, double ratio, double time_scale) {
+  if (!std::isfinite(ratio) || ratio < 1) {
+    throw std::invalid_argument("P/N ratio " + text(ratio) + " gives a minimum inverter with Wp below " +
+                                text(min_width_um) + " um");
+  }
+  if (!std::isfinite(time_scale) || time_scale <= 0)
+    throw std::invalid_argument("time scale " + text(time_scale) + " is not positive");
+  const auto netlist = config.root / cell.netlist;
+  if (!std::filesystem::is_regular_file(netlist))
+    throw ConfigError("netlist of " + cell.tag + " not found: " + netlist.string());
+
+  engine::Job job;
+  job.stage = "sizing";
+  job.cell = cell.tag;
+  job.corner = corner.name;
+  job.template_path = config.root / "decks" / "input_cap.sp";
+  job.transients = input_cap_transients(config);
+  job.values = {
+      {"models", spice::section_text(spice::combined_lib(config.pdk_root), corner.process)},
+      {"cells", ".include " + std::filesystem::absolute(netlist).lexically_normal().string()},
+      {"cell", cell.name},
+      {"temp", spice::format_number(corner.temp)},
+      {"vdd", spice::format_number(corner.vdd)},
+      {"period_ns", spice::format_number(config.bench.period_ns * time_scale)},
+      {"slew_ps", spice::format_number(config.bench.source_slew_ps * time_scale)},
+      {"ratio", spice::format_number(ratio)},
+  };
+  return job;
+}
+
+PinCaps read_input_cap(const engine::JobResult& result) {
+  if (result.records.size() != 1) {
+    throw std::runtime_error("input capacitance: expected 1 record, found " +
+                             std::to_string(result.records.size()));
+  }
+  const auto& record = result.records.front();
+
+  PinCaps caps;
+  caps.d_rise_f = positive(record, "d_rise");
+  caps.d_fall_f = positive(record, "d_fall");
+  const double clk_d0_rise = positive(record, "clk_d0_rise");
+  const double clk_d0_fall = positive(record, "clk_d0_fall");
+  const double clk_d1_rise = positive(record, "clk_d1_rise");
+  const double clk_d1_fall = positive(record, "clk_d1_fall");
+  caps.min_inverter_rise_f = positive(record, "inv_rise");
+  caps.min_inverter_fall_f = positive(record, "inv_fall");
+
+  require_settled("D", caps.d_rise_f, caps.d_fall_f);
+  require_settled("CLK with D low", clk_d0_rise, clk_d0_fall);
+  require_settled("CLK with D high", clk_d1_rise, clk_d1_fall);
+  require_settled("the minimum inverter", caps.min_inverter_rise_f, caps.min_inverter_fall_f);
+
+  caps.clk_rise_f = 0.5 * (clk_d0_rise + clk_d1_rise);
+  caps.clk_fall_f = 0.5 * (clk_d0_fall + clk_d1_fall);
+  caps.clk_f = 0.5 * (caps.clk_rise_f + caps.clk_fall_f);
+  caps.d_f = 0.5 * (caps.d_rise_f + caps.d_fall_f);
+  caps.min_inverter_f = 0.5 * (caps.min_inverter_rise_f + caps.min_inverter_fall_f);
+  return caps;
+}
+
+// One transient holds every pin and the inverter, each on its own source.
+int input_cap_transients(const Config&) { return 1; }
+
+// DRIVER SIZE
+
+DriverSize size_driver(double pin_cap_f, double min_inverter_cap_f, double gain) {
+  if (!std::isfinite(pin_cap_f) || pin_cap_f <= 0)
+    throw std::invalid_argument("pin capacitance " + text(pin_cap_f) + " F is not positive");
+  if (!std::isfinite(min_inverter_cap_f) || min_inverter_cap_f <= 0)
+    throw std::invalid_argument("minimum inverter capacitance " + text(min_inverter_cap_f) +
+                                " F is not positive");
+  if (!std::isfinite(gain) || gain <= 0)
+    throw std::invalid_argument("driver gain " + text(gain) + " is not positive");
+
+  const double shortfall = gain - pin_cap_f / min_inverter_cap_f;
+  const int dummies = std::max(0, static_cast<int>(std::ceil(shortfall - count_guard)));
+
+  DriverSize size;
+  size.dummies = dummies;
+  size.load_f = pin_cap_f + dummies * min_inverter_cap_f;
+  size.scale = std::max(1.0, size.load_f / (gain * min_inverter_cap_f));
+  size.gain = size.load_f / (size.scale * min_inverter_cap_f);
+  size.dummy_share = dummies * min_inverter_cap_f / size.load_f;
+  return size;
+}
+
+double counted_driver_power(double driver_power_w, double pin_cap_f, double dummy_cap_f) {
+  if (!std::isfinite(driver_power_w))
+    throw std::invalid_argument("driver power " + text(driver_power_w) + " W is not a number");
+  if (!std::isfinite(pin_cap_f) || pin_cap_f <= 0)
+    throw std::invalid_argument("pin capacitance " + text(pin_cap_f) + " F is not positive");
+  if (!std::isfinite(dummy_cap_f) || dummy_cap_f < 0)
+    throw std::invalid_argument("dummy capacitance " + text(dummy_cap_f) + " F is negative");
+  return driver_power_w * pin_cap_f / (pin_cap_f + dummy_cap_f);
+}
+
+}  // namespace ns::bench

@@ -1,0 +1,51 @@
+#pragma once
+
+#include "config.hpp"
+#include "engine/job.hpp"
+#include "liberty/kit_header.hpp"
+
+namespace ns::bench {
+
+constexpr double min_width_um = 0.42;   // the kit's narrowest nfet_01v8 and pfet_01v8_hvt
+
+// Input capacitance by charge over swing, F. The plain figures are the mean of
+// rise and fall.
+struct PinCaps {
+  double clk_f = 0;                 // over D low and D high
+  double d_f = 0;                   // CLK low
+  double min_inverter_f = 0;        // Wn 0.42 um, Wp ratio x 0.42 um, driving four like it
+  double clk_rise_f = 0;
+  double clk_fall_f = 0;
+  double d_rise_f = 0;
+  double d_fall_f = 0;
+  double min_inverter_rise_f = 0;
+  double min_inverter_fall_f = 0;
+};
+
+// time_scale stretches the bench's period and source slew, for a supply whose
+// stage delay is that many times the one at the design point.
+engine::Job plan_input_cap(const Config& config, const Corner& corner, const CellEntry& cell,
+                           const liberty::KitHeader& header, double ratio, double time_scale = 1);
+PinCaps read_input_cap(const engine::JobResult& result);
+int input_cap_transients(const Config& config);
+
+// A driver is the minimum inverter scaled by `scale`, loaded by the unit's pin
+// and `dummies` minimum inverters.
+struct DriverSize {
+  double scale = 1;
+  int dummies = 0;
+  double load_f = 0;          // pin plus dummies
+  double gain = 0;            // load over the driver's own input capacitance
+  double dummy_share = 0;     // the dummies' part of the load
+};
+
+// The least dummy count that brings the load to gain x Cmin, and the scale
+// that then makes the gain exact. A pin of at least gain x Cmin needs no
+// dummies and scales the driver to pin / gain.
+DriverSize size_driver(double pin_cap_f, double min_inverter_cap_f, double gain);
+
+// The driver's supply power that is counted for the unit: its share of the
+// driver's load.
+double counted_driver_power(double driver_power_w, double pin_cap_f, double dummy_cap_f);
+
+}  // namespace ns::bench

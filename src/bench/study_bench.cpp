@@ -1,0 +1,333 @@
+#include "bench/study_bench.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <limits>
+
+#include "fit/golden.hpp"
+#include "spice/kit.hpp"
+#include "spice/template.hpp"
+
+namespace ns::bench {
+
+namespace {
+
+constexpr double infinity = std::numeric_limits<double>::infinity();
+
+std::string text(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.6g", value);
+  return buffer;
+}
+
+// The value as ngspice's $& prints it, read back.
+double printed(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.6g", value);
+  return std::strtod(buffer, nullptr);
+}
+
+void check_bench(const BenchConfig& bench) {
+  if (!(bench.period_ns > 0)) throw ConfigError("bench: period_ns must be positive");
+  if (!(bench.source_slew_ps > 0 && bench.source_slew_ps * 1e-3 < bench.period_ns / 2))
+    throw ConfigError("bench: source_slew_ps must be positive and below half the period");
+  if (bench.load_copies < 0) throw ConfigError("bench: load_copies must not be negative");
+}
+
+void check_drivers(double ratio, const DriverSize& clk, const DriverSize& d) {
+  if (!(std::isfinite(ratio) && ratio >= 1))
+    throw BenchError("P/N ratio " + text(ratio) + " gives a driver PMOS below " + text(min_width_um) + " um");
+  for (const auto* size : {&clk, &d}) {
+    if (!(std::isfinite(size->scale) && size->scale >= 1))
+      throw BenchError("driver scale " + text(size->scale) + " is below the minimum inverter");
+    if (size->dummies < 0) throw BenchError("driver dummy count is negative");
+  }
+}
+
+spice::ValueMap bench_values(const Config& config, const Corner& corner, const CellEntry& cell,
+                             const liberty::KitHeader& header, double ratio, const DriverSize& clk,
+                             const DriverSize& d) {
+  check_bench(config.bench);
+  check_drivers(ratio, clk, d);
+  const auto netlist = config.root / cell.netlist;
+  if (!std::filesystem::is_regular_file(netlist))
+    throw ConfigError("netlist of " + cell.tag + " not found: " + netlist.string());
+
+  const auto& bench = config.bench;
+  return {
+      {"models", spice::section_text(spice::combined_lib(config.pdk_root), corner.process)},
+      {"cells", ".include " + std::filesystem::absolute(netlist).lexically_normal().string()},
+      {"cell", cell.name},
+      {"temp", spice::format_number(corner.temp)},
+      {"vdd", spice::format_number(corner.vdd)},
+      {"period_ns", spice::format_number(bench.period_ns)},
+      {"slew_ps", spice::format_number(bench.source_slew_ps)},
+      {"ratio", spice::format_number(ratio)},
+      {"clk_scale", spice::format_number(clk.scale)},
+      {"d_scale", spice::format_number(d.scale)},
+      {"clk_dummy_lines", dummy_lines("clk", "clk", clk.dummies)},
+      {"d_dummy_lines", dummy_lines("d", "d", d.dummies)},
+      {"load_lines", load_lines(cell.name, bench.load_copies)},
+      {"in_rise_pct", spice::format_number(header.input_threshold_pct_rise)},
+      {"in_fall_pct", spice::format_number(header.input_threshold_pct_fall)},
+      {"out_rise_pct", spice::format_number(header.output_threshold_pct_rise)},
+      {"out_fall_pct", spice::format_number(header.output_threshold_pct_fall)},
+  };
+}
+
+double positive(const spice::Record& record, const std::string& key) {
+  const double value = record.at(key);
+  if (!(std::isfinite(value) && value > 0)) throw BenchError(key + " is " + text(value) + ", not positive");
+  return value;
+}
+
+void require_key(const spice::Record& record, const std::string& key, double expected, const std::string& what) {
+  if (record.at(key) != expected)
+    throw BenchError(what + ": " + key + " is " + text(record.at(key)) + ", expected " + text(expected));
+}
+
+// EDGE REPLAY
+fit::GoldenResult replay_edge(const std::vector<spice::Record>& records, int steps, const std::string& edge) {
+  std::vector<fit::GoldenStep> echoed;
+  for (int k = 0; k < steps; ++k) {
+    const auto& record = records[k];
+    require_key(record, "step", k + 1, "golden-section record " + std::to_string(k + 1));
+    const bool captured = record.captured("cap_" + edge);
+    echoed.push_back({record.at("low_" + edge), record.at("high_" + edge), record.at("off_" + edge),
+                      captured ? positive(record, "tdq_" + edge) : infinity});
+  }
+
+  fit::GoldenResult replay;
+  try {
+    replay = fit::replay_golden(echoed.front().low, echoed.front().high, echoed);
+  } catch (const fit::GoldenError& error) {
+    throw BenchError(std::string(edge == "r" ? "rising" : "falling") + " data: " + error.what());
+  }
+  if (!replay.found)
+    throw BenchError(std::string(edge == "r" ? "rising" : "falling") + " data: no golden-section probe captured");
+  return replay;
+}
+
+EdgeFigures evaluate_edge(const spice::Record& final_record, const fit::GoldenResult& replay, int steps,
+                          const std::string& edge) {
+  const std::string name = edge == "r" ? "rising data" : "falling data";
+  if (!final_record.captured("cap_" + edge))
+    throw BenchError(name + ": the evaluation at the best offset did not capture");
+
+  // The deck's own best step, which may differ from the replay's only by a tie.
+  const double step = final_record.at("best_step_" + edge);
+  if (!(step >= 1 && step <= steps && step == std::floor(step)))
+    throw BenchError(name + ": best step " + text(step) + " is not one of the " + std::to_string(steps));
+  const auto& chosen = replay.steps[static_cast<std::size_t>(step) - 1];
+  const auto& least = replay.steps[replay.best];
+  if (!std::isfinite(chosen.score) ||
+      (chosen.score != least.score && !fit::printed_tie(chosen.score, least.score)))
+    throw BenchError(name + ": best step " + text(step) + " scores " + text(chosen.score) + ", but step " +
+                     std::to_string(replay.best + 1) + " scores " + text(least.score));
+  if (!fit::same_printed(final_record.at("off_" + edge), chosen.probe))
+    throw BenchError(name + ": the evaluation ran at " + text(final_record.at("off_" + edge)) +
+                     " s, not at the best probe " + text(chosen.probe) + " s");
+
+  EdgeFigures figures;
+  figures.src_offset_s = chosen.probe;
+  figures.setup_s = final_record.at("setup_" + edge);
+  figures.tcq_s = positive(final_record, "tcq_" + edge);
+  figures.tdq_s = positive(final_record, "tdq_" + edge);
+  if (figures.tdq_s != chosen.score && !fit::printed_tie(figures.tdq_s, chosen.score))
+    throw BenchError(name + ": the evaluation gives D-Q " + text(figures.tdq_s) + " s where its search step gave " +
+                     text(chosen.score) + " s");
+  return figures;
+}
+
+struct SupplyPower {
+  double unit = 0, clk = 0, d = 0, load = 0;
+};
+
+SupplyPower read_power(const spice::Record& record) {
+  SupplyPower power;
+  power.unit = positive(record, "p_unit");
+  power.clk = record.at("p_clk");
+  power.d = record.at("p_d");
+  power.load = record.at("p_load");
+  return power;
+}
+
+double total_power(const SupplyPower& power, const PinCaps& caps, const DriverSize& clk, const DriverSize& d) {
+  return power.unit + counted_driver_power(power.clk, caps.clk_f, clk.dummies * caps.min_inverter_f) +
+         counted_driver_power(power.d, caps.d_f, d.dummies * caps.min_inverter_f);
+}
+
+}  // namespace
+
+// DECK LINES
+std::string dummy_lines(const std::string& name, const std::string& node, int count) {
+  if (count < 0) throw BenchError("dummy count for " + name + " is negative");
+  if (count == 0) return "* no " + name + " dummies";
+  std::string lines;
+  for (int k = 1; k <= count; ++k) {
+    const auto label = name + std::to_string(k);
+    lines += "xdummy_" + label + " " + node + " dummy_" + label + " vpwr_dummy 0 drive_inv s=1";
+    if (k < count) lines += "\n";
+  }
+  return lines;
+}
+
+std::string load_lines(const std::string& cell, int copies) {
+  if (copies < 0) throw BenchError("load copy count is negative");
+  if (copies == 0) return "* no load copies";
+  std::string lines;
+  for (int k = 1; k <= copies; ++k) {
+    const auto label = std::to_string(k);
+    lines += "xload" + label + " clk_load q 0 0 vpwr_load vpwr_load q_load" + label + " " + cell;
+    if (k < copies) lines += "\n";
+  }
+  return lines;
+}
+
+// COUNTS
+int sweep_transients(const Config& config) { return config.bench.sweep_points; }
+
+// Golden-section steps, the evaluation and three power runs.
+int refine_transients(const Config& config) { return config.bench.golden_steps + 4; }
+
+double pdp(double power_w, double tdq_s) { return power_w * tdq_s; }
+double edp(double power_w, double tdq_s) { return power_w * tdq_s * tdq_s; }
+
+// SWEEP
+engine::Job plan_sweep(const Config& config, const Corner& corner, const CellEntry& cell,
+                       const liberty::KitHeader& header, double ratio, const DriverSize& clk,
+                       const DriverSize& d) {
+  const auto& bench = config.bench;
+  if (bench.sweep_points < 3) throw ConfigError("bench: sweep_points must be at least 3");
+  if (bench.sweep_first_ps == bench.sweep_last_ps) throw ConfigError("bench: the sweep range is empty");
+
+  // Data edges must stay within a quarter period of their clock edge, where
+  // the deck's windows look for them.
+  const double reach_ps = std::max(std::abs(bench.sweep_first_ps), std::abs(bench.sweep_last_ps));
+  if (reach_ps + bench.source_slew_ps > bench.period_ns * 1e3 / 4)
+    throw ConfigError("bench: a sweep offset of " + text(reach_ps) +
+                      " ps leaves the quarter period around the clock edge");
+
+  engine::Job job;
+  job.stage = "sweep";
+  job.cell = cell.tag;
+  job.corner = corner.name;
+  job.template_path = config.root / "decks" / "study_sweep.sp";
+  job.transients = sweep_transients(config);
+  job.values = bench_values(config, corner, cell, header, ratio, clk, d);
+  job.values["sweep_first_ps"] = spice::format_number(bench.sweep_first_ps);
+  job.values["sweep_last_ps"] = spice::format_number(bench.sweep_last_ps);
+  job.values["sweep_points"] = std::to_string(bench.sweep_points);
+  return job;
+}
+
+SweepResult read_sweep(const engine::JobResult& result) {
+  if (result.records.empty()) throw BenchError("sweep: no records");
+  SweepResult sweep;
+  for (std::size_t k = 0; k < result.records.size(); ++k) {
+    const auto& record = result.records[k];
+    require_key(record, "point", static_cast<double>(k), "sweep record " + std::to_string(k + 1));
+    const double offset = record.at("off");
+    for (const std::string edge : {"r", "f"}) {
+      fit::SweepPoint point;
+      point.offset_s = offset;
+      point.captured = record.captured("cap_" + edge);
+      if (point.captured) point.tdq_s = positive(record, "tdq_" + edge);
+      (edge == "r" ? sweep.rise : sweep.fall).push_back(point);
+    }
+  }
+  sweep.points = result.records;
+  return sweep;
+}
+
+// REFINE
+engine::Job plan_refine(const Config& config, const Corner& corner, const CellEntry& cell,
+                        const liberty::KitHeader& header, double ratio, const DriverSize& clk,
+                        const DriverSize& d, const fit::SweepBracket& rise, const fit::SweepBracket& fall) {
+  const auto& bench = config.bench;
+  if (bench.golden_steps < 2) throw ConfigError("bench: golden_steps must be at least 2");
+
+  // Toggling data repeats every second cycle.
+  if (bench.power_cycles < 2 || bench.power_cycles % 2 != 0)
+    throw ConfigError("bench: power_cycles must be even and at least 2");
+
+  engine::Job job;
+  job.stage = "refine";
+  job.cell = cell.tag;
+  job.corner = corner.name;
+  job.template_path = config.root / "decks" / "study_refine.sp";
+  job.transients = refine_transients(config);
+  job.values = bench_values(config, corner, cell, header, ratio, clk, d);
+
+  for (const auto& [edge, bracket] : {std::pair{std::string("r"), rise}, std::pair{std::string("f"), fall}}) {
+    const double low = printed(bracket.low_s);
+    const double mid = printed(bracket.mid_s);
+    const double high = printed(bracket.high_s);
+    if (!(low < mid && mid < high))
+      throw BenchError("bracket " + text(bracket.low_s) + ", " + text(bracket.mid_s) + ", " + text(bracket.high_s) +
+                       " s is not ordered at six digits");
+    job.values["bracket_low_" + edge] = spice::format_number(low);
+    job.values["bracket_mid_" + edge] = spice::format_number(mid);
+    job.values["bracket_high_" + edge] = spice::format_number(high);
+  }
+  job.values["golden_steps"] = std::to_string(bench.golden_steps);
+  job.values["power_cycles"] = std::to_string(bench.power_cycles);
+  job.values["refine_records"] = std::to_string(bench.golden_steps + 4);
+  return job;
+}
+
+BenchFigures read_refine(const engine::JobResult& result, const Config& config, const PinCaps& caps,
+                         const DriverSize& clk, const DriverSize& d) {
+  const int steps = config.bench.golden_steps;
+  const auto& records = result.records;
+  if (records.size() != static_cast<std::size_t>(steps) + 4)
+    throw BenchError("refine: expected " + std::to_string(steps + 4) + " records, found " +
+                     std::to_string(records.size()));
+
+  // SEARCH AND EVALUATION
+  const auto rise = replay_edge(records, steps, "r");
+  const auto fall = replay_edge(records, steps, "f");
+  const auto& final_record = records[steps];
+  require_key(final_record, "final", 1, "evaluation record");
+
+  BenchFigures figures;
+  figures.rise = evaluate_edge(final_record, rise, steps, "r");
+  figures.fall = evaluate_edge(final_record, fall, steps, "f");
+
+  // POWER
+  const auto& toggling = records[steps + 1];
+  const auto& held_low = records[steps + 2];
+  const auto& held_high = records[steps + 3];
+  require_key(toggling, "power", 0, "toggling power record");
+  require_key(toggling, "activity", 1, "toggling power record");
+  require_key(held_low, "power", 1, "D=0 power record");
+  require_key(held_low, "activity", 0, "D=0 power record");
+  require_key(held_low, "d_held", 0, "D=0 power record");
+  require_key(held_high, "power", 2, "D=1 power record");
+  require_key(held_high, "activity", 0, "D=1 power record");
+  require_key(held_high, "d_held", 1, "D=1 power record");
+
+  figures.gain_clk = positive(toggling, "gain_clk");
+  figures.gain_d = positive(toggling, "gain_d");
+
+  const auto active = read_power(toggling);
+  figures.power_unit_w = active.unit;
+  figures.power_clk_driver_w = active.clk;
+  figures.power_d_driver_w = active.d;
+  figures.power_load_w = active.load;
+  figures.power_w = total_power(active, caps, clk, d);
+  figures.power_stable_d0_w = total_power(read_power(held_low), caps, clk, d);
+  figures.power_stable_d1_w = total_power(read_power(held_high), caps, clk, d);
+  figures.power_stable_w = 0.5 * (figures.power_stable_d0_w + figures.power_stable_d1_w);
+
+  const double worse = std::max(figures.rise.tdq_s, figures.fall.tdq_s);
+  figures.pdp_j = pdp(figures.power_w, worse);
+  figures.edp_js = edp(figures.power_w, worse);
+  figures.steps = records;
+  return figures;
+}
+
+}  // namespace ns::bench

@@ -1,0 +1,72 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "bench/sizing.hpp"
+#include "config.hpp"
+#include "engine/job.hpp"
+#include "fit/min_dq.hpp"
+#include "liberty/kit_header.hpp"
+#include "spice/parser.hpp"
+
+namespace ns::bench {
+
+struct BenchError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// One data edge at the offset of minimum D-Q delay. Rise is rising data.
+struct EdgeFigures {
+  double src_offset_s = 0;   // data source midpoint before the clock source midpoint
+  double setup_s = 0;        // D pin to CLK pin
+  double tcq_s = 0;          // CLK pin to Q
+  double tdq_s = 0;          // D pin to Q
+};
+
+struct BenchFigures {
+  EdgeFigures rise, fall;
+  double gain_clk = 0, gain_d = 0;          // driver load charge over driver input charge
+  double power_unit_w = 0;                  // supply powers at 100 % data activity
+  double power_clk_driver_w = 0;
+  double power_d_driver_w = 0;
+  double power_load_w = 0;
+  double power_w = 0;                       // unit + counted share of both drivers, 100 % activity
+  double power_stable_w = 0;                // the same with stable data (mean of D=0 and D=1)
+  double power_stable_d0_w = 0;
+  double power_stable_d1_w = 0;
+  double pdp_j = 0, edp_js = 0;             // power_w x D-Q delay (worse edge), x D-Q again
+  std::vector<spice::Record> steps;
+};
+
+struct SweepResult {
+  std::vector<fit::SweepPoint> rise, fall;
+  std::vector<spice::Record> points;
+};
+
+engine::Job plan_sweep(const Config& config, const Corner& corner, const CellEntry& cell,
+                       const liberty::KitHeader& header, double ratio, const DriverSize& clk,
+                       const DriverSize& d);
+SweepResult read_sweep(const engine::JobResult& result);
+
+// Bracket ends are rounded to six significant digits before they are written,
+// so the deck echoes them back exactly and read_refine can replay the search.
+engine::Job plan_refine(const Config& config, const Corner& corner, const CellEntry& cell,
+                        const liberty::KitHeader& header, double ratio, const DriverSize& clk,
+                        const DriverSize& d, const fit::SweepBracket& rise, const fit::SweepBracket& fall);
+BenchFigures read_refine(const engine::JobResult& result, const Config& config, const PinCaps& caps,
+                         const DriverSize& clk, const DriverSize& d);
+
+int sweep_transients(const Config& config);
+int refine_transients(const Config& config);
+
+double pdp(double power_w, double tdq_s);
+double edp(double power_w, double tdq_s);
+
+// Instance lines for the decks: `count` minimum inverters on `node`, or a
+// comment when there are none, and the load copies of the cell on Q.
+std::string dummy_lines(const std::string& name, const std::string& node, int count);
+std::string load_lines(const std::string& cell, int copies);
+
+}  // namespace ns::bench

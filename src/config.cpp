@@ -1,0 +1,145 @@
+#include "config.hpp"
+
+#include <cstdlib>
+#include <set>
+
+#include <toml++/toml.hpp>
+
+namespace ns {
+
+namespace {
+
+// Every key of a table must be known, so a misspelt key is an error and not a silent default.
+void check_keys(const toml::table& table, const std::set<std::string>& known, const std::string& where) {
+  for (const auto& [key, value] : table) {
+    if (!known.count(std::string(key.str()))) {
+      throw ConfigError(where + ": unknown key '" + std::string(key.str()) + "'");
+    }
+  }
+}
+
+const toml::table& table_at(const toml::table& table, const std::string& key, const std::string& where) {
+  const auto* node = table.get_as<toml::table>(key);
+  if (!node) throw ConfigError(where + ": missing table [" + key + "]");
+  return *node;
+}
+
+std::string string_at(const toml::table& table, const std::string& key, const std::string& where) {
+  auto value = table[key].value<std::string>();
+  if (!value) throw ConfigError(where + ": missing or non-string key '" + key + "'");
+  return *value;
+}
+
+double number_at(const toml::table& table, const std::string& key, const std::string& where) {
+  auto value = table[key].value<double>();
+  if (!value) throw ConfigError(where + ": missing or non-numeric key '" + key + "'");
+  return *value;
+}
+
+int integer_at(const toml::table& table, const std::string& key, const std::string& where) {
+  const auto* node = table.get_as<int64_t>(key);
+  if (!node) throw ConfigError(where + ": missing or non-integer key '" + key + "'");
+  return static_cast<int>(node->get());
+}
+
+}  // namespace
+
+std::filesystem::path Config::header_lib() const {
+  auto family = header.substr(0, header.find("__"));
+  return kit_dir() / "libs.ref" / family / "lib" / (header + ".lib");
+}
+
+Config load_config(const std::filesystem::path& file, const std::filesystem::path& root) {
+  toml::table doc;
+  try {
+    doc = toml::parse_file(file.string());
+  } catch (const toml::parse_error& error) {
+    throw ConfigError(file.string() + ": " + std::string(error.description()));
+  }
+  const std::string where = file.filename().string();
+  check_keys(doc, {"kit", "corner", "cell", "ring", "bench"}, where);
+
+  Config config;
+  config.root = root;
+  const char* pdk_root = std::getenv("PDK_ROOT");
+  if (!pdk_root || !*pdk_root) throw ConfigError("PDK_ROOT is not set");
+  config.pdk_root = pdk_root;
+
+  // KIT
+  const auto& kit = table_at(doc, "kit", where);
+  check_keys(kit, {"pdk", "header"}, where + " [kit]");
+  config.pdk = string_at(kit, "pdk", where + " [kit]");
+  config.header = string_at(kit, "header", where + " [kit]");
+  if (!std::filesystem::is_directory(config.kit_dir())) {
+    throw ConfigError(where + " [kit]: no kit '" + config.pdk + "' below " + config.pdk_root.string());
+  }
+
+  // CORNERS
+  const auto* corners = doc.get_as<toml::array>("corner");
+  if (!corners || corners->empty()) throw ConfigError(where + ": no [[corner]]");
+  for (const auto& node : *corners) {
+    const auto* table = node.as_table();
+    if (!table) throw ConfigError(where + ": [[corner]] is not a table");
+    check_keys(*table, {"name", "process", "vdd", "temp"}, where + " [[corner]]");
+    Corner corner;
+    corner.name = string_at(*table, "name", where + " [[corner]]");
+    corner.process = string_at(*table, "process", where + " [[corner]]");
+    corner.vdd = number_at(*table, "vdd", where + " [[corner]]");
+    corner.temp = number_at(*table, "temp", where + " [[corner]]");
+    if (corner.vdd <= 0) throw ConfigError(where + " [[corner]] " + corner.name + ": vdd must be positive");
+    config.corners.push_back(corner);
+  }
+
+  // CELLS
+  const auto* cells = doc.get_as<toml::array>("cell");
+  if (!cells || cells->empty()) throw ConfigError(where + ": no [[cell]]");
+  std::set<std::string> tags;
+  for (const auto& node : *cells) {
+    const auto* table = node.as_table();
+    if (!table) throw ConfigError(where + ": [[cell]] is not a table");
+    check_keys(*table, {"name", "tag", "netlist", "view"}, where + " [[cell]]");
+    CellEntry cell;
+    cell.name = string_at(*table, "name", where + " [[cell]]");
+    cell.tag = string_at(*table, "tag", where + " [[cell]]");
+    cell.netlist = string_at(*table, "netlist", where + " [[cell]]");
+    cell.view = string_at(*table, "view", where + " [[cell]]");
+    if (cell.view != "extracted" && cell.view != "plain" && cell.view != "own") {
+      throw ConfigError(where + " [[cell]] " + cell.tag + ": view must be extracted, plain or own");
+    }
+    if (!tags.insert(cell.tag).second) throw ConfigError(where + ": tag '" + cell.tag + "' is used twice");
+    config.cells.push_back(cell);
+  }
+
+  // RING
+  const auto& ring = table_at(doc, "ring", where);
+  const std::string ring_where = where + " [ring]";
+  check_keys(ring, {"stages", "fanout", "total_width_um", "ratio_low", "ratio_high", "steps"}, ring_where);
+  config.ring.stages = integer_at(ring, "stages", ring_where);
+  config.ring.fanout = integer_at(ring, "fanout", ring_where);
+  config.ring.total_width_um = number_at(ring, "total_width_um", ring_where);
+  config.ring.ratio_low = number_at(ring, "ratio_low", ring_where);
+  config.ring.ratio_high = number_at(ring, "ratio_high", ring_where);
+  config.ring.steps = integer_at(ring, "steps", ring_where);
+  if (config.ring.ratio_low >= config.ring.ratio_high) throw ConfigError(ring_where + ": ratio_low must be below ratio_high");
+
+  // BENCH
+  const auto& bench = table_at(doc, "bench", where);
+  const std::string bench_where = where + " [bench]";
+  check_keys(bench, {"period_ns", "source_slew_ps", "load_copies", "gain", "gain_tolerance", "sweep_first_ps",
+                     "sweep_last_ps", "sweep_points", "golden_steps", "power_cycles"}, bench_where);
+  config.bench.period_ns = number_at(bench, "period_ns", bench_where);
+  config.bench.source_slew_ps = number_at(bench, "source_slew_ps", bench_where);
+  config.bench.load_copies = integer_at(bench, "load_copies", bench_where);
+  config.bench.gain = number_at(bench, "gain", bench_where);
+  config.bench.gain_tolerance = number_at(bench, "gain_tolerance", bench_where);
+  config.bench.sweep_first_ps = number_at(bench, "sweep_first_ps", bench_where);
+  config.bench.sweep_last_ps = number_at(bench, "sweep_last_ps", bench_where);
+  config.bench.sweep_points = integer_at(bench, "sweep_points", bench_where);
+  config.bench.golden_steps = integer_at(bench, "golden_steps", bench_where);
+  config.bench.power_cycles = integer_at(bench, "power_cycles", bench_where);
+  if (config.bench.sweep_points < 3) throw ConfigError(bench_where + ": sweep_points must be at least 3");
+
+  return config;
+}
+
+}  // namespace ns

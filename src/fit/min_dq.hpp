@@ -1,0 +1,39 @@
+#pragma once
+
+#include <stdexcept>
+#include <vector>
+
+namespace ns::fit {
+
+// A cell that captures at no offset of the sweep. The study records it as a
+// finding for that cell and corner.
+struct NoCapture : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// The sweep does not reach past the minimum, or its points are unusable.
+struct SweepError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct SweepPoint {
+  double offset_s = 0;     // data source edge before the clock source edge
+  bool captured = false;
+  double tdq_s = 0;        // D pin to Q, only meaningful when captured
+};
+
+// The least captured D-Q point and its two neighbours on the offset axis.
+struct SweepBracket {
+  double low_s = 0;
+  double mid_s = 0;
+  double high_s = 0;
+  bool low_captured = false;    // false: the capture cliff bounds the bracket
+};
+
+// Picks the captured point with the least D-Q delay (the earlier data wins a
+// tie) and brackets it by its neighbours. Throws NoCapture when no point
+// captures and SweepError when the least point lies at either end of the
+// sweep or the points are malformed.
+SweepBracket choose_bracket(const std::vector<SweepPoint>& points);
+
+}  // namespace ns::fit

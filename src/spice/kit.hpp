@@ -1,0 +1,17 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace ns::spice {
+
+// The lines of one section of the kit's combined sky130.lib.spice, with every
+// .include made absolute. Including these directly loads in about 1 s where
+// .lib ... SECTION takes 7 to 10 s.
+std::string section_text(const std::filesystem::path& lib_spice, const std::string& section);
+
+// The kit's combined model library below $PDK_ROOT/sky130A.
+std::filesystem::path combined_lib(const std::filesystem::path& pdk_root);
+
+}  // namespace ns::spice

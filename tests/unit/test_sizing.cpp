@@ -1,0 +1,141 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include "bench/sizing.hpp"
+
+using namespace ns;
+
+namespace {
+
+constexpr double fF = 1e-15;
+
+engine::JobResult read_case(const std::string& name) {
+  std::ifstream in(std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "tests/cases" / name);
+  EXPECT_TRUE(in) << name;
+  std::ostringstream text;
+  text << in.rdbuf();
+  return {spice::read_records(text.str()), false};
+}
+
+engine::JobResult caps_record(const std::string& d_rise, const std::string& d_fall) {
+  return {spice::read_records("NS d_rise=" + d_rise + " d_fall=" + d_fall +
+                              " clk_d0_rise=2E-15 clk_d0_fall=2E-15 clk_d1_rise=2.2E-15 clk_d1_fall=2.2E-15"
+                              " inv_rise=2.5E-15 inv_fall=2.5E-15"),
+          false};
+}
+
+}  // namespace
+
+// DRIVER SIZE
+
+TEST(SizeDriver, PinJustBelowGainTimesCminTakesOneDummy) {
+  const auto size = bench::size_driver(4 * fF * (1 - 1e-6), 1 * fF, 4);
+  EXPECT_EQ(size.dummies, 1);
+  EXPECT_NEAR(size.scale, (5 - 4e-6) / 4, 1e-12);
+  EXPECT_NEAR(size.gain, 4, 1e-12);
+}
+
+TEST(SizeDriver, PinAtOrJustAboveGainTimesCminTakesNone) {
+  const auto exact = bench::size_driver(4 * fF, 1 * fF, 4);
+  EXPECT_EQ(exact.dummies, 0);
+  EXPECT_DOUBLE_EQ(exact.scale, 1);
+
+  const auto above = bench::size_driver(4 * fF * (1 + 1e-6), 1 * fF, 4);
+  EXPECT_EQ(above.dummies, 0);
+  EXPECT_NEAR(above.scale, 1 + 1e-6, 1e-12);
+  EXPECT_DOUBLE_EQ(above.dummy_share, 0);
+  EXPECT_NEAR(above.gain, 4, 1e-12);
+}
+
+TEST(SizeDriver, LargePinScalesTheDriver) {
+  const auto size = bench::size_driver(10 * fF, 1 * fF, 4);
+  EXPECT_EQ(size.dummies, 0);
+  EXPECT_DOUBLE_EQ(size.scale, 2.5);
+  EXPECT_DOUBLE_EQ(size.load_f, 10 * fF);
+}
+
+TEST(SizeDriver, SmallPinTakesSeveralDummies) {
+  const auto size = bench::size_driver(0.5 * fF, 1 * fF, 4);
+  EXPECT_EQ(size.dummies, 4);
+  EXPECT_NEAR(size.load_f, 4.5 * fF, 1e-27);
+  EXPECT_NEAR(size.scale, 1.125, 1e-12);
+  EXPECT_NEAR(size.dummy_share, 4.0 / 4.5, 1e-12);
+  EXPECT_NEAR(size.gain, 4, 1e-12);
+}
+
+TEST(SizeDriver, PinThatNeedsExactlyThreeDummies) {
+  const auto size = bench::size_driver(1.0 * fF, 1.0 * fF, 4);
+  EXPECT_EQ(size.dummies, 3);
+  EXPECT_DOUBLE_EQ(size.scale, 1);
+  EXPECT_NEAR(size.dummy_share, 0.75, 1e-12);
+}
+
+TEST(SizeDriver, BadInputsFail) {
+  EXPECT_THROW(bench::size_driver(0, 1 * fF, 4), std::invalid_argument);
+  EXPECT_THROW(bench::size_driver(1 * fF, -1 * fF, 4), std::invalid_argument);
+  EXPECT_THROW(bench::size_driver(1 * fF, 1 * fF, 0), std::invalid_argument);
+  EXPECT_THROW(bench::size_driver(std::nan(""), 1 * fF, 4), std::invalid_argument);
+}
+
+// POWER SPLIT
+
+TEST(CountedDriverPower, HandCalculation) {
+  // 10 uW x 1.0 fF / (1.0 fF + 3.0 fF) = 2.5 uW
+  EXPECT_NEAR(bench::counted_driver_power(10e-6, 1.0 * fF, 3.0 * fF), 2.5e-6, 1e-18);
+  EXPECT_DOUBLE_EQ(bench::counted_driver_power(10e-6, 1.0 * fF, 0), 10e-6);
+  EXPECT_THROW(bench::counted_driver_power(10e-6, 0, 3.0 * fF), std::invalid_argument);
+  EXPECT_THROW(bench::counted_driver_power(10e-6, 1.0 * fF, -1 * fF), std::invalid_argument);
+}
+
+// INPUT CAPACITANCE
+
+TEST(InputCap, ReadsTheDfxtpRun) {
+  const auto caps = bench::read_input_cap(read_case("input_cap_dfxtp_tt_025C_1v80.txt"));
+  EXPECT_DOUBLE_EQ(caps.d_f, 0.5 * (1.82699e-15 + 1.82688e-15));
+  EXPECT_DOUBLE_EQ(caps.clk_rise_f, 0.5 * (2.03488e-15 + 2.0349e-15));
+  EXPECT_DOUBLE_EQ(caps.clk_f, 0.25 * (2.03488e-15 + 2.03463e-15 + 2.0349e-15 + 2.03463e-15));
+  EXPECT_DOUBLE_EQ(caps.min_inverter_f, 0.5 * (2.34956e-15 + 2.35118e-15));
+}
+
+TEST(InputCap, RiseAndFallMustAgree) {
+  EXPECT_NO_THROW(bench::read_input_cap(caps_record("1.0E-15", "1.0099E-15")));
+  EXPECT_THROW(bench::read_input_cap(caps_record("1.0E-15", "1.0101E-15")), std::runtime_error);
+  EXPECT_THROW(bench::read_input_cap(caps_record("1.0101E-15", "1.0E-15")), std::runtime_error);
+}
+
+TEST(InputCap, BadRecordsFail) {
+  EXPECT_THROW(bench::read_input_cap(caps_record("-1.0E-15", "-1.0E-15")), std::runtime_error);
+  auto missing = caps_record("1.0E-15", "1.0E-15");
+  missing.records.front().values.erase("inv_fall");
+  EXPECT_THROW(bench::read_input_cap(missing), spice::ParseError);
+  auto two = caps_record("1.0E-15", "1.0E-15");
+  two.records.push_back(two.records.front());
+  EXPECT_THROW(bench::read_input_cap(two), std::runtime_error);
+}
+
+TEST(InputCap, PlansTheJob) {
+  const char* pdk_root = std::getenv("PDK_ROOT");
+  ASSERT_NE(pdk_root, nullptr) << "PDK_ROOT must be set";
+  Config config;
+  config.root = NODE_SETTLE_SOURCE_DIR;
+  config.pdk_root = pdk_root;
+  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const CellEntry msff{"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
+  const auto job = bench::plan_input_cap(config, corner, msff, {}, 2.5);
+  EXPECT_EQ(job.stage, "sizing");
+  EXPECT_EQ(job.values.at("cell"), "node_settle__msff_1");
+  EXPECT_EQ(job.values.at("ratio"), "2.5");
+  EXPECT_EQ(job.transients, 1);
+  EXPECT_EQ(job.values.at("period_ns"), "3");
+  EXPECT_EQ(bench::plan_input_cap(config, corner, msff, {}, 2.5, 2.0).values.at("slew_ps"), "200");
+  EXPECT_THROW(bench::plan_input_cap(config, corner, msff, {}, 2.5, 0), std::invalid_argument);
+
+  EXPECT_THROW(bench::plan_input_cap(config, corner, msff, {}, 0.99), std::invalid_argument);
+  const CellEntry missing{"node_settle__missing_1", "missing", "cells/node_settle__missing_1.spice", "own"};
+  EXPECT_THROW(bench::plan_input_cap(config, corner, missing, {}, 2.5), ConfigError);
+}

@@ -1,0 +1,308 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <limits>
+#include <sstream>
+
+#include "bench/study_bench.hpp"
+#include "engine/pool.hpp"
+#include "fit/golden.hpp"
+#include "spice/template.hpp"
+
+using namespace ns;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double fF = 1e-15;
+constexpr double uW = 1e-6;
+constexpr double infinity = std::numeric_limits<double>::infinity();
+
+std::string printed(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.6G", value);
+  return buffer;
+}
+
+engine::JobResult read_case(const std::string& name) {
+  std::ifstream in(std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "tests/cases" / name);
+  EXPECT_TRUE(in) << name;
+  std::ostringstream text;
+  text << in.rdbuf();
+  return {spice::read_records(text.str()), false};
+}
+
+Config bench_config() {
+  Config config;
+  config.root = NODE_SETTLE_SOURCE_DIR;
+  const char* pdk_root = std::getenv("PDK_ROOT");
+  if (pdk_root) config.pdk_root = pdk_root;
+  return config;
+}
+
+// One fF pins and minimum inverter, three dummies on each driver, so a quarter
+// of each driver's power is counted.
+const bench::PinCaps unit_caps{1 * fF, 1 * fF, 1 * fF};
+const bench::DriverSize three_dummies{1.0, 3, 4 * fF, 4.0, 0.75};
+
+// D-Q delay in s against offset, with a capture cliff, around a minimum.
+std::function<double(double)> delay(double minimum_ps, double at_ps, double cliff_ps) {
+  return [=](double offset) {
+    if (offset < cliff_ps * ps) return infinity;
+    const double distance = offset / ps - at_ps;
+    return (minimum_ps + 0.01 * distance * distance) * ps;
+  };
+}
+
+// A refine log as the deck echoes it, for two synthetic edges.
+std::string refine_text(int steps, const std::function<double(double)>& rise,
+                        const std::function<double(double)>& fall) {
+  const auto r = fit::golden_minimize(rise, 60 * ps, 100 * ps, steps);
+  const auto f = fit::golden_minimize(fall, 60 * ps, 100 * ps, steps);
+  auto score = [](double value) { return std::isinf(value) ? std::string() : printed(value); };
+  auto cap = [](double value) { return std::isinf(value) ? std::string("0") : std::string("1"); };
+
+  std::string text;
+  for (int k = 0; k < steps; ++k) {
+    const auto& a = r.steps[k];
+    const auto& b = f.steps[k];
+    text += "NS step=" + std::to_string(k + 1) + " low_r=" + printed(a.low) + " high_r=" + printed(a.high) +
+            " off_r=" + printed(a.probe) + " tdq_r=" + score(a.score) + " cap_r=" + cap(a.score) +
+            " low_f=" + printed(b.low) + " high_f=" + printed(b.high) + " off_f=" + printed(b.probe) +
+            " tdq_f=" + score(b.score) + " cap_f=" + cap(b.score) + "\n";
+  }
+  const auto& best_r = r.steps[r.best];
+  const auto& best_f = f.steps[f.best];
+  text += "NS final=1 best_step_r=" + std::to_string(r.best + 1) + " off_r=" + printed(best_r.probe) +
+          " setup_r=" + printed(best_r.probe) + " tdq_r=" + printed(best_r.score) + " tcq_r=" +
+          printed(best_r.score - best_r.probe) + " cap_r=1 best_step_f=" + std::to_string(f.best + 1) +
+          " off_f=" + printed(best_f.probe) + " setup_f=" + printed(best_f.probe) + " tdq_f=" +
+          printed(best_f.score) + " tcq_f=" + printed(best_f.score - best_f.probe) +
+          " cap_f=1\n";
+  text += "NS power=0 activity=1 p_unit=3E-05 p_clk=8E-06 p_d=4E-06 p_load=1E-04 p_dummy=4E-06 q_clk_in=-3E-15"
+          " q_clk_load=1.2E-14 q_d_in=-2.9E-15 q_d_load=1.16E-14 gain_clk=4 gain_d=4\n";
+  text += "NS power=1 activity=0 d_held=0 p_unit=1.4E-05 p_clk=8E-06 p_d=2E-12 p_load=5E-05 p_dummy=3E-06\n";
+  text += "NS power=2 activity=0 d_held=1 p_unit=1.5E-05 p_clk=8E-06 p_d=-2E-12 p_load=6E-05 p_dummy=3E-06\n";
+  return text;
+}
+
+engine::JobResult records(const std::string& text) { return {spice::read_records(text), false}; }
+
+std::string without(std::string text, const std::string& token) {
+  const auto at = text.find(token);
+  EXPECT_NE(at, std::string::npos) << token;
+  return text.erase(at, token.size());
+}
+
+}  // namespace
+
+// PRODUCTS BY HAND
+TEST(StudyBench, PdpAndEdpByHand) {
+  // 100 uW x 400 ps = 40 fJ, and 40 fJ x 400 ps = 16 fJ.ns.
+  EXPECT_NEAR(bench::pdp(100 * uW, 400 * ps), 40e-15, 1e-27);
+  EXPECT_NEAR(bench::edp(100 * uW, 400 * ps), 16e-24, 1e-36);
+}
+
+// REFINE
+TEST(StudyBench, RefineReadsSearchEvaluationAndPower) {
+  Config config = bench_config();
+  const auto text = refine_text(config.bench.golden_steps, delay(460, 80, 65), delay(500, 82, 70));
+  const auto figures = bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies);
+
+  EXPECT_NEAR(figures.rise.src_offset_s, 80 * ps, 0.2 * ps);
+  EXPECT_NEAR(figures.fall.src_offset_s, 82 * ps, 0.2 * ps);
+  EXPECT_NEAR(figures.rise.tdq_s, 460 * ps, 0.01 * ps);
+  EXPECT_NEAR(figures.fall.tdq_s, 500 * ps, 0.01 * ps);
+
+  // 30 uW + 8 uW / 4 + 4 uW / 4; stable 14 + 2 and 15 + 2.
+  EXPECT_NEAR(figures.power_w, 33 * uW, 1e-12);
+  EXPECT_NEAR(figures.power_stable_d0_w, 16 * uW, 1e-12);
+  EXPECT_NEAR(figures.power_stable_d1_w, 17 * uW, 1e-12);
+  EXPECT_NEAR(figures.power_stable_w, 16.5 * uW, 1e-12);
+  EXPECT_NEAR(figures.power_clk_driver_w, 8 * uW, 1e-12);
+  EXPECT_NEAR(figures.power_load_w, 100 * uW, 1e-12);
+  EXPECT_EQ(figures.steps.size(), static_cast<std::size_t>(config.bench.golden_steps + 4));
+}
+
+TEST(StudyBench, WorseEdgeInBothOrders) {
+  Config config = bench_config();
+  for (const bool rise_worse : {true, false}) {
+    const double rise = rise_worse ? 520 : 460;
+    const double fall = rise_worse ? 460 : 520;
+    const auto text = refine_text(config.bench.golden_steps, delay(rise, 80, 65), delay(fall, 80, 65));
+    const auto figures = bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies);
+    EXPECT_NEAR(figures.pdp_j, 33 * uW * 520 * ps, 1e-20) << rise_worse;
+    EXPECT_NEAR(figures.edp_js, 33 * uW * 520 * ps * 520 * ps, 1e-31) << rise_worse;
+  }
+}
+
+TEST(StudyBench, RefineWithMissingKeyFails) {
+  Config config = bench_config();
+  const auto text = refine_text(config.bench.golden_steps, delay(460, 80, 65), delay(500, 82, 70));
+  for (const std::string token : {" p_load=1E-04", " gain_d=4", " best_step_f=", " d_held=1"}) {
+    EXPECT_ANY_THROW(
+        bench::read_refine(records(without(text, token)), config, unit_caps, three_dummies, three_dummies))
+        << token;
+  }
+}
+
+TEST(StudyBench, RefineRecordCountMustMatch) {
+  Config config = bench_config();
+  const auto text = refine_text(config.bench.golden_steps, delay(460, 80, 65), delay(500, 82, 70));
+  EXPECT_NO_THROW(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies));
+  config.bench.golden_steps += 1;
+  EXPECT_THROW(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies),
+               bench::BenchError);
+}
+
+TEST(StudyBench, RefineEvaluationMustCapture) {
+  Config config = bench_config();
+  auto text = refine_text(config.bench.golden_steps, delay(460, 80, 65), delay(500, 82, 70));
+  const auto at = text.find(" cap_f=1\nNS power=0");
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, 8, " cap_f=0");
+  EXPECT_THROW(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies),
+               bench::BenchError);
+}
+
+TEST(StudyBench, RefineFromRealRun) {
+  // dfxtp_1 extracted, tt 1.8 V, ratio 2.0, drivers sized by hand.
+  Config config = bench_config();
+  const bench::PinCaps caps{2.03729 * fF, 1.82946 * fF, 1.54188 * fF};
+  const bench::DriverSize clk{1.080, 3, 6.66 * fF, 4.0, 0.69};
+  const bench::DriverSize d{1.047, 3, 6.45 * fF, 4.0, 0.72};
+  const auto figures = bench::read_refine(read_case("study_refine_dfxtp.txt"), config, caps, clk, d);
+  EXPECT_GT(figures.rise.src_offset_s, 60 * ps);
+  EXPECT_LT(figures.rise.src_offset_s, 100 * ps);
+  EXPECT_GT(figures.rise.tdq_s, figures.rise.tcq_s);
+  EXPECT_NEAR(figures.gain_clk, 4.0, 0.2);
+  EXPECT_NEAR(figures.gain_d, 4.0, 0.2);
+  EXPECT_GT(figures.power_w, figures.power_unit_w);
+}
+
+// SWEEP
+TEST(StudyBench, SweepFromRealRunBracketsCliff) {
+  const auto sweep = bench::read_sweep(read_case("study_sweep_dfxtp.txt"));
+  ASSERT_EQ(sweep.rise.size(), 24u);
+  const auto rise = fit::choose_bracket(sweep.rise);
+  const auto fall = fit::choose_bracket(sweep.fall);
+  EXPECT_NEAR(rise.mid_s, 80 * ps, 1e-18);
+  EXPECT_NEAR(fall.mid_s, 80 * ps, 1e-18);
+  EXPECT_NEAR(rise.low_s, 60 * ps, 1e-18);
+  EXPECT_NEAR(rise.high_s, 100 * ps, 1e-18);
+  EXPECT_FALSE(sweep.rise.back().captured);
+}
+
+TEST(StudyBench, SweepFromRealRunBoundedByCliff) {
+  // The MSFF's falling data captures at -20 ps and not at -40 ps.
+  const auto sweep = bench::read_sweep(read_case("study_sweep_msff.txt"));
+  const auto fall = fit::choose_bracket(sweep.fall);
+  EXPECT_NEAR(fall.low_s, -40 * ps, 1e-18);
+  EXPECT_NEAR(fall.mid_s, -20 * ps, 1e-18);
+  EXPECT_NEAR(fall.high_s, 0, 1e-18);
+  EXPECT_FALSE(fall.low_captured);
+}
+
+TEST(StudyBench, SweepWithMissingKeyFails) {
+  const std::string good =
+      "NS point=0 off=1E-10 setup_r=1E-10 tdq_r=4.7E-10 tcq_r=3.7E-10 cap_r=1 setup_f=1.3E-10 tdq_f=4.9E-10 "
+      "tcq_f=3.6E-10 cap_f=1\n"
+      "NS point=1 off=4E-11 setup_r=4E-11 tdq_r= tcq_r= cap_r=0 setup_f=7E-11 tdq_f= tcq_f= cap_f=0\n";
+  const auto sweep = bench::read_sweep(records(good));
+  EXPECT_TRUE(sweep.rise[0].captured);
+  EXPECT_FALSE(sweep.fall[1].captured);
+  EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " off=1E-10"))));
+  EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " cap_f=1"))));
+  EXPECT_ANY_THROW(bench::read_sweep(records(without(good, "point=1 "))));
+  EXPECT_THROW(bench::read_sweep(engine::JobResult{}), bench::BenchError);
+}
+
+// DECKS
+TEST(StudyBench, DummyAndLoadLines) {
+  EXPECT_EQ(bench::dummy_lines("clk", "clk", 0), "* no clk dummies");
+  EXPECT_EQ(bench::dummy_lines("d", "d", 2),
+            "xdummy_d1 d dummy_d1 vpwr_dummy 0 drive_inv s=1\nxdummy_d2 d dummy_d2 vpwr_dummy 0 drive_inv s=1");
+  EXPECT_EQ(bench::load_lines("cell_x", 1), "xload1 clk_load q 0 0 vpwr_load vpwr_load q_load1 cell_x");
+  EXPECT_THROW(bench::dummy_lines("d", "d", -1), bench::BenchError);
+}
+
+TEST(StudyBench, TemplatesRenderWithTheirRecordCounts) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  Config config = bench_config();
+  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const CellEntry cell{"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
+  liberty::KitHeader header;
+  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
+  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
+
+  const auto sweep = bench::plan_sweep(config, corner, cell, header, 2.0, three_dummies, three_dummies);
+  const auto sweep_deck = engine::render_job(sweep);
+  EXPECT_EQ(spice::read_directives(sweep_deck).records, config.bench.sweep_points);
+  EXPECT_EQ(spice::read_directives(sweep_deck).may_fail.size(), 6u);
+  EXPECT_EQ(sweep.transients, config.bench.sweep_points);
+
+  const fit::SweepBracket bracket{60 * ps, 80 * ps, 100 * ps, true};
+  const auto refine = bench::plan_refine(config, corner, cell, header, 2.0, three_dummies, three_dummies, bracket,
+                                         bracket);
+  const auto refine_deck = engine::render_job(refine);
+  EXPECT_EQ(spice::read_directives(refine_deck).records, config.bench.golden_steps + 4);
+  EXPECT_EQ(refine.transients, config.bench.golden_steps + 4);
+  EXPECT_NE(refine_deck.find("xdummy_clk3 clk"), std::string::npos);
+
+  // Bracket ends go out at six digits, so the deck's echo returns them exactly.
+  const fit::SweepBracket fine{60.0000004 * ps, 80 * ps, 100 * ps, true};
+  const auto rounded = bench::plan_refine(config, corner, cell, header, 2.0, three_dummies, three_dummies, fine, fine);
+  EXPECT_EQ(rounded.values.at("bracket_low_r"), spice::format_number(6e-11));
+  const fit::SweepBracket collapsed{80.0000001 * ps, 80.0000002 * ps, 100 * ps, true};
+  EXPECT_THROW(bench::plan_refine(config, corner, cell, header, 2.0, three_dummies, three_dummies, collapsed, fine),
+               bench::BenchError);
+}
+
+TEST(StudyBench, PlanLimits) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const CellEntry cell{"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
+  const liberty::KitHeader header;
+  const fit::SweepBracket bracket{60 * ps, 80 * ps, 100 * ps, true};
+  auto sweep = [&](const Config& config) {
+    return bench::plan_sweep(config, corner, cell, header, 2.0, three_dummies, three_dummies);
+  };
+  auto refine = [&](const Config& config) {
+    return bench::plan_refine(config, corner, cell, header, 2.0, three_dummies, three_dummies, bracket, bracket);
+  };
+
+  Config config = bench_config();
+  config.bench.sweep_points = 3;
+  EXPECT_NO_THROW(sweep(config));
+  config.bench.sweep_points = 2;
+  EXPECT_THROW(sweep(config), ConfigError);
+
+  config = bench_config();
+  config.bench.sweep_first_ps = 650;
+  EXPECT_NO_THROW(sweep(config));
+  config.bench.sweep_first_ps = 651;
+  EXPECT_THROW(sweep(config), ConfigError);
+
+  config = bench_config();
+  config.bench.power_cycles = 2;
+  EXPECT_NO_THROW(refine(config));
+  config.bench.power_cycles = 3;
+  EXPECT_THROW(refine(config), ConfigError);
+  config.bench.power_cycles = 4;
+  config.bench.golden_steps = 2;
+  EXPECT_NO_THROW(refine(config));
+  config.bench.golden_steps = 1;
+  EXPECT_THROW(refine(config), ConfigError);
+
+  config = bench_config();
+  EXPECT_NO_THROW(bench::plan_sweep(config, corner, cell, header, 1.0, three_dummies, three_dummies));
+  EXPECT_THROW(bench::plan_sweep(config, corner, cell, header, 0.99, three_dummies, three_dummies),
+               bench::BenchError);
+  const CellEntry missing{"nocell", "nocell", "cells/nocell.spice", "own"};
+  EXPECT_THROW(bench::plan_sweep(config, corner, missing, header, 2.0, three_dummies, three_dummies), ConfigError);
+}

@@ -1,0 +1,45 @@
+# node-settle
+
+node-settle characterises positive-edge flip-flops on sky130 with ngspice and tells a designer
+which cell to use, at which supply and corner, and with what margin. It follows the method of
+*Analysis of Clocked Timing Elements for Dynamic Voltage Scaling Effects over Process Parameter
+Variation* (Dao, Nowka and Oklobdzija, ISLPED 2001): the driver P/N ratio from a ring
+oscillator, a bench with gain-4 drivers and four load copies, setup at minimum D-Q delay,
+clock-to-Q, power, PDP and EDP. Every number comes from our own ngspice runs on the kit's device
+models.
+
+## Commands
+
+On a fresh machine with the kit under `$PDK_ROOT`, two commands do everything:
+
+| command | what it does |
+|---|---|
+| `make run` | installs missing packages, builds, extracts the kit's dfxtp_1 and runs the characterisation, writing `reports/study_bench.md` and `reports/study_bench.csv` |
+| `make test` | the same, then the unit tests and `signoff run signoff/node-settle.toml` |
+
+`make run JOBS=8` runs eight ngspice processes at once (default 2). Results are cached under
+`build/cache` (or `$NODE_SETTLE_CACHE`), keyed by the rendered deck and every model file it
+includes, so a second run only re-runs what changed. `build/cmake/node-settle plan --count`
+prints the jobs, model loads and transients of each stage without running them.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the machine and is not
+part of this repository. It simulates our cells again, independently of our code, and runs the
+direct-run benches in `benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the list of
+figures not met yet and parts not built yet, which CI prints.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `src/` | the C++ program: `spice/` (templates, ngspice, parser), `engine/` (cache, job pool), `bench/` (methods), `fit/`, `liberty/`, `report/` |
+| `decks/` | SPICE deck templates, one per measurement |
+| `benches/` | plain decks for the direct runs that `signoff run` executes |
+| `cells/`, `verilog/` | own cells as sky130_fd_pr subcircuits, and their Verilog models |
+| `config/` | cells, corners and bench settings |
+| `reports/` | generated reports, each naming the run that made it |
+| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `doc/` | engineering notes and the design review table |
+| `tests/` | `unit/` (GoogleTest), `cases/` (inputs we wrote), `fixtures/` (files taken from elsewhere), `faults/` (planted faults) |
