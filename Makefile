@@ -42,6 +42,7 @@ build/models/tt.spice: $(COMBINED)
 
 # CHARACTERISATION
 characterise:
+	$(BIN) plan --count
 	scripts/timed.sh characterise $(BIN) run -j $(JOBS)
 
 

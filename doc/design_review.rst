@@ -73,13 +73,13 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - high
      - Numbers are rendered with 17 significant digits. Not built yet: metastability, with
        coarse plus fine offsets, floor detection and playback inside the band.
-     - ``Template.*`` unit tests (17 digits); ``part:metastability_*`` on the pending list.
+     - ``Template.*`` unit tests (17 digits); ``part:metastability`` on the pending list.
    * - R9
      - At V_low about a third of the limiting cell's Monte Carlo samples would not capture.
      - high
      - Not built yet: the low-voltage point and Monte Carlo, with capture yield as a figure of its
        own.
-     - ``part:low_voltage_point`` and ``part:monte_carlo`` on the pending list.
+     - ``part:low_voltage`` and ``part:monte_carlo`` on the pending list.
    * - R10
      - Without arcs on the SAFF's QN, OpenSTA reports no path to a register fed from QN.
      - medium
@@ -91,7 +91,7 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - medium
      - Not built yet: the Liberty writer and the swapped-arc fault, which will swap delay and
        transition tables together.
-     - ``part:fault_swapped_rise_fall`` on the pending list.
+     - ``part:fault_arc_swap`` on the pending list.
    * - S1
      - MTBF applies one tau, fitted with the clock high, to resolution time after the clock has
        fallen, where the slave resolves with its own tau. With T_clk 1 ns the plan counted 40
@@ -99,7 +99,7 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - high
      - Not built yet: metastability. Its description now asks for a tau per clock phase, the
        resolution time split at the falling edge, and one playback point across that edge.
-     - ``part:metastability_mtbf`` on the pending list.
+     - ``part:mtbf_clock_phase`` on the pending list.
    * - S2
      - Liberty setup at minimum D-Q, paired with the delay table's early-data clock-to-Q,
        passes a pipeline of zero-slack stages whose third stage misses capture.
@@ -107,7 +107,7 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - Not built yet: the Liberty writer. Its description now asks for setup written as
        minimum D-Q delay minus the delay table's clock-to-Q at the same clock slew and load, and
        a simulated chain of zero-slack stages.
-     - ``part:liberty_writer`` on the pending list.
+     - ``part:liberty_setup`` on the pending list.
    * - S3
      - The direct setup bench, given the reported offset, measures back the offset it was given,
        so a setup reported twice too large passes.
@@ -123,4 +123,4 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - Not built yet: Monte Carlo. Its description now asks for the kit's per-device mismatch with
        process variation in every sample, and a test that two identical devices in one sample
        differ and that the draw survives ``reset``.
-     - ``part:monte_carlo_mismatch`` on the pending list.
+     - ``part:mc_mismatch`` on the pending list.

@@ -1,3 +1,4 @@
+#include "bench/netlist.hpp"
 #include "bench/sizing.hpp"
 
 #include <algorithm>
@@ -55,9 +56,6 @@ engine::Job plan_input_cap(const Config& config, const Corner& corner, const Cel
   }
   if (!std::isfinite(time_scale) || time_scale <= 0)
     throw std::invalid_argument("time scale " + text(time_scale) + " is not positive");
-  const auto netlist = config.root / cell.netlist;
-  if (!std::filesystem::is_regular_file(netlist))
-    throw ConfigError("netlist of " + cell.tag + " not found: " + netlist.string());
 
   engine::Job job;
   job.stage = "sizing";
@@ -67,7 +65,7 @@ engine::Job plan_input_cap(const Config& config, const Corner& corner, const Cel
   job.transients = input_cap_transients(config);
   job.values = {
       {"models", spice::section_text(spice::combined_lib(config.pdk_root), corner.process)},
-      {"cells", ".include " + std::filesystem::absolute(netlist).lexically_normal().string()},
+      {"cells", cell_netlist_text(config, cell)},
       {"cell", cell.name},
       {"temp", spice::format_number(corner.temp)},
       {"vdd", spice::format_number(corner.vdd)},

@@ -1,3 +1,4 @@
+#include "bench/netlist.hpp"
 #include "bench/study_bench.hpp"
 
 #include <algorithm>
@@ -52,14 +53,11 @@ spice::ValueMap bench_values(const Config& config, const Corner& corner, const C
                              const DriverSize& d) {
   check_bench(config.bench);
   check_drivers(ratio, clk, d);
-  const auto netlist = config.root / cell.netlist;
-  if (!std::filesystem::is_regular_file(netlist))
-    throw ConfigError("netlist of " + cell.tag + " not found: " + netlist.string());
 
   const auto& bench = config.bench;
   return {
       {"models", spice::section_text(spice::combined_lib(config.pdk_root), corner.process)},
-      {"cells", ".include " + std::filesystem::absolute(netlist).lexically_normal().string()},
+      {"cells", cell_netlist_text(config, cell)},
       {"cell", cell.name},
       {"temp", spice::format_number(corner.temp)},
       {"vdd", spice::format_number(corner.vdd)},

@@ -19,7 +19,8 @@ expect pass "$cases/pending_ok"
 expect fail "$cases/pending_err_ratio"
 expect fail "$cases/pending_arcs"
 expect fail "$cases/pending_no_reason"
+expect fail "$cases/pending_part_built"
 expect fail "$cases/pending_does_not_exist"
 
-echo "$((5 - failures)) passed, $failures failed"
+echo "$((6 - failures)) passed, $failures failed"
 [ $failures -eq 0 ]

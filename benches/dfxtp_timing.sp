@@ -1,0 +1,23 @@
+sky130_fd_sc_hd__dfxtp_1 clock-to-Q and power at the reported offsets
+.include $ROOT/build/study_bench/reported.spice
+.param clk_drv_scale = {dfxtp_clk_drv_scale}
+.param d_drv_scale = {dfxtp_d_drv_scale}
+.param clk_dummies = {dfxtp_clk_dummies}
+.param d_dummies = {dfxtp_d_dummies}
+.param rep_src_off_rise = {dfxtp_src_off_rise}
+.param rep_src_off_fall = {dfxtp_src_off_fall}
+.param rep_tcq_rise = {dfxtp_tcq_rise}
+.param rep_tcq_fall = {dfxtp_tcq_fall}
+.param rep_power = {dfxtp_power}
+.param rep_power_stable = {dfxtp_power_stable}
+.include $ROOT/benches/study_bench.inc
+
+* UNIT AND LOAD COPIES
+xdut clk d 0 0 vdut vdut q sky130_fd_sc_hd__dfxtp_1
+xload1 clk_load q 0 0 vload vload q_load1 sky130_fd_sc_hd__dfxtp_1
+xload2 clk_load q 0 0 vload vload q_load2 sky130_fd_sc_hd__dfxtp_1
+xload3 clk_load q 0 0 vload vload q_load3 sky130_fd_sc_hd__dfxtp_1
+xload4 clk_load q 0 0 vload vload q_load4 sky130_fd_sc_hd__dfxtp_1
+
+.include $ROOT/benches/timing_power.inc
+.end

@@ -1,0 +1,23 @@
+node_settle__msff_1 clock-to-Q and power at the reported offsets
+.include $ROOT/build/study_bench/reported.spice
+.param clk_drv_scale = {msff_clk_drv_scale}
+.param d_drv_scale = {msff_d_drv_scale}
+.param clk_dummies = {msff_clk_dummies}
+.param d_dummies = {msff_d_dummies}
+.param rep_src_off_rise = {msff_src_off_rise}
+.param rep_src_off_fall = {msff_src_off_fall}
+.param rep_tcq_rise = {msff_tcq_rise}
+.param rep_tcq_fall = {msff_tcq_fall}
+.param rep_power = {msff_power}
+.param rep_power_stable = {msff_power_stable}
+.include $ROOT/benches/study_bench.inc
+
+* UNIT AND LOAD COPIES
+xdut clk d 0 0 vdut vdut q node_settle__msff_1
+xload1 clk_load q 0 0 vload vload q_load1 node_settle__msff_1
+xload2 clk_load q 0 0 vload vload q_load2 node_settle__msff_1
+xload3 clk_load q 0 0 vload vload q_load3 node_settle__msff_1
+xload4 clk_load q 0 0 vload vload q_load4 node_settle__msff_1
+
+.include $ROOT/benches/timing_power.inc
+.end
