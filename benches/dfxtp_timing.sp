@@ -1,4 +1,4 @@
-sky130_fd_sc_hd__dfxtp_1 clock-to-Q and power at the reported offsets
+sky130_fd_sc_hd__dfxtp_1 clock-to-Q, D-to-Q, driver gain and power at the reported offsets
 .include $ROOT/build/study_bench/reported.spice
 .param clk_drv_scale = {dfxtp_clk_drv_scale}
 .param d_drv_scale = {dfxtp_d_drv_scale}
@@ -8,6 +8,10 @@ sky130_fd_sc_hd__dfxtp_1 clock-to-Q and power at the reported offsets
 .param rep_src_off_fall = {dfxtp_src_off_fall}
 .param rep_tcq_rise = {dfxtp_tcq_rise}
 .param rep_tcq_fall = {dfxtp_tcq_fall}
+.param rep_tdq_rise = {dfxtp_tdq_rise}
+.param rep_tdq_fall = {dfxtp_tdq_fall}
+.param rep_gain_clk = {dfxtp_gain_clk}
+.param rep_gain_d = {dfxtp_gain_d}
 .param rep_power = {dfxtp_power}
 .param rep_power_stable = {dfxtp_power_stable}
 .include $ROOT/benches/study_bench.inc

@@ -1,4 +1,4 @@
-node_settle__msff_1 clock-to-Q and power at the reported offsets
+node_settle__msff_1 clock-to-Q, D-to-Q, driver gain and power at the reported offsets
 .include $ROOT/build/study_bench/reported.spice
 .param clk_drv_scale = {msff_clk_drv_scale}
 .param d_drv_scale = {msff_d_drv_scale}
@@ -8,6 +8,10 @@ node_settle__msff_1 clock-to-Q and power at the reported offsets
 .param rep_src_off_fall = {msff_src_off_fall}
 .param rep_tcq_rise = {msff_tcq_rise}
 .param rep_tcq_fall = {msff_tcq_fall}
+.param rep_tdq_rise = {msff_tdq_rise}
+.param rep_tdq_fall = {msff_tdq_fall}
+.param rep_gain_clk = {msff_gain_clk}
+.param rep_gain_d = {msff_gain_d}
 .param rep_power = {msff_power}
 .param rep_power_stable = {msff_power_stable}
 .include $ROOT/benches/study_bench.inc

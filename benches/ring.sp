@@ -42,6 +42,9 @@ xstage5 n5 n1 vring 0 ring_stage
 .ic v(n1)=0
 
 .csparam vdd_level = {vdd}
+.csparam rep_stage_delay = {ring_stage_delay}
+.csparam rep_trise = {ring_trise}
+.csparam rep_tfall = {ring_tfall}
 
 .control
 set num_threads=1
@@ -49,12 +52,18 @@ set num_threads=1
 * STATE
 let low = 0.2*vdd_level
 let high = 0.8*vdd_level
+let mid = 0.5*vdd_level
 let rise_time = 0
 let fall_time = 0
 let diff_low = 0
 let diff_high = 0
 let ratio = 0
 let flip = 0
+let stage_delay = 0
+let stage_delay_ratio = 0
+let slew_ratio = 0
+let rise_ratio = 0
+let fall_ratio = 0
 
 * Rise and fall times of n3 are averaged over its second to fourth cycles.
 foreach factor 1 0.9 1.1
@@ -72,6 +81,17 @@ foreach factor 1 0.9 1.1
   echo "NS factor=$factor rise=$&rise_time fall=$&fall_time"
   if $factor = 1
     let ratio = abs(rise_time - fall_time)/(0.02*(rise_time + fall_time)/2)
+
+    * Three whole periods of n3 give the stage delay, a tenth of the period.
+    meas tran periods trig v(n3) val=$&mid rise=2 targ v(n3) val=$&mid rise=5
+    let stage_delay = periods/30
+    let stage_delay_ratio = abs(stage_delay - rep_stage_delay)/max(0.05*rep_stage_delay, 2p)
+    let rise_ratio = abs(rise_time - rep_trise)/max(0.05*rep_trise, 2p)
+    let fall_ratio = abs(fall_time - rep_tfall)/max(0.05*rep_tfall, 2p)
+    let slew_ratio = max(rise_ratio, fall_ratio)
+    echo "ring_stage_delay_direct = $&stage_delay"
+    echo "ring_trise_direct = $&rise_time"
+    echo "ring_tfall_direct = $&fall_time"
   end
   if $factor < 1
     let diff_low = rise_time - fall_time
@@ -87,5 +107,7 @@ if diff_low*diff_high < 0
 end
 echo "ring_balance_err_ratio = $&ratio"
 echo "ring_sign_flip = $&flip"
+echo "ring_stage_delay_err_ratio = $&stage_delay_ratio"
+echo "ring_slew_err_ratio = $&slew_ratio"
 .endc
 .end

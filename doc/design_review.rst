@@ -27,7 +27,7 @@ run that covers it. A fault whose part is not built yet names that part, and the
        to four times its input capacitance. The driver power counted is the pin's share of the
        driver's load.
      - ``Sizing.*`` unit tests (sizes just below and above four minimum inverters, the power
-       split by hand); the measured gain of every driver in ``reports/study_bench.md``.
+       split against a hand calculation); the measured gain of every driver in ``reports/study_bench.md``.
    * - R2
      - A point that does not capture makes ngspice print "measure ... out of interval" and exit
        0, and with a periodic clock a missed capture read as the next cycle's edge (1234 ps).
@@ -49,7 +49,11 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - high
      - A job is one whole search inside one process's ``.control`` loop, and the renderer
        includes the section's model files directly (about 1 s).
-     - ``node-settle plan --count`` (model loads and transients per stage), printed in CI.
+     - ``node-settle plan --count`` (model loads and transients per stage), printed in CI. The
+       ring, sweep and refine jobs run 16, 24 and 18 transients. The input-capacitance job of each
+       cell is the exception: one transient carrying every edge it measures, about 1 s of model
+       load for 0.3 s of simulation, because the sweep cannot be rendered before its drivers are
+       sized.
    * - R5
      - CI counted 51 to 76 minutes on 2 cores.
      - high

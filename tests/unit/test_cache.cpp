@@ -8,24 +8,13 @@
 #include <fstream>
 #include <optional>
 
+#include "temp_dir.hpp"
 #include "engine/cache.hpp"
 
 namespace fs = std::filesystem;
 using namespace ns::engine;
 
 namespace {
-
-struct TempDir {
-  fs::path path;
-  TempDir() {
-    path = fs::temp_directory_path() /
-           ("node_settle_cache_" + std::to_string(::getpid()) + "_" +
-            ::testing::UnitTest::GetInstance()->current_test_info()->name());
-    fs::remove_all(path);
-    fs::create_directories(path);
-  }
-  ~TempDir() { fs::remove_all(path); }
-};
 
 void write(const fs::path& file, const std::string& text) {
   fs::create_directories(file.parent_path());
@@ -58,7 +47,7 @@ const std::string key_b(64, 'b');
 }  // namespace
 
 TEST(Cache, KeyFollowsNestedIncludes) {
-  TempDir temp;
+  TempDir temp("node_settle_cache_");
   write_kit(temp.path);
   Cache cache(temp.path / "cache");
 
@@ -77,7 +66,7 @@ TEST(Cache, KeyFollowsNestedIncludes) {
 }
 
 TEST(Cache, OtherSectionDoesNotMoveTheKey) {
-  TempDir temp;
+  TempDir temp("node_settle_cache_");
   write_kit(temp.path);
   Cache cache(temp.path / "cache");
   const auto first = cache.key(deck, temp.path);
@@ -86,7 +75,7 @@ TEST(Cache, OtherSectionDoesNotMoveTheKey) {
 }
 
 TEST(Cache, MissingIncludedFileFails) {
-  TempDir temp;
+  TempDir temp("node_settle_cache_");
   write_kit(temp.path);
   Cache cache(temp.path / "cache");
   fs::remove(temp.path / "tt_only.spice");
@@ -95,7 +84,7 @@ TEST(Cache, MissingIncludedFileFails) {
 }
 
 TEST(Cache, StoreAndLoad) {
-  TempDir temp;
+  TempDir temp("node_settle_cache_");
   Cache cache(temp.path / "cache");
   EXPECT_FALSE(cache.load(key_a));
   cache.store(key_a, "NS tdq=4.18529e-10 cap_q=1\n");
@@ -108,7 +97,7 @@ TEST(Cache, StoreAndLoad) {
 }
 
 TEST(Cache, KilledWriteLeavesNoResult) {
-  TempDir temp;
+  TempDir temp("node_settle_cache_");
   Cache cache(temp.path / "cache");
   write(cache.dir() / (key_b + ".tmp.4242.0"), "NS tdq=4.18");
   EXPECT_FALSE(cache.load(key_b));

@@ -10,6 +10,7 @@
 #include <stdexcept>
 #include <thread>
 
+#include "temp_dir.hpp"
 #include "engine/pool.hpp"
 #include "spice/ngspice.hpp"
 #include "spice/template.hpp"
@@ -18,18 +19,6 @@ namespace fs = std::filesystem;
 using namespace ns::engine;
 
 namespace {
-
-struct TempDir {
-  fs::path path;
-  TempDir() {
-    path = fs::temp_directory_path() /
-           ("node_settle_pool_" + std::to_string(::getpid()) + "_" +
-            ::testing::UnitTest::GetInstance()->current_test_info()->name());
-    fs::remove_all(path);
-    fs::create_directories(path);
-  }
-  ~TempDir() { fs::remove_all(path); }
-};
 
 std::vector<std::size_t> ordered_with_sleeps(const std::vector<int>& sleeps_ms, int workers) {
   return run_ordered<std::size_t>(sleeps_ms.size(), workers, [&](std::size_t index, int) {
@@ -87,7 +76,7 @@ TEST(Pool, EveryTaskRunsAndFirstErrorIsRethrown) {
 // NGSPICE
 
 TEST(Pool, MissingNgspiceIsAnError) {
-  TempDir temp;
+  TempDir temp("node_settle_pool_");
   const std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
   ::setenv("PATH", (temp.path / "empty").c_str(), 1);
   EXPECT_THROW(ns::spice::run_ngspice(temp.path / "w0", "* deck\n.end\n"), std::runtime_error);
@@ -97,7 +86,7 @@ TEST(Pool, MissingNgspiceIsAnError) {
 // END TO END
 
 TEST(Pool, RcDecksRunThenHitTheCache) {
-  TempDir temp;
+  TempDir temp("node_settle_pool_");
   PoolOptions options;
   options.workers = 2;
   options.work_root = temp.path / "run";
@@ -132,7 +121,7 @@ TEST(Pool, RcDecksRunThenHitTheCache) {
 }
 
 TEST(Pool, FailedRunIsKeptAndNeverCached) {
-  TempDir temp;
+  TempDir temp("node_settle_pool_");
   PoolOptions options;
   options.workers = 1;
   options.work_root = temp.path / "run";
@@ -159,7 +148,7 @@ TEST(Pool, FailedRunIsKeptAndNeverCached) {
 }
 
 TEST(Pool, UnsetPlaceholderIsAJobError) {
-  TempDir temp;
+  TempDir temp("node_settle_pool_");
   PoolOptions options;
   options.work_root = temp.path / "run";
   options.failed_root = temp.path / "failed";

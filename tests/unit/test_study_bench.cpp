@@ -101,8 +101,8 @@ std::string without(std::string text, const std::string& token) {
 
 }  // namespace
 
-// PRODUCTS BY HAND
-TEST(StudyBench, PdpAndEdpByHand) {
+// PRODUCTS AGAINST A HAND CALCULATION
+TEST(StudyBench, PdpAndEdpAgainstHandCalculation) {
   // 100 uW x 400 ps = 40 fJ, and 40 fJ x 400 ps = 16 fJ.ns.
   EXPECT_NEAR(bench::pdp(100 * uW, 400 * ps), 40e-15, 1e-27);
   EXPECT_NEAR(bench::edp(100 * uW, 400 * ps), 16e-24, 1e-36);
@@ -171,7 +171,7 @@ TEST(StudyBench, RefineEvaluationMustCapture) {
 }
 
 TEST(StudyBench, RefineFromRealRun) {
-  // dfxtp_1 extracted, tt 1.8 V, ratio 2.0, drivers sized by hand.
+  // dfxtp_1 extracted, tt 1.8 V, ratio 2.0, drivers sized from charges measured outside the flow.
   Config config = bench_config();
   const bench::PinCaps caps{2.03729 * fF, 1.82946 * fF, 1.54188 * fF};
   const bench::DriverSize clk{1.080, 3, 6.66 * fF, 4.0, 0.69};
