@@ -3,8 +3,8 @@ Input capacitance of CLK and D of both flip-flops and of the minimum inverter, b
 
 * EDGE TIMES
 * Every pin is an ideal ramp. Edges are 1.5 ns apart, and each charge is taken over the 1.5 ns
-* around its edge, so every window starts and ends with the cell settled. The first CLK edge of
-* each data level only stores that level and is not measured.
+* around its edge, so every window starts and ends with the cell settled. The first clock cycle
+* at each data level only stores that level and is not measured.
 .param slew = 100p
 .param half = {slew/2}
 .param clk_rise_settle_low = 1n
@@ -33,8 +33,8 @@ xp out in vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w={pn_ratio*0.42} l=0.15
 vsupply vsupply 0 {vdd}
 
 * CLOCK AND DATA SOURCES
-* Each pin has a source of its own, so that its current is the pin's charge alone.
-vclk_dfxtp clk_dfxtp 0 pwl(0 0
+* Each pin hangs on a 0 V source of its own, so that the source's current is that pin's charge.
+vclk clk 0 pwl(0 0
 + {clk_rise_settle_low - half} 0 {clk_rise_settle_low + half} {vdd}
 + {clk_fall_settle_low - half} {vdd} {clk_fall_settle_low + half} 0
 + {clk_rise_low - half} 0 {clk_rise_low + half} {vdd}
@@ -43,30 +43,19 @@ vclk_dfxtp clk_dfxtp 0 pwl(0 0
 + {clk_fall_settle_high - half} {vdd} {clk_fall_settle_high + half} 0
 + {clk_rise_high - half} 0 {clk_rise_high + half} {vdd}
 + {clk_fall_high - half} {vdd} {clk_fall_high + half} 0)
-vclk_msff clk_msff 0 pwl(0 0
-+ {clk_rise_settle_low - half} 0 {clk_rise_settle_low + half} {vdd}
-+ {clk_fall_settle_low - half} {vdd} {clk_fall_settle_low + half} 0
-+ {clk_rise_low - half} 0 {clk_rise_low + half} {vdd}
-+ {clk_fall_low - half} {vdd} {clk_fall_low + half} 0
-+ {clk_rise_settle_high - half} 0 {clk_rise_settle_high + half} {vdd}
-+ {clk_fall_settle_high - half} {vdd} {clk_fall_settle_high + half} 0
-+ {clk_rise_high - half} 0 {clk_rise_high + half} {vdd}
-+ {clk_fall_high - half} {vdd} {clk_fall_high + half} 0)
-vd_dfxtp d_dfxtp 0 pwl(0 0 {d_rise - half} 0 {d_rise + half} {vdd}
-+ {d_fall - half} {vdd} {d_fall + half} 0)
-vd_msff d_msff 0 pwl(0 0 {d_rise - half} 0 {d_rise + half} {vdd}
-+ {d_fall - half} {vdd} {d_fall + half} 0)
-vinv inv_in 0 pwl(0 0
-+ {clk_rise_settle_low - half} 0 {clk_rise_settle_low + half} {vdd}
-+ {clk_fall_settle_low - half} {vdd} {clk_fall_settle_low + half} 0
-+ {clk_rise_low - half} 0 {clk_rise_low + half} {vdd}
-+ {clk_fall_low - half} {vdd} {clk_fall_low + half} 0)
+vd d 0 pwl(0 0 {d_rise - half} 0 {d_rise + half} {vdd} {d_fall - half} {vdd} {d_fall + half} 0)
+vclk_dfxtp clk clk_dfxtp 0
+vclk_msff clk clk_msff 0
+vd_dfxtp d d_dfxtp 0
+vd_msff d d_msff 0
+vinv clk inv_in 0
 
 * CELLS
 xdfxtp clk_dfxtp d_dfxtp 0 0 vsupply vsupply q_dfxtp sky130_fd_sc_hd__dfxtp_1
 xmsff clk_msff d_msff 0 0 vsupply vsupply q_msff node_settle__msff_1
 
 * INVERTER AND ITS FOUR LOADS
+* The inverter's input follows the clock, and its charge is taken at the first measured clock cycle.
 xinv inv_in inv_out vsupply 0 min_inv
 xinv_load1 inv_out inv_load1 vsupply 0 min_inv
 xinv_load2 inv_out inv_load2 vsupply 0 min_inv
@@ -121,7 +110,7 @@ if q_dfxtp_high < vdd_level/2 | q_msff_high < vdd_level/2
 end
 
 * CHARGES
-* A source's current flows into its positive node, so the pin takes minus its integral.
+* A sensing source's current flows from its positive node into the pin.
 meas tran dfxtp_clk_rise_low integ i(vclk_dfxtp) from=$&a1 to=$&b1
 meas tran dfxtp_clk_fall_low integ i(vclk_dfxtp) from=$&a2 to=$&b2
 meas tran dfxtp_clk_rise_high integ i(vclk_dfxtp) from=$&a4 to=$&b4
@@ -139,11 +128,11 @@ meas tran inv_fall integ i(vinv) from=$&a2 to=$&b2
 
 * CAPACITANCES
 let swing = 2*vdd_level
-let dfxtp_clk_cap = (dfxtp_clk_fall_low - dfxtp_clk_rise_low + dfxtp_clk_fall_high - dfxtp_clk_rise_high)/(2*swing)
-let dfxtp_d_cap = (dfxtp_d_fall - dfxtp_d_rise)/swing
-let msff_clk_cap = (msff_clk_fall_low - msff_clk_rise_low + msff_clk_fall_high - msff_clk_rise_high)/(2*swing)
-let msff_d_cap = (msff_d_fall - msff_d_rise)/swing
-let min_inverter_cap = (inv_fall - inv_rise)/swing
+let dfxtp_clk_cap = (dfxtp_clk_rise_low - dfxtp_clk_fall_low + dfxtp_clk_rise_high - dfxtp_clk_fall_high)/(2*swing)
+let dfxtp_d_cap = (dfxtp_d_rise - dfxtp_d_fall)/swing
+let msff_clk_cap = (msff_clk_rise_low - msff_clk_fall_low + msff_clk_rise_high - msff_clk_fall_high)/(2*swing)
+let msff_d_cap = (msff_d_rise - msff_d_fall)/swing
+let min_inverter_cap = (inv_rise - inv_fall)/swing
 
 * RESULTS
 echo "dfxtp_clk_cap_direct = $&dfxtp_clk_cap"

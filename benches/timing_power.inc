@@ -115,11 +115,10 @@ meas tran i_d_drv avg i(vdrv_d) from=4.4n to=16.4n
 let power = -vdd_level*(i_dut + clk_share*i_clk_drv + d_share*i_d_drv)
 
 * DRIVER GAIN
-* Each of the four cycles from 4.4 ns is cut at settled times into a window around the falling
-* clock edge (4.4 to 5.9 ns) and one around the rising clock edge and the data edge just before
-* it (5.9 to 7.4 ns). The gain is the summed charge into the driver's load (pin and dummies) over
-* that into its input, each window's charge taken as its net, so that charge which flows back and
-* forth inside the cell while it switches is not counted.
+* Each of the four cycles from 4.4 ns is cut, where every node has settled, into a window around
+* the falling clock edge and one around the data edge and the rising clock edge. The gain is the
+* net charge into the driver's load (pin and dummies) over that into its input, summed over the
+* windows. Net charge leaves out what flows back and forth inside the cell while it switches.
 let clk_load_current = i(vclk_pin) + i(vclk_dum)
 let d_load_current = i(vd_pin) + i(vd_dum)
 let cycle = 0
