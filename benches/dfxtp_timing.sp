@@ -1,7 +1,9 @@
-sky130_fd_sc_hd__dfxtp_1 clock-to-Q, D-to-Q, driver gain and power at the reported offsets
+sky130_fd_sc_hd__dfxtp_1 clock-to-Q and D-to-Q at the reported offsets, driver gain and power
 .include $ROOT/build/study_bench/reported.spice
 .param clk_drv_scale = {dfxtp_clk_drv_scale}
 .param d_drv_scale = {dfxtp_d_drv_scale}
+.param rep_clk_cap = {dfxtp_clk_cap}
+.param rep_d_cap = {dfxtp_d_cap}
 .param clk_dummies = {dfxtp_clk_dummies}
 .param d_dummies = {dfxtp_d_dummies}
 .param rep_src_off_rise = {dfxtp_src_off_rise}

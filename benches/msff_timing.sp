@@ -1,7 +1,9 @@
-node_settle__msff_1 clock-to-Q, D-to-Q, driver gain and power at the reported offsets
+node_settle__msff_1 clock-to-Q and D-to-Q at the reported offsets, driver gain and power
 .include $ROOT/build/study_bench/reported.spice
 .param clk_drv_scale = {msff_clk_drv_scale}
 .param d_drv_scale = {msff_d_drv_scale}
+.param rep_clk_cap = {msff_clk_cap}
+.param rep_d_cap = {msff_d_cap}
 .param clk_dummies = {msff_clk_dummies}
 .param d_dummies = {msff_d_dummies}
 .param rep_src_off_rise = {msff_src_off_rise}

@@ -1,14 +1,20 @@
 * DATA SOURCE
-* With data_toggle = 1 the data pin rises rep_src_off_rise before the second clock edge, falls
-* rep_src_off_fall before the third, and so on at every edge. With data_toggle = 0 it stays low.
+* The pin rises data_lead_rise before the second clock edge, falls data_lead_fall before the
+* third, and repeats every two cycles. With data_toggle = 0 the pin stays at data_level.
 .param data_toggle = 1
-.param src_second = {data_toggle > 0.5 ? 0 : vdd}
-.param src_fall = {first_edge + period - rep_src_off_rise}
-.param src_rise = {first_edge + 2*period - rep_src_off_fall}
-vd_src d_src 0 pulse({vdd} {src_second} {src_fall - slew/2} {slew} {slew}
+.param data_level = 0
+.param data_lead_rise = {rep_src_off_rise}
+.param data_lead_fall = {rep_src_off_fall}
+.param src_idle = {data_toggle > 0.5 ? vdd : (data_level > 0.5 ? 0 : vdd)}
+.param src_active = {data_toggle > 0.5 ? 0 : src_idle}
+.param src_fall = {first_edge + period - data_lead_rise}
+.param src_rise = {first_edge + 2*period - data_lead_fall}
+vd_src d_src 0 pulse({src_idle} {src_active} {src_fall - slew/2} {slew} {slew}
 + {src_rise - src_fall - slew} {2*period})
 
 .csparam vdd_level = {vdd}
+.csparam period_length = {period}
+.csparam quarter_period = {period/4}
 .csparam rep_tcq_rise = {rep_tcq_rise}
 .csparam rep_tcq_fall = {rep_tcq_fall}
 .csparam rep_tdq_rise = {rep_tdq_rise}
@@ -20,6 +26,12 @@ vd_src d_src 0 pulse({vdd} {src_second} {src_fall - slew/2} {slew} {slew}
 .csparam rep_clk_dummies = {clk_dummies}
 .csparam rep_d_dummies = {d_dummies}
 
+* DRIVER SHARES
+* Driver power is split by the reported pin and minimum inverter capacitances, so both sides weigh
+* the drivers alike. The pin_cap bench checks those capacitances on its own.
+.csparam clk_share = {rep_clk_cap/(rep_clk_cap + clk_dummies*min_inverter_cap)}
+.csparam d_share = {rep_d_cap/(rep_d_cap + d_dummies*min_inverter_cap)}
+
 .control
 set num_threads=1
 
@@ -29,21 +41,13 @@ let tcq_rise = 0
 let tcq_fall = 0
 let tdq_rise = 0
 let tdq_fall = 0
-let clk_pin_cap = 0
-let clk_dummy_cap = 0
-let d_pin_cap = 0
-let d_dummy_cap = 0
-let clk_share = 0
-let d_share = 0
 let power = 0
+let power_stable_low = 0
+let power_stable_high = 0
 let power_stable = 0
-let cycle = 0
+let edge_time = 0
 let window_start = 0
 let window_end = 0
-let clk_load_charge = 0
-let clk_in_charge = 0
-let d_load_charge = 0
-let d_in_charge = 0
 let gain_clk = 0
 let gain_d = 0
 let reported = 0
@@ -59,11 +63,8 @@ if rep_d_dummies > 4.5
   quit 1
 end
 
-* ACTIVITY 100 %
-* Edges at 3.5 ns (data rising) and 6.5 ns (data falling) give clock-to-Q. Power is averaged over
-* the four whole cycles from 4.4 ns, after Q has settled and before the clock falls.
-alterparam data_toggle = 1
-reset
+* TIMING AT THE REPORTED OFFSETS
+* Clock edges at 3.5 ns (data rising) and 6.5 ns (data falling) give clock-to-Q and D-to-Q.
 tran 5p 16.5n
 meas tran q_low find v(q) at=3.4n
 meas tran q_high find v(q) at=4.7n
@@ -91,71 +92,84 @@ meas tran t_d_fall when v(d)=$&vhalf fall=1 from=5.6n to=7.4n
 let tdq_rise = t_q_rise - t_d_rise
 let tdq_fall = t_q_fall - t_d_fall
 
-* The driver energy is split by input capacitance, taken as the net charge of each branch of the
-* driver output over one rising and one falling edge. Integrating the absolute current instead
-* counts the charge that flows back and forth while the cell switches inside, about 40 % more.
-meas tran clk_pin_rise integ i(vclk_pin) from=3.2n to=4.4n
-meas tran clk_pin_fall integ i(vclk_pin) from=4.6n to=5.6n
-meas tran clk_dummy_rise integ i(vclk_dum) from=3.2n to=4.4n
-meas tran clk_dummy_fall integ i(vclk_dum) from=4.6n to=5.6n
-meas tran d_pin_rise integ i(vd_pin) from=2.8n to=4.4n
-meas tran d_pin_fall integ i(vd_pin) from=5.6n to=7.4n
-meas tran d_dummy_rise integ i(vd_dum) from=2.8n to=4.4n
-meas tran d_dummy_fall integ i(vd_dum) from=5.6n to=7.4n
-let clk_pin_cap = (clk_pin_rise - clk_pin_fall)/(2*vdd_level)
-let clk_dummy_cap = (clk_dummy_rise - clk_dummy_fall)/(2*vdd_level)
-let d_pin_cap = (d_pin_rise - d_pin_fall)/(2*vdd_level)
-let d_dummy_cap = (d_dummy_rise - d_dummy_fall)/(2*vdd_level)
-let clk_share = clk_pin_cap/(clk_pin_cap + clk_dummy_cap)
-let d_share = d_pin_cap/(d_pin_cap + d_dummy_cap)
+* ACTIVITY 100 %
+* Data changes a quarter period before every clock edge from 2.75 ns on, and Q must follow it at
+* each edge of the power window.
+alterparam data_lead_rise = $&quarter_period
+alterparam data_lead_fall = $&quarter_period
+reset
+tran 5p 16.5n
+meas tran q_cycle2 find v(q) at=4.7n
+meas tran q_cycle3 find v(q) at=7.7n
+meas tran q_cycle4 find v(q) at=10.7n
+meas tran q_cycle5 find v(q) at=13.7n
+if (q_cycle2 < vhalf) | (q_cycle4 < vhalf)
+  echo "Error: rising data a quarter period ahead of the clock was not captured"
+  quit 1
+end
+if (q_cycle3 > vhalf) | (q_cycle5 > vhalf)
+  echo "Error: falling data a quarter period ahead of the clock was not captured"
+  quit 1
+end
 
+* Each supply is averaged over the four cycles from 4.4 ns, where Q has settled and the clock is high.
 meas tran i_dut avg i(vdut) from=4.4n to=16.4n
 meas tran i_clk_drv avg i(vdrv_clk) from=4.4n to=16.4n
 meas tran i_d_drv avg i(vdrv_d) from=4.4n to=16.4n
 let power = -vdd_level*(i_dut + clk_share*i_clk_drv + d_share*i_d_drv)
 
 * DRIVER GAIN
-* Each of the four cycles from 4.4 ns is cut, where every node has settled, into a window around
-* the falling clock edge and one around the data edge and the rising clock edge. The gain is the
-* net charge into the driver's load (pin and dummies) over that into its input, summed over the
-* windows. Net charge leaves out what flows back and forth inside the cell while it switches.
+* Both gains are taken around the clock edge at 9.5 ns, whose data rose at 8.75 ns. Net charge
+* leaves out what flows back and forth inside the cell while it switches.
 let clk_load_current = i(vclk_pin) + i(vclk_dum)
 let d_load_current = i(vd_pin) + i(vd_dum)
-let cycle = 0
-while cycle < 4
-  let window_start = 4.4n + cycle*3n
-  let window_end = window_start + 1.5n
-  meas tran clk_load_fall integ clk_load_current from=$&window_start to=$&window_end
-  meas tran clk_in_fall integ i(vclk_src) from=$&window_start to=$&window_end
-  let window_start = window_end
-  let window_end = window_start + 1.5n
-  meas tran clk_load_rise integ clk_load_current from=$&window_start to=$&window_end
-  meas tran clk_in_rise integ i(vclk_src) from=$&window_start to=$&window_end
-  meas tran d_load_edge integ d_load_current from=$&window_start to=$&window_end
-  meas tran d_in_edge integ i(vd_src) from=$&window_start to=$&window_end
-  let clk_load_charge = clk_load_charge + abs(clk_load_fall) + abs(clk_load_rise)
-  let clk_in_charge = clk_in_charge + abs(clk_in_fall) + abs(clk_in_rise)
-  let d_load_charge = d_load_charge + abs(d_load_edge)
-  let d_in_charge = d_in_charge + abs(d_in_edge)
-  let cycle = cycle + 1
-end
-let gain_clk = clk_load_charge/clk_in_charge
-let gain_d = d_load_charge/d_in_charge
-
-* STABLE DATA
-* Data is held low. Held high, the dfxtp_1 figure moved by 0.1 %.
-alterparam data_toggle = 0
-reset
-tran 5p 16.5n
-meas tran q_stable find v(q) at=16.4n
-if q_stable > vhalf
-  echo "Error: Q did not hold the low level with stable data"
+meas tran t_edge when v(clk)=$&vhalf rise=1 from=9n to=10n
+let edge_time = t_edge
+let window_start = edge_time - period_length/8
+let window_end = edge_time + period_length/4
+meas tran clk_load_charge integ clk_load_current from=$&window_start to=$&window_end
+meas tran clk_in_charge integ i(vclk_src) from=$&window_start to=$&window_end
+let gain_clk = abs(clk_load_charge)/abs(clk_in_charge)
+let window_start = edge_time - 3*period_length/8
+let window_end = edge_time - period_length/8
+meas tran t_d_edge when v(d)=$&vhalf rise=1 from=$&window_start to=$&window_end
+if abs(edge_time - t_d_edge - quarter_period) > period_length/16
+  echo "Error: the data pin did not rise a quarter period ahead of the clock pin"
   quit 1
 end
-meas tran i_dut_stable avg i(vdut) from=4.4n to=16.4n
-meas tran i_clk_drv_stable avg i(vdrv_clk) from=4.4n to=16.4n
-meas tran i_d_drv_stable avg i(vdrv_d) from=4.4n to=16.4n
-let power_stable = -vdd_level*(i_dut_stable + clk_share*i_clk_drv_stable + d_share*i_d_drv_stable)
+meas tran d_load_charge integ d_load_current from=$&window_start to=$&window_end
+meas tran d_in_charge integ i(vd_src) from=$&window_start to=$&window_end
+let gain_d = abs(d_load_charge)/abs(d_in_charge)
+
+* STABLE DATA
+* Data is held low and then high, and the two powers are averaged.
+alterparam data_toggle = 0
+alterparam data_level = 0
+reset
+tran 5p 16.5n
+meas tran q_stable_low find v(q) at=16.4n
+if q_stable_low > vhalf
+  echo "Error: Q did not hold the low level with data held low"
+  quit 1
+end
+meas tran i_dut_low avg i(vdut) from=4.4n to=16.4n
+meas tran i_clk_drv_low avg i(vdrv_clk) from=4.4n to=16.4n
+meas tran i_d_drv_low avg i(vdrv_d) from=4.4n to=16.4n
+let power_stable_low = -vdd_level*(i_dut_low + clk_share*i_clk_drv_low + d_share*i_d_drv_low)
+
+alterparam data_level = 1
+reset
+tran 5p 16.5n
+meas tran q_stable_high find v(q) at=16.4n
+if q_stable_high < vhalf
+  echo "Error: Q did not hold the high level with data held high"
+  quit 1
+end
+meas tran i_dut_high avg i(vdut) from=4.4n to=16.4n
+meas tran i_clk_drv_high avg i(vdrv_clk) from=4.4n to=16.4n
+meas tran i_d_drv_high avg i(vdrv_d) from=4.4n to=16.4n
+let power_stable_high = -vdd_level*(i_dut_high + clk_share*i_clk_drv_high + d_share*i_d_drv_high)
+let power_stable = (power_stable_low + power_stable_high)/2
 
 * RESULTS
 echo "tcq_rise_direct = $&tcq_rise"
@@ -165,11 +179,9 @@ echo "tdq_fall_direct = $&tdq_fall"
 echo "gain_clk_direct = $&gain_clk"
 echo "gain_d_direct = $&gain_d"
 echo "power_direct = $&power"
+echo "power_stable_low_direct = $&power_stable_low"
+echo "power_stable_high_direct = $&power_stable_high"
 echo "power_stable_direct = $&power_stable"
-echo "clk_pin_cap = $&clk_pin_cap"
-echo "clk_dummy_cap = $&clk_dummy_cap"
-echo "d_pin_cap = $&d_pin_cap"
-echo "d_dummy_cap = $&d_dummy_cap"
 let reported = rep_tcq_rise
 let tolerance = max(0.05*abs(reported), 2p)
 let ratio = abs(tcq_rise - reported)/tolerance

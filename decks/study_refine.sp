@@ -1,5 +1,5 @@
-* study bench, golden-section search of minimum D-Q delay, clock-to-Q, power and driver gains
-*@ may_fail tq_r:cap_r tdq_r:cap_r tcq_r:cap_r tq_f:cap_f tdq_f:cap_f tcq_f:cap_f
+* study bench, minimum D-Q delay by golden section and parabola rounds, clock-to-Q, power and driver gains
+*@ may_fail tq_r:cap_r tdq_r:cap_r tcq_r:cap_r excess_r:cap_r tq_f:cap_f tdq_f:cap_f tcq_f:cap_f excess_f:cap_f
 *@ records {{refine_records}}
 
 {{models}}
@@ -57,7 +57,7 @@ vsense_clk_out clk_out clk 0
 * run and a level for held data. The control section sets them with alter
 * from vectors, which keeps the times in full precision and needs no reset.
 vdata d_src d_toggle PWL(0 {vdd} {t2 - slew/2} {vdd} {t2 + slew/2} 0 {t4 - slew/2} 0 {t4 + slew/2} {vdd})
-vtoggle d_toggle d_level PULSE(0 0 {t2 - period/2 - slew/2} {slew} {slew} {period - slew} {2*period})
+vtoggle d_toggle d_level PULSE(0 0 {t2 - period/4 - slew/2} {slew} {slew} {period - slew} {2*period})
 vhold d_level 0 DC 0
 vsense_d_in d_src d_in 0
 xdrv_d d_in d_out vpwr_d 0 drive_inv s={{d_scale}}
@@ -92,17 +92,18 @@ let close_f = t4_v + period_v/4
 let sample_f = t4_v + late_v
 let stop = sample_f + 20e-12
 
-* Driver gains come from the toggling run. The clock's is taken on edge 3,
-* with data steady. The data's spans the whole period around the data rise
-* before edge 4, so the charge the clock couples in on its fall and rise
-* cancels and a transmission-gate input swings its node fully, as it does in
-* the pin capacitance measurement.
-let clk_gain_from = t3_v - period_v/4
-let clk_gain_to = t3_v + period_v/4
-let d_gain_from = t4_v - 3*period_v/4
-let d_gain_to = t4_v + period_v/4
+* Driver gains come from the toggling run, where the D pin changes a quarter
+* period before every rising clock edge. Each is the net charge out of the
+* driver into its pin and dummies over the net charge the source drives into
+* it, in a window that holds one rising pin edge and starts and ends settled:
+* the D pin's rise before edge 4 with CLK low throughout, then edge 4 itself.
+let d_gain_from = t4_v - 3*period_v/8
+let d_gain_to = t4_v - period_v/8
+let clk_gain_from = t4_v - period_v/8
+let clk_gain_to = t4_v + period_v/4
 
-let power_from = t2_v - period_v/4
+* Whole cycles from a quiet point, after a data edge and before a clock edge
+let power_from = t2_v - period_v/8
 let power_to = power_from + {{power_cycles}}*period_v
 let power_stop = power_to + 20e-12
 
@@ -143,6 +144,55 @@ let best_off_r = {{bracket_mid_r}}
 let best_off_f = {{bracket_mid_f}}
 let best_step_r = 0
 let best_step_f = 0
+
+* PARABOLA STATE
+* Every vector the rounds use is made here, before the first transient, so
+* that it lives in the constant plot and survives "destroy all".
+let centre_r = 0
+let centre_f = 0
+let vertex_r = 0
+let vertex_f = 0
+let fitted_r = 0
+let fitted_f = 0
+let round = 1
+let count = 0
+let spacing = 0
+let step_limit = 0
+let point = 0
+let u = 0
+let shift_r = 0
+let shift_f = 0
+let excess_r = 0
+let excess_f = 0
+let n_r = 0
+let su_r = 0
+let su2_r = 0
+let su3_r = 0
+let su4_r = 0
+let sy_r = 0
+let suy_r = 0
+let su2y_r = 0
+let n_f = 0
+let su_f = 0
+let su2_f = 0
+let su3_f = 0
+let su4_f = 0
+let sy_f = 0
+let suy_f = 0
+let su2y_f = 0
+let least_r = 0
+let least_f = 0
+let least_shift_r = 0
+let least_shift_f = 0
+let low_u_r = 0
+let high_u_r = 0
+let low_u_f = 0
+let high_u_f = 0
+let cramer_b = 0
+let cramer_a = 0
+let vertex_u = 0
+let off_eval_r = 0
+let off_eval_f = 0
 
 let step = 1
 while step le {{golden_steps}}
@@ -254,13 +304,190 @@ while step le {{golden_steps}}
   let step = step + 1
 end
 
-* EVALUATION AT THE BEST POINTS
-let wave[2] = t2_v - best_off_r - slew_v/2
-let wave[4] = t2_v - best_off_r + slew_v/2
-let wave[6] = t4_v - best_off_f - slew_v/2
-let wave[8] = t4_v - best_off_f + slew_v/2
+* PARABOLA ROUNDS
+* Each round runs evenly spaced points around the last vertex, starting from
+* the golden-section best, and fits a least-squares parabola to the points
+* that captured. Points that did not capture take no part, and the
+* vertex is kept within the captured points. A round with fewer than three
+* captured points, or a curvature that is not positive, moves to its least
+* captured point, and one with none keeps its centre. Offsets and delays are
+* echoed relative to the golden-section best, which keeps them exact at six
+* printed digits.
+*
+* Near the minimum D-Q changes by less than 0.1 ps over 2 ps of offset. At
+* the golden section's 20 ps step limit it carries 0.1 to 0.4 ps of noise and
+* up to 1.2 ps of bias, and the D pin crossing moves by up to 1 ps, so
+* round 1 limits the step to 10 ps and round 2 and the evaluation to 5 ps.
+* At 5 ps both lie within 0.07 ps of a 2 ps limit.
+while round le 2
+  if round eq 1
+    let count = {{round1_points}}
+    let spacing = {{round1_spacing_ps}}*1e-12
+    let step_limit = 10e-12
+  else
+    let count = {{round2_points}}
+    let spacing = {{round2_spacing_ps}}*1e-12
+    let step_limit = 5e-12
+  end
+  let n_r = 0
+  let su_r = 0
+  let su2_r = 0
+  let su3_r = 0
+  let su4_r = 0
+  let sy_r = 0
+  let suy_r = 0
+  let su2y_r = 0
+  let n_f = 0
+  let su_f = 0
+  let su2_f = 0
+  let su3_f = 0
+  let su4_f = 0
+  let sy_f = 0
+  let suy_f = 0
+  let su2y_f = 0
+
+  let point = 0
+  while point lt count
+    let u = point - (count - 1)/2
+    let shift_r = centre_r + u*spacing
+    let shift_f = centre_f + u*spacing
+    let wave[2] = t2_v - best_off_r - shift_r - slew_v/2
+    let wave[4] = t2_v - best_off_r - shift_r + slew_v/2
+    let wave[6] = t4_v - best_off_f - shift_f - slew_v/2
+    let wave[8] = t4_v - best_off_f - shift_f + slew_v/2
+    alter @vdata[pwl] = wave
+    tran 2p $&stop 0 $&step_limit
+
+    meas tran q_before_r find v(q) at=$&open_r
+    meas tran q_after_r find v(q) at=$&sample_r
+    meas tran q_before_f find v(q) at=$&open_f
+    meas tran q_after_f find v(q) at=$&sample_f
+    let cap_r = (q_before_r lt vhalf)*(q_after_r gt vhalf)
+    let cap_f = (q_before_f gt vhalf)*(q_after_f lt vhalf)
+
+    meas tran td_r when v(d)=$&vin_rise rise=1 from=$&open_r to=$&close_r
+    meas tran tq_r when v(q)=$&vout_rise rise=1 from=$&open_r to=$&sample_r
+    meas tran td_f when v(d)=$&vin_fall fall=1 from=$&open_f to=$&close_f
+    meas tran tq_f when v(q)=$&vout_fall fall=1 from=$&open_f to=$&sample_f
+
+    * SUMS
+    * Offsets enter the sums as u, the point's place on the stencil.
+    set excess_r_text = ""
+    if cap_r
+      let excess_r = tq_r - td_r - best_r
+      set excess_r_text = "$&excess_r"
+      if n_r eq 0
+        let least_r = excess_r
+        let least_shift_r = shift_r
+        let low_u_r = u
+      end
+      if excess_r lt least_r
+        let least_r = excess_r
+        let least_shift_r = shift_r
+      end
+      let high_u_r = u
+      let n_r = n_r + 1
+      let su_r = su_r + u
+      let su2_r = su2_r + u^2
+      let su3_r = su3_r + u^3
+      let su4_r = su4_r + u^4
+      let sy_r = sy_r + excess_r
+      let suy_r = suy_r + u*excess_r
+      let su2y_r = su2y_r + u^2*excess_r
+    end
+    set excess_f_text = ""
+    if cap_f
+      let excess_f = tq_f - td_f - best_f
+      set excess_f_text = "$&excess_f"
+      if n_f eq 0
+        let least_f = excess_f
+        let least_shift_f = shift_f
+        let low_u_f = u
+      end
+      if excess_f lt least_f
+        let least_f = excess_f
+        let least_shift_f = shift_f
+      end
+      let high_u_f = u
+      let n_f = n_f + 1
+      let su_f = su_f + u
+      let su2_f = su2_f + u^2
+      let su3_f = su3_f + u^3
+      let su4_f = su4_f + u^4
+      let sy_f = sy_f + excess_f
+      let suy_f = suy_f + u*excess_f
+      let su2y_f = su2y_f + u^2*excess_f
+    end
+
+    echo "NS point=$&point round=$&round shift_r=$&shift_r excess_r=$excess_r_text cap_r=$&cap_r shift_f=$&shift_f excess_f=$excess_f_text cap_f=$&cap_f"
+    destroy all
+    let point = point + 1
+  end
+
+  * FIT
+  * Cramer's rule on the normal equations of y = c + b u + a u^2. Their
+  * determinant is positive for three or more distinct points and cancels
+  * from the vertex, so only the numerators of b and a are formed.
+
+  * rising data
+  let fitted_r = 0
+  let vertex_r = centre_r
+  if n_r gt 0
+    let vertex_r = least_shift_r
+  end
+  if n_r ge 3
+    let cramer_b = n_r*(suy_r*su4_r - su3_r*su2y_r) - sy_r*(su_r*su4_r - su3_r*su2_r) + su2_r*(su_r*su2y_r - suy_r*su2_r)
+    let cramer_a = n_r*(su2_r*su2y_r - suy_r*su3_r) - su_r*(su_r*su2y_r - suy_r*su2_r) + sy_r*(su_r*su3_r - su2_r*su2_r)
+    if cramer_a gt 0
+      let vertex_u = -cramer_b/(2*cramer_a)
+      if vertex_u lt low_u_r
+        let vertex_u = low_u_r
+      end
+      if vertex_u gt high_u_r
+        let vertex_u = high_u_r
+      end
+      let vertex_r = centre_r + vertex_u*spacing
+      let fitted_r = 1
+    end
+  end
+
+  * falling data
+  let fitted_f = 0
+  let vertex_f = centre_f
+  if n_f gt 0
+    let vertex_f = least_shift_f
+  end
+  if n_f ge 3
+    let cramer_b = n_f*(suy_f*su4_f - su3_f*su2y_f) - sy_f*(su_f*su4_f - su3_f*su2_f) + su2_f*(su_f*su2y_f - suy_f*su2_f)
+    let cramer_a = n_f*(su2_f*su2y_f - suy_f*su3_f) - su_f*(su_f*su2y_f - suy_f*su2_f) + sy_f*(su_f*su3_f - su2_f*su2_f)
+    if cramer_a gt 0
+      let vertex_u = -cramer_b/(2*cramer_a)
+      if vertex_u lt low_u_f
+        let vertex_u = low_u_f
+      end
+      if vertex_u gt high_u_f
+        let vertex_u = high_u_f
+      end
+      let vertex_f = centre_f + vertex_u*spacing
+      let fitted_f = 1
+    end
+  end
+
+  echo "NS round=$&round vertex_r=$&vertex_r fitted_r=$&fitted_r vertex_f=$&vertex_f fitted_f=$&fitted_f"
+  let centre_r = vertex_r
+  let centre_f = vertex_f
+  let round = round + 1
+end
+
+* EVALUATION AT THE LAST VERTEX
+let off_eval_r = best_off_r + vertex_r
+let off_eval_f = best_off_f + vertex_f
+let wave[2] = t2_v - off_eval_r - slew_v/2
+let wave[4] = t2_v - off_eval_r + slew_v/2
+let wave[6] = t4_v - off_eval_f - slew_v/2
+let wave[8] = t4_v - off_eval_f + slew_v/2
 alter @vdata[pwl] = wave
-tran 2p $&stop 0 20p
+tran 2p $&stop 0 5p
 
 meas tran q_before_r find v(q) at=$&open_r
 meas tran q_after_r find v(q) at=$&sample_r
@@ -295,7 +522,7 @@ if cap_f
   set tcq_f_text = "$&tcq_f"
 end
 
-echo "NS final=1 best_step_r=$&best_step_r off_r=$&best_off_r setup_r=$&setup_r tdq_r=$tdq_r_text tcq_r=$tcq_r_text cap_r=$&cap_r best_step_f=$&best_step_f off_f=$&best_off_f setup_f=$&setup_f tdq_f=$tdq_f_text tcq_f=$tcq_f_text cap_f=$&cap_f"
+echo "NS final=1 best_step_r=$&best_step_r off_r=$&off_eval_r shift_r=$&vertex_r setup_r=$&setup_r tdq_r=$tdq_r_text tcq_r=$tcq_r_text cap_r=$&cap_r best_step_f=$&best_step_f off_f=$&off_eval_f shift_f=$&vertex_f setup_f=$&setup_f tdq_f=$tdq_f_text tcq_f=$tcq_f_text cap_f=$&cap_f"
 destroy all
 
 * POWER
@@ -308,7 +535,7 @@ alter @vdata[pwl] = wave
 let toggle = vector(7)
 let toggle[0] = vdd_v
 let toggle[1] = 0
-let toggle[2] = t2_v - period_v/2 - slew_v/2
+let toggle[2] = t2_v - period_v/4 - slew_v/2
 let toggle[3] = slew_v
 let toggle[4] = slew_v
 let toggle[5] = period_v - slew_v
@@ -329,7 +556,9 @@ while run lt 3
   end
   alter @vtoggle[pulse] = toggle
   alter @vhold[dc] = held
-  tran 2p $&power_stop 0 20p
+  * A 20 ps step limit read the driver gains 2 % low against a 2 ps limit,
+  * and 5 ps reads them within 0.1 %.
+  tran 2p $&power_stop 0 5p
 
   meas tran i_unit avg i(vdut) from=$&power_from to=$&power_to
   meas tran i_clk avg i(vdrv_clk) from=$&power_from to=$&power_to

@@ -50,7 +50,7 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - A job is one whole search inside one process's ``.control`` loop, and the renderer
        includes the section's model files directly (about 1 s).
      - ``node-settle plan --count`` (model loads and transients per stage), printed in CI. The
-       ring, sweep and refine jobs run 16, 24 and 18 transients. The input-capacitance job of each
+       ring, sweep and refine jobs run 16, 24 and 20 transients. The input-capacitance job of each
        cell is the exception: one transient carrying every edge it measures, about 1 s of model
        load for 0.3 s of simulation, because the sweep cannot be rendered before its drivers are
        sized.

@@ -43,7 +43,7 @@ struct BenchConfig {
   double sweep_first_ps = 400;
   double sweep_last_ps = -60;
   int sweep_points = 24;
-  int golden_steps = 14;
+  int golden_steps = 8;
   int power_cycles = 4;
 };
 

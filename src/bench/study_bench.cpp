@@ -109,11 +109,56 @@ fit::GoldenResult replay_edge(const std::vector<spice::Record>& records, int ste
   return replay;
 }
 
-EdgeFigures evaluate_edge(const spice::Record& final_record, const fit::GoldenResult& replay, int steps,
-                          const std::string& edge) {
+// PARABOLA ROUNDS
+// Offsets and delays of the rounds are echoed relative to the golden-section best.
+std::vector<fit::ParabolaRound> read_rounds(const std::vector<spice::Record>& records, std::size_t first,
+                                            const std::string& edge) {
+  std::vector<fit::ParabolaRound> rounds;
+  std::size_t index = first;
+  for (std::size_t k = 0; k < parabola_rounds.size(); ++k) {
+    const double number = static_cast<double>(k + 1);
+    fit::ParabolaRound round;
+    for (int j = 0; j < parabola_rounds[k].points; ++j) {
+      const auto& record = records[index++];
+      const auto what = "parabola round " + std::to_string(k + 1) + " point " + std::to_string(j + 1);
+      require_key(record, "round", number, what);
+      require_key(record, "point", j, what);
+      fit::ParabolaPoint point;
+      point.x = record.at("shift_" + edge);
+      point.captured = record.captured("cap_" + edge);
+      if (point.captured) point.y = record.at("excess_" + edge);
+      round.points.push_back(point);
+    }
+    const auto& record = records[index++];
+    const auto what = "parabola round " + std::to_string(k + 1) + " result";
+    require_key(record, "round", number, what);
+    if (record.values.count("point")) throw BenchError(what + ": a point record stands where the result belongs");
+    const double fitted = record.at("fitted_" + edge);
+    if (fitted != 0 && fitted != 1)
+      throw BenchError(what + ": fitted_" + edge + " is " + text(fitted) + ", not 0 or 1");
+    round.fitted = fitted == 1;
+    round.vertex = record.at("vertex_" + edge);
+    rounds.push_back(round);
+  }
+  return rounds;
+}
+
+std::size_t round_records() {
+  std::size_t count = 0;
+  for (const auto& shape : parabola_rounds) count += static_cast<std::size_t>(shape.points) + 1;
+  return count;
+}
+
+// Printed values agree when they differ by no more than the rounding of the
+// numbers they were made from, half a unit in the sixth digit.
+bool agrees(double echoed, double exact, double scale) {
+  constexpr double printed_rounding = 5.000001e-6;
+  return std::abs(echoed - exact) <= printed_rounding * (std::abs(echoed) + std::abs(scale)) + 1e-300;
+}
+
+EdgeFigures evaluate_edge(const std::vector<spice::Record>& records, const spice::Record& final_record,
+                          const fit::GoldenResult& replay, int steps, const std::string& edge) {
   const std::string name = edge == "r" ? "rising data" : "falling data";
-  if (!final_record.captured("cap_" + edge))
-    throw BenchError(name + ": the evaluation at the best offset did not capture");
 
   // The deck's own best step, which may differ from the replay's only by a tie.
   const double step = final_record.at("best_step_" + edge);
@@ -125,18 +170,32 @@ EdgeFigures evaluate_edge(const spice::Record& final_record, const fit::GoldenRe
       (chosen.score != least.score && !fit::printed_tie(chosen.score, least.score)))
     throw BenchError(name + ": best step " + text(step) + " scores " + text(chosen.score) + ", but step " +
                      std::to_string(replay.best + 1) + " scores " + text(least.score));
-  if (!fit::same_printed(final_record.at("off_" + edge), chosen.probe))
-    throw BenchError(name + ": the evaluation ran at " + text(final_record.at("off_" + edge)) +
-                     " s, not at the best probe " + text(chosen.probe) + " s");
+
+  // ROUNDS FROM THE BEST STEP
+  const auto rounds = read_rounds(records, static_cast<std::size_t>(steps), edge);
+  try {
+    fit::replay_rounds(0, std::vector<fit::RoundShape>(parabola_rounds.begin(), parabola_rounds.end()), rounds);
+  } catch (const fit::ParabolaError& error) {
+    throw BenchError(name + ": " + error.what());
+  }
+
+  // EVALUATION AT THE LAST VERTEX
+  const double shift = final_record.at("shift_" + edge);
+  if (shift != rounds.back().vertex)
+    throw BenchError(name + ": the evaluation ran " + text(shift) + " s from the best step, not at the last vertex " +
+                     text(rounds.back().vertex) + " s");
+  const double offset = chosen.probe + shift;
+  if (!agrees(final_record.at("off_" + edge), offset, chosen.probe))
+    throw BenchError(name + ": the evaluation ran at " + text(final_record.at("off_" + edge)) + " s, not at " +
+                     text(offset) + " s");
+  if (!final_record.captured("cap_" + edge))
+    throw BenchError(name + ": the evaluation at the last vertex did not capture");
 
   EdgeFigures figures;
-  figures.src_offset_s = chosen.probe;
+  figures.src_offset_s = offset;
   figures.setup_s = final_record.at("setup_" + edge);
   figures.tcq_s = positive(final_record, "tcq_" + edge);
   figures.tdq_s = positive(final_record, "tdq_" + edge);
-  if (figures.tdq_s != chosen.score && !fit::printed_tie(figures.tdq_s, chosen.score))
-    throw BenchError(name + ": the evaluation gives D-Q " + text(figures.tdq_s) + " s where its search step gave " +
-                     text(chosen.score) + " s");
   return figures;
 }
 
@@ -188,8 +247,17 @@ std::string load_lines(const std::string& cell, int copies) {
 // COUNTS
 int sweep_transients(const Config& config) { return config.bench.sweep_points; }
 
-// Golden-section steps, the evaluation and three power runs.
-int refine_transients(const Config& config) { return config.bench.golden_steps + 4; }
+// Golden-section steps, parabola points, the evaluation and three power runs.
+int refine_transients(const Config& config) {
+  int points = 0;
+  for (const auto& shape : parabola_rounds) points += shape.points;
+  return config.bench.golden_steps + points + 4;
+}
+
+// Each parabola round adds its result to its points' records.
+int refine_records(const Config& config) {
+  return config.bench.golden_steps + static_cast<int>(round_records()) + 4;
+}
 
 double pdp(double power_w, double tdq_s) { return power_w * tdq_s; }
 double edp(double power_w, double tdq_s) { return power_w * tdq_s * tdq_s; }
@@ -273,7 +341,12 @@ engine::Job plan_refine(const Config& config, const Corner& corner, const CellEn
   }
   job.values["golden_steps"] = std::to_string(bench.golden_steps);
   job.values["power_cycles"] = std::to_string(bench.power_cycles);
-  job.values["refine_records"] = std::to_string(bench.golden_steps + 4);
+  job.values["refine_records"] = std::to_string(refine_records(config));
+  for (std::size_t k = 0; k < parabola_rounds.size(); ++k) {
+    const auto round = "round" + std::to_string(k + 1);
+    job.values[round + "_points"] = std::to_string(parabola_rounds[k].points);
+    job.values[round + "_spacing_ps"] = spice::format_number(parabola_rounds[k].spacing * 1e12);
+  }
   return job;
 }
 
@@ -281,24 +354,26 @@ BenchFigures read_refine(const engine::JobResult& result, const Config& config, 
                          const DriverSize& clk, const DriverSize& d) {
   const int steps = config.bench.golden_steps;
   const auto& records = result.records;
-  if (records.size() != static_cast<std::size_t>(steps) + 4)
-    throw BenchError("refine: expected " + std::to_string(steps + 4) + " records, found " +
+  const auto expected = static_cast<std::size_t>(refine_records(config));
+  if (records.size() != expected)
+    throw BenchError("refine: expected " + std::to_string(expected) + " records, found " +
                      std::to_string(records.size()));
 
   // SEARCH AND EVALUATION
   const auto rise = replay_edge(records, steps, "r");
   const auto fall = replay_edge(records, steps, "f");
-  const auto& final_record = records[steps];
+  const std::size_t evaluation = static_cast<std::size_t>(steps) + round_records();
+  const auto& final_record = records[evaluation];
   require_key(final_record, "final", 1, "evaluation record");
 
   BenchFigures figures;
-  figures.rise = evaluate_edge(final_record, rise, steps, "r");
-  figures.fall = evaluate_edge(final_record, fall, steps, "f");
+  figures.rise = evaluate_edge(records, final_record, rise, steps, "r");
+  figures.fall = evaluate_edge(records, final_record, fall, steps, "f");
 
   // POWER
-  const auto& toggling = records[steps + 1];
-  const auto& held_low = records[steps + 2];
-  const auto& held_high = records[steps + 3];
+  const auto& toggling = records[evaluation + 1];
+  const auto& held_low = records[evaluation + 2];
+  const auto& held_high = records[evaluation + 3];
   require_key(toggling, "power", 0, "toggling power record");
   require_key(toggling, "activity", 1, "toggling power record");
   require_key(held_low, "power", 1, "D=0 power record");

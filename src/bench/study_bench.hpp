@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -8,6 +9,7 @@
 #include "config.hpp"
 #include "engine/job.hpp"
 #include "fit/min_dq.hpp"
+#include "fit/parabola.hpp"
 #include "liberty/kit_header.hpp"
 #include "spice/parser.hpp"
 
@@ -40,6 +42,10 @@ struct BenchFigures {
   std::vector<spice::Record> steps;
 };
 
+// Points and spacing (s) of the parabola rounds that follow the golden-section
+// search. The refine deck runs exactly two.
+inline constexpr std::array<fit::RoundShape, 2> parabola_rounds{{{5, 2.5e-12}, {3, 1.5e-12}}};
+
 struct SweepResult {
   std::vector<fit::SweepPoint> rise, fall;
   std::vector<spice::Record> points;
@@ -60,6 +66,7 @@ BenchFigures read_refine(const engine::JobResult& result, const Config& config, 
 
 int sweep_transients(const Config& config);
 int refine_transients(const Config& config);
+int refine_records(const Config& config);
 
 double pdp(double power_w, double tdq_s);
 double edp(double power_w, double tdq_s);

@@ -80,7 +80,7 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       }
     }
 
-    // GOLDEN-SECTION REFINEMENT, CLOCK-TO-Q AND POWER
+    // GOLDEN SECTION AND PARABOLA ROUNDS, CLOCK-TO-Q AND POWER
     auto refine_results = run_stage("refine", refine_jobs, options, result);
     for (std::size_t k = 0; k < refined.size(); ++k) {
       auto& cell = study.cells[refined[k]];

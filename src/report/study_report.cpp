@@ -72,10 +72,12 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
   md << "The method is the study's (sections 3 and 4): drivers at the ring's P/N ratio sized for an electrical "
      << "gain of " << format_fixed(config.bench.gain, 0) << " by measured input capacitance, "
      << config.bench.load_copies << " load copies on Q, a " << format_fixed(config.bench.period_ns, 1)
-     << " ns clock and 100 % data activity. Setup is the D to CLK offset at the pins at minimum D-Q delay. "
+     << " ns clock and 100 % data activity. Setup is the D to CLK offset at the pins at minimum D-Q delay, found by "
+     << "a coarse sweep, a golden-section search and two least-squares parabola rounds. "
      << "Times are at the kit header's thresholds (" << format_fixed(study.header.input_threshold_pct_rise, 0)
      << " % of the supply). Power is the unit's supply plus the share of each driver's supply that its pin "
-     << "takes of the driver's load, averaged over whole cycles.\n";
+     << "takes of the driver's load, averaged over whole cycles while the D pin changes a quarter period before "
+     << "every clock edge.\n";
 
   Table csv({{"corner"}, {"cell"}, {"tag"}, {"view"}, {"figure"}, {"edge"}, {"value"}, {"unit"}});
   auto csv_row = [&csv](const std::string& corner, const bench::CellStudy& cell, const std::string& figure,

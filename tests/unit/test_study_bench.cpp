@@ -12,6 +12,7 @@
 #include "bench/study_bench.hpp"
 #include "engine/pool.hpp"
 #include "fit/golden.hpp"
+#include "fit/parabola.hpp"
 #include "spice/template.hpp"
 
 using namespace ns;
@@ -59,6 +60,29 @@ std::function<double(double)> delay(double minimum_ps, double at_ps, double clif
   };
 }
 
+// Parabola rounds as the deck runs them from a golden-section best: offsets
+// and delays relative to that best, each round around the last vertex.
+struct Rounds {
+  std::vector<std::vector<fit::ParabolaPoint>> points;
+  std::vector<fit::ParabolaFit> fits;
+};
+
+Rounds run_rounds(const std::function<double(double)>& f, const fit::GoldenStep& best) {
+  Rounds rounds;
+  double centre = 0;
+  for (const auto& shape : bench::parabola_rounds) {
+    std::vector<fit::ParabolaPoint> points;
+    for (const double shift : fit::stencil(centre, shape.points, shape.spacing)) {
+      const double value = f(best.probe + shift);
+      points.push_back({shift, !std::isinf(value), std::isinf(value) ? 0 : value - best.score});
+    }
+    rounds.fits.push_back(fit::fit_parabola(points));
+    rounds.points.push_back(points);
+    centre = rounds.fits.back().vertex;
+  }
+  return rounds;
+}
+
 // A refine log as the deck echoes it, for two synthetic edges.
 std::string refine_text(int steps, const std::function<double(double)>& rise,
                         const std::function<double(double)>& fall) {
@@ -76,14 +100,36 @@ std::string refine_text(int steps, const std::function<double(double)>& rise,
             " low_f=" + printed(b.low) + " high_f=" + printed(b.high) + " off_f=" + printed(b.probe) +
             " tdq_f=" + score(b.score) + " cap_f=" + cap(b.score) + "\n";
   }
+
   const auto& best_r = r.steps[r.best];
   const auto& best_f = f.steps[f.best];
-  text += "NS final=1 best_step_r=" + std::to_string(r.best + 1) + " off_r=" + printed(best_r.probe) +
-          " setup_r=" + printed(best_r.probe) + " tdq_r=" + printed(best_r.score) + " tcq_r=" +
-          printed(best_r.score - best_r.probe) + " cap_r=1 best_step_f=" + std::to_string(f.best + 1) +
-          " off_f=" + printed(best_f.probe) + " setup_f=" + printed(best_f.probe) + " tdq_f=" +
-          printed(best_f.score) + " tcq_f=" + printed(best_f.score - best_f.probe) +
-          " cap_f=1\n";
+  const auto rounds_r = run_rounds(rise, best_r);
+  const auto rounds_f = run_rounds(fall, best_f);
+  auto excess = [](const fit::ParabolaPoint& p) { return p.captured ? printed(p.y) : std::string(); };
+  for (std::size_t k = 0; k < bench::parabola_rounds.size(); ++k) {
+    const auto round = std::to_string(k + 1);
+    for (std::size_t j = 0; j < rounds_r.points[k].size(); ++j) {
+      const auto& a = rounds_r.points[k][j];
+      const auto& b = rounds_f.points[k][j];
+      text += "NS point=" + std::to_string(j) + " round=" + round + " shift_r=" + printed(a.x) + " excess_r=" +
+              excess(a) + " cap_r=" + (a.captured ? "1" : "0") + " shift_f=" + printed(b.x) + " excess_f=" +
+              excess(b) + " cap_f=" + (b.captured ? "1" : "0") + "\n";
+    }
+    const auto& a = rounds_r.fits[k];
+    const auto& b = rounds_f.fits[k];
+    text += "NS round=" + round + " vertex_r=" + printed(a.vertex) + " fitted_r=" + (a.fitted ? "1" : "0") +
+            " vertex_f=" + printed(b.vertex) + " fitted_f=" + (b.fitted ? "1" : "0") + "\n";
+  }
+
+  const double shift_r = rounds_r.fits.back().vertex;
+  const double shift_f = rounds_f.fits.back().vertex;
+  const double off_r = best_r.probe + shift_r;
+  const double off_f = best_f.probe + shift_f;
+  text += "NS final=1 best_step_r=" + std::to_string(r.best + 1) + " off_r=" + printed(off_r) + " shift_r=" +
+          printed(shift_r) + " setup_r=" + printed(off_r) + " tdq_r=" + printed(rise(off_r)) + " tcq_r=" +
+          printed(rise(off_r) - off_r) + " cap_r=1 best_step_f=" + std::to_string(f.best + 1) + " off_f=" +
+          printed(off_f) + " shift_f=" + printed(shift_f) + " setup_f=" + printed(off_f) + " tdq_f=" +
+          printed(fall(off_f)) + " tcq_f=" + printed(fall(off_f) - off_f) + " cap_f=1\n";
   text += "NS power=0 activity=1 p_unit=3E-05 p_clk=8E-06 p_d=4E-06 p_load=1E-04 p_dummy=4E-06 q_clk_in=-3E-15"
           " q_clk_load=1.2E-14 q_d_in=-2.9E-15 q_d_load=1.16E-14 gain_clk=4 gain_d=4\n";
   text += "NS power=1 activity=0 d_held=0 p_unit=1.4E-05 p_clk=8E-06 p_d=2E-12 p_load=5E-05 p_dummy=3E-06\n";
@@ -97,6 +143,15 @@ std::string without(std::string text, const std::string& token) {
   const auto at = text.find(token);
   EXPECT_NE(at, std::string::npos) << token;
   return text.erase(at, token.size());
+}
+
+// The text with one value replaced in the first line that starts with `line`.
+std::string with_value(std::string text, const std::string& line, const std::string& key, const std::string& value) {
+  const auto start = text.find(line);
+  EXPECT_NE(start, std::string::npos) << line;
+  const auto at = text.find(" " + key + "=", start) + key.size() + 2;
+  const auto end = text.find_first_of(" \n", at);
+  return text.replace(at, end - at, value);
 }
 
 }  // namespace
@@ -126,7 +181,7 @@ TEST(StudyBench, RefineReadsSearchEvaluationAndPower) {
   EXPECT_NEAR(figures.power_stable_w, 16.5 * uW, 1e-12);
   EXPECT_NEAR(figures.power_clk_driver_w, 8 * uW, 1e-12);
   EXPECT_NEAR(figures.power_load_w, 100 * uW, 1e-12);
-  EXPECT_EQ(figures.steps.size(), static_cast<std::size_t>(config.bench.golden_steps + 4));
+  EXPECT_EQ(figures.steps.size(), static_cast<std::size_t>(config.bench.golden_steps + 14));
 }
 
 TEST(StudyBench, WorseEdgeInBothOrders) {
@@ -170,9 +225,37 @@ TEST(StudyBench, RefineEvaluationMustCapture) {
                bench::BenchError);
 }
 
-TEST(StudyBench, RefineFromRealRun) {
-  // dfxtp_1 extracted, tt 1.8 V, ratio 2.0, drivers sized from charges measured outside the flow.
+TEST(StudyBench, RefineRoundsMustFollowTheirPoints) {
   Config config = bench_config();
+  const auto text = refine_text(config.bench.golden_steps, delay(460, 80, 65), delay(500, 82, 70));
+  ASSERT_NO_THROW(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies));
+
+  // A vertex 0.1 ps away from the fit of its round.
+  const auto round = records(text).records.at(config.bench.golden_steps + 9);
+  ASSERT_EQ(round.at("round"), 2);
+  const auto moved = with_value(text, "NS round=2 ", "vertex_r", printed(round.at("vertex_r") + 0.1 * ps));
+  EXPECT_THROW(bench::read_refine(records(moved), config, unit_caps, three_dummies, three_dummies),
+               bench::BenchError);
+
+  // The evaluation away from the last vertex, and a fitted flag that is not 0 or 1.
+  const auto elsewhere = with_value(text, "NS final=1 ", "shift_f", "1E-12");
+  EXPECT_THROW(bench::read_refine(records(elsewhere), config, unit_caps, three_dummies, three_dummies),
+               bench::BenchError);
+  const auto flag = with_value(text, "NS round=1 ", "fitted_f", "2");
+  EXPECT_THROW(bench::read_refine(records(flag), config, unit_caps, three_dummies, three_dummies),
+               bench::BenchError);
+
+  // Point records out of order.
+  const auto order = with_value(text, "NS point=1 round=1 ", "point", "2");
+  EXPECT_THROW(bench::read_refine(records(order), config, unit_caps, three_dummies, three_dummies),
+               bench::BenchError);
+}
+
+TEST(StudyBench, RefineFromRealRun) {
+  // dfxtp_1 extracted, tt 1.8 V, ratio 2.0, drivers sized from charges measured outside the flow,
+  // 8 golden-section steps.
+  Config config = bench_config();
+  config.bench.golden_steps = 8;
   const bench::PinCaps caps{2.03729 * fF, 1.82946 * fF, 1.54188 * fF};
   const bench::DriverSize clk{1.080, 3, 6.66 * fF, 4.0, 0.69};
   const bench::DriverSize d{1.047, 3, 6.45 * fF, 4.0, 0.72};
@@ -250,8 +333,10 @@ TEST(StudyBench, TemplatesRenderWithTheirRecordCounts) {
   const auto refine = bench::plan_refine(config, corner, cell, header, 2.0, three_dummies, three_dummies, bracket,
                                          bracket);
   const auto refine_deck = engine::render_job(refine);
-  EXPECT_EQ(spice::read_directives(refine_deck).records, config.bench.golden_steps + 4);
-  EXPECT_EQ(refine.transients, config.bench.golden_steps + 4);
+  EXPECT_EQ(spice::read_directives(refine_deck).records, config.bench.golden_steps + 14);
+  EXPECT_EQ(refine.transients, config.bench.golden_steps + 12);
+  EXPECT_EQ(refine.values.at("round1_points"), "5");
+  EXPECT_EQ(refine.values.at("round2_spacing_ps"), "1.5");
   EXPECT_NE(refine_deck.find("xdummy_clk3 clk"), std::string::npos);
 
   // Bracket ends go out at six digits, so the deck's echo returns them exactly.
