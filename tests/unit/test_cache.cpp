@@ -8,7 +8,7 @@
 #include <fstream>
 #include <optional>
 
-#include "temp_dir.hpp"
+#include "support.hpp"
 #include "engine/cache.hpp"
 
 namespace fs = std::filesystem;

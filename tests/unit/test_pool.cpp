@@ -10,7 +10,7 @@
 #include <stdexcept>
 #include <thread>
 
-#include "temp_dir.hpp"
+#include "support.hpp"
 #include "engine/pool.hpp"
 #include "spice/ngspice.hpp"
 #include "spice/template.hpp"

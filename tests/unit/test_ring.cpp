@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <algorithm>
 #include <cstdio>
 #include <cstdlib>
@@ -14,16 +16,6 @@
 using namespace ns;
 
 namespace {
-
-const std::filesystem::path cases = std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "tests/cases";
-
-engine::JobResult read_case(const std::string& name) {
-  std::ifstream in(cases / name);
-  EXPECT_TRUE(in) << name;
-  std::ostringstream text;
-  text << in.rdbuf();
-  return {spice::read_records(text.str()), false};
-}
 
 Config ring_config(double ratio_low, double ratio_high) {
   Config config;
@@ -87,7 +79,7 @@ liberty::KitHeader hd_thresholds() {
 // RECORDS OF A REAL RUN
 
 TEST(Ring, ReadsTheTtRun) {
-  const auto ring = bench::read_ring(read_case("ring_tt_025C_1v80.txt"), ring_config(1.0, 4.0));
+  const auto ring = bench::read_ring(read_records_case("ring_tt_025C_1v80.txt"), ring_config(1.0, 4.0));
   EXPECT_DOUBLE_EQ(ring.ratio, 3.83118);
   EXPECT_DOUBLE_EQ(ring.trise_s, 7.174e-11);
   EXPECT_DOUBLE_EQ(ring.stage_delay_s, 8.75439e-10 / 10);
@@ -95,7 +87,7 @@ TEST(Ring, ReadsTheTtRun) {
 }
 
 TEST(Ring, RejectsAnAlteredStep) {
-  auto result = read_case("ring_tt_025C_1v80.txt");
+  auto result = read_records_case("ring_tt_025C_1v80.txt");
   auto& step = result.records[6].values;   // step 5 keeps the other half of step 4
   const auto& previous = result.records[5].values;
   const double width = *step["hi"] - *step["lo"];
@@ -109,19 +101,19 @@ TEST(Ring, RejectsAnAlteredStep) {
 }
 
 TEST(Ring, RejectsAMissingRecord) {
-  auto result = read_case("ring_tt_025C_1v80.txt");
+  auto result = read_records_case("ring_tt_025C_1v80.txt");
   result.records.erase(result.records.begin() + 8);
   EXPECT_NE(ring_failure(result, ring_config(1.0, 4.0)).find("expected 15 records"), std::string::npos);
 }
 
 TEST(Ring, RejectsAMissingKey) {
-  auto result = read_case("ring_tt_025C_1v80.txt");
+  auto result = read_records_case("ring_tt_025C_1v80.txt");
   result.records.back().values.erase("period");
   EXPECT_THROW(bench::read_ring(result, ring_config(1.0, 4.0)), spice::ParseError);
 }
 
 TEST(Ring, RejectsAnotherBracket) {
-  const auto message = ring_failure(read_case("ring_tt_025C_1v80.txt"), ring_config(1.0, 4.5));
+  const auto message = ring_failure(read_records_case("ring_tt_025C_1v80.txt"), ring_config(1.0, 4.5));
   EXPECT_NE(message.find("high end"), std::string::npos) << message;
 }
 

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -14,13 +16,6 @@ namespace {
 
 constexpr double fF = 1e-15;
 
-engine::JobResult read_case(const std::string& name) {
-  std::ifstream in(std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "tests/cases" / name);
-  EXPECT_TRUE(in) << name;
-  std::ostringstream text;
-  text << in.rdbuf();
-  return {spice::read_records(text.str()), false};
-}
 
 engine::JobResult caps_record(const std::string& d_rise, const std::string& d_fall) {
   return {spice::read_records("NS d_rise=" + d_rise + " d_fall=" + d_fall +
@@ -95,7 +90,7 @@ TEST(CountedDriverPower, HandCalculation) {
 // INPUT CAPACITANCE
 
 TEST(InputCap, ReadsTheDfxtpRun) {
-  const auto caps = bench::read_input_cap(read_case("input_cap_dfxtp_tt_025C_1v80.txt"));
+  const auto caps = bench::read_input_cap(read_records_case("input_cap_dfxtp_tt_025C_1v80.txt"));
   EXPECT_DOUBLE_EQ(caps.d_f, 0.5 * (1.82699e-15 + 1.82688e-15));
   EXPECT_DOUBLE_EQ(caps.clk_rise_f, 0.5 * (2.03488e-15 + 2.0349e-15));
   EXPECT_DOUBLE_EQ(caps.clk_f, 0.25 * (2.03488e-15 + 2.03463e-15 + 2.0349e-15 + 2.03463e-15));

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -30,13 +32,6 @@ std::string printed(double value) {
   return buffer;
 }
 
-engine::JobResult read_case(const std::string& name) {
-  std::ifstream in(std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "tests/cases" / name);
-  EXPECT_TRUE(in) << name;
-  std::ostringstream text;
-  text << in.rdbuf();
-  return {spice::read_records(text.str()), false};
-}
 
 Config bench_config() {
   Config config;
@@ -259,7 +254,7 @@ TEST(StudyBench, RefineFromRealRun) {
   const bench::PinCaps caps{2.03729 * fF, 1.82946 * fF, 1.54188 * fF};
   const bench::DriverSize clk{1.080, 3, 6.66 * fF, 4.0, 0.69};
   const bench::DriverSize d{1.047, 3, 6.45 * fF, 4.0, 0.72};
-  const auto figures = bench::read_refine(read_case("study_refine_dfxtp.txt"), config, caps, clk, d);
+  const auto figures = bench::read_refine(read_records_case("study_refine_dfxtp.txt"), config, caps, clk, d);
   EXPECT_GT(figures.rise.src_offset_s, 60 * ps);
   EXPECT_LT(figures.rise.src_offset_s, 100 * ps);
   EXPECT_GT(figures.rise.tdq_s, figures.rise.tcq_s);
@@ -270,7 +265,7 @@ TEST(StudyBench, RefineFromRealRun) {
 
 // SWEEP
 TEST(StudyBench, SweepFromRealRunBracketsCliff) {
-  const auto sweep = bench::read_sweep(read_case("study_sweep_dfxtp.txt"));
+  const auto sweep = bench::read_sweep(read_records_case("study_sweep_dfxtp.txt"));
   ASSERT_EQ(sweep.rise.size(), 24u);
   const auto rise = fit::choose_bracket(sweep.rise);
   const auto fall = fit::choose_bracket(sweep.fall);
@@ -283,7 +278,7 @@ TEST(StudyBench, SweepFromRealRunBracketsCliff) {
 
 TEST(StudyBench, SweepFromRealRunBoundedByCliff) {
   // The MSFF's falling data captures at -20 ps and not at -40 ps.
-  const auto sweep = bench::read_sweep(read_case("study_sweep_msff.txt"));
+  const auto sweep = bench::read_sweep(read_records_case("study_sweep_msff.txt"));
   const auto fall = fit::choose_bracket(sweep.fall);
   EXPECT_NEAR(fall.low_s, -40 * ps, 1e-18);
   EXPECT_NEAR(fall.mid_s, -20 * ps, 1e-18);

@@ -4,7 +4,12 @@
 #include <unistd.h>
 
 #include <filesystem>
+#include <fstream>
+#include <sstream>
 #include <string>
+
+#include "engine/job.hpp"
+#include "spice/parser.hpp"
 
 // A folder of its own for each test, removed afterwards.
 struct TempDir {
@@ -18,3 +23,12 @@ struct TempDir {
   }
   ~TempDir() { std::filesystem::remove_all(path); }
 };
+
+// The records of a recorded run in tests/cases, as the pool would return them.
+inline ns::engine::JobResult read_records_case(const std::string& name) {
+  std::ifstream in(std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "tests/cases" / name);
+  EXPECT_TRUE(in) << name;
+  std::ostringstream text;
+  text << in.rdbuf();
+  return {ns::spice::read_records(text.str()), false};
+}
