@@ -52,7 +52,9 @@ RunInfo describe_run(int argc, char** argv, int workers) {
   for (int i = 0; i < argc; ++i) info.command += (i ? " " : "") + std::string(argv[i]);
   info.commit = command_output("git rev-parse --short HEAD 2>/dev/null");
   if (info.commit.empty()) info.commit = "no commit";
-  else if (!command_output("git status --porcelain --untracked-files=no 2>/dev/null").empty()) info.commit += "+changes";
+  // The reports themselves are rewritten by every run, so they do not count as changes.
+  else if (!command_output("git status --porcelain --untracked-files=no -- . ':!reports' 2>/dev/null").empty())
+    info.commit += "+changes";
   std::time_t now = std::time(nullptr);
   char stamp[32];
   std::strftime(stamp, sizeof stamp, "%Y-%m-%d %H:%M UTC", std::gmtime(&now));
@@ -74,8 +76,12 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
     jobs += stage.jobs;
     hits += stage.cache_hits;
   }
-  md << "It ran " << jobs - hits << " of its " << jobs << " ngspice jobs and took the other " << hits
-     << " from the cache, where earlier runs of the identical decks and model files left them.\n\n";
+  if (hits == 0) {
+    md << "It ran all " << jobs << " of its ngspice jobs.\n\n";
+  } else {
+    md << "It ran " << jobs - hits << " of its " << jobs << " ngspice jobs and took the other " << hits
+       << " from the cache, where earlier runs of the identical decks and model files left them.\n\n";
+  }
   md << "The method is the study's (sections 3 and 4): drivers at the ring's P/N ratio sized for an electrical "
      << "gain of " << format_fixed(config.bench.gain, 0) << " by measured input capacitance, "
      << config.bench.load_copies << " load copies on Q, a " << format_fixed(config.bench.period_ns, 1)
