@@ -2,11 +2,11 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <stdexcept>
 
 #include "bench/sizing.hpp"
 #include "fit/bisect.hpp"
+#include "fit/printed.hpp"
 #include "spice/kit.hpp"
 #include "spice/template.hpp"
 
@@ -17,12 +17,6 @@ namespace {
 // Records printed through $& carry six significant digits.
 constexpr double printed_digits = 1e-5;
 
-std::string text(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%g", value);
-  return buffer;
-}
-
 // CHECKS
 
 void check_ring(const RingConfig& ring, double ratio_low, double ratio_high) {
@@ -31,22 +25,22 @@ void check_ring(const RingConfig& ring, double ratio_low, double ratio_high) {
   if (ring.fanout < 1) throw ConfigError("ring: fanout must be at least 1, not " + std::to_string(ring.fanout));
   if (!(ring.total_width_um > 0)) throw ConfigError("ring: total_width_um must be positive");
   if (!(ratio_low > 0 && ratio_low <= ratio_high))
-    throw ConfigError("ring: the ratio bracket [" + text(ratio_low) + ", " + text(ratio_high) + "] is empty");
+    throw ConfigError("ring: the ratio bracket [" + fit::message_number(ratio_low) + ", " + fit::message_number(ratio_high) + "] is empty");
 
   // Wn is least at the high end of the bracket and Wp at the low end.
   const double n_width = ring.total_width_um / (1 + ratio_high);
   const double p_width = ring.total_width_um * ratio_low / (1 + ratio_low);
   if (n_width < min_width_um)
-    throw ConfigError("ring: ratio " + text(ratio_high) + " gives Wn " + text(n_width) + " um, below the kit's " +
-                      text(min_width_um) + " um");
+    throw ConfigError("ring: ratio " + fit::message_number(ratio_high) + " gives Wn " + fit::message_number(n_width) + " um, below the kit's " +
+                      fit::message_number(min_width_um) + " um");
   if (p_width < min_width_um)
-    throw ConfigError("ring: ratio " + text(ratio_low) + " gives Wp " + text(p_width) + " um, below the kit's " +
-                      text(min_width_um) + " um");
+    throw ConfigError("ring: ratio " + fit::message_number(ratio_low) + " gives Wp " + fit::message_number(p_width) + " um, below the kit's " +
+                      fit::message_number(min_width_um) + " um");
 }
 
 void require_near(double value, double expected, double tolerance, const std::string& what) {
   if (!(std::abs(value - expected) <= tolerance))
-    throw fit::BisectionError("ring: " + what + " is " + text(value) + ", expected " + text(expected));
+    throw fit::BisectionError("ring: " + what + " is " + fit::message_number(value) + ", expected " + fit::message_number(expected));
 }
 
 // Step numbers, positive times and a skew that matches them.
@@ -59,15 +53,15 @@ void check_records(const std::vector<spice::Record>& records, std::size_t expect
     const auto& record = records[k];
     const double step = k < 2 ? 0 : static_cast<double>(k - 1);
     if (record.at("step") != step)
-      throw fit::BisectionError("ring: record " + std::to_string(k + 1) + " is step " + text(record.at("step")) +
-                                ", expected " + text(step));
+      throw fit::BisectionError("ring: record " + std::to_string(k + 1) + " is step " + fit::message_number(record.at("step")) +
+                                ", expected " + fit::message_number(step));
     const double trise = record.at("trise");
     const double tfall = record.at("tfall");
     const double period = record.at("period");
     if (!(trise > 0 && tfall > 0 && period > 0))
-      throw fit::BisectionError("ring: step " + text(step) + " has a time that is not positive");
+      throw fit::BisectionError("ring: step " + fit::message_number(step) + " has a time that is not positive");
     require_near(record.at("skew"), trise - tfall, printed_digits * (trise + tfall),
-                 "t_rise - t_fall at step " + text(step));
+                 "t_rise - t_fall at step " + fit::message_number(step));
   }
 }
 
@@ -135,7 +129,7 @@ engine::Job plan_ring(const Config& config, const Corner& corner, const liberty:
   const auto& ring = config.ring;
   check_ring(ring, ring.ratio_low, ring.ratio_high);
   if (ring.ratio_low == ring.ratio_high)
-    throw ConfigError("ring: the ratio bracket [" + text(ring.ratio_low) + ", " + text(ring.ratio_high) +
+    throw ConfigError("ring: the ratio bracket [" + fit::message_number(ring.ratio_low) + ", " + fit::message_number(ring.ratio_high) +
                       "] is empty");
   if (ring.steps < 1) throw ConfigError("ring: steps must be at least 1, not " + std::to_string(ring.steps));
   return ring_job(config, corner, header, ring.ratio_low, ring.ratio_high, ring.steps, ring_transients(config));

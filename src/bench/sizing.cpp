@@ -1,12 +1,12 @@
-#include "bench/netlist.hpp"
 #include "bench/sizing.hpp"
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <stdexcept>
 #include <string>
 
+#include "bench/netlist.hpp"
+#include "fit/printed.hpp"
 #include "spice/kit.hpp"
 #include "spice/template.hpp"
 
@@ -22,24 +22,18 @@ constexpr double charge_mismatch = 0.01;
 // Cmin short of the target does not get one dummy more.
 constexpr double count_guard = 1e-9;
 
-std::string text(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%g", value);
-  return buffer;
-}
-
 double positive(const spice::Record& record, const std::string& key) {
   const double value = record.at(key);
   if (!std::isfinite(value) || value <= 0)
-    throw std::runtime_error("input capacitance " + key + " = " + text(value) + " F is not positive");
+    throw std::runtime_error("input capacitance " + key + " = " + fit::message_number(value) + " F is not positive");
   return value;
 }
 
 void require_settled(const std::string& what, double rise, double fall) {
   const double mean = 0.5 * (rise + fall);
   if (std::abs(rise - fall) > charge_mismatch * mean) {
-    throw std::runtime_error("input capacitance of " + what + ": rise " + text(rise) + " F and fall " +
-                             text(fall) + " F differ by more than " + text(100 * charge_mismatch) +
+    throw std::runtime_error("input capacitance of " + what + ": rise " + fit::message_number(rise) + " F and fall " +
+                             fit::message_number(fall) + " F differ by more than " + fit::message_number(100 * charge_mismatch) +
                              " %, so the charge window did not settle");
   }
 }
@@ -51,11 +45,11 @@ void require_settled(const std::string& what, double rise, double fall) {
 engine::Job plan_input_cap(const Config& config, const Corner& corner, const CellEntry& cell,
                            const liberty::KitHeader&, double ratio, double time_scale) {
   if (!std::isfinite(ratio) || ratio < 1) {
-    throw std::invalid_argument("P/N ratio " + text(ratio) + " gives a minimum inverter with Wp below " +
-                                text(min_width_um) + " um");
+    throw std::invalid_argument("P/N ratio " + fit::message_number(ratio) + " gives a minimum inverter with Wp below " +
+                                fit::message_number(min_width_um) + " um");
   }
   if (!std::isfinite(time_scale) || time_scale <= 0)
-    throw std::invalid_argument("time scale " + text(time_scale) + " is not positive");
+    throw std::invalid_argument("time scale " + fit::message_number(time_scale) + " is not positive");
 
   engine::Job job;
   job.stage = "sizing";
@@ -113,12 +107,12 @@ int input_cap_transients(const Config&) { return 1; }
 
 DriverSize size_driver(double pin_cap_f, double min_inverter_cap_f, double gain) {
   if (!std::isfinite(pin_cap_f) || pin_cap_f <= 0)
-    throw std::invalid_argument("pin capacitance " + text(pin_cap_f) + " F is not positive");
+    throw std::invalid_argument("pin capacitance " + fit::message_number(pin_cap_f) + " F is not positive");
   if (!std::isfinite(min_inverter_cap_f) || min_inverter_cap_f <= 0)
-    throw std::invalid_argument("minimum inverter capacitance " + text(min_inverter_cap_f) +
+    throw std::invalid_argument("minimum inverter capacitance " + fit::message_number(min_inverter_cap_f) +
                                 " F is not positive");
   if (!std::isfinite(gain) || gain <= 0)
-    throw std::invalid_argument("driver gain " + text(gain) + " is not positive");
+    throw std::invalid_argument("driver gain " + fit::message_number(gain) + " is not positive");
 
   const double shortfall = gain - pin_cap_f / min_inverter_cap_f;
   const int dummies = std::max(0, static_cast<int>(std::ceil(shortfall - count_guard)));
@@ -134,11 +128,11 @@ DriverSize size_driver(double pin_cap_f, double min_inverter_cap_f, double gain)
 
 double counted_driver_power(double driver_power_w, double pin_cap_f, double dummy_cap_f) {
   if (!std::isfinite(driver_power_w))
-    throw std::invalid_argument("driver power " + text(driver_power_w) + " W is not a number");
+    throw std::invalid_argument("driver power " + fit::message_number(driver_power_w) + " W is not a number");
   if (!std::isfinite(pin_cap_f) || pin_cap_f <= 0)
-    throw std::invalid_argument("pin capacitance " + text(pin_cap_f) + " F is not positive");
+    throw std::invalid_argument("pin capacitance " + fit::message_number(pin_cap_f) + " F is not positive");
   if (!std::isfinite(dummy_cap_f) || dummy_cap_f < 0)
-    throw std::invalid_argument("dummy capacitance " + text(dummy_cap_f) + " F is negative");
+    throw std::invalid_argument("dummy capacitance " + fit::message_number(dummy_cap_f) + " F is negative");
   return driver_power_w * pin_cap_f / (pin_cap_f + dummy_cap_f);
 }
 

@@ -1,4 +1,3 @@
-#include "bench/netlist.hpp"
 #include "bench/study_bench.hpp"
 
 #include <algorithm>
@@ -8,7 +7,9 @@
 #include <filesystem>
 #include <limits>
 
+#include "bench/netlist.hpp"
 #include "fit/golden.hpp"
+#include "fit/printed.hpp"
 #include "spice/kit.hpp"
 #include "spice/template.hpp"
 
@@ -17,12 +18,6 @@ namespace ns::bench {
 namespace {
 
 constexpr double infinity = std::numeric_limits<double>::infinity();
-
-std::string text(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
 
 // The value as ngspice's $& prints it, read back.
 double printed(double value) {
@@ -40,10 +35,10 @@ void check_bench(const BenchConfig& bench) {
 
 void check_drivers(double ratio, const DriverSize& clk, const DriverSize& d) {
   if (!(std::isfinite(ratio) && ratio >= 1))
-    throw BenchError("P/N ratio " + text(ratio) + " gives a driver PMOS below " + text(min_width_um) + " um");
+    throw BenchError("P/N ratio " + fit::message_number(ratio) + " gives a driver PMOS below " + fit::message_number(min_width_um) + " um");
   for (const auto* size : {&clk, &d}) {
     if (!(std::isfinite(size->scale) && size->scale >= 1))
-      throw BenchError("driver scale " + text(size->scale) + " is below the minimum inverter");
+      throw BenchError("driver scale " + fit::message_number(size->scale) + " is below the minimum inverter");
     if (size->dummies < 0) throw BenchError("driver dummy count is negative");
   }
 }
@@ -78,13 +73,13 @@ spice::ValueMap bench_values(const Config& config, const Corner& corner, const C
 
 double positive(const spice::Record& record, const std::string& key) {
   const double value = record.at(key);
-  if (!(std::isfinite(value) && value > 0)) throw BenchError(key + " is " + text(value) + ", not positive");
+  if (!(std::isfinite(value) && value > 0)) throw BenchError(key + " is " + fit::message_number(value) + ", not positive");
   return value;
 }
 
 void require_key(const spice::Record& record, const std::string& key, double expected, const std::string& what) {
   if (record.at(key) != expected)
-    throw BenchError(what + ": " + key + " is " + text(record.at(key)) + ", expected " + text(expected));
+    throw BenchError(what + ": " + key + " is " + fit::message_number(record.at(key)) + ", expected " + fit::message_number(expected));
 }
 
 // EDGE REPLAY
@@ -135,7 +130,7 @@ std::vector<fit::ParabolaRound> read_rounds(const std::vector<spice::Record>& re
     if (record.values.count("point")) throw BenchError(what + ": a point record stands where the result belongs");
     const double fitted = record.at("fitted_" + edge);
     if (fitted != 0 && fitted != 1)
-      throw BenchError(what + ": fitted_" + edge + " is " + text(fitted) + ", not 0 or 1");
+      throw BenchError(what + ": fitted_" + edge + " is " + fit::message_number(fitted) + ", not 0 or 1");
     round.fitted = fitted == 1;
     round.vertex = record.at("vertex_" + edge);
     rounds.push_back(round);
@@ -152,7 +147,7 @@ std::size_t round_records() {
 // Printed values agree when they differ by no more than the rounding of the
 // numbers they were made from, half a unit in the sixth digit.
 bool agrees(double echoed, double exact, double scale) {
-  constexpr double printed_rounding = 5.000001e-6;
+  using fit::printed_rounding;
   return std::abs(echoed - exact) <= printed_rounding * (std::abs(echoed) + std::abs(scale)) + 1e-300;
 }
 
@@ -163,13 +158,13 @@ EdgeFigures evaluate_edge(const std::vector<spice::Record>& records, const spice
   // The deck's own best step, which may differ from the replay's only by a tie.
   const double step = final_record.at("best_step_" + edge);
   if (!(step >= 1 && step <= steps && step == std::floor(step)))
-    throw BenchError(name + ": best step " + text(step) + " is not one of the " + std::to_string(steps));
+    throw BenchError(name + ": best step " + fit::message_number(step) + " is not one of the " + std::to_string(steps));
   const auto& chosen = replay.steps[static_cast<std::size_t>(step) - 1];
   const auto& least = replay.steps[replay.best];
   if (!std::isfinite(chosen.score) ||
       (chosen.score != least.score && !fit::printed_tie(chosen.score, least.score)))
-    throw BenchError(name + ": best step " + text(step) + " scores " + text(chosen.score) + ", but step " +
-                     std::to_string(replay.best + 1) + " scores " + text(least.score));
+    throw BenchError(name + ": best step " + fit::message_number(step) + " scores " + fit::message_number(chosen.score) + ", but step " +
+                     std::to_string(replay.best + 1) + " scores " + fit::message_number(least.score));
 
   // ROUNDS FROM THE BEST STEP
   const auto rounds = read_rounds(records, static_cast<std::size_t>(steps), edge);
@@ -182,12 +177,12 @@ EdgeFigures evaluate_edge(const std::vector<spice::Record>& records, const spice
   // EVALUATION AT THE LAST VERTEX
   const double shift = final_record.at("shift_" + edge);
   if (shift != rounds.back().vertex)
-    throw BenchError(name + ": the evaluation ran " + text(shift) + " s from the best step, not at the last vertex " +
-                     text(rounds.back().vertex) + " s");
+    throw BenchError(name + ": the evaluation ran " + fit::message_number(shift) + " s from the best step, not at the last vertex " +
+                     fit::message_number(rounds.back().vertex) + " s");
   const double offset = chosen.probe + shift;
   if (!agrees(final_record.at("off_" + edge), offset, chosen.probe))
-    throw BenchError(name + ": the evaluation ran at " + text(final_record.at("off_" + edge)) + " s, not at " +
-                     text(offset) + " s");
+    throw BenchError(name + ": the evaluation ran at " + fit::message_number(final_record.at("off_" + edge)) + " s, not at " +
+                     fit::message_number(offset) + " s");
   if (!final_record.captured("cap_" + edge))
     throw BenchError(name + ": the evaluation at the last vertex did not capture");
 
@@ -274,7 +269,7 @@ engine::Job plan_sweep(const Config& config, const Corner& corner, const CellEnt
   // the deck's windows look for them.
   const double reach_ps = std::max(std::abs(bench.sweep_first_ps), std::abs(bench.sweep_last_ps));
   if (reach_ps + bench.source_slew_ps > bench.period_ns * 1e3 / 4)
-    throw ConfigError("bench: a sweep offset of " + text(reach_ps) +
+    throw ConfigError("bench: a sweep offset of " + fit::message_number(reach_ps) +
                       " ps leaves the quarter period around the clock edge");
 
   engine::Job job;
@@ -333,7 +328,7 @@ engine::Job plan_refine(const Config& config, const Corner& corner, const CellEn
     const double mid = printed(bracket.mid_s);
     const double high = printed(bracket.high_s);
     if (!(low < mid && mid < high))
-      throw BenchError("bracket " + text(bracket.low_s) + ", " + text(bracket.mid_s) + ", " + text(bracket.high_s) +
+      throw BenchError("bracket " + fit::message_number(bracket.low_s) + ", " + fit::message_number(bracket.mid_s) + ", " + fit::message_number(bracket.high_s) +
                        " s is not ordered at six digits");
     job.values["bracket_low_" + edge] = spice::format_number(low);
     job.values["bracket_mid_" + edge] = spice::format_number(mid);

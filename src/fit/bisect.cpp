@@ -1,19 +1,14 @@
 #include "fit/bisect.hpp"
 
+#include "fit/printed.hpp"
+
 #include <cmath>
-#include <cstdio>
 
 namespace ns::fit {
 
 namespace {
 
-std::string text(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%g", value);
-  return buffer;
-}
-
-std::string interval(double lo, double hi) { return "[" + text(lo) + ", " + text(hi) + "]"; }
+std::string interval(double lo, double hi) { return "[" + message_number(lo) + ", " + message_number(hi) + "]"; }
 
 void require_finite(double value, const std::string& what) {
   if (!std::isfinite(value)) throw BisectionError(what + " is not a finite number");
@@ -30,11 +25,11 @@ Bracket halve(const Bracket& bracket, double x, double value) {
 
 void require_sign_change(double lo, double hi, double value_lo, double value_hi,
                          const BisectionNames& names) {
-  require_finite(value_lo, names.value + " at " + names.variable + " " + text(lo));
-  require_finite(value_hi, names.value + " at " + names.variable + " " + text(hi));
+  require_finite(value_lo, names.value + " at " + names.variable + " " + message_number(lo));
+  require_finite(value_hi, names.value + " at " + names.variable + " " + message_number(hi));
   if (value_lo * value_hi > 0) {
     throw BisectionError("no sign change of " + names.value + " between " + names.variable + " " +
-                         text(lo) + " and " + text(hi));
+                         message_number(lo) + " and " + message_number(hi));
   }
 }
 
@@ -52,7 +47,7 @@ BisectionResult bisect(const std::function<double(double)>& f, double lo, double
   for (int k = 0; k < steps; ++k) {
     const double x = 0.5 * (result.bracket.lo + result.bracket.hi);
     const double value = f(x);
-    require_finite(value, names.value + " at " + names.variable + " " + text(x));
+    require_finite(value, names.value + " at " + names.variable + " " + message_number(x));
     result.steps.push_back({result.bracket.lo, result.bracket.hi, x, value});
     result.bracket = halve(result.bracket, x, value);
   }
@@ -88,8 +83,8 @@ Bracket check_bisection(double lo, double hi, double value_lo, double value_hi,
                              " is not the starting bracket " + interval(lo, hi));
       }
       throw BisectionError(label + "bracket " + interval(step.lo, step.hi) + " of width " +
-                           text(width) + " is not half the previous one (" +
-                           text(2 * expected_width) + ")");
+                           message_number(width) + " is not half the previous one (" +
+                           message_number(2 * expected_width) + ")");
     }
 
     // KEPT HALF
@@ -100,14 +95,14 @@ Bracket check_bisection(double lo, double hi, double value_lo, double value_hi,
       }
       const auto& previous = steps[k - 1];
       throw BisectionError(label + "bracket " + interval(step.lo, step.hi) + " was kept, but " +
-                           names.value + " = " + text(previous.value) + " at " + names.variable +
-                           " " + text(previous.x) + " keeps " + interval(replay.lo, replay.hi));
+                           names.value + " = " + message_number(previous.value) + " at " + names.variable +
+                           " " + message_number(previous.x) + " keeps " + interval(replay.lo, replay.hi));
     }
 
     // MIDPOINT
     const double mid = 0.5 * (replay.lo + replay.hi);
     if (step.x < step.lo - tolerance || step.x > step.hi + tolerance || !near(step.x, mid, tolerance)) {
-      throw BisectionError(label + names.variable + " " + text(step.x) +
+      throw BisectionError(label + names.variable + " " + message_number(step.x) +
                            " is not the midpoint of " + interval(step.lo, step.hi));
     }
 

@@ -1,22 +1,13 @@
 #include "fit/golden.hpp"
 
+#include "fit/printed.hpp"
+
 #include <cmath>
-#include <cstdio>
 #include <string>
 
 namespace ns::fit {
 
 namespace {
-
-// Half a unit in the sixth significant digit, with a little room for the
-// decimal conversion itself.
-constexpr double printed_rounding = 5.000001e-6;
-
-std::string text(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.9g", value);
-  return buffer;
-}
 
 void update_best(GoldenResult& result) {
   const auto& last = result.steps.back();
@@ -44,7 +35,7 @@ bool printed_tie(double a, double b) {
 // SEARCH STATE
 GoldenSearch::GoldenSearch(double low, double high) : low_(low), high_(high) {
   if (!(std::isfinite(low) && std::isfinite(high) && low < high))
-    throw GoldenError("golden-section bracket [" + text(low) + ", " + text(high) + "] is empty");
+    throw GoldenError("golden-section bracket [" + message_number(low) + ", " + message_number(high) + "] is empty");
   const double ratio = golden_ratio();
   c_ = high_ - ratio * (high_ - low_);
   d_ = low_ + ratio * (high_ - low_);
@@ -138,14 +129,14 @@ GoldenResult replay_golden(double low, double high, const std::vector<GoldenStep
         search.shrink(other);
       } else {
         const auto expected = search.candidate(rule);
-        throw GoldenError(where + "bracket [" + text(seen.low) + ", " + text(seen.high) + "] probe " +
-                          text(seen.probe) + " does not follow; the scores give [" + text(expected.low) + ", " +
-                          text(expected.high) + "] probe " + text(expected.probe));
+        throw GoldenError(where + "bracket [" + message_number(seen.low) + ", " + message_number(seen.high) + "] probe " +
+                          message_number(seen.probe) + " does not follow; the scores give [" + message_number(expected.low) + ", " +
+                          message_number(expected.high) + "] probe " + message_number(expected.probe));
       }
     } else if (!matches({search.low(), search.high(), search.probe()})) {
-      throw GoldenError(where + "bracket [" + text(seen.low) + ", " + text(seen.high) + "] probe " +
-                        text(seen.probe) + " does not follow; expected [" + text(search.low()) + ", " +
-                        text(search.high()) + "] probe " + text(search.probe()));
+      throw GoldenError(where + "bracket [" + message_number(seen.low) + ", " + message_number(seen.high) + "] probe " +
+                        message_number(seen.probe) + " does not follow; expected [" + message_number(search.low()) + ", " +
+                        message_number(search.high()) + "] probe " + message_number(search.probe()));
     }
 
     if (std::isnan(seen.score)) throw GoldenError(where + "score is not a number");

@@ -4,26 +4,16 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <string>
 
 #include "fit/golden.hpp"
+#include "fit/printed.hpp"
 
 namespace ns::fit {
 
 namespace {
 
-// Half a unit in the sixth significant digit, with a little room for the
-// decimal conversion itself.
-constexpr double printed_rounding = 5.000001e-6;
-
 double rounding(double value) { return printed_rounding * std::abs(value); }
-
-std::string text(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.9g", value);
-  return buffer;
-}
 
 struct Solution {
   bool fitted = false;
@@ -78,7 +68,7 @@ void check_points(const std::vector<ParabolaPoint>& points) {
   for (const auto& point : points) {
     if (!std::isfinite(point.x)) throw ParabolaError("a point has no finite offset");
     if (point.captured && !std::isfinite(point.y))
-      throw ParabolaError("the captured point at " + text(point.x) + " has no finite value");
+      throw ParabolaError("the captured point at " + message_number(point.x) + " has no finite value");
     captured += point.captured ? 1 : 0;
   }
   if (captured == 0) throw ParabolaError("no point captured");
@@ -86,7 +76,7 @@ void check_points(const std::vector<ParabolaPoint>& points) {
   auto offsets = points;
   std::sort(offsets.begin(), offsets.end(), [](const auto& a, const auto& b) { return a.x < b.x; });
   for (std::size_t i = 1; i < offsets.size(); ++i)
-    if (offsets[i].x == offsets[i - 1].x) throw ParabolaError("two points share the offset " + text(offsets[i].x));
+    if (offsets[i].x == offsets[i - 1].x) throw ParabolaError("two points share the offset " + message_number(offsets[i].x));
 }
 
 bool near(double echoed, double expected, double slack) {
@@ -129,7 +119,7 @@ ParabolaFit fit_parabola(const std::vector<ParabolaPoint>& points) {
 
 std::vector<double> stencil(double centre, int count, double spacing) {
   if (count < 1) throw ParabolaError("a round needs at least one point, not " + std::to_string(count));
-  if (!(std::isfinite(spacing) && spacing > 0)) throw ParabolaError("spacing " + text(spacing) + " is not positive");
+  if (!(std::isfinite(spacing) && spacing > 0)) throw ParabolaError("spacing " + message_number(spacing) + " is not positive");
   if (!std::isfinite(centre)) throw ParabolaError("the centre is not finite");
   std::vector<double> offsets;
   for (int j = 0; j < count; ++j) offsets.push_back(centre + (j - 0.5 * (count - 1)) * spacing);
@@ -158,20 +148,20 @@ std::vector<ParabolaFit> replay_rounds(double start, const std::vector<RoundShap
     const auto offsets = stencil(centre, shape.points, shape.spacing);
     for (std::size_t j = 0; j < offsets.size(); ++j)
       if (!near(round.points[j].x, offsets[j], rounding(centre)))
-        throw ParabolaError(where + "point " + std::to_string(j + 1) + " lies at " + text(round.points[j].x) +
-                            ", not at " + text(offsets[j]));
+        throw ParabolaError(where + "point " + std::to_string(j + 1) + " lies at " + message_number(round.points[j].x) +
+                            ", not at " + message_number(offsets[j]));
 
     // CAPTURE
     std::size_t first_captured = round.points.size();
     for (std::size_t j = 0; j < round.points.size(); ++j) {
       if (round.points[j].captured && first_captured == round.points.size()) first_captured = j;
       if (!round.points[j].captured && first_captured < j)
-        throw ParabolaError(where + "the point at " + text(round.points[j].x) + " did not capture, but the one at " +
-                            text(round.points[first_captured].x) + ", with later data, did");
+        throw ParabolaError(where + "the point at " + message_number(round.points[j].x) + " did not capture, but the one at " +
+                            message_number(round.points[first_captured].x) + ", with later data, did");
     }
     if (first_captured == round.points.size()) {
       if (round.fitted || !near(round.vertex, centre, rounding(centre)))
-        throw ParabolaError(where + "no point captured, so the round must keep its centre " + text(centre));
+        throw ParabolaError(where + "no point captured, so the round must keep its centre " + message_number(centre));
       fits.push_back(ParabolaFit{});
       fits.back().vertex = centre;
       centre = round.vertex;
@@ -185,8 +175,8 @@ std::vector<ParabolaFit> replay_rounds(double start, const std::vector<RoundShap
       const bool inside = round.vertex >= round.points[first_captured].x - rounding(round.vertex) &&
                           round.vertex <= round.points.back().x + rounding(round.vertex);
       if (fit.fitted && !open && !near(round.vertex, fit.vertex, fit.vertex_slack))
-        throw ParabolaError(where + "vertex " + text(round.vertex) + " is not the fitted " + text(fit.vertex));
-      if (!inside) throw ParabolaError(where + "vertex " + text(round.vertex) + " lies outside the captured points");
+        throw ParabolaError(where + "vertex " + message_number(round.vertex) + " is not the fitted " + message_number(fit.vertex));
+      if (!inside) throw ParabolaError(where + "vertex " + message_number(round.vertex) + " lies outside the captured points");
     } else if (!round.fitted && (!fit.fitted || open)) {
       double least = round.points[first_captured].y;
       for (const auto& point : round.points)
@@ -196,11 +186,11 @@ std::vector<ParabolaFit> replay_rounds(double start, const std::vector<RoundShap
         if (point.captured && point.x == round.vertex && (point.y == least || printed_tie(point.y, least)))
           found = true;
       if (!found)
-        throw ParabolaError(where + "vertex " + text(round.vertex) + " is not the least captured point");
+        throw ParabolaError(where + "vertex " + message_number(round.vertex) + " is not the least captured point");
     } else {
       throw ParabolaError(where + (round.fitted ? "echoed as fitted, but " : "echoed as not fitted, but ") +
                           std::to_string(fit.captured) + " captured points give a curvature of " +
-                          text(fit.curvature));
+                          message_number(fit.curvature));
     }
     fits.push_back(fit);
     centre = round.vertex;
