@@ -4,6 +4,10 @@ Design review
 The plan was reviewed twice before it was built. The first review (faults R1 to R11) showed
 most of its failing cases with short ngspice runs of the kit's dfxtp_1 at tt, 1.8 V and 25 C.
 The second (cases S1 to S4) worked from the plan and the specification without simulating.
+Row T5 comes from the review of the corners and the low-voltage point. Rows C1 to C12 are the
+cases of the engine repairs that change the design, found by running the engine on bad input,
+and rows E1 to E11 are faults that a review of the repair plan found before it was built, most
+of them with short ngspice runs.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A fault whose part is not built yet names that part, and the part stays on
 ``signoff/pending``.
@@ -128,3 +132,188 @@ run that covers it. A fault whose part is not built yet names that part, and the
        process variation in every sample, and a test that two identical devices in one sample
        differ and that the draw survives ``reset``.
      - ``part:mc_mismatch`` on the pending list.
+   * - T5
+     - A ``spinit`` in ``$SPICE_SCRIPTS`` with ``option reltol=0.003`` moved the ring period from
+       0.875405 ns to 0.875435 ns with the same deck and key. Pointing HOME elsewhere and ``-n``
+       only keep ``.spiceinit`` out.
+     - high
+     - ngspice runs as ``ngspice -b -n`` in an environment of its own (PATH, HOME at the run
+       folder, ``OMP_NUM_THREADS=1``, ``SPICE_SCRIPTS`` at ``config/ngspice``), and the output of
+       ``ngspice -v``, the executable's bytes and our ``spinit``'s bytes go into every key.
+     - ``Isolation.UserStartUpFilesDoNotReachNgspice`` (one deck with and without a
+       ``~/.spiceinit`` setting ``reltol=0.01`` and a ``spinit`` setting ``reltol=0.003``, with a
+       control run showing that the deck moves by more than 0.1 % when ``reltol`` reaches it),
+       ``Isolation.SpinitBytesMoveTheKey``, ``Isolation.ExecutableBytesMoveTheKey``.
+   * - C1
+     - Two runs in one checkout shared ``build/run/wN``, and the plain dfxtp_1 key held the MSFF's
+       input capacitances (D pin 3.631 fF instead of 1.089 fF).
+     - high
+     - Each worker of each process claims ``build/run/PID-wN`` with an exclusive lock and removes
+       it when the stage ends. ngspice reads its deck on stdin and writes its log through
+       descriptors that node-settle opened for it, so no other process can swap either.
+     - ``Isolation.TwoRunsInOneCheckoutKeepTheirOwnResults`` (two processes released together on
+       one run and cache folder; with folders named ``wN`` it fails),
+       ``Isolation.RunFolderBelongsToTheProcess``.
+   * - C2, C3
+     - Cache entries were read back unchecked: a cut entry was accepted, an exponent edited in a
+       refine entry reported 39.70 uW of stable power instead of 8.53 uW, and an empty entry
+       blocked every later run without naming its file.
+     - high
+     - An entry carries a header with its key, its record count and the SHA-256 of its records.
+       It is read only when the header names the file's key, the digest matches and the count is
+       the deck's ``*@ records N``, which every template must state. Anything else is named on
+       stderr as a miss, run again and replaced.
+     - ``Cache.*`` (cut, edited, empty, renamed, old-format, garbled entries and counts one above
+       and one below), ``Isolation.DamagedEntryRunsAgainAndIsReplaced``,
+       ``Isolation.TemplateWithoutRecordCountFails``.
+   * - C5
+     - ``period_ns = -3`` ran three sizing decks first, a missing netlist was found after the ring
+       stage, and ``plan --count`` accepted both.
+     - medium
+     - ``plan`` and ``run`` both load the configuration with its range checks and then plan every
+       stage once with stand-in ratio, drivers and brackets and render every deck, so every check
+       of the planners and templates fails before the first job, naming stage, corner and cell.
+       The stand-in jobs are never run.
+     - ``CheckPlan.*``, ``Config.SettingsOutOfRangeFail``, ``bad_input`` (the command on a
+       negative period and a missing netlist leaves the cache folder unmade).
+   * - C6
+     - The model library path hard-coded ``sky130A``, so a configuration naming another kit read
+       its header with sky130A's models.
+     - medium
+     - The models come from ``libs.tech/combined/sky130.lib.spice`` of the kit that ``[kit] pdk``
+       names, beside the header's Liberty.
+     - ``Config.HeaderAndModelsComeFromTheNamedKit`` (a second kit made of links),
+       ``Config.UnknownKitFails`` (``nokit``).
+   * - C7
+     - A relative ``.include`` in a cell netlist was resolved against ``decks/``.
+     - medium
+     - Every relative include or ``.lib FILE SECTION`` in a netlist or template is replaced by the
+       text it names, resolved against the folder of the file that holds the line. Decks stay
+       independent of where the checkout lies.
+     - ``Netlist.*``, ``Isolation.RelativeIncludeOfATemplateResolvesBesideIt``.
+   * - C8
+     - A read-only cache aborted the run after simulating, without the system's reason.
+     - medium
+     - Before the first run of a stage the cache folder must take a probe file, so the run stops
+       before ngspice with the folder and the system's reason. A fully cached stage needs no
+       write. A store that fails later is named with its reason and the result is used uncached.
+     - ``Cache.FolderThatTakesNoResultsGivesTheReason``,
+       ``Isolation.UnwritableCacheStopsBeforeNgspice``.
+   * - C9
+     - SIGKILL or SIGTERM of node-settle left its ngspice running, and a killed ngspice was
+       reported as "code 137".
+     - medium
+     - Each ngspice is started with a death signal (SIGKILL) tied to the worker thread that waits
+       for it, and stays in node-settle's process group so a terminal's interrupt reaches it. A
+       child ended by a signal is reported by the signal's number and name.
+     - ``Isolation.SigkillOfTheRunEndsItsNgspice``, ``Isolation.SigtermOfTheRunEndsItsNgspice``,
+       ``Isolation.KilledNgspiceIsNamedBySignal``, ``bad_input`` (the command killed both ways).
+   * - C10
+     - At 0.5, 0.7 and 1.0 V the ring bisection found no sign change of t_rise - t_fall and ended
+       the run without naming the corner.
+     - high
+     - The P/N ratio and the driver sizes are found once at the design point (tt, 1.8 V, 25 C),
+       which must be a corner. Every other corner runs the ring at that ratio for its stage delay
+       and measures its own pin capacitances. The gain check applies at the design point only.
+       Errors name stage, corner and cell.
+     - ``StageDelay.RunsAtTheRatioBelowOneVolt`` (the ring at 1.8, 1.0, 0.7 and 0.5 V),
+       ``CountStages.OtherCornerRunsTheRingAtTheRatio``, ``GainCheck.OnlyAtTheDesignPoint``.
+   * - C11
+     - ``plan --count`` printed one model load for the ring job, which reloads the circuit at each
+       of its 15 bisection points.
+     - low
+     - Each reset counts as a model load, so the ring job counts 16 and a cold run 25.
+     - ``Ring.ModelLoadCountMatchesTheLog`` (ngspice's ``Circuit:`` lines against the count),
+       ``CountStages.OnlyTheRingTemplateResets``.
+   * - C12
+     - A corner at 150 C was accepted silently.
+     - low
+     - A corner outside -40 to 125 C prints a warning that names it. The flag in reports and
+       Liberty is not built yet.
+     - ``Config.TemperatureOutsideTheModelsWarns`` (-40.1, 125.1 and 150 C warn, -40 and 125 C
+       do not), ``bad_input``; ``part:temperature_flag`` on the pending list.
+   * - E1
+     - Processes in two containers sharing a checkout can both be PID 1, so folders named by PID
+       alone are not one process's own, and ngspice opening ``deck.sp`` by name could simulate
+       the other run's deck.
+     - high
+     - Folders are claimed with an exclusive lock, a held folder is an error, and the sweep of
+       stale folders removes only those whose lock it can take. The deck goes to ngspice on
+       stdin.
+     - ``Isolation.HeldFolderOfAnotherProcessStays``,
+       ``Isolation.RunFolderHeldByAnotherProcessIsAnError``.
+   * - E2
+     - ngspice follows ``.incl`` and ``.LIB '...' TT``, which a key walker that knows only
+       ``.include`` and ``.lib`` skips, so an edit to such a file would not move the key.
+     - high
+     - One reader serves the key walker and the inlining: keywords in any case, every keyword
+       that begins with ``.inc``, quoted or bare paths, trailing comments, sections in any case.
+       An include line that names no file fails the job.
+     - ``Isolation.KeyFollowsEveryIncludeForm``.
+   * - E3
+     - Keys are made before a stage runs, so a model file changed between the key and ngspice's
+       reading of it would store a result under the old bytes' key.
+     - medium
+     - Each reached file's device, inode, size, mtime and ctime are kept with its digest and
+       stamped again after the run. A changed file fails the job, which is not stored.
+     - ``Isolation.FileChangedDuringTheRunIsNotKept``, ``Isolation.ChangedStampIsSeen``.
+   * - E4
+     - ``ngspice -v`` prints the same text for two builds of version 45, and a missing ``spinit``
+       is only a note, after which a run went on in another mode.
+     - medium
+     - The executable's bytes go into the key, a missing ``spinit`` stops the run before its
+       first job, and a log that says the start-up file was not found fails. Our ``spinit`` holds
+       the kit's own two settings (``ngbehavior=hsa``, ``ng_nomodcheck``); a full run with and
+       without them gave identical figures.
+     - ``Isolation.ExecutableBytesMoveTheKey``, ``Isolation.SpinitBytesMoveTheKey``.
+   * - E5
+     - The death signal follows the thread that forked, and a wrapper script in ngspice's place
+       starts the simulator as its own child, which no death signal reaches.
+     - medium
+     - The thread that forks is the worker that waits for that child. A non-ELF ``ngspice`` is
+       refused. argv and environment are built before fork, every descriptor is close-on-exec,
+       and a failed exec is reported through a close-on-exec pipe.
+     - ``Isolation.ScriptInPlaceOfNgspiceIsRefused``, ``Isolation.Sig*OfTheRunEndsItsNgspice``.
+   * - E6
+     - Every ``reset`` reloads the circuit, not only one after ``alterparam``.
+     - low
+     - A job counts one load and one more for each reset it runs. Only the ring template resets.
+     - ``CountStages.OnlyTheRingTemplateResets``, ``Ring.ModelLoadCountMatchesTheLog``.
+   * - E7
+     - With corners that leave out tt, 1.8 V, 25 C the gain check never ran, a corner named
+       otherwise at that point was not seen as the design point, and two corners at one point put
+       one key twice in one stage.
+     - medium
+     - The design point is fixed in the code and matched by process, supply and temperature; the
+       corners must include it, two corners may not share a point, and jobs of one key run once.
+     - ``Config.CornersWithoutTheDesignPointFail``, ``Config.DesignPointUnderAnotherName``,
+       ``Config.TwoCornersAtOnePointFail``, ``Isolation.IdenticalJobsRunOnce``.
+   * - E8
+     - A check that needs a measured figure passes with stand-in values, and a stand-in at a
+       bracket end could trip a width limit that the real ratio meets.
+     - medium
+     - The stand-in ratio is the middle of the configured bracket, whose ends are checked against
+       the kit's widths. Checks that need figures stay at their stage and name its corner and
+       cell.
+     - ``CheckPlan.TheProjectConfigurationPasses``.
+   * - E9
+     - A read error other than damage (EMFILE, EIO) was not named with its reason, and in a
+       read-only shared cache one bad entry stops the run.
+     - low
+     - Read errors are named with the system's reason and run again. A read-only cache with a bad
+       entry stops before simulating, by the policy of C8. No layered cache was built.
+     - ``Cache.*``; the layered cache is not built.
+   * - E10
+     - After inlining, ngspice names the deck's line instead of the included file's.
+     - low
+     - None. The inlined text is preceded by a comment holding the original include line, and a
+       failed run keeps its whole deck under ``build/failed``. Absolute paths would tie decks and
+       keys to the checkout's place.
+     - ``Netlist.RelativeIncludesAreWrittenIn``.
+   * - E11
+     - The key joined its parts without framing or a scheme version, so a change in what a record
+       means kept old entries.
+     - low
+     - The key hashes length-framed fields behind a scheme name, raised when what a record means
+       changes. A fresh run is held to its record count before it is used or stored.
+     - ``Cache.SetupTagMovesTheKey``, ``Parser.*``.

@@ -1,7 +1,9 @@
 #include "config.hpp"
 
+#include <cmath>
 #include <cstdlib>
 #include <set>
+#include <sstream>
 
 #include <toml++/toml.hpp>
 
@@ -42,11 +44,43 @@ int integer_at(const toml::table& table, const std::string& key, const std::stri
   return static_cast<int>(node->get());
 }
 
+Corner read_corner(const toml::table& table, const std::string& where) {
+  check_keys(table, {"name", "process", "vdd", "temp"}, where);
+  Corner corner;
+  corner.name = string_at(table, "name", where);
+  corner.process = string_at(table, "process", where);
+  corner.vdd = number_at(table, "vdd", where);
+  corner.temp = number_at(table, "temp", where);
+  if (corner.name.empty()) throw ConfigError(where + ": name is empty");
+  if (!(corner.vdd > 0 && std::isfinite(corner.vdd)))
+    throw ConfigError(where + " " + corner.name + ": vdd must be positive");
+  if (!std::isfinite(corner.temp)) throw ConfigError(where + " " + corner.name + ": temp is not a number");
+  return corner;
+}
+
+std::string temperature_warning(const Corner& corner) {
+  if (corner.temp >= model_temp_low && corner.temp <= model_temp_high) return "";
+  std::ostringstream text;
+  text << "corner " << corner.name << " is at " << corner.temp << " C, outside the -40 to 125 C over which the "
+       << "kit's models are characterised, so its figures are extrapolated";
+  return text.str();
+}
+
 }  // namespace
 
 std::filesystem::path Config::header_lib() const {
   auto family = header.substr(0, header.find("__"));
   return kit_dir() / "libs.ref" / family / "lib" / (header + ".lib");
+}
+
+std::filesystem::path Config::model_lib() const {
+  return kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice";
+}
+
+Corner design_point() { return {"tt_025C_1v80", "tt", 1.8, 25}; }
+
+bool same_point(const Corner& a, const Corner& b) {
+  return a.process == b.process && a.vdd == b.vdd && a.temp == b.temp;
 }
 
 Config load_config(const std::filesystem::path& file, const std::filesystem::path& root) {
@@ -74,21 +108,30 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
     throw ConfigError(where + " [kit]: no kit '" + config.pdk + "' below " + config.pdk_root.string());
   }
 
-  // CORNERS
+  // CORNERS AND THE DESIGN POINT
   const auto* corners = doc.get_as<toml::array>("corner");
   if (!corners || corners->empty()) throw ConfigError(where + ": no [[corner]]");
+  std::set<std::string> corner_names;
+  bool design_found = false;
   for (const auto& node : *corners) {
     const auto* table = node.as_table();
     if (!table) throw ConfigError(where + ": [[corner]] is not a table");
-    check_keys(*table, {"name", "process", "vdd", "temp"}, where + " [[corner]]");
-    Corner corner;
-    corner.name = string_at(*table, "name", where + " [[corner]]");
-    corner.process = string_at(*table, "process", where + " [[corner]]");
-    corner.vdd = number_at(*table, "vdd", where + " [[corner]]");
-    corner.temp = number_at(*table, "temp", where + " [[corner]]");
-    if (corner.vdd <= 0) throw ConfigError(where + " [[corner]] " + corner.name + ": vdd must be positive");
+    auto corner = read_corner(*table, where + " [[corner]]");
+    if (!corner_names.insert(corner.name).second)
+      throw ConfigError(where + ": corner '" + corner.name + "' is named twice");
+    for (const auto& earlier : config.corners)
+      if (same_point(earlier, corner))
+        throw ConfigError(where + ": corners '" + earlier.name + "' and '" + corner.name + "' are the same point");
+    if (same_point(corner, design_point())) {
+      config.design = corner;
+      design_found = true;
+    }
+    if (auto warning = temperature_warning(corner); !warning.empty()) config.warnings.push_back(warning);
     config.corners.push_back(corner);
   }
+  if (!design_found)
+    throw ConfigError(where + ": no [[corner]] is the design point (tt, 1.8 V, 25 C), where the P/N ratio and the "
+                      "drivers are found and the drivers' gain is held to its target");
 
   // CELLS
   const auto* cells = doc.get_as<toml::array>("cell");
@@ -138,6 +181,9 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
   config.bench.golden_steps = integer_at(bench, "golden_steps", bench_where);
   config.bench.power_cycles = integer_at(bench, "power_cycles", bench_where);
   if (config.bench.sweep_points < 3) throw ConfigError(bench_where + ": sweep_points must be at least 3");
+  if (!(config.bench.gain > 0)) throw ConfigError(bench_where + ": gain must be positive");
+  if (!(config.bench.gain_tolerance > 0 && config.bench.gain_tolerance < 1))
+    throw ConfigError(bench_where + ": gain_tolerance must lie between 0 and 1");
 
   return config;
 }

@@ -47,22 +47,38 @@ struct BenchConfig {
   int power_cycles = 4;
 };
 
+// The kit's models are characterised over this range; outside it figures are extrapolated.
+constexpr double model_temp_low = -40;
+constexpr double model_temp_high = 125;
+
 struct Config {
   std::filesystem::path root;        // the project root
   std::filesystem::path pdk_root;    // $PDK_ROOT
   std::string pdk = "sky130A";
   std::string header;                // the kit's Liberty whose header we read
+  Corner design;                     // the corner at the design point
   std::vector<Corner> corners;
   std::vector<CellEntry> cells;
   RingConfig ring;
   BenchConfig bench;
+  std::vector<std::string> warnings;   // printed before any job runs
 
   std::filesystem::path kit_dir() const { return pdk_root / pdk; }
   std::filesystem::path header_lib() const;   // the kit's Liberty file named by `header`
+  std::filesystem::path model_lib() const;    // the same kit's combined sky130.lib.spice
 };
 
-// Reads the TOML file. A missing key, a wrong type or an unknown key throws
-// ConfigError naming it. pdk_root comes from $PDK_ROOT.
+// Reads the TOML file. A missing key, a wrong type, an unknown key, a value
+// out of its range, two corners at one point or no corner at the design point
+// throws ConfigError naming it. pdk_root comes from $PDK_ROOT. A corner whose
+// temperature lies outside the models' range gets a warning.
 Config load_config(const std::filesystem::path& file, const std::filesystem::path& root);
+
+// The study's design point, where the P/N ratio and the drivers are found:
+// tt, 1.8 V and 25 C. The corners must include it.
+Corner design_point();
+
+// Two corners are the same point when process, supply and temperature agree.
+bool same_point(const Corner& a, const Corner& b);
 
 }  // namespace ns

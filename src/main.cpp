@@ -1,4 +1,8 @@
+#include <signal.h>
+#include <unistd.h>
+
 #include <cstdio>
+#include <cstring>
 #include <filesystem>
 #include <iostream>
 
@@ -8,6 +12,23 @@
 #include "config.hpp"
 #include "engine/cache.hpp"
 #include "report/study_report.hpp"
+
+namespace {
+
+// A run ended by a signal says so and dies of it. Its ngspice processes end
+// with it, because each carries a death signal tied to its parent.
+void on_signal(int signal) {
+  const char* name = sigabbrev_np(signal);
+  const char head[] = "\nnode-settle: ended by SIG";
+  const char tail[] = "; results already cached are kept\n";
+  [[maybe_unused]] auto ignored = ::write(STDERR_FILENO, head, sizeof head - 1);
+  if (name) ignored = ::write(STDERR_FILENO, name, std::strlen(name));
+  ignored = ::write(STDERR_FILENO, tail, sizeof tail - 1);
+  ::signal(signal, SIG_DFL);
+  ::raise(signal);
+}
+
+}  // namespace
 
 int main(int argc, char** argv) {
   CLI::App app{"node-settle: flip-flop characterisation on sky130 with ngspice"};
@@ -26,9 +47,15 @@ int main(int argc, char** argv) {
 
   CLI11_PARSE(app, argc, argv);
 
+  for (int signal : {SIGINT, SIGTERM, SIGHUP}) ::signal(signal, on_signal);
+
   try {
     const auto root = std::filesystem::current_path();
     const auto config = ns::load_config(config_file, root);
+    for (const auto& warning : config.warnings) std::cerr << "node-settle: warning: " << warning << "\n";
+
+    // Every setting and input file is checked before the first job, and plan fails on the same errors.
+    ns::bench::check_plan(config, ns::liberty::read_kit_header_file(config.header_lib()));
 
     if (*plan) {
       if (!count) {
@@ -51,6 +78,7 @@ int main(int argc, char** argv) {
     options.workers = workers;
     options.cache_dir = ns::engine::cache_dir_from_env("build/cache");
     options.work_root = "build/run";
+    options.scripts_dir = root / "config" / "ngspice";
     auto study = ns::bench::run_study(config, options);
 
     for (const auto& stage : study.stage_times) {
@@ -63,7 +91,7 @@ int main(int argc, char** argv) {
     ns::report::write_reported_params(study, "build/study_bench/reported.spice");
 
     // A driver off its gain means the bench is not the study's, so the run fails after reporting.
-    auto misses = ns::bench::gain_misses(study, config.bench.gain, config.bench.gain_tolerance);
+    auto misses = ns::bench::gain_misses(study, config.design, config.bench.gain, config.bench.gain_tolerance);
     for (const auto& miss : misses) std::cerr << "node-settle: " << miss << "\n";
     return misses.empty() ? 0 : 3;
   } catch (const std::exception& error) {

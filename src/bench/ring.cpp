@@ -86,7 +86,7 @@ engine::Job ring_job(const Config& config, const Corner& corner, const liberty::
   job.template_path = config.root / "decks" / "ring_oscillator.sp";
   job.transients = transients;
   job.values = {
-      {"models", spice::section_text(spice::combined_lib(config.pdk_root), corner.process)},
+      {"models", spice::section_text(config.model_lib(), corner.process)},
       {"temp", spice::format_number(corner.temp)},
       {"vdd", spice::format_number(corner.vdd)},
       {"total_width_um", spice::format_number(config.ring.total_width_um)},
@@ -124,6 +124,9 @@ std::string ring_instances(int stages, int fanout) {
 
 // Calibration, both bracket ends, the steps and the final point.
 int ring_transients(const Config& config) { return config.ring.steps + 4; }
+
+// Each record's transient follows a reset; the calibration runs on the first load.
+int ring_model_loads(const Config& config) { return 1 + config.ring.steps + 3; }
 
 engine::Job plan_ring(const Config& config, const Corner& corner, const liberty::KitHeader& header) {
   const auto& ring = config.ring;
@@ -173,6 +176,7 @@ RingResult read_ring(const engine::JobResult& result, const Config& config) {
 
 // Calibration and three transients at the one ratio.
 int stage_delay_transients(const Config&) { return 4; }
+int stage_delay_model_loads(const Config&) { return 1 + 3; }
 
 engine::Job plan_stage_delay(const Config& config, const Corner& corner, const liberty::KitHeader& header,
                              double ratio) {

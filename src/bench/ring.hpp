@@ -22,12 +22,17 @@ engine::Job plan_ring(const Config& config, const Corner& corner, const liberty:
 RingResult read_ring(const engine::JobResult& result, const Config& config);
 int ring_transients(const Config& config);
 
+// The first load and one more for each reset, which reloads the whole
+// circuit with its models.
+int ring_model_loads(const Config& config);
+
 // The same ring held at one ratio, for the stage delay at another supply or
 // corner, where the ratio is not bisected again.
 engine::Job plan_stage_delay(const Config& config, const Corner& corner, const liberty::KitHeader& header,
                              double ratio);
 RingResult read_stage_delay(const engine::JobResult& result, const Config& config, double ratio);
 int stage_delay_transients(const Config& config);
+int stage_delay_model_loads(const Config& config);
 
 // Instance lines of the ring: stage k drives node sk, a bank of fanout - 1
 // dummy inverters hangs on sk, and each dummy drives fanout inverters.

@@ -58,7 +58,7 @@ engine::Job plan_input_cap(const Config& config, const Corner& corner, const Cel
   job.template_path = config.root / "decks" / "input_cap.sp";
   job.transients = input_cap_transients(config);
   job.values = {
-      {"models", spice::section_text(spice::combined_lib(config.pdk_root), corner.process)},
+      {"models", spice::section_text(config.model_lib(), corner.process)},
       {"cells", cell_netlist_text(config, cell)},
       {"cell", cell.name},
       {"temp", spice::format_number(corner.temp)},

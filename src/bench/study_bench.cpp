@@ -51,7 +51,7 @@ spice::ValueMap bench_values(const Config& config, const Corner& corner, const C
 
   const auto& bench = config.bench;
   return {
-      {"models", spice::section_text(spice::combined_lib(config.pdk_root), corner.process)},
+      {"models", spice::section_text(config.model_lib(), corner.process)},
       {"cells", cell_netlist_text(config, cell)},
       {"cell", cell.name},
       {"temp", spice::format_number(corner.temp)},
@@ -262,6 +262,7 @@ engine::Job plan_sweep(const Config& config, const Corner& corner, const CellEnt
                        const liberty::KitHeader& header, double ratio, const DriverSize& clk,
                        const DriverSize& d) {
   const auto& bench = config.bench;
+  check_bench(bench);
   if (bench.sweep_points < 3) throw ConfigError("bench: sweep_points must be at least 3");
   if (bench.sweep_first_ps == bench.sweep_last_ps) throw ConfigError("bench: the sweep range is empty");
 

@@ -23,8 +23,13 @@ struct CellStudy {
 
 struct CornerStudy {
   Corner corner;
-  RingResult ring;
+  RingResult ring;                // at the design point's ratio
   std::vector<CellStudy> cells;
+};
+
+// An error while reading a stage's results, with the stage, corner and cell.
+struct StudyError : std::runtime_error {
+  using std::runtime_error::runtime_error;
 };
 
 struct StageTime {
@@ -36,15 +41,26 @@ struct StageTime {
 
 struct StudyResult {
   liberty::KitHeader header;
+  RingResult design_ring;         // the bisection at the design point
   std::vector<CornerStudy> corners;
   std::vector<StageTime> stage_times;
 };
 
-// The study's method, stage by stage: ring, input capacitance, sweep, refine.
+// The study's method, stage by stage. The P/N ratio and the driver sizes are
+// found once at the design point. Every corner runs the ring at that ratio for
+// its stage delay, measures its own pin capacitances and runs the bench with
+// the design point's drivers. check_plan runs first.
 StudyResult run_study(const Config& config, const engine::PoolOptions& options);
 
-// Each driver's measured gain against the target (design review R1). Returns one line per miss.
-std::vector<std::string> gain_misses(const StudyResult& study, double gain, double tolerance);
+// Plans every stage once with stand-in ratio, drivers and brackets and renders
+// every deck, so each check the planners and templates make (settings, kit
+// sections and their files, netlists, placeholders) fails before the first
+// job runs. The stand-in jobs are never run.
+void check_plan(const Config& config, const liberty::KitHeader& header);
+
+// Each driver's measured gain against the target (design review R1), at the
+// design point only, where the drivers are sized. Returns one line per miss.
+std::vector<std::string> gain_misses(const StudyResult& study, const Corner& design, double gain, double tolerance);
 
 struct StageCount {
   std::string stage;

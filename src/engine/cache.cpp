@@ -1,11 +1,15 @@
 #include "engine/cache.hpp"
 
+#include <fcntl.h>
+#include <sys/stat.h>
 #include <openssl/evp.h>
 #include <unistd.h>
 
 #include <algorithm>
 #include <atomic>
 #include <cctype>
+#include <cerrno>
+#include <cstring>
 #include <cstdint>
 #include <cstdlib>
 #include <fstream>
@@ -15,6 +19,8 @@
 #include <set>
 #include <sstream>
 #include <vector>
+
+#include "spice/inline.hpp"
 
 namespace ns::engine {
 
@@ -27,72 +33,44 @@ namespace {
 struct IncludeRef {
   std::string section;          // the .lib section holding the line, empty at top level
   fs::path target;
-  std::string target_section;   // for .lib FILE SECTION, empty for .include
+  std::string target_section;   // for .lib FILE SECTION, empty for an include
 };
 
 struct FileEntry {
-  std::uintmax_t size = 0;
-  fs::file_time_type mtime;
+  FileStamp stamp;
   std::string digest;
   std::vector<IncludeRef> refs;
 };
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
-
-// Words of a SPICE line, where a quoted path may hold blanks.
-std::vector<std::string> spice_words(const std::string& line) {
-  std::vector<std::string> words;
-  std::size_t i = 0;
-  while (i < line.size()) {
-    while (i < line.size() && std::isspace(static_cast<unsigned char>(line[i]))) ++i;
-    if (i >= line.size()) break;
-    if (line[i] == '"' || line[i] == '\'') {
-      const char quote = line[i];
-      const auto close = line.find(quote, i + 1);
-      if (close == std::string::npos) {
-        words.push_back(line.substr(i + 1));
-        break;
-      }
-      words.push_back(line.substr(i + 1, close - i - 1));
-      i = close + 1;
-    } else {
-      const auto start = i;
-      while (i < line.size() && !std::isspace(static_cast<unsigned char>(line[i]))) ++i;
-      words.push_back(line.substr(start, i - start));
-    }
-  }
-  return words;
-}
-
-std::vector<IncludeRef> scan_refs(const std::string& text, const fs::path& folder) {
+// The include lines are read by the same reader that writes relative ones
+// into decks, so no line that ngspice follows is left out of the key.
+std::vector<IncludeRef> scan_refs(const std::string& text, const fs::path& source) {
+  using Kind = spice::IncludeLine::Kind;
   std::vector<IncludeRef> refs;
   std::string section;
   std::istringstream lines(text);
+  int number = 0;
 
   for (std::string line; std::getline(lines, line);) {
-    const auto start = line.find_first_not_of(" \t");
-    if (start == std::string::npos || line[start] != '.') continue;
-    const auto words = spice_words(line.substr(start));
-    const auto keyword = lower(words[0]);
+    ++number;
+    std::optional<spice::IncludeLine> read;
+    try {
+      read = spice::read_include_line(line);
+    } catch (const spice::IncludeError& error) {
+      throw CacheError(source.string() + " line " + std::to_string(number) + ": " + error.what());
+    }
+    if (!read) continue;
 
     auto resolve = [&](const std::string& name) {
       fs::path target = name;
-      if (target.is_relative()) target = folder / target;
+      if (target.is_relative()) target = source.parent_path() / target;
       return target.lexically_normal();
     };
-
-    if ((keyword == ".include" || keyword == ".inc") && words.size() >= 2) {
-      refs.push_back({section, resolve(words[1]), ""});
-    } else if (keyword == ".lib" && words.size() >= 3) {
-      refs.push_back({section, resolve(words[1]), lower(words[2])});
-    } else if (keyword == ".lib" && words.size() == 2) {
-      section = lower(words[1]);
-    } else if (keyword == ".endl") {
-      section.clear();
+    switch (read->kind) {
+      case Kind::include: refs.push_back({section, resolve(read->path), ""}); break;
+      case Kind::library: refs.push_back({section, resolve(read->path), read->section}); break;
+      case Kind::section_start: section = read->section; break;
+      case Kind::section_end: section.clear(); break;
     }
   }
   return refs;
@@ -104,26 +82,23 @@ std::mutex memo_mutex;
 std::map<fs::path, FileEntry> memo;
 
 FileEntry file_entry(const fs::path& path) {
-  std::error_code error;
-  const auto size = fs::file_size(path, error);
-  if (error) throw CacheError("included file is missing: " + path.string());
-  const auto mtime = fs::last_write_time(path, error);
-  if (error) throw CacheError("cannot stat included file " + path.string());
+  const auto stamp = stamp_file(path);
 
   std::lock_guard lock(memo_mutex);
   auto& entry = memo[path];
-  if (!entry.digest.empty() && entry.size == size && entry.mtime == mtime) return entry;
+  if (!entry.digest.empty() && entry.stamp == stamp) return entry;
 
   std::ifstream in(path, std::ios::binary);
   std::ostringstream bytes;
   bytes << in.rdbuf();
   if (!in) throw CacheError("cannot read included file " + path.string());
 
+  // A file rewritten while it was read is read again at the next lookup.
+  entry.stamp = stamp_file(path);
   const auto text = bytes.str();
-  entry.size = size;
-  entry.mtime = mtime;
-  entry.digest = sha256_hex(text);
-  entry.refs = scan_refs(text, path.parent_path());
+  entry.digest = stamp == entry.stamp ? sha256_hex(text) : "";
+  if (entry.digest.empty()) throw CacheError(path.string() + " changed while it was read");
+  entry.refs = scan_refs(text, path);
   return entry;
 }
 
@@ -159,12 +134,66 @@ fs::path cache_dir_from_env(const fs::path& fallback) {
   return value && *value ? fs::path(value) : fallback;
 }
 
+// ENTRY TEXT
+
+std::string format_entry(const std::string& key, const std::vector<spice::Record>& records) {
+  const auto body = spice::format_records(records);
+  return "NSCACHE 2 key=" + key + " records=" + std::to_string(records.size()) + " sha256=" + sha256_hex(body) +
+         "\n" + body;
+}
+
+std::vector<spice::Record> read_entry(const std::string& text, const std::string& key, int expected_records) {
+  if (text.empty()) throw CacheError("the entry is empty");
+  const auto newline = text.find('\n');
+  if (newline == std::string::npos) throw CacheError("the entry has no header line");
+  const auto header = text.substr(0, newline);
+  const auto body = text.substr(newline + 1);
+
+  std::istringstream words(header);
+  std::string magic, version, key_word, count_word, digest_word, extra;
+  words >> magic >> version >> key_word >> count_word >> digest_word;
+  if (magic != "NSCACHE" || version != "2" || !key_word.starts_with("key=") || !count_word.starts_with("records=") ||
+      !digest_word.starts_with("sha256=") || (words >> extra))
+    throw CacheError("the header line is not 'NSCACHE 2 key=... records=... sha256=...'");
+
+  if (key_word.substr(4) != key) throw CacheError("the header names key " + key_word.substr(4));
+  if (digest_word.substr(7) != sha256_hex(body)) throw CacheError("the records do not match their digest");
+
+  const auto count = count_word.substr(8);
+  if (count != std::to_string(expected_records))
+    throw CacheError("the header says " + count + " records where the deck states " + std::to_string(expected_records));
+
+  std::vector<spice::Record> records;
+  try {
+    records = spice::read_records(body);
+  } catch (const spice::ParseError& error) {
+    throw CacheError(error.what());
+  }
+  if (static_cast<int>(records.size()) != expected_records)
+    throw CacheError("the entry holds " + std::to_string(records.size()) + " records where the deck states " +
+                     std::to_string(expected_records));
+  return records;
+}
+
 // CACHE
 
-Cache::Cache(fs::path dir) : dir_(std::move(dir)) {}
+Cache::Cache(fs::path dir, std::string setup_tag) : dir_(std::move(dir)), setup_tag_(std::move(setup_tag)) {}
 
 std::string Cache::key(const std::string& deck_text, const fs::path& deck_dir) const {
-  std::string material = deck_text;
+  return keyed(deck_text, deck_dir).key;
+}
+
+KeyedDeck Cache::keyed(const std::string& deck_text, const fs::path& deck_dir) const {
+  // Every field is framed by its length behind a scheme name, which changes
+  // whenever what a record means changes.
+  std::string material = "node-settle key 2";
+  auto field = [&material](const std::string& name, const std::string& value) {
+    material += "\n" + name + " " + std::to_string(value.size()) + "\n" + value;
+  };
+  field("setup", setup_tag_);
+  field("deck", deck_text);
+
+  KeyedDeck keyed;
   std::set<fs::path> digested;
   std::set<std::pair<fs::path, std::string>> visited;
 
@@ -173,15 +202,46 @@ std::string Cache::key(const std::string& deck_text, const fs::path& deck_dir) c
   auto follow = [&](auto& self, const IncludeRef& ref) -> void {
     if (!visited.insert({ref.target, ref.target_section}).second) return;
     const auto entry = file_entry(ref.target);
-    if (digested.insert(ref.target).second) material += "\n" + entry.digest;
+    if (digested.insert(ref.target).second) {
+      field("file", entry.digest);
+      keyed.files.push_back(entry.stamp);
+    }
     for (const auto& child : entry.refs)
       if (child.section == ref.target_section) self(self, child);
   };
 
-  for (const auto& ref : scan_refs(deck_text, fs::absolute(deck_dir)))
+  for (const auto& ref : scan_refs(deck_text, fs::absolute(deck_dir) / "deck.sp"))
     if (ref.section.empty()) follow(follow, ref);
 
-  return sha256_hex(material);
+  keyed.key = sha256_hex(material);
+  return keyed;
+}
+
+FileStamp stamp_file(const fs::path& path) {
+  struct stat status {};
+  if (::stat(path.c_str(), &status) != 0) {
+    if (errno == ENOENT) throw CacheError("included file is missing: " + path.string());
+    throw CacheError("cannot stat included file " + path.string() + ": " + std::strerror(errno));
+  }
+  FileStamp stamp;
+  stamp.path = path;
+  stamp.device = status.st_dev;
+  stamp.inode = status.st_ino;
+  stamp.size = status.st_size;
+  stamp.mtime_ns = status.st_mtim.tv_sec * 1'000'000'000LL + status.st_mtim.tv_nsec;
+  stamp.ctime_ns = status.st_ctim.tv_sec * 1'000'000'000LL + status.st_ctim.tv_nsec;
+  return stamp;
+}
+
+std::string changed_file(const std::vector<FileStamp>& files) {
+  for (const auto& file : files) {
+    try {
+      if (!(stamp_file(file.path) == file)) return file.path.string();
+    } catch (const CacheError&) {
+      return file.path.string();
+    }
+  }
+  return "";
 }
 
 fs::path Cache::result_path(const std::string& key) const {
@@ -189,22 +249,45 @@ fs::path Cache::result_path(const std::string& key) const {
   return dir_ / (key + ".ns");
 }
 
-std::optional<std::string> Cache::load(const std::string& key) const {
+CacheLookup Cache::load(const std::string& key, int expected_records) const {
   const auto path = result_path(key);
-  std::ifstream in(path, std::ios::binary);
-  if (!in) {
-    if (fs::exists(path)) throw CacheError("cannot read cached result " + path.string());
-    return std::nullopt;
+  CacheLookup lookup;
+  std::error_code error;
+  if (!fs::exists(path, error)) return lookup;
+
+  std::string text;
+  const int fd = ::open(path.c_str(), O_RDONLY | O_CLOEXEC);
+  if (fd < 0) {
+    lookup.damage = "cache entry " + path.string() + " cannot be read: " + std::strerror(errno);
+    return lookup;
   }
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
+  char buffer[65536];
+  for (;;) {
+    const auto got = ::read(fd, buffer, sizeof buffer);
+    if (got < 0 && errno == EINTR) continue;
+    if (got < 0) {
+      lookup.damage = "cache entry " + path.string() + " cannot be read: " + std::strerror(errno);
+      ::close(fd);
+      return lookup;
+    }
+    if (got == 0) break;
+    text.append(buffer, static_cast<std::size_t>(got));
+  }
+  ::close(fd);
+  try {
+    lookup.records = read_entry(text, key, expected_records);
+  } catch (const CacheError& damage) {
+    lookup.damage = "cache entry " + path.string() + " is damaged: " + damage.what();
+  }
+  return lookup;
 }
 
-void Cache::store(const std::string& key, const std::string& text) const {
+void Cache::store(const std::string& key, const std::vector<spice::Record>& records) const {
   static std::atomic<unsigned long> serial{0};
   const auto path = result_path(key);
-  fs::create_directories(dir_);
+  std::error_code error;
+  fs::create_directories(dir_, error);
+  if (error) throw CacheError("cannot create the cache folder " + dir_.string() + ": " + error.message());
 
   // Host, process and a serial keep temporary names apart when many machines
   // share one cache folder.
@@ -212,16 +295,41 @@ void Cache::store(const std::string& key, const std::string& text) const {
   ::gethostname(host, sizeof host - 1);
   const auto temporary = dir_ / (key + ".tmp." + host + "." + std::to_string(::getpid()) + "." +
                                  std::to_string(serial++));
+  const auto text = format_entry(key, records);
   {
+    errno = 0;
     std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+    const int opened = errno;
     out << text;
     if (!out.flush()) {
-      std::error_code ignored;
-      fs::remove(temporary, ignored);
-      throw CacheError("cannot write " + temporary.string());
+      const int code = errno ? errno : opened;
+      fs::remove(temporary, error);
+      throw CacheError("cannot write " + temporary.string() + ": " + (code ? std::strerror(code) : "write failed"));
     }
   }
-  fs::rename(temporary, path);
+  fs::rename(temporary, path, error);
+  if (error) {
+    std::error_code ignored;
+    fs::remove(temporary, ignored);
+    throw CacheError("cannot rename " + temporary.string() + " to " + path.string() + ": " + error.message());
+  }
+}
+
+void Cache::check_writable() const {
+  std::error_code error;
+  fs::create_directories(dir_, error);
+  if (error) throw CacheError("the cache folder " + dir_.string() + " cannot be created: " + error.message());
+
+  char host[256] = "host";
+  ::gethostname(host, sizeof host - 1);
+  const auto probe = dir_ / (std::string(".probe.") + host + "." + std::to_string(::getpid()));
+  const int fd = ::open(probe.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
+  if (fd < 0) throw CacheError("the cache folder " + dir_.string() + " takes no results: " + std::strerror(errno));
+  const bool written = ::write(fd, "probe\n", 6) == 6;
+  const int code = errno;
+  ::close(fd);
+  ::unlink(probe.c_str());
+  if (!written) throw CacheError("the cache folder " + dir_.string() + " takes no results: " + std::strerror(code));
 }
 
 }  // namespace ns::engine

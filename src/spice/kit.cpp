@@ -6,36 +6,19 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "spice/inline.hpp"
+
 namespace ns::spice {
 
 namespace {
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
-
-std::vector<std::string> split_words(const std::string& text) {
-  std::vector<std::string> words;
-  std::istringstream stream(text);
-  for (std::string word; stream >> word;) words.push_back(word);
-  return words;
-}
-
-std::string unquote(const std::string& word) {
-  if (word.size() >= 2 && (word.front() == '"' || word.front() == '\'') && word.back() == word.front())
-    return word.substr(1, word.size() - 2);
-  return word;
-}
 
 std::string quote_if_needed(const std::string& path) {
   return path.find_first_of(" \t") == std::string::npos ? path : '"' + path + '"';
 }
 
-std::filesystem::path absolute_file(const std::filesystem::path& folder, const std::string& word,
+std::filesystem::path absolute_file(const std::filesystem::path& folder, const std::string& name,
                                     const std::filesystem::path& lib_spice) {
-  std::filesystem::path file = unquote(word);
+  std::filesystem::path file = name;
   if (file.is_relative()) file = folder / file;
   file = file.lexically_normal();
   if (!std::filesystem::is_regular_file(file))
@@ -46,11 +29,14 @@ std::filesystem::path absolute_file(const std::filesystem::path& folder, const s
 }  // namespace
 
 std::string section_text(const std::filesystem::path& lib_spice, const std::string& section) {
+  using Kind = IncludeLine::Kind;
   std::ifstream in(lib_spice);
   if (!in) throw std::runtime_error("cannot read the model library " + lib_spice.string());
 
   const auto folder = std::filesystem::absolute(lib_spice).parent_path();
-  const auto wanted = lower(section);
+  std::string wanted = section;
+  std::transform(wanted.begin(), wanted.end(), wanted.begin(),
+                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
   std::string text;
   bool inside = false;
   bool closed = false;
@@ -59,31 +45,34 @@ std::string section_text(const std::filesystem::path& lib_spice, const std::stri
   for (std::string line; std::getline(in, line);) {
     ++line_number;
     if (!line.empty() && line.back() == '\r') line.pop_back();
-    const auto words = split_words(line);
-    if (words.empty()) continue;
-    const auto keyword = lower(words[0]);
-
-    if (!inside) {
-      if (keyword == ".lib" && words.size() == 2 && lower(words[1]) == wanted) inside = true;
-      continue;
+    const auto where = lib_spice.string() + " line " + std::to_string(line_number);
+    std::optional<IncludeLine> read;
+    try {
+      read = read_include_line(line);
+    } catch (const IncludeError& error) {
+      throw std::runtime_error(where + ": " + error.what());
     }
 
-    if (keyword == ".endl") {
+    if (!inside) {
+      inside = read && read->kind == Kind::section_start && read->section == wanted;
+      continue;
+    }
+    if (read && read->kind == Kind::section_end) {
       closed = true;
       break;
     }
-    if (keyword[0] == '*') continue;
 
-    if (keyword == ".param") {
+    const auto first = line.find_first_not_of(" \t");
+    if (first == std::string::npos || line[first] == '*') continue;
+    if (read && read->kind == Kind::include) {
+      text += ".include " + quote_if_needed(absolute_file(folder, read->path, lib_spice).string()) + '\n';
+    } else if (read && read->kind == Kind::library) {
+      text += ".lib " + quote_if_needed(absolute_file(folder, read->path, lib_spice).string()) + ' ' +
+              read->section + '\n';
+    } else if (line.compare(first, 6, ".param") == 0 || line.compare(first, 6, ".PARAM") == 0) {
       text += line + '\n';
-    } else if ((keyword == ".include" || keyword == ".inc") && words.size() == 2) {
-      text += ".include " + quote_if_needed(absolute_file(folder, words[1], lib_spice).string()) + '\n';
-    } else if (keyword == ".lib" && words.size() == 3) {
-      text += ".lib " + quote_if_needed(absolute_file(folder, words[1], lib_spice).string()) + ' ' +
-              words[2] + '\n';
     } else {
-      throw std::runtime_error(lib_spice.string() + " line " + std::to_string(line_number) +
-                               " in section " + section + " is neither .param nor .include");
+      throw std::runtime_error(where + " in section " + section + " is neither .param nor .include");
     }
   }
 
@@ -92,13 +81,6 @@ std::string section_text(const std::filesystem::path& lib_spice, const std::stri
   if (!closed)
     throw std::runtime_error("section " + section + " of " + lib_spice.string() + " has no .endl");
   return text;
-}
-
-std::filesystem::path combined_lib(const std::filesystem::path& pdk_root) {
-  const auto file = pdk_root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice";
-  if (!std::filesystem::is_regular_file(file))
-    throw std::runtime_error("no combined model library at " + file.string());
-  return file;
 }
 
 }  // namespace ns::spice

@@ -11,7 +11,4 @@ namespace ns::spice {
 // .lib ... SECTION takes 7 to 10 s.
 std::string section_text(const std::filesystem::path& lib_spice, const std::string& section);
 
-// The kit's combined model library below $PDK_ROOT/sky130A.
-std::filesystem::path combined_lib(const std::filesystem::path& pdk_root);
-
 }  // namespace ns::spice

@@ -197,6 +197,8 @@ std::vector<Record> parse_log(std::string_view log, const DeckDirectives& direct
     if (contains(folded, "simulation interrupted") || contains(folded, "aborted") ||
         contains(folded, "fatal"))
       throw ParseError("ngspice stopped: " + std::string(line) + where);
+    if (contains(folded, "can't find the initialization file"))
+      throw ParseError("ngspice ran without its start-up file: " + std::string(line) + where);
     if (contains(folded, "error") && !is_listed_failure_error(line, directives))
       throw ParseError("ngspice error: " + std::string(line) + where);
   }

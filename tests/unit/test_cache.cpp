@@ -6,7 +6,9 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <optional>
+#include <sstream>
 
 #include "support.hpp"
 #include "engine/cache.hpp"
@@ -83,24 +85,159 @@ TEST(Cache, MissingIncludedFileFails) {
   EXPECT_THROW(cache.key("* deck\n.inc 'nowhere.spice'\n", temp.path), CacheError);
 }
 
+std::vector<ns::spice::Record> two_records() {
+  return ns::spice::read_records("NS point=0 tdq=4.18529e-10 cap=1\nNS point=1 tdq= cap=0\n");
+}
+
+std::string read_text(const fs::path& file) {
+  std::ifstream in(file, std::ios::binary);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+// The damage a lookup reports after `edit` rewrites the stored entry of key_a.
+std::string damage_after(const std::function<std::string(const std::string&)>& edit, int expected = 2) {
+  TempDir temp("node_settle_cache_damage_");
+  Cache cache(temp.path / "cache");
+  cache.store(key_a, two_records());
+  const auto path = cache.result_path(key_a);
+  const auto text = read_text(path);
+  write(path, edit(text));
+  const auto lookup = cache.load(key_a, expected);
+  EXPECT_FALSE(lookup.records) << "a damaged entry was read back";
+  EXPECT_NE(lookup.damage.find(path.string()), std::string::npos) << lookup.damage;
+  return lookup.damage;
+}
+
 TEST(Cache, StoreAndLoad) {
   TempDir temp("node_settle_cache_");
   Cache cache(temp.path / "cache");
-  EXPECT_FALSE(cache.load(key_a));
-  cache.store(key_a, "NS tdq=4.18529e-10 cap_q=1\n");
-  ASSERT_TRUE(cache.load(key_a));
-  EXPECT_EQ(*cache.load(key_a), "NS tdq=4.18529e-10 cap_q=1\n");
-  EXPECT_THROW(cache.load("../escape"), CacheError);
+  EXPECT_FALSE(cache.load(key_a, 2).records);
+  EXPECT_TRUE(cache.load(key_a, 2).damage.empty());
+  cache.store(key_a, two_records());
+  const auto lookup = cache.load(key_a, 2);
+  ASSERT_TRUE(lookup.records);
+  ASSERT_EQ(lookup.records->size(), 2u);
+  EXPECT_EQ((*lookup.records)[0].values, two_records()[0].values);
+  EXPECT_EQ((*lookup.records)[1].values, two_records()[1].values);
+  EXPECT_TRUE(lookup.damage.empty());
+  EXPECT_THROW(cache.load("../escape", 2), CacheError);
 
   for (const auto& entry : fs::directory_iterator(cache.dir()))
     EXPECT_EQ(entry.path().extension(), ".ns") << entry.path();
+}
+
+TEST(Cache, EntryCarriesKeyCountAndDigest) {
+  const auto text = format_entry(key_a, two_records());
+  EXPECT_EQ(text.substr(0, text.find('\n')),
+            "NSCACHE 2 key=" + key_a + " records=2 sha256=" + sha256_hex(text.substr(text.find('\n') + 1)));
+  EXPECT_EQ(read_entry(text, key_a, 2).size(), 2u);
+}
+
+// DAMAGED ENTRIES
+
+TEST(Cache, CutEntryIsAMiss) {
+  const auto damage = damage_after([](const std::string& text) { return text.substr(0, text.rfind("NS ")); });
+  EXPECT_NE(damage.find("digest"), std::string::npos) << damage;
+}
+
+TEST(Cache, ChangedExponentIsAMiss) {
+  const auto damage = damage_after([](const std::string& text) {
+    auto changed = text;
+    changed.replace(changed.find("e-10"), 4, "e-09");
+    return changed;
+  });
+  EXPECT_NE(damage.find("digest"), std::string::npos) << damage;
+}
+
+TEST(Cache, EmptyEntryIsAMiss) {
+  const auto damage = damage_after([](const std::string&) { return std::string(); });
+  EXPECT_NE(damage.find("empty"), std::string::npos) << damage;
+}
+
+TEST(Cache, EntryUnderAnotherKeyIsAMiss) {
+  const auto damage = damage_after([](const std::string& text) {
+    auto changed = text;
+    changed.replace(changed.find(key_a), key_a.size(), key_b);
+    return changed;
+  });
+  EXPECT_NE(damage.find("names key"), std::string::npos) << damage;
+}
+
+TEST(Cache, OldFormatWithoutHeaderIsAMiss) {
+  const auto damage = damage_after([](const std::string& text) { return text.substr(text.find('\n') + 1); });
+  EXPECT_NE(damage.find("header"), std::string::npos) << damage;
+}
+
+// A consistent entry whose count is not the deck's, in both directions.
+TEST(Cache, CountOtherThanTheDeckStatesIsAMiss) {
+  EXPECT_NE(damage_after([](const std::string& text) { return text; }, 3).find("deck states 3"), std::string::npos);
+  EXPECT_NE(damage_after([](const std::string& text) { return text; }, 1).find("deck states 1"), std::string::npos);
+}
+
+TEST(Cache, HeaderCountThatDisagreesWithTheRecordsIsAMiss) {
+  TempDir temp("node_settle_cache_");
+  std::vector<ns::spice::Record> three = two_records();
+  three.push_back(three.front());
+  auto text = format_entry(key_a, three);
+  text.replace(text.find("records=3"), 9, "records=2");
+  EXPECT_THROW(read_entry(text, key_a, 2), CacheError);
+}
+
+TEST(Cache, GarbledRecordIsAMiss) {
+  auto body = std::string("NS point=0 tdq=4.1x8e-10 cap=1\nNS point=1 tdq= cap=0\n");
+  const auto text = "NSCACHE 2 key=" + key_a + " records=2 sha256=" + sha256_hex(body) + "\n" + body;
+  try {
+    read_entry(text, key_a, 2);
+    ADD_FAILURE() << "a garbled record was read";
+  } catch (const CacheError& error) {
+    EXPECT_NE(std::string(error.what()).find("bad number"), std::string::npos) << error.what();
+  }
 }
 
 TEST(Cache, KilledWriteLeavesNoResult) {
   TempDir temp("node_settle_cache_");
   Cache cache(temp.path / "cache");
   write(cache.dir() / (key_b + ".tmp.4242.0"), "NS tdq=4.18");
-  EXPECT_FALSE(cache.load(key_b));
+  EXPECT_FALSE(cache.load(key_b, 1).records);
+}
+
+// SET-UP AND FOLDER
+
+TEST(Cache, SetupTagMovesTheKey) {
+  TempDir temp("node_settle_cache_");
+  write_kit(temp.path);
+  const auto plain = Cache(temp.path / "cache").key(deck, temp.path);
+  const auto first = Cache(temp.path / "cache", "ngspice-45 spinit A").key(deck, temp.path);
+  const auto second = Cache(temp.path / "cache", "ngspice-45 spinit B").key(deck, temp.path);
+  EXPECT_NE(first, plain);
+  EXPECT_NE(first, second);
+  EXPECT_EQ(Cache(temp.path / "other", "ngspice-45 spinit A").key(deck, temp.path), first);
+}
+
+// Root may write anywhere, so the folder that takes no results is one below a plain file.
+TEST(Cache, FolderThatTakesNoResultsGivesTheReason) {
+  TempDir temp("node_settle_cache_");
+  write(temp.path / "plain_file", "not a folder\n");
+  Cache cache(temp.path / "plain_file" / "cache");
+  try {
+    cache.check_writable();
+    ADD_FAILURE() << "no error";
+  } catch (const CacheError& error) {
+    const std::string message = error.what();
+    EXPECT_NE(message.find((temp.path / "plain_file" / "cache").string()), std::string::npos) << message;
+    EXPECT_NE(message.find("Not a directory"), std::string::npos) << message;
+  }
+  try {
+    cache.store(key_a, two_records());
+    ADD_FAILURE() << "no error";
+  } catch (const CacheError& error) {
+    EXPECT_NE(std::string(error.what()).find("Not a directory"), std::string::npos) << error.what();
+  }
+  EXPECT_NO_THROW(Cache(temp.path / "fresh" / "cache").check_writable());
+  EXPECT_TRUE(fs::is_directory(temp.path / "fresh" / "cache"));
+  EXPECT_TRUE(fs::is_empty(temp.path / "fresh" / "cache"));
 }
 
 TEST(Cache, DirectoryFromEnvironment) {

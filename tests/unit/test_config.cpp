@@ -6,6 +6,8 @@
 #include <sstream>
 
 #include "config.hpp"
+#include "spice/kit.hpp"
+#include "support.hpp"
 
 namespace {
 
@@ -61,4 +63,106 @@ TEST(Config, UnknownKitFails) {
 TEST(Config, GarbledFileFails) {
   auto path = write_variant("garbled", "[kit\npdk = ");
   EXPECT_THROW(ns::load_config(path, "."), ns::ConfigError);
+}
+
+TEST(Config, ReadsTheDesignPoint) {
+  auto config = ns::load_config("config/node-settle.toml", ".");
+  EXPECT_EQ(config.design.name, "tt_025C_1v80");
+  EXPECT_EQ(config.design.process, "tt");
+  EXPECT_DOUBLE_EQ(config.design.vdd, 1.8);
+  EXPECT_DOUBLE_EQ(config.design.temp, 25);
+  EXPECT_TRUE(ns::same_point(config.design, config.corners.front()));
+  EXPECT_TRUE(config.warnings.empty());
+}
+
+TEST(Config, CornersWithoutTheDesignPointFail) {
+  auto path = write_variant("nodesign", std::regex_replace(kConfig, std::regex("vdd = 1.8\n"), "vdd = 1.62\n"));
+  EXPECT_THROW(ns::load_config(path, "."), ns::ConfigError);
+}
+
+TEST(Config, CornerNamedTwiceFails) {
+  auto path = write_variant("twice", kConfig + "\n[[corner]]\nname = \"tt_025C_1v80\"\nprocess = \"ff\"\nvdd = 1.8\ntemp = 25\n");
+  EXPECT_THROW(ns::load_config(path, "."), ns::ConfigError);
+}
+
+// A second name for the design point would run every job twice.
+TEST(Config, TwoCornersAtOnePointFail) {
+  auto path = write_variant("same", kConfig + "\n[[corner]]\nname = \"typical\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 25\n");
+  EXPECT_THROW(ns::load_config(path, "."), ns::ConfigError);
+}
+
+// Matched by process, supply and temperature, not by name.
+TEST(Config, DesignPointUnderAnotherName) {
+  auto path = write_variant("renamed", std::regex_replace(kConfig, std::regex("name = \"tt_025C_1v80\""), "name = \"typical\""));
+  EXPECT_EQ(ns::load_config(path, ".").design.name, "typical");
+}
+
+// BAD SETTINGS
+
+TEST(Config, SettingsOutOfRangeFail) {
+  for (const auto& [pattern, replacement] : std::vector<std::pair<std::string, std::string>>{
+           {"gain = 4.0", "gain = 0"}, {"gain_tolerance = 0.05", "gain_tolerance = 1.0"},
+           {"gain_tolerance = 0.05", "gain_tolerance = 0"}, {"vdd = 1.8", "vdd = -1.8"}}) {
+    auto path = write_variant("range", std::regex_replace(kConfig, std::regex(pattern), replacement));
+    EXPECT_THROW(ns::load_config(path, "."), ns::ConfigError) << replacement;
+  }
+}
+
+// TEMPERATURE
+
+namespace {
+
+std::vector<std::string> warnings_at(double temp) {
+  std::ostringstream corner;
+  corner << "\n[[corner]]\nname = \"tt_hot\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = " << temp << "\n";
+  auto path = write_variant("temp", kConfig + corner.str());
+  return ns::load_config(path, ".").warnings;
+}
+
+}  // namespace
+
+TEST(Config, TemperatureOutsideTheModelsWarns) {
+  EXPECT_TRUE(warnings_at(-40).empty());
+  EXPECT_TRUE(warnings_at(125).empty());
+  for (double temp : {-40.1, 125.1, 150.0}) {
+    const auto warnings = warnings_at(temp);
+    ASSERT_EQ(warnings.size(), 1u) << temp;
+    EXPECT_NE(warnings[0].find("corner tt_hot"), std::string::npos) << warnings[0];
+    EXPECT_NE(warnings[0].find("-40 to 125 C"), std::string::npos) << warnings[0];
+  }
+}
+
+// KIT
+
+// A second kit made of links to the first: header and models both come from the kit named.
+TEST(Config, HeaderAndModelsComeFromTheNamedKit) {
+  const char* pdk_root = std::getenv("PDK_ROOT");
+  ASSERT_NE(pdk_root, nullptr);
+  const auto kit = std::filesystem::path(pdk_root) / "sky130A";
+  const auto root = std::filesystem::temp_directory_path() / ("node_settle_twin_" + std::to_string(::getpid()));
+  std::filesystem::remove_all(root);
+  std::filesystem::create_directories(root / "twin");
+  std::filesystem::create_directory_symlink(kit / "libs.ref", root / "twin" / "libs.ref");
+  ScopedEnv pdk("PDK_ROOT", root.string());
+
+  auto path = write_variant("twin", std::regex_replace(kConfig, std::regex("pdk = \"sky130A\""), "pdk = \"twin\""));
+  auto config = ns::load_config(path, ".");
+  const auto twin = (root / "twin").string();
+  EXPECT_TRUE(config.header_lib().string().starts_with(twin)) << config.header_lib();
+  EXPECT_TRUE(config.model_lib().string().starts_with(twin)) << config.model_lib();
+
+  // The twin has no models yet, so a model section cannot be read from it.
+  EXPECT_THROW(ns::spice::section_text(config.model_lib(), "tt"), std::runtime_error);
+
+  std::filesystem::create_directory_symlink(kit / "libs.tech", root / "twin" / "libs.tech");
+  const auto models = ns::spice::section_text(config.model_lib(), "tt");
+  std::istringstream lines(models);
+  int includes = 0;
+  for (std::string line; std::getline(lines, line);) {
+    if (!line.starts_with(".include ")) continue;
+    ++includes;
+    EXPECT_TRUE(line.substr(9).starts_with(twin)) << line;
+  }
+  EXPECT_GT(includes, 0);
+  std::filesystem::remove_all(root);
 }

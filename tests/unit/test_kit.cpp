@@ -18,10 +18,12 @@ fs::path pdk_root() {
   return value ? fs::path(value) : fs::path();
 }
 
+fs::path combined_lib() { return pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"; }
+
 }  // namespace
 
 TEST(Kit, TypicalSectionIncludesThirteenFiles) {
-  const auto lib = combined_lib(pdk_root());
+  const auto lib = combined_lib();
   const auto text = section_text(lib, "tt");
 
   int includes = 0, params = 0;
@@ -45,11 +47,10 @@ TEST(Kit, TypicalSectionIncludesThirteenFiles) {
 }
 
 TEST(Kit, UnknownSectionFails) {
-  EXPECT_THROW(section_text(combined_lib(pdk_root()), "nokit"), std::runtime_error);
+  EXPECT_THROW(section_text(combined_lib(), "nokit"), std::runtime_error);
 }
 
 TEST(Kit, MissingLibraryFails) {
-  EXPECT_THROW(combined_lib(fs::temp_directory_path() / "nokit"), std::runtime_error);
   EXPECT_THROW(section_text(fs::temp_directory_path() / "nokit" / "sky130.lib.spice", "tt"),
                std::runtime_error);
 }

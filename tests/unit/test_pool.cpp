@@ -27,23 +27,6 @@ std::vector<std::size_t> ordered_with_sleeps(const std::vector<int>& sleeps_ms, 
   });
 }
 
-Job rc_job(double r_ohm, double from_ns) {
-  Job job;
-  job.stage = "engine";
-  job.cell = "rc";
-  job.corner = "none";
-  job.template_path = fs::path(NODE_SETTLE_SOURCE_DIR) / "tests/cases/rc_step.sp";
-  job.values = {{"temp", "25"}, {"vdd", "1.8"}, {"r_ohm", ns::spice::format_number(r_ohm)},
-                {"c_pf", "1"},  {"steps", "3"},  {"from_ns", ns::spice::format_number(from_ns)}};
-  job.transients = 3;
-  return job;
-}
-
-std::size_t count_files(const fs::path& folder) {
-  if (!fs::exists(folder)) return 0;
-  return static_cast<std::size_t>(std::distance(fs::directory_iterator(folder), fs::directory_iterator()));
-}
-
 }  // namespace
 
 // ORDER
@@ -79,7 +62,8 @@ TEST(Pool, MissingNgspiceIsAnError) {
   TempDir temp("node_settle_pool_");
   const std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
   ::setenv("PATH", (temp.path / "empty").c_str(), 1);
-  EXPECT_THROW(ns::spice::run_ngspice(temp.path / "w0", "* deck\n.end\n"), std::runtime_error);
+  EXPECT_THROW(ns::spice::run_ngspice(temp.path / "w0", "* deck\n.end\n", temp.path), std::runtime_error);
+  EXPECT_THROW(run_jobs({rc_job(1000, 0)}, pool_options(temp.path)), std::runtime_error);
   ::setenv("PATH", path.c_str(), 1);
 }
 
@@ -87,12 +71,7 @@ TEST(Pool, MissingNgspiceIsAnError) {
 
 TEST(Pool, RcDecksRunThenHitTheCache) {
   TempDir temp("node_settle_pool_");
-  PoolOptions options;
-  options.workers = 2;
-  options.work_root = temp.path / "run";
-  options.failed_root = temp.path / "failed";
-  options.cache_dir = temp.path / "cache";
-  options.progress = false;
+  const auto options = pool_options(temp.path, 2);
   const std::vector<Job> jobs{rc_job(2000, 0), rc_job(1000, 0)};
 
   const auto first = run_jobs(jobs, options);
@@ -122,12 +101,7 @@ TEST(Pool, RcDecksRunThenHitTheCache) {
 
 TEST(Pool, FailedRunIsKeptAndNeverCached) {
   TempDir temp("node_settle_pool_");
-  PoolOptions options;
-  options.workers = 1;
-  options.work_root = temp.path / "run";
-  options.failed_root = temp.path / "failed";
-  options.cache_dir = temp.path / "cache";
-  options.progress = false;
+  const auto options = pool_options(temp.path);
 
   // The t50 window opens after the step, so the unlisted measure fails.
   const std::vector<Job> jobs{rc_job(1000, 0), rc_job(1000, 9), rc_job(3000, 0)};
@@ -139,7 +113,7 @@ TEST(Pool, FailedRunIsKeptAndNeverCached) {
     EXPECT_NE(message.find("stage engine"), std::string::npos) << message;
     EXPECT_NE(message.find("cell rc"), std::string::npos) << message;
     EXPECT_NE(message.find("t50"), std::string::npos) << message;
-    const auto kept = options.failed_root / "engine-rc-1" / "deck.sp";
+    const auto kept = options.failed_root / (std::to_string(::getpid()) + "-engine-rc-none-1") / "deck.sp";
     EXPECT_NE(message.find(kept.string()), std::string::npos) << message;
     EXPECT_TRUE(fs::exists(kept));
     EXPECT_TRUE(fs::exists(kept.parent_path() / "run.log"));
@@ -149,11 +123,7 @@ TEST(Pool, FailedRunIsKeptAndNeverCached) {
 
 TEST(Pool, UnsetPlaceholderIsAJobError) {
   TempDir temp("node_settle_pool_");
-  PoolOptions options;
-  options.work_root = temp.path / "run";
-  options.failed_root = temp.path / "failed";
-  options.cache_dir = temp.path / "cache";
-  options.progress = false;
+  const auto options = pool_options(temp.path);
   auto job = rc_job(1000, 0);
   job.values.erase("c_pf");
   EXPECT_THROW(run_jobs({job}, options), JobError);

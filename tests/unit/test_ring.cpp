@@ -11,6 +11,8 @@
 #include <sstream>
 
 #include "bench/ring.hpp"
+#include "engine/pool.hpp"
+#include "spice/ngspice.hpp"
 #include "fit/bisect.hpp"
 
 using namespace ns;
@@ -203,4 +205,62 @@ TEST(StageDelay, PlansAtOneRatio) {
   EXPECT_EQ(job.values.at("records"), "3");
   EXPECT_EQ(job.transients, 4);
   EXPECT_THROW(bench::plan_stage_delay(config, corner, hd_thresholds(), 4.8), ConfigError);
+}
+
+// AGAINST NGSPICE
+
+namespace {
+
+Config kit_ring_config() {
+  auto config = ring_config(1.0, 4.5);
+  const char* pdk_root = std::getenv("PDK_ROOT");
+  EXPECT_NE(pdk_root, nullptr) << "PDK_ROOT must be set";
+  config.pdk_root = pdk_root ? pdk_root : "";
+  return config;
+}
+
+// ngspice prints "Circuit:" at the first load and again after each "Reset re-loads circuit".
+int circuit_loads(const std::string& log) {
+  int loads = 0;
+  std::istringstream lines(log);
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind("Circuit:", 0) == 0) ++loads;
+  return loads;
+}
+
+spice::RunOutput run_deck(const engine::Job& job, const std::filesystem::path& folder) {
+  return spice::run_ngspice(folder, engine::render_deck(job), std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "config/ngspice");
+}
+
+}  // namespace
+
+TEST(Ring, ModelLoadCountMatchesTheLog) {
+  TempDir temp("node_settle_ring_");
+  auto config = kit_ring_config();
+  config.ring.steps = 1;
+  const Corner design{"tt_025C_1v80", "tt", 1.8, 25};
+  const auto output = run_deck(bench::plan_ring(config, design, hd_thresholds()), temp.path);
+  ASSERT_EQ(output.failure(), "");
+  EXPECT_EQ(circuit_loads(output.log), bench::ring_model_loads(config));
+  EXPECT_EQ(bench::ring_model_loads(config), 5);
+}
+
+// The ratio is not bisected below 1.8 V, where the ring cannot balance within the kit's
+// minimum width. The ring runs there at the design point's ratio for its stage delay.
+TEST(StageDelay, RunsAtTheRatioBelowOneVolt) {
+  TempDir temp("node_settle_ring_");
+  const auto config = kit_ring_config();
+  const double ratio = 3.8305;
+  double faster = 0;
+  for (const double vdd : {1.8, 1.0, 0.7, 0.5}) {
+    const Corner corner{"tt_025C_" + std::to_string(vdd), "tt", vdd, 25};
+    const auto job = bench::plan_stage_delay(config, corner, hd_thresholds(), ratio);
+    const auto output = run_deck(job, temp.path);
+    ASSERT_EQ(output.failure(), "") << corner.name << "\n" << output.log;
+    EXPECT_EQ(circuit_loads(output.log), bench::stage_delay_model_loads(config)) << corner.name;
+    const auto records = spice::parse_log(output.log, spice::read_directives(engine::render_deck(job)));
+    const auto ring = bench::read_stage_delay({records, false}, config, ratio);
+    EXPECT_GT(ring.stage_delay_s, faster) << corner.name;
+    faster = ring.stage_delay_s;
+  }
 }

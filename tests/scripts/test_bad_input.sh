@@ -1,0 +1,120 @@
+#!/usr/bin/env bash
+# The command on bad settings and under signals: errors come before any job, with the
+# setting, cell and corner named, and a killed run leaves no ngspice behind.
+set -u
+bin=${BIN:-build/cmake/node-settle}
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+export NODE_SETTLE_CACHE=$work/cache
+checks=0
+failed=0
+this_failed=0
+
+begin() {
+  checks=$((checks + 1))
+  this_failed=0
+}
+
+fail() {
+  echo "FAILED: $*"
+  [ $this_failed -eq 1 ] || failed=$((failed + 1))
+  this_failed=1
+}
+
+# The project configuration with the MSFF alone, so no netlist of make netlists is needed,
+# and with the sed expression, if any, applied.
+variant() {
+  local name=$1 expression=$2
+  awk 'BEGIN { RS = ""; ORS = "\n\n" } !/^\[\[cell\]\]/ || /node_settle__msff_1/' config/node-settle.toml |
+    sed -e "$expression" > "$work/$name.toml"
+  echo "$work/$name.toml"
+}
+
+# PID of the first ngspice whose parent is $1, or nothing.
+ngspice_child() {
+  local status
+  for status in /proc/[0-9]*/status; do
+    if grep -q '^Name:[[:space:]]*ngspice$' "$status" 2>/dev/null &&
+       grep -q "^PPid:[[:space:]]*$1\$" "$status" 2>/dev/null; then
+      basename "$(dirname "$status")"
+      return
+    fi
+  done
+}
+
+alive() {
+  local state
+  state=$(awk '{ print $3 }' "/proc/$1/stat" 2>/dev/null) || return 1
+  [ -n "$state" ] && [ "$state" != Z ] && [ "$state" != X ]
+}
+
+# BAD SETTINGS FOUND BEFORE THE FIRST JOB
+begin
+config=$(variant period 's/^period_ns = 3.0/period_ns = -3/')
+if "$bin" --config "$config" plan --count > "$work/out" 2>&1; then
+  fail "plan accepted period_ns = -3"
+elif ! grep -q 'period_ns must be positive' "$work/out"; then
+  fail "plan did not name period_ns: $(cat "$work/out")"
+fi
+
+begin
+failed_before=$(ls build/failed 2>/dev/null | wc -l)
+if "$bin" --config "$config" run -j 2 > "$work/out" 2>&1; then
+  fail "run accepted period_ns = -3"
+elif [ -e "$work/cache" ] || [ "$(ls build/failed 2>/dev/null | wc -l)" -ne "$failed_before" ]; then
+  fail "run with period_ns = -3 reached ngspice"
+fi
+
+begin
+config=$(variant netlist 's|^netlist = "cells/node_settle__msff_1.spice"|netlist = "cells/node_settle__absent_1.spice"|')
+if "$bin" --config "$config" plan --count > "$work/out" 2>&1; then
+  fail "plan accepted a missing netlist"
+elif ! grep -q 'corner tt_025C_1v80, cell msff: netlist .*node_settle__absent_1.spice not found' "$work/out"; then
+  fail "the missing netlist was not named with its cell and corner: $(cat "$work/out")"
+fi
+
+begin
+config=$(variant hot '')
+printf '\n[[corner]]\nname = "tt_150C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 150\n' >> "$config"
+if ! "$bin" --config "$config" plan --count > "$work/out" 2>&1; then
+  fail "plan failed at 150 C: $(cat "$work/out")"
+elif ! grep -q 'warning: corner tt_150C_1v80 is at 150 C, outside the -40 to 125 C' "$work/out"; then
+  fail "no warning at 150 C: $(cat "$work/out")"
+fi
+
+# A KILLED RUN LEAVES NO NGSPICE
+for signal in KILL TERM; do
+  begin
+  rm -rf "$work/cache"
+  config=$(variant run '')
+  "$bin" --config "$config" run -j 1 > "$work/run.out" 2>&1 &
+  run=$!
+  child=""
+  for _ in $(seq 400); do
+    child=$(ngspice_child "$run")
+    [ -n "$child" ] && break
+    sleep 0.025
+  done
+  if [ -z "$child" ]; then
+    fail "SIG$signal: no ngspice started"
+    kill -KILL "$run" 2>/dev/null
+    wait "$run" 2>/dev/null
+    continue
+  fi
+  kill "-$signal" "$run"
+  wait "$run" 2>/dev/null
+  for _ in $(seq 400); do
+    alive "$child" || break
+    sleep 0.025
+  done
+  if alive "$child"; then
+    fail "SIG$signal: ngspice $child outlived its run"
+    kill -KILL "$child"
+  fi
+  if [ "$signal" = TERM ] && ! grep -q 'ended by SIGTERM' "$work/run.out"; then
+    fail "SIGTERM: the run did not say how it ended: $(cat "$work/run.out")"
+  fi
+done
+
+echo "$((checks - failed)) passed, $failed failed"
+[ $failed -eq 0 ]

@@ -18,9 +18,12 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do everything:
 | `make test` | the same, then the unit tests and `signoff run signoff/node-settle.toml` |
 
 `make run JOBS=8` runs eight ngspice processes at once (default 2). Results are cached under
-`build/cache` (or `$NODE_SETTLE_CACHE`), keyed by the rendered deck and every model file it
-includes, so a second run only re-runs what changed. `build/cmake/node-settle plan --count`
-prints the jobs, model loads and transients of each stage without running them.
+`build/cache` (or `$NODE_SETTLE_CACHE`), keyed by the rendered deck, every model file it
+includes, the ngspice version and our `config/ngspice/spinit`, so a second run only re-runs what
+changed. A damaged cache entry is named and run again. ngspice runs in an environment of its own,
+so no `~/.spiceinit` or installed `spinit` reaches it. `build/cmake/node-settle plan --count`
+checks every setting and input file and prints the jobs, model loads and transients of each
+stage without running them; `run` makes the same checks before its first job.
 
 ## Sign-off
 
@@ -38,7 +41,7 @@ figures not met yet and parts not built yet, which CI prints.
 | `decks/` | SPICE deck templates, one per measurement |
 | `benches/` | plain decks for the direct runs that `signoff run` executes |
 | `cells/`, `verilog/` | own cells as sky130_fd_pr subcircuits, and their Verilog models |
-| `config/` | cells, corners and bench settings |
+| `config/` | the design point, cells, corners, bench settings and ngspice's `spinit` |
 | `reports/` | generated reports, each naming the run that made it |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `doc/` | engineering notes and the design review table |

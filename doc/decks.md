@@ -15,8 +15,13 @@ placeholder is an error. Every template uses these:
 | `{{cells}}` | the cell netlist's text, written into the deck so that the deck does not depend on where the checkout lies |
 | `{{temp}}`, `{{vdd}}` | the corner's temperature and supply |
 
-The cache key is the SHA-256 of the rendered deck and of every file it includes, so a changed
-model file or template reruns the jobs that use it.
+A relative `.include` or `.lib FILE SECTION` in a cell netlist or a template is replaced by the
+text it names, resolved against the folder of the file that holds the line, because the deck runs
+in a run folder of its own. Absolute paths, such as the kit's model files, stay.
+
+The cache key is the SHA-256 of the simulator set-up, the rendered deck and every file it
+includes, so a changed model file, template, spinit or ngspice version reruns the jobs that use
+it.
 
 ## Directives
 
@@ -24,7 +29,7 @@ Comment lines that start with `*@` tell the parser what to expect.
 
 | directive | meaning |
 |---|---|
-| `*@ records N` | the run must echo exactly N records |
+| `*@ records N` | the run must echo exactly N records, and a cached result must hold N; every template states it |
 | `*@ may_fail MEAS:FLAG ...` | the measure MEAS may find nothing, and only in a record whose capture flag FLAG is 0 |
 
 ## Records
@@ -38,9 +43,45 @@ named `cap_*` and are 0 or 1, decided by Q's level at a fixed late time of the c
 a measure that always exists. Timing measures are windowed to that cycle, because with a periodic
 clock a missed capture can otherwise return the next cycle's edge.
 
-A run fails when ngspice exits non-zero, prints an error other than a listed measure's failure,
-echoes a garbled record, leaves an unlisted value empty, or echoes another number of records than
-the template states. A failed run keeps its folder under `build/failed/` and is never cached.
+A run fails when ngspice exits non-zero or is ended by a signal, prints an error other than a
+listed measure's failure, echoes a garbled record, leaves an unlisted value empty, or echoes
+another number of records than the template states. A failed run keeps its folder under
+`build/failed/PID-stage-cell-corner-index` and is never cached.
+
+## Running ngspice
+
+Each worker of each process has its own run folder, `build/run/PID-wN`, emptied before every run
+and removed when the stage ends. Folders of processes that no longer run are removed by the next
+run. ngspice runs as `ngspice -b -n deck.sp` in an environment of its own:
+
+| variable | value |
+|---|---|
+| `PATH` | the caller's |
+| `HOME` | the run folder, which holds no `.spiceinit` |
+| `OMP_NUM_THREADS` | 1 |
+| `SPICE_SCRIPTS` | `config/ngspice`, whose `spinit` replaces the installed one |
+
+The output of `ngspice -v` and the bytes of that `spinit` go into every cache key. The log is read
+through the descriptors that node-settle opened for the child, and `deck.sp` must still hold the
+text written, so a result always comes from the process that ran its own deck. Each ngspice
+carries a death signal tied to the thread that started it, so a run ended by any signal, SIGKILL
+included, takes its simulators with it.
+
+## Cache entries
+
+An entry `build/cache/KEY.ns` starts with a header line
+
+    NSCACHE 2 key=KEY records=N sha256=DIGEST
+
+followed by the N records, whose SHA-256 is DIGEST. An entry is used only when the header names
+its own file's key, the digest matches and N is the count that the deck states. Anything else
+(an empty, cut or edited entry, or one in an older format) is named on stderr, run again and
+replaced. Results are written under a temporary name and renamed.
+
+Before the first job of a stage runs, the cache folder must take a probe file, so a cache that
+cannot take results stops the run before ngspice starts, with the folder and the system's reason.
+A fully cached stage needs no write. A result that cannot be stored later, for example on a full
+disk, is named on stderr with the reason and used uncached.
 
 ## Hazards
 
@@ -49,3 +90,6 @@ the template states. A failed run keeps its folder under `build/failed/` and is 
 - In `.control`, `let x = a > b` redirects output to a file named `b`. Compare with `gt`.
 - An `m=` on a subcircuit call reaches only devices inside that carry an `m=` of their own.
 - ngspice runs at 27 C unless the deck sets `.temp`.
+- A `reset` after `alterparam` reloads the whole circuit with its models, which costs 0.10 to
+  0.17 s with the kit's models. `node-settle plan --count` counts each one as a model load. A
+  source is moved without a reload by `alter` on its vector.
