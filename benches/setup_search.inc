@@ -1,12 +1,19 @@
 * DATA SOURCE
-* One data edge, inverted by the driver, data_off before the clock edge under test. The edge one
-* period earlier stores the opposite value. The deck sets data_rise and rep_setup for its edge.
+* One data edge, inverted by the driver, before the clock edge under test. The edge one period
+* earlier stores the opposite value. The deck sets data_rise and rep_setup for its edge.
+* The netlist places the edge data_off early, and the search moves it with alter from a vector,
+* which keeps the times in full precision. alterparam would need a reset, which reloads the
+* circuit and the kit's models at every point.
 .param data_off = 100p
 .param test_edge = {first_edge + period}
 .param src_start = {data_rise > 0.5 ? vdd : 0}
 vd_src d_src 0 pwl(0 {src_start} {test_edge - data_off - slew/2} {src_start}
 + {test_edge - data_off + slew/2} {vdd - src_start})
 
+.csparam edge_time = {test_edge}
+.csparam slew_time = {slew}
+.csparam start_level = {src_start}
+.csparam end_level = {vdd - src_start}
 .csparam vdd_level = {vdd}
 .csparam rising = {data_rise}
 .csparam rep_setup = {rep_setup}
@@ -57,6 +64,13 @@ let setup = 0
 let tolerance = 0
 let ratio = 0
 
+* corners of vd_src, times and levels in pairs
+let wave = vector(6)
+let wave[0] = 0
+let wave[1] = start_level
+let wave[3] = start_level
+let wave[5] = end_level
+
 if rep_clk_dummies > 4.5
   echo "Error: the bench holds at most 4 dummy inverters on the clock driver"
   quit 1
@@ -67,8 +81,9 @@ if rep_d_dummies > 4.5
 end
 
 while runs < run_limit
-  alterparam data_off = $&off
-  reset
+  let wave[2] = edge_time - off - slew_time/2
+  let wave[4] = edge_time - off + slew_time/2
+  alter @vd_src[pwl] = wave
   tran 5p 4.8n
 
   * CAPTURE AND DELAYS
