@@ -76,7 +76,10 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
   for (const auto& corner : config.corners) {
     if (is_design(config, corner)) continue;
     delay_jobs.push_back(plan_stage_delay(config, corner, header, ratio));
-    for (const auto& cell : config.cells) caps_jobs.push_back(plan_input_cap(config, corner, cell, header, ratio));
+    for (const auto& cell : config.cells) {
+      caps_jobs.push_back(plan_input_cap(config, corner, cell, header, ratio));
+      caps_jobs.back().stage = "caps";
+    }
   }
   auto delay_results = run_stage("delay", delay_jobs, options, result);
   auto caps_results = run_stage("caps", caps_jobs, options, result);
