@@ -25,7 +25,7 @@ fail() {
 # and with the sed expression, if any, applied.
 variant() {
   local name=$1 expression=$2
-  awk 'BEGIN { RS = ""; ORS = "\n\n" } !/^\[\[cell\]\]/ || /node_settle__msff_1/' config/node-settle.toml |
+  awk 'BEGIN { RS = ""; ORS = "\n\n" } !/\[\[cell\]\]/ || /node_settle__msff_1/' config/node-settle.toml |
     sed -e "$expression" > "$work/$name.toml"
   echo "$work/$name.toml"
 }
@@ -48,14 +48,19 @@ alive() {
   [ -n "$state" ] && [ "$state" != Z ] && [ "$state" != X ]
 }
 
+# Plan on the configuration $1 must fail with a message that matches $2.
+plan_fails() {
+  begin
+  if "$bin" --config "$1" plan --count > "$work/out" 2>&1; then
+    fail "plan accepted $3"
+  elif ! grep -q -- "$2" "$work/out"; then
+    fail "plan did not name $3: $(cat "$work/out")"
+  fi
+}
+
 # BAD SETTINGS FOUND BEFORE THE FIRST JOB
-begin
 config=$(variant period 's/^period_ns = 3.0/period_ns = -3/')
-if "$bin" --config "$config" plan --count > "$work/out" 2>&1; then
-  fail "plan accepted period_ns = -3"
-elif ! grep -q 'period_ns must be positive' "$work/out"; then
-  fail "plan did not name period_ns: $(cat "$work/out")"
-fi
+plan_fails "$config" 'period_ns must be positive' "period_ns = -3"
 
 begin
 failed_before=$(ls build/failed 2>/dev/null | wc -l)
@@ -65,13 +70,9 @@ elif [ -e "$work/cache" ] || [ "$(ls build/failed 2>/dev/null | wc -l)" -ne "$fa
   fail "run with period_ns = -3 reached ngspice"
 fi
 
-begin
 config=$(variant netlist 's|^netlist = "cells/node_settle__msff_1.spice"|netlist = "cells/node_settle__absent_1.spice"|')
-if "$bin" --config "$config" plan --count > "$work/out" 2>&1; then
-  fail "plan accepted a missing netlist"
-elif ! grep -q 'corner tt_025C_1v80, cell msff: netlist .*node_settle__absent_1.spice not found' "$work/out"; then
-  fail "the missing netlist was not named with its cell and corner: $(cat "$work/out")"
-fi
+plan_fails "$config" 'corner tt_025C_1v80, cell msff: netlist .*node_settle__absent_1.spice not found' \
+  "a missing netlist with its cell and corner"
 
 begin
 config=$(variant hot '')
