@@ -61,8 +61,8 @@ Corner read_corner(const toml::table& table, const std::string& where) {
 std::string temperature_warning(const Corner& corner) {
   if (corner.temp >= model_temp_low && corner.temp <= model_temp_high) return "";
   std::ostringstream text;
-  text << "corner " << corner.name << " is at " << corner.temp << " C, outside the -40 to 125 C over which the "
-       << "kit's models are characterised, so its figures are extrapolated";
+  text << "corner " << corner.name << " is at " << corner.temp << " C, outside the " << model_temp_low << " to "
+       << model_temp_high << " C over which the kit's models are characterised, so its figures are extrapolated";
   return text.str();
 }
 

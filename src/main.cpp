@@ -16,7 +16,7 @@
 namespace {
 
 // A run ended by a signal says so and dies of it. Its ngspice processes end
-// with it, because each carries a death signal tied to its parent.
+// with it, because each carries a death signal tied to the thread that started it.
 void on_signal(int signal) {
   const char* name = sigabbrev_np(signal);
   const char head[] = "\nnode-settle: ended by SIG";
@@ -54,10 +54,9 @@ int main(int argc, char** argv) {
     const auto config = ns::load_config(config_file, root);
     for (const auto& warning : config.warnings) std::cerr << "node-settle: warning: " << warning << "\n";
 
-    // Every setting and input file is checked before the first job, and plan fails on the same errors.
-    ns::bench::check_plan(config, ns::liberty::read_kit_header_file(config.header_lib()));
-
+    // run_study makes the same checks before its first job.
     if (*plan) {
+      ns::bench::check_plan(config, ns::liberty::read_kit_header_file(config.header_lib()));
       if (!count) {
         std::cerr << "node-settle plan: give --count\n";
         return 2;
