@@ -16,6 +16,7 @@ sky130_fd_sc_hd__dfxtp_1 clock-to-Q and D-to-Q at the reported offsets, driver g
 .param rep_gain_d = {dfxtp_gain_d}
 .param rep_power = {dfxtp_power}
 .param rep_power_stable = {dfxtp_power_stable}
+.param has_qn = 0
 .include $ROOT/benches/study_bench.inc
 
 * UNIT AND LOAD COPIES

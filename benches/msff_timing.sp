@@ -16,6 +16,7 @@ node_settle__msff_1 clock-to-Q and D-to-Q at the reported offsets, driver gain a
 .param rep_gain_d = {msff_gain_d}
 .param rep_power = {msff_power}
 .param rep_power_stable = {msff_power_stable}
+.param has_qn = 0
 .include $ROOT/benches/study_bench.inc
 
 * UNIT AND LOAD COPIES

@@ -23,6 +23,7 @@ vd_src d_src 0 pulse({src_idle} {src_active} {src_fall - slew/2} {slew} {slew}
 .csparam rep_gain_d = {rep_gain_d}
 .csparam rep_power = {rep_power}
 .csparam rep_power_stable = {rep_power_stable}
+.csparam qn_present = {has_qn}
 .csparam rep_clk_dummies = {clk_dummies}
 .csparam rep_d_dummies = {d_dummies}
 
@@ -41,6 +42,10 @@ let tcq_rise = 0
 let tcq_fall = 0
 let tdq_rise = 0
 let tdq_fall = 0
+let tcqn_rise = 0
+let tcqn_fall = 0
+let tdqn_rise = 0
+let tdqn_fall = 0
 let power = 0
 let power_stable_low = 0
 let power_stable_high = 0
@@ -91,6 +96,24 @@ meas tran t_d_rise when v(d)=$&vhalf rise=1 from=2.8n to=4.4n
 meas tran t_d_fall when v(d)=$&vhalf fall=1 from=5.6n to=7.4n
 let tdq_rise = t_q_rise - t_d_rise
 let tdq_fall = t_q_fall - t_d_fall
+
+* QN, WHERE THE CELL HAS IT
+* QN falls for rising data and rises for falling data.
+if qn_present
+  meas tran qn_high find v(qn) at=3.4n
+  meas tran qn_low find v(qn) at=4.7n
+  meas tran qn_high_again find v(qn) at=7.7n
+  if (qn_high < vhalf) | (qn_low > vhalf) | (qn_high_again < vhalf)
+    echo "Error: QN did not take the complement of Q at the reported offsets"
+    quit 1
+  end
+  meas tran t_qn_fall when v(qn)=$&vhalf fall=1 from=3.5n to=4.7n
+  meas tran t_qn_rise when v(qn)=$&vhalf rise=1 from=6.5n to=7.7n
+  let tcqn_rise = t_qn_fall - t_clk_rise
+  let tcqn_fall = t_qn_rise - t_clk_fall
+  let tdqn_rise = t_qn_fall - t_d_rise
+  let tdqn_fall = t_qn_rise - t_d_fall
+end
 
 * ACTIVITY 100 %
 * Data changes a quarter period before every clock edge from 2.75 ns on, and Q must follow it at
@@ -198,6 +221,28 @@ let reported = rep_tdq_fall
 let tolerance = max(0.05*abs(reported), 2p)
 let ratio = abs(tdq_fall - reported)/tolerance
 echo "tdq_fall_err_ratio = $&ratio"
+if qn_present
+  echo "tcqn_rise_direct = $&tcqn_rise"
+  echo "tcqn_fall_direct = $&tcqn_fall"
+  echo "tdqn_rise_direct = $&tdqn_rise"
+  echo "tdqn_fall_direct = $&tdqn_fall"
+  let reported = rep_tcqn_rise
+  let tolerance = max(0.05*abs(reported), 2p)
+  let ratio = abs(tcqn_rise - reported)/tolerance
+  echo "tcqn_rise_err_ratio = $&ratio"
+  let reported = rep_tcqn_fall
+  let tolerance = max(0.05*abs(reported), 2p)
+  let ratio = abs(tcqn_fall - reported)/tolerance
+  echo "tcqn_fall_err_ratio = $&ratio"
+  let reported = rep_tdqn_rise
+  let tolerance = max(0.05*abs(reported), 2p)
+  let ratio = abs(tdqn_rise - reported)/tolerance
+  echo "tdqn_rise_err_ratio = $&ratio"
+  let reported = rep_tdqn_fall
+  let tolerance = max(0.05*abs(reported), 2p)
+  let ratio = abs(tdqn_fall - reported)/tolerance
+  echo "tdqn_fall_err_ratio = $&ratio"
+end
 let reported = rep_gain_clk
 let ratio = abs(gain_clk - reported)/(0.05*reported)
 echo "gain_clk_err_ratio = $&ratio"

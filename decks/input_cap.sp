@@ -30,14 +30,15 @@ vdd vpwr 0 {vdd}
 .param high = {period/2 - slew}
 
 * D PIN WITH CLK LOW
+* Outputs are left open.
 vd_pin d_pin 0 PULSE(0 {vdd} {start} {slew} {slew} {high} {period})
-xunit_d 0 d_pin 0 0 vpwr vpwr q_d {{cell}}
+xunit_d 0 d_pin 0 0 vpwr vpwr {{outputs_d}} {{cell}}
 
 * CLK PIN WITH D LOW AND WITH D HIGH
 vclk_d0 clk_d0 0 PULSE(0 {vdd} {start} {slew} {slew} {high} {period})
-xunit_d0 clk_d0 0 0 0 vpwr vpwr q_d0 {{cell}}
+xunit_d0 clk_d0 0 0 0 vpwr vpwr {{outputs_d0}} {{cell}}
 vclk_d1 clk_d1 0 PULSE(0 {vdd} {start} {slew} {slew} {high} {period})
-xunit_d1 clk_d1 vpwr 0 0 vpwr vpwr q_d1 {{cell}}
+xunit_d1 clk_d1 vpwr 0 0 vpwr vpwr {{outputs_d1}} {{cell}}
 
 * MINIMUM INVERTER DRIVING FOUR LIKE IT
 vinv_in inv_in 0 PULSE(0 {vdd} {start} {slew} {slew} {high} {period})

@@ -1,5 +1,6 @@
-* study bench, minimum D-Q delay by golden section and parabola rounds, clock-to-Q, power and driver gains
+* study bench, minimum D-Q delay by golden section and parabola rounds, clock-to-Q and QN, power and driver gains
 *@ may_fail tq_r:cap_r tdq_r:cap_r tcq_r:cap_r excess_r:cap_r tq_f:cap_f tdq_f:cap_f tcq_f:cap_f excess_f:cap_f
+*@ may_fail tdqn_r:cap_r tcqn_r:cap_r tdqn_f:cap_f tcqn_f:cap_f
 *@ records {{refine_records}}
 
 {{models}}
@@ -65,13 +66,13 @@ vsense_d_out d_out d 0
 {{d_dummy_lines}}
 
 * UNIT AND LOAD
-xunit clk d 0 0 vpwr_unit vpwr_unit q {{cell}}
+{{unit_line}}
 vclk_load clk_load 0 PULSE(0 {vdd} {t1 - slew/2} {slew} {slew} {period/2 - slew} {period})
 {{load_lines}}
 
 .control
 set num_threads=1
-save clk d q vsense_clk_in#branch vsense_clk_out#branch vsense_d_in#branch vsense_d_out#branch
+save clk d {{output_nodes}} vsense_clk_in#branch vsense_clk_out#branch vsense_d_in#branch vsense_d_out#branch
 save vdut#branch vdrv_clk#branch vdrv_d#branch vload#branch vdummy#branch
 
 * THRESHOLDS AND WINDOWS
@@ -84,6 +85,7 @@ let vin_fall = vdd_v*{{in_fall_pct}}/100
 let vout_rise = vdd_v*{{out_rise_pct}}/100
 let vout_fall = vdd_v*{{out_fall_pct}}/100
 let vhalf = vdd_v/2
+let has_qn = {{has_qn}}
 let open_r = t2_v - period_v/4
 let close_r = t2_v + period_v/4
 let sample_r = t2_v + late_v
@@ -257,6 +259,14 @@ while step le {{golden_steps}}
   meas tran q_after_f find v(q) at=$&sample_f
   let cap_r = (q_before_r lt vhalf)*(q_after_r gt vhalf)
   let cap_f = (q_before_f gt vhalf)*(q_after_f lt vhalf)
+  if has_qn
+    meas tran qn_before_r find v(qn) at=$&open_r
+    meas tran qn_after_r find v(qn) at=$&sample_r
+    meas tran qn_before_f find v(qn) at=$&open_f
+    meas tran qn_after_f find v(qn) at=$&sample_f
+    let cap_r = cap_r*(qn_before_r gt vhalf)*(qn_after_r lt vhalf)
+    let cap_f = cap_f*(qn_before_f lt vhalf)*(qn_after_f gt vhalf)
+  end
 
   meas tran td_r when v(d)=$&vin_rise rise=1 from=$&open_r to=$&close_r
   meas tran tq_r when v(q)=$&vout_rise rise=1 from=$&open_r to=$&sample_r
@@ -364,6 +374,14 @@ while round le 2
     meas tran q_after_f find v(q) at=$&sample_f
     let cap_r = (q_before_r lt vhalf)*(q_after_r gt vhalf)
     let cap_f = (q_before_f gt vhalf)*(q_after_f lt vhalf)
+    if has_qn
+      meas tran qn_before_r find v(qn) at=$&open_r
+      meas tran qn_after_r find v(qn) at=$&sample_r
+      meas tran qn_before_f find v(qn) at=$&open_f
+      meas tran qn_after_f find v(qn) at=$&sample_f
+      let cap_r = cap_r*(qn_before_r gt vhalf)*(qn_after_r lt vhalf)
+      let cap_f = cap_f*(qn_before_f lt vhalf)*(qn_after_f gt vhalf)
+    end
 
     meas tran td_r when v(d)=$&vin_rise rise=1 from=$&open_r to=$&close_r
     meas tran tq_r when v(q)=$&vout_rise rise=1 from=$&open_r to=$&sample_r
@@ -495,6 +513,14 @@ meas tran q_before_f find v(q) at=$&open_f
 meas tran q_after_f find v(q) at=$&sample_f
 let cap_r = (q_before_r lt vhalf)*(q_after_r gt vhalf)
 let cap_f = (q_before_f gt vhalf)*(q_after_f lt vhalf)
+if has_qn
+  meas tran qn_before_r find v(qn) at=$&open_r
+  meas tran qn_after_r find v(qn) at=$&sample_r
+  meas tran qn_before_f find v(qn) at=$&open_f
+  meas tran qn_after_f find v(qn) at=$&sample_f
+  let cap_r = cap_r*(qn_before_r gt vhalf)*(qn_after_r lt vhalf)
+  let cap_f = cap_f*(qn_before_f lt vhalf)*(qn_after_f gt vhalf)
+end
 
 meas tran td_r when v(d)=$&vin_rise rise=1 from=$&open_r to=$&close_r
 meas tran tc_r when v(clk)=$&vin_rise rise=1 from=$&open_r to=$&close_r
@@ -522,7 +548,31 @@ if cap_f
   set tcq_f_text = "$&tcq_f"
 end
 
-echo "NS final=1 best_step_r=$&best_step_r off_r=$&off_eval_r shift_r=$&vertex_r setup_r=$&setup_r tdq_r=$tdq_r_text tcq_r=$tcq_r_text cap_r=$&cap_r best_step_f=$&best_step_f off_f=$&off_eval_f shift_f=$&vertex_f setup_f=$&setup_f tdq_f=$tdq_f_text tcq_f=$tcq_f_text cap_f=$&cap_f"
+* QN, where the cell has it, falls for rising data and rises for falling data
+set qn_fields = ""
+if has_qn
+  set tdqn_r_text = ""
+  set tcqn_r_text = ""
+  set tdqn_f_text = ""
+  set tcqn_f_text = ""
+  if cap_r
+    meas tran tqn_r when v(qn)=$&vout_fall fall=1 from=$&open_r to=$&sample_r
+    let tdqn_r = tqn_r - td_r
+    let tcqn_r = tqn_r - tc_r
+    set tdqn_r_text = "$&tdqn_r"
+    set tcqn_r_text = "$&tcqn_r"
+  end
+  if cap_f
+    meas tran tqn_f when v(qn)=$&vout_rise rise=1 from=$&open_f to=$&sample_f
+    let tdqn_f = tqn_f - td_f
+    let tcqn_f = tqn_f - tc_f
+    set tdqn_f_text = "$&tdqn_f"
+    set tcqn_f_text = "$&tcqn_f"
+  end
+  set qn_fields = " tdqn_r=$tdqn_r_text tcqn_r=$tcqn_r_text tdqn_f=$tdqn_f_text tcqn_f=$tcqn_f_text"
+end
+
+echo "NS final=1 best_step_r=$&best_step_r off_r=$&off_eval_r shift_r=$&vertex_r setup_r=$&setup_r tdq_r=$tdq_r_text tcq_r=$tcq_r_text cap_r=$&cap_r best_step_f=$&best_step_f off_f=$&off_eval_f shift_f=$&vertex_f setup_f=$&setup_f tdq_f=$tdq_f_text tcq_f=$tcq_f_text cap_f=$&cap_f$qn_fields"
 destroy all
 
 * POWER

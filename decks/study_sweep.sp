@@ -62,13 +62,13 @@ vsense_d_out d_out d 0
 {{d_dummy_lines}}
 
 * UNIT AND LOAD
-xunit clk d 0 0 vpwr_unit vpwr_unit q {{cell}}
+{{unit_line}}
 vclk_load clk_load 0 PULSE(0 {vdd} {t1 - slew/2} {slew} {slew} {period/2 - slew} {period})
 {{load_lines}}
 
 .control
 set num_threads=1
-save clk d q
+save clk d {{output_nodes}}
 
 * THRESHOLDS AND WINDOWS
 * Windows and the first level sample start a quarter period before the clock
@@ -80,6 +80,7 @@ let vin_fall = vdd_v*{{in_fall_pct}}/100
 let vout_rise = vdd_v*{{out_rise_pct}}/100
 let vout_fall = vdd_v*{{out_fall_pct}}/100
 let vhalf = vdd_v/2
+let has_qn = {{has_qn}}
 let open_r = t2_v - period_v/4
 let close_r = t2_v + period_v/4
 let sample_r = t2_v + late_v
@@ -111,13 +112,22 @@ while point lt {{sweep_points}}
   * eighth of the run time.
   tran 2p $&stop 0 20p
 
-  * Q must switch in the cycle under test to count as captured
+  * Q, and QN where the cell has it, must switch in the cycle under test to
+  * count as captured
   meas tran q_before_r find v(q) at=$&open_r
   meas tran q_after_r find v(q) at=$&sample_r
   meas tran q_before_f find v(q) at=$&open_f
   meas tran q_after_f find v(q) at=$&sample_f
   let cap_r = (q_before_r lt vhalf)*(q_after_r gt vhalf)
   let cap_f = (q_before_f gt vhalf)*(q_after_f lt vhalf)
+  if has_qn
+    meas tran qn_before_r find v(qn) at=$&open_r
+    meas tran qn_after_r find v(qn) at=$&sample_r
+    meas tran qn_before_f find v(qn) at=$&open_f
+    meas tran qn_after_f find v(qn) at=$&sample_f
+    let cap_r = cap_r*(qn_before_r gt vhalf)*(qn_after_r lt vhalf)
+    let cap_f = cap_f*(qn_before_f lt vhalf)*(qn_after_f gt vhalf)
+  end
 
   * RISING DATA
   meas tran td_r when v(d)=$&vin_rise rise=1 from=$&open_r to=$&close_r

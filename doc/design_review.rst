@@ -38,9 +38,11 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - high
      - Q's level at a fixed late time decides capture, every record carries a capture flag,
        timing measures are windowed to the cycle under test, and only the measures a template
-       lists may fail, and only where the flag is 0.
-     - ``Parser.*`` unit tests on a real ngspice log across dfxtp_1's capture cliff; the sweep
-       records of every run.
+       lists may fail, and only where the flag is 0. On the SAFF, capture also needs QN to take
+       the complement.
+     - ``Parser.*`` unit tests on a real ngspice log across dfxtp_1's capture cliff;
+       ``StudyBench.SdffDataAfterTheWindowComesBackNotCaptured`` (an ngspice run of the SDFF's
+       sweep deck with rising data 120 ps after the clock); the sweep records of every run.
    * - R3
      - The kit's ``mc`` section leaves out the model of ``sky130_fd_pr__special_nfet_01v8``, so
        dfxtp_1 stops with "unknown subckt".
@@ -91,8 +93,14 @@ run that covers it. A fault whose part is not built yet names that part, and the
    * - R10
      - Without arcs on the SAFF's QN, OpenSTA reports no path to a register fed from QN.
      - medium
-     - Not built yet: the SAFF cell and timed paths.
-     - ``part:saff_cell`` and ``part:timed_paths`` on the pending list.
+     - The bench takes a cell's outputs from its ``.subckt`` line, loads QN with four copies like
+       Q and reports clock-to-QN and D-QN. Before the first job, every bench deck is checked to
+       load each output of the unit with the configured number of copies. The Liberty arcs on QN
+       and the path check are not built yet.
+     - ``StudyBench.EveryOutputCarriesItsLoadCopies`` (the SAFF's refine deck without QN's
+       copies fails the count), ``StudyBench.RefineReadsQnOfACellThatHasIt``; the
+       ``saff_tcqn_*`` and ``saff_tdqn_*`` rows of ``signoff run``; ``part:liberty_writer`` and
+       ``part:timed_paths`` on the pending list.
    * - R11
      - dfxtp_1's cell_rise and cell_fall differ by 1.5 % to 3.5 % at small loads, so a swap of the
        delays alone can pass the arcs check.

@@ -11,36 +11,88 @@ namespace ns::bench {
 
 namespace {
 
+std::string lower(std::string word) {
+  std::transform(word.begin(), word.end(), word.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+  return word;
+}
+
 bool defines(const std::string& text, const std::string& name) {
   std::istringstream lines(text);
   for (std::string line; std::getline(lines, line);) {
     std::istringstream words(line);
     std::string keyword, subcircuit;
     words >> keyword >> subcircuit;
-    auto lower = [](std::string word) {
-      std::transform(word.begin(), word.end(), word.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-      return word;
-    };
     if (lower(keyword) == ".subckt" && lower(subcircuit) == lower(name)) return true;
   }
   return false;
 }
 
-}  // namespace
-
-std::string cell_netlist_text(const Config& config, const CellEntry& cell) {
-  const auto netlist = config.root / cell.netlist;
+std::string expanded_netlist(const std::filesystem::path& netlist) {
   std::ifstream in(netlist);
   if (!in) throw ConfigError("netlist " + netlist.string() + " not found");
   std::stringstream text;
   text << in.rdbuf();
-
-  std::string expanded;
   try {
-    expanded = spice::inline_relative_includes(text.str(), netlist);
+    return spice::inline_relative_includes(text.str(), netlist);
   } catch (const spice::IncludeError& error) {
     throw ConfigError(error.what());
   }
+}
+
+}  // namespace
+
+std::vector<std::string> subckt_ports(const std::string& text, const std::string& name) {
+  std::istringstream lines(text);
+  std::vector<std::string> ports;
+  bool inside = false;
+  for (std::string line; std::getline(lines, line);) {
+    std::istringstream words(line);
+    std::string first;
+    words >> first;
+    if (inside) {
+      if (first != "+") break;
+    } else {
+      std::string subcircuit;
+      words >> subcircuit;
+      if (lower(first) != ".subckt" || lower(subcircuit) != lower(name)) continue;
+      inside = true;
+    }
+    for (std::string word; words >> word;) {
+      if (word.find('=') != std::string::npos || lower(word) == "params:") return ports;
+      ports.push_back(word);
+    }
+  }
+  if (!inside) throw ConfigError("no subcircuit " + name);
+  return ports;
+}
+
+std::vector<std::string> outputs_of_ports(const std::vector<std::string>& ports) {
+  static const std::vector<std::string> fixed{"clk", "d", "vgnd", "vnb", "vpb", "vpwr"};
+  std::string written;
+  for (const auto& port : ports) written += (written.empty() ? "" : " ") + port;
+  for (std::size_t k = 0; k < fixed.size(); ++k) {
+    if (k >= ports.size() || lower(ports[k]) != fixed[k])
+      throw ConfigError("ports \"" + written + "\" do not start with the kit's CLK D VGND VNB VPB VPWR");
+  }
+  std::vector<std::string> outputs;
+  for (std::size_t k = fixed.size(); k < ports.size(); ++k) outputs.push_back(lower(ports[k]));
+  if (outputs != std::vector<std::string>{"q"} && outputs != std::vector<std::string>{"q", "qn"})
+    throw ConfigError("ports \"" + written + "\" end in outputs the bench does not know: it takes Q, or Q and QN");
+  return outputs;
+}
+
+std::vector<std::string> cell_outputs(const Config& config, const CellEntry& cell) {
+  const auto netlist = config.root / cell.netlist;
+  try {
+    return outputs_of_ports(subckt_ports(expanded_netlist(netlist), cell.name));
+  } catch (const ConfigError& error) {
+    throw ConfigError("netlist " + netlist.string() + ", subcircuit " + cell.name + ": " + error.what());
+  }
+}
+
+std::string cell_netlist_text(const Config& config, const CellEntry& cell) {
+  const auto netlist = config.root / cell.netlist;
+  std::string expanded = expanded_netlist(netlist);
   if (!defines(expanded, cell.name))
     throw ConfigError("netlist " + netlist.string() + " has no subcircuit " + cell.name);
   return "* " + cell.netlist.string() + "\n" + expanded;

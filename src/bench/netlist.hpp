@@ -1,6 +1,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "config.hpp"
 
@@ -11,5 +12,14 @@ namespace ns::bench {
 // relative .include or .lib in it is replaced by the text it names, resolved against the
 // netlist's own folder. Errors name the netlist; the caller adds the cell and corner.
 std::string cell_netlist_text(const Config& config, const CellEntry& cell);
+
+// The ports of subcircuit `name` in netlist text, with continuation lines joined, as written.
+// Throws ConfigError when the text does not define it.
+std::vector<std::string> subckt_ports(const std::string& text, const std::string& name);
+
+// The cell's outputs as deck nodes ("q", or "q" and "qn"), read from its .subckt line, which must
+// start with the kit's CLK D VGND VNB VPB VPWR. Errors name the netlist and the port.
+std::vector<std::string> cell_outputs(const Config& config, const CellEntry& cell);
+std::vector<std::string> outputs_of_ports(const std::vector<std::string>& ports);
 
 }  // namespace ns::bench

@@ -67,6 +67,12 @@ engine::Job plan_input_cap(const Config& config, const Corner& corner, const Cel
       {"slew_ps", spice::format_number(config.bench.source_slew_ps * time_scale)},
       {"ratio", spice::format_number(ratio)},
   };
+  const auto outputs = cell_outputs(config, cell);
+  for (const std::string instance : {"d", "d0", "d1"}) {
+    std::string nodes;
+    for (const auto& output : outputs) nodes += (nodes.empty() ? "" : " ") + output + "_" + instance;
+    job.values["outputs_" + instance] = nodes;
+  }
   return job;
 }
 

@@ -1,11 +1,14 @@
 #include "bench/study_bench.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <limits>
+#include <map>
+#include <sstream>
 
 #include "bench/netlist.hpp"
 #include "fit/golden.hpp"
@@ -50,6 +53,9 @@ spice::ValueMap bench_values(const Config& config, const Corner& corner, const C
   check_drivers(ratio, clk, d);
 
   const auto& bench = config.bench;
+  const auto outputs = cell_outputs(config, cell);
+  std::string output_nodes;
+  for (const auto& output : outputs) output_nodes += (output_nodes.empty() ? "" : " ") + output;
   return {
       {"models", spice::section_text(config.model_lib(), corner.process)},
       {"cells", cell_netlist_text(config, cell)},
@@ -63,7 +69,10 @@ spice::ValueMap bench_values(const Config& config, const Corner& corner, const C
       {"d_scale", spice::format_number(d.scale)},
       {"clk_dummy_lines", dummy_lines("clk", "clk", clk.dummies)},
       {"d_dummy_lines", dummy_lines("d", "d", d.dummies)},
-      {"load_lines", load_lines(cell.name, bench.load_copies)},
+      {"unit_line", unit_line(cell.name, outputs)},
+      {"load_lines", load_lines(cell.name, outputs, bench.load_copies)},
+      {"output_nodes", output_nodes},
+      {"has_qn", outputs.size() > 1 ? "1" : "0"},
       {"in_rise_pct", spice::format_number(header.input_threshold_pct_rise)},
       {"in_fall_pct", spice::format_number(header.input_threshold_pct_fall)},
       {"out_rise_pct", spice::format_number(header.output_threshold_pct_rise)},
@@ -152,7 +161,7 @@ bool agrees(double echoed, double exact, double scale) {
 }
 
 EdgeFigures evaluate_edge(const std::vector<spice::Record>& records, const spice::Record& final_record,
-                          const fit::GoldenResult& replay, int steps, const std::string& edge) {
+                          const fit::GoldenResult& replay, int steps, const std::string& edge, bool has_qn) {
   const std::string name = edge == "r" ? "rising data" : "falling data";
 
   // The deck's own best step, which may differ from the replay's only by a tie.
@@ -191,6 +200,12 @@ EdgeFigures evaluate_edge(const std::vector<spice::Record>& records, const spice
   figures.setup_s = final_record.at("setup_" + edge);
   figures.tcq_s = positive(final_record, "tcq_" + edge);
   figures.tdq_s = positive(final_record, "tdq_" + edge);
+  if (has_qn) {
+    figures.tcqn_s = positive(final_record, "tcqn_" + edge);
+    figures.tdqn_s = positive(final_record, "tdqn_" + edge);
+  } else if (final_record.values.count("tcqn_" + edge) || final_record.values.count("tdqn_" + edge)) {
+    throw BenchError(name + ": the evaluation gives QN delays for a cell without QN");
+  }
   return figures;
 }
 
@@ -227,16 +242,63 @@ std::string dummy_lines(const std::string& name, const std::string& node, int co
   return lines;
 }
 
-std::string load_lines(const std::string& cell, int copies) {
+std::string unit_line(const std::string& cell, const std::vector<std::string>& outputs) {
+  std::string line = "xunit clk d 0 0 vpwr_unit vpwr_unit";
+  for (const auto& output : outputs) line += " " + output;
+  return line + " " + cell;
+}
+
+std::string load_lines(const std::string& cell, const std::vector<std::string>& outputs, int copies) {
   if (copies < 0) throw BenchError("load copy count is negative");
   if (copies == 0) return "* no load copies";
   std::string lines;
-  for (int k = 1; k <= copies; ++k) {
-    const auto label = std::to_string(k);
-    lines += "xload" + label + " clk_load q 0 0 vpwr_load vpwr_load q_load" + label + " " + cell;
-    if (k < copies) lines += "\n";
+  for (const auto& node : outputs) {
+    for (int k = 1; k <= copies; ++k) {
+      const auto label = node + "_load" + std::to_string(k);
+      if (!lines.empty()) lines += "\n";
+      lines += "x" + label + " clk_load " + node + " 0 0 vpwr_load vpwr_load";
+      for (const auto& output : outputs) lines += " " + label + "_" + output;
+      lines += " " + cell;
+    }
   }
   return lines;
+}
+
+void check_output_loads(const std::string& deck, const std::string& cell, const std::vector<std::string>& outputs,
+                        int copies) {
+  auto lower = [](std::string word) {
+    for (auto& c : word) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return word;
+  };
+  constexpr std::size_t fixed_ports = 6;
+  std::vector<std::string> unit;
+  std::map<std::string, int> loads;
+  std::istringstream lines(deck);
+  for (std::string line; std::getline(lines, line);) {
+    std::istringstream words(line);
+    std::vector<std::string> tokens;
+    for (std::string word; words >> word;) tokens.push_back(lower(word));
+    if (tokens.size() < 3 || tokens.front()[0] != 'x' || tokens.back() != lower(cell)) continue;
+    const std::vector<std::string> ports(tokens.begin() + 1, tokens.end() - 1);
+    if (tokens.front() == "xunit") {
+      if (!unit.empty()) throw BenchError("the deck holds two units");
+      unit = ports;
+    } else if (ports.size() > 1) {
+      ++loads[ports[1]];
+    }
+  }
+  if (unit.empty()) throw BenchError("the deck has no unit xunit of " + cell);
+  if (unit.size() != fixed_ports + outputs.size())
+    throw BenchError("the unit connects " + std::to_string(unit.size()) + " ports, and " + cell + " has " +
+                     std::to_string(fixed_ports + outputs.size()));
+  for (std::size_t k = 0; k < outputs.size(); ++k) {
+    const auto& node = unit[fixed_ports + k];
+    std::string name = outputs[k];
+    for (auto& c : name) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    if (loads[node] != copies)
+      throw BenchError("output " + name + " of the unit (node " + node + ") drives " + std::to_string(loads[node]) +
+                       " load copies, not " + std::to_string(copies));
+  }
 }
 
 // COUNTS
@@ -347,7 +409,7 @@ engine::Job plan_refine(const Config& config, const Corner& corner, const CellEn
 }
 
 BenchFigures read_refine(const engine::JobResult& result, const Config& config, const PinCaps& caps,
-                         const DriverSize& clk, const DriverSize& d) {
+                         const DriverSize& clk, const DriverSize& d, bool has_qn) {
   const int steps = config.bench.golden_steps;
   const auto& records = result.records;
   const auto expected = static_cast<std::size_t>(refine_records(config));
@@ -363,8 +425,9 @@ BenchFigures read_refine(const engine::JobResult& result, const Config& config, 
   require_key(final_record, "final", 1, "evaluation record");
 
   BenchFigures figures;
-  figures.rise = evaluate_edge(records, final_record, rise, steps, "r");
-  figures.fall = evaluate_edge(records, final_record, fall, steps, "f");
+  figures.rise = evaluate_edge(records, final_record, rise, steps, "r", has_qn);
+  figures.fall = evaluate_edge(records, final_record, fall, steps, "f", has_qn);
+  figures.has_qn = has_qn;
 
   // POWER
   const auto& toggling = records[evaluation + 1];

@@ -25,10 +25,13 @@ struct EdgeFigures {
   double setup_s = 0;        // D pin to CLK pin
   double tcq_s = 0;          // CLK pin to Q
   double tdq_s = 0;          // D pin to Q
+  double tcqn_s = 0;         // CLK pin to QN, on cells with QN
+  double tdqn_s = 0;         // D pin to QN
 };
 
 struct BenchFigures {
   EdgeFigures rise, fall;
+  bool has_qn = false;
   double gain_clk = 0, gain_d = 0;          // driver load charge over driver input charge
   double power_unit_w = 0;                  // supply powers at 100 % data activity
   double power_clk_driver_w = 0;
@@ -61,8 +64,10 @@ SweepResult read_sweep(const engine::JobResult& result);
 engine::Job plan_refine(const Config& config, const Corner& corner, const CellEntry& cell,
                         const liberty::KitHeader& header, double ratio, const DriverSize& clk,
                         const DriverSize& d, const fit::SweepBracket& rise, const fit::SweepBracket& fall);
+// With has_qn the evaluation record must give QN's delays for both data edges, and without it
+// must give none.
 BenchFigures read_refine(const engine::JobResult& result, const Config& config, const PinCaps& caps,
-                         const DriverSize& clk, const DriverSize& d);
+                         const DriverSize& clk, const DriverSize& d, bool has_qn = false);
 
 int sweep_transients(const Config& config);
 int refine_transients(const Config& config);
@@ -72,8 +77,17 @@ double pdp(double power_w, double tdq_s);
 double edp(double power_w, double tdq_s);
 
 // Instance lines for the decks: `count` minimum inverters on `node`, or a
-// comment when there are none, and the load copies of the cell on Q.
+// comment when there are none, the unit, and `copies` load copies of the
+// cell on each output, where their D pins hang. Outputs are deck nodes, as
+// cell_outputs gives them.
 std::string dummy_lines(const std::string& name, const std::string& node, int count);
-std::string load_lines(const std::string& cell, int copies);
+std::string unit_line(const std::string& cell, const std::vector<std::string>& outputs);
+std::string load_lines(const std::string& cell, const std::vector<std::string>& outputs, int copies);
+
+// Counts, in a rendered bench deck, the copies of `cell` whose D pin hangs on each output of the
+// unit (instance xunit). Throws BenchError naming the output when a count is not `copies`, or when
+// the unit does not connect exactly the cell's outputs.
+void check_output_loads(const std::string& deck, const std::string& cell, const std::vector<std::string>& outputs,
+                        int copies);
 
 }  // namespace ns::bench

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <stdexcept>
 
+#include "bench/netlist.hpp"
 #include "fit/min_dq.hpp"
 
 namespace ns::bench {
@@ -63,6 +64,7 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
   for (std::size_t i = 0; i < config.cells.size(); ++i) {
     CellStudy cell;
     cell.cell = config.cells[i];
+    cell.outputs = within("sizing", design, cell.cell.tag, [&] { return cell_outputs(config, cell.cell); });
     cell.caps = within("sizing", design, cell.cell.tag, [&] { return read_input_cap(sizing_results[i]); });
     cell.clk_driver = within("sizing", design, cell.cell.tag,
                              [&] { return size_driver(cell.caps.clk_f, cell.caps.min_inverter_f, config.bench.gain); });
@@ -140,7 +142,7 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
     auto& study = result.corners[refined[k].first];
     auto& cell = study.cells[refined[k].second];
     cell.figures = within("refine", study.corner, cell.cell.tag, [&] {
-      return read_refine(refine_results[k], config, cell.caps, cell.clk_driver, cell.d_driver);
+      return read_refine(refine_results[k], config, cell.caps, cell.clk_driver, cell.d_driver, cell.outputs.size() > 1);
     });
   }
   return result;
@@ -159,14 +161,20 @@ void check_plan(const Config& config, const liberty::KitHeader& header) {
   auto check = [](const std::string& stage, const Corner& corner, const std::string& cell, auto plan) {
     within(stage, corner, cell, [&] { return engine::render_deck(plan()); });
   };
+  auto check_bench = [&](const std::string& stage, const Corner& corner, const CellEntry& cell, auto plan) {
+    within(stage, corner, cell.tag, [&] {
+      check_output_loads(engine::render_deck(plan()), cell.name, cell_outputs(config, cell), config.bench.load_copies);
+      return 0;
+    });
+  };
   check("ring", config.design, "", [&] { return plan_ring(config, config.design, header); });
   for (const auto& corner : config.corners) {
     check("delay", corner, "", [&] { return plan_stage_delay(config, corner, header, ratio); });
     for (const auto& cell : config.cells) {
       check("sizing", corner, cell.tag, [&] { return plan_input_cap(config, corner, cell, header, ratio); });
-      check("sweep", corner, cell.tag, [&] { return plan_sweep(config, corner, cell, header, ratio, driver, driver); });
-      check("refine", corner, cell.tag,
-            [&] { return plan_refine(config, corner, cell, header, ratio, driver, driver, bracket, bracket); });
+      check_bench("sweep", corner, cell, [&] { return plan_sweep(config, corner, cell, header, ratio, driver, driver); });
+      check_bench("refine", corner, cell,
+                  [&] { return plan_refine(config, corner, cell, header, ratio, driver, driver, bracket, bracket); });
     }
   }
 }

@@ -14,6 +14,7 @@ namespace ns::bench {
 
 struct CellStudy {
   CellEntry cell;
+  std::vector<std::string> outputs;   // deck nodes: q, or q and qn
   PinCaps caps;
   DriverSize clk_driver, d_driver;
   bool captured = false;          // false: the cell never captured in the sweep (a finding)
@@ -54,8 +55,8 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options);
 
 // Plans every stage once with stand-in ratio, drivers and brackets and renders
 // every deck, so each check the planners and templates make (settings, kit
-// sections and their files, netlists, placeholders) fails before the first
-// job runs. The stand-in jobs are never run.
+// sections and their files, netlists, placeholders, the load copies on every
+// output) fails before the first job runs. The stand-in jobs are never run.
 void check_plan(const Config& config, const liberty::KitHeader& header);
 
 // Each driver's measured gain against the target (design review R1), at the

@@ -1,5 +1,6 @@
 #include "report/study_report.hpp"
 
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <cstdio>
@@ -10,6 +11,7 @@
 #include <stdexcept>
 #include <thread>
 
+#include "report/ranking.hpp"
 #include "report/table.hpp"
 #include "report/units.hpp"
 #include "spice/template.hpp"
@@ -45,7 +47,71 @@ void write_file(const std::filesystem::path& path, const std::string& text) {
   std::filesystem::rename(temporary, path);
 }
 
+// The worse edge of each figure, where a cell needs both.
+double worse_setup(const bench::BenchFigures& f) { return std::max(f.rise.setup_s, f.fall.setup_s); }
+double worse_clock_to_q(const bench::BenchFigures& f) { return std::max(f.rise.tcq_s, f.fall.tcq_s); }
+
 }  // namespace
+
+std::string ranking_section(const bench::CornerStudy& corner) {
+  struct Figure {
+    std::string name, unit;
+    double scale, resolution;
+    double (*value)(const bench::BenchFigures&);
+    int digits;
+  };
+  const std::vector<Figure> figures{
+      {"setup, worse edge", "ps", 1e12, 0.1, worse_setup, 1},
+      {"clock-to-Q, worse edge", "ps", 1e12, 0.1, worse_clock_to_q, 1},
+      {"power, 100 % activity", "uW", 1e6, 0.01, [](const bench::BenchFigures& f) { return f.power_w; }, 2},
+      {"PDP", "fJ", 1e15, 0.01, [](const bench::BenchFigures& f) { return f.pdp_j; }, 2},
+      {"EDP", "fJ.ns", 1e24, 0.001, [](const bench::BenchFigures& f) { return f.edp_js; }, 3},
+  };
+
+  std::vector<const bench::CellStudy*> ranked;
+  std::vector<std::string> left_out;
+  for (const auto& cell : corner.cells) {
+    if (cell.cell.view == "plain") continue;
+    if (cell.captured) ranked.push_back(&cell);
+    else left_out.push_back(cell.cell.name);
+  }
+  if (ranked.empty()) return {};
+
+  Table table({{"figure"}, {"best to worst"}, {"best"}, {"worst"}});
+  for (const auto& figure : figures) {
+    std::vector<Ranked> entries;
+    for (const auto* cell : ranked) entries.push_back({cell->cell.tag, figure.value(cell->figures) * figure.scale});
+    const auto ranking = rank_least_first(entries, figure.resolution);
+    std::string order;
+    for (std::size_t p = 0; p < ranking.places.size(); ++p) {
+      for (std::size_t k = 0; k < ranking.places[p].size(); ++k) {
+        if (p + k > 0) order += k > 0 ? " = " : " < ";
+        order += ranking.places[p][k].name + " " + format_fixed(ranking.places[p][k].value, figure.digits);
+      }
+    }
+    auto names = [](const std::vector<Ranked>& place) {
+      std::string text;
+      for (const auto& entry : place) text += (text.empty() ? "" : ", ") + entry.name;
+      return text;
+    };
+    table.add_row({figure.name + " (" + figure.unit + ")", order, names(ranking.best()), names(ranking.worst())});
+  }
+
+  std::ostringstream md;
+  md << "### Ranking\n\n"
+     << "Cells are ranked from the least value to the greatest, which is the better end for every figure. "
+     << "The kit's flip-flop is ranked by its extracted netlist, and cells go by their tags (";
+  for (std::size_t k = 0; k < ranked.size(); ++k)
+    md << (k ? ", " : "") << ranked[k]->cell.tag << " is " << ranked[k]->cell.name;
+  md << "). Values that print alike are a tie (=). Setup and clock-to-Q take the worse of the two data edges.";
+  if (!left_out.empty()) {
+    md << " Left out because they did not capture:";
+    for (const auto& name : left_out) md << " " << name;
+    md << ".";
+  }
+  md << "\n\n" << table.markdown() << "\n";
+  return md.str();
+}
 
 RunInfo describe_run(int argc, char** argv, int workers) {
   RunInfo info;
@@ -84,7 +150,7 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
   }
   md << "The method is the study's (sections 3 and 4): drivers at the ring's P/N ratio sized for an electrical "
      << "gain of " << format_fixed(config.bench.gain, 0) << " by measured input capacitance, "
-     << config.bench.load_copies << " load copies on Q, a " << format_fixed(config.bench.period_ns, 1)
+     << config.bench.load_copies << " load copies on each output (Q, and QN where the cell has it), a " << format_fixed(config.bench.period_ns, 1)
      << " ns clock and 100 % data activity. Setup is the D to CLK offset at the pins at minimum D-Q delay, found by "
      << "a coarse sweep, a golden-section search and two least-squares parabola rounds. "
      << "Times are at the kit header's thresholds (" << format_fixed(study.header.input_threshold_pct_rise, 0)
@@ -153,6 +219,22 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
     }
     md << timing.markdown() << "\n";
 
+    // QN
+    Table complement({{"cell"}, {"view"}, {"data"}, {"clock-to-QN (ps)", Align::right}, {"D-QN (ps)", Align::right}});
+    for (const auto& cell : corner.cells) {
+      if (!cell.captured || !cell.figures.has_qn) continue;
+      for (const auto& [edge, figures] : {std::pair{"rise", cell.figures.rise}, std::pair{"fall", cell.figures.fall}}) {
+        complement.add_row({cell.cell.name, cell.cell.view, edge, ps(figures.tcqn_s), ps(figures.tdqn_s)});
+        csv_row(name, cell, "clock_to_qn", edge, figures.tcqn_s, "s");
+        csv_row(name, cell, "d_to_qn", edge, figures.tdqn_s, "s");
+      }
+    }
+    if (!complement.rows().empty()) {
+      md << "QN is measured in the same runs, at the offset where Q's D-Q delay is least. It falls for rising data "
+         << "and rises for falling data.\n\n"
+         << complement.markdown() << "\n";
+    }
+
     // POWER
     md << "### Power, PDP and EDP\n\n";
     Table power({{"cell"}, {"view"}, {"unit (uW)", Align::right}, {"CLK driver (uW)", Align::right},
@@ -183,6 +265,9 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
        << "PDP times that delay again.\n\n"
        << power.markdown() << "\n";
 
+    // RANKING
+    md << ranking_section(corner);
+
     // FINDINGS
     bool any = false;
     for (const auto& cell : corner.cells) {
@@ -195,10 +280,11 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
   }
 
   md << "## Checks\n\n"
-     << "`signoff run signoff/node-settle.toml` re-runs setup (with a search of its own), clock-to-Q and power of "
-     << "the extracted dfxtp_1 and of node_settle__msff_1 from the plain decks in `benches/`, and checks the ring's "
-     << "balance at the reported ratio. The figures of the kit's plain dfxtp_1 netlist are reported beside the "
-     << "extracted ones and are not re-run. PDP and EDP are checked against a hand calculation in the unit tests.\n";
+     << "`signoff run signoff/node-settle.toml` re-runs setup (with a search of its own), clock-to-Q, clock-to-QN, "
+     << "driver gains and power of the extracted dfxtp_1 and of each own cell from the plain decks in `benches/`, "
+     << "measures every pin capacitance again and checks the ring's balance at the reported ratio. The figures of "
+     << "the kit's plain dfxtp_1 netlist are reported beside the extracted ones and are not re-run. PDP, EDP and "
+     << "the ranking are checked against hand calculations in the unit tests.\n";
 
   write_file(folder / "study_bench.md", md.str());
   write_file(folder / "study_bench.csv",
@@ -242,6 +328,12 @@ void write_reported_params(const bench::StudyResult& study, const std::filesyste
       param("tcq_fall", f.fall.tcq_s);
       param("tdq_rise", f.rise.tdq_s);
       param("tdq_fall", f.fall.tdq_s);
+      if (f.has_qn) {
+        param("tcqn_rise", f.rise.tcqn_s);
+        param("tcqn_fall", f.fall.tcqn_s);
+        param("tdqn_rise", f.rise.tdqn_s);
+        param("tdqn_fall", f.fall.tdqn_s);
+      }
       param("power", f.power_w);
       param("power_stable", f.power_stable_w);
     }

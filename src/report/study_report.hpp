@@ -18,6 +18,9 @@ struct RunInfo {
 
 RunInfo describe_run(int argc, char** argv, int workers);
 
+// The ranking of one corner's cells by setup, clock-to-Q, power, PDP and EDP, as Markdown.
+std::string ranking_section(const bench::CornerStudy& corner);
+
 // reports/study_bench.md and reports/study_bench.csv
 void write_study_reports(const bench::StudyResult& study, const Config& config, const RunInfo& info,
                          const std::filesystem::path& folder);

@@ -34,7 +34,7 @@ TEST(Config, ReadsTheProjectConfiguration) {
   ASSERT_EQ(config.corners.size(), 1u);
   EXPECT_EQ(config.corners[0].process, "tt");
   EXPECT_DOUBLE_EQ(config.corners[0].vdd, 1.8);
-  EXPECT_EQ(config.cells.size(), 3u);
+  EXPECT_EQ(config.cells.size(), 5u);
   EXPECT_EQ(config.ring.stages, 5);
   EXPECT_DOUBLE_EQ(config.bench.period_ns, 3.0);
   EXPECT_TRUE(std::filesystem::exists(config.header_lib()));

@@ -11,6 +11,7 @@
 #include <limits>
 #include <sstream>
 
+#include "bench/netlist.hpp"
 #include "bench/study_bench.hpp"
 #include "engine/pool.hpp"
 #include "fit/golden.hpp"
@@ -134,6 +135,14 @@ std::string refine_text(int steps, const std::function<double(double)>& rise,
 
 engine::JobResult records(const std::string& text) { return {spice::read_records(text), false}; }
 
+// The evaluation record of a refine log with QN's delays added: rising data gives QN's fall.
+std::string with_qn(std::string text, const std::string& fields) {
+  const auto at = text.find(" cap_f=1\nNS power=0");
+  EXPECT_NE(at, std::string::npos);
+  return text.insert(at + 8, fields);
+}
+const std::string qn_fields = " tdqn_r=2.5E-10 tcqn_r=1.7E-10 tdqn_f=2.9E-10 tcqn_f=2.1E-10";
+
 std::string without(std::string text, const std::string& token) {
   const auto at = text.find(token);
   EXPECT_NE(at, std::string::npos) << token;
@@ -218,6 +227,29 @@ TEST(StudyBench, RefineEvaluationMustCapture) {
   text.replace(at, 8, " cap_f=0");
   EXPECT_THROW(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies),
                bench::BenchError);
+}
+
+TEST(StudyBench, RefineReadsQnOfACellThatHasIt) {
+  Config config = bench_config();
+  const auto text = refine_text(config.bench.golden_steps, delay(460, 80, 65), delay(500, 82, 70));
+  const auto figures =
+      bench::read_refine(records(with_qn(text, qn_fields)), config, unit_caps, three_dummies, three_dummies, true);
+  EXPECT_TRUE(figures.has_qn);
+  EXPECT_NEAR(figures.rise.tdqn_s, 250 * ps, 1e-18);
+  EXPECT_NEAR(figures.rise.tcqn_s, 170 * ps, 1e-18);
+  EXPECT_NEAR(figures.fall.tdqn_s, 290 * ps, 1e-18);
+  EXPECT_NEAR(figures.fall.tcqn_s, 210 * ps, 1e-18);
+  EXPECT_NEAR(figures.rise.tdq_s, 460 * ps, 0.01 * ps);
+
+  // QN's delays are required of a cell with QN and refused from one without.
+  EXPECT_THROW(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies, true),
+               std::exception);
+  const auto one_missing = with_qn(text, " tdqn_r=2.5E-10 tcqn_r=1.7E-10 tdqn_f=2.9E-10");
+  EXPECT_THROW(bench::read_refine(records(one_missing), config, unit_caps, three_dummies, three_dummies, true),
+               std::exception);
+  EXPECT_THROW(bench::read_refine(records(with_qn(text, qn_fields)), config, unit_caps, three_dummies, three_dummies),
+               bench::BenchError);
+  EXPECT_FALSE(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies).has_qn);
 }
 
 TEST(StudyBench, RefineRoundsMustFollowTheirPoints) {
@@ -305,7 +337,11 @@ TEST(StudyBench, DummyAndLoadLines) {
   EXPECT_EQ(bench::dummy_lines("clk", "clk", 0), "* no clk dummies");
   EXPECT_EQ(bench::dummy_lines("d", "d", 2),
             "xdummy_d1 d dummy_d1 vpwr_dummy 0 drive_inv s=1\nxdummy_d2 d dummy_d2 vpwr_dummy 0 drive_inv s=1");
-  EXPECT_EQ(bench::load_lines("cell_x", 1), "xload1 clk_load q 0 0 vpwr_load vpwr_load q_load1 cell_x");
+  EXPECT_EQ(bench::load_lines("cell_x", {"q"}, 1), "xq_load1 clk_load q 0 0 vpwr_load vpwr_load q_load1_q cell_x");
+  EXPECT_EQ(bench::load_lines("cell_y", {"q", "qn"}, 1),
+            "xq_load1 clk_load q 0 0 vpwr_load vpwr_load q_load1_q q_load1_qn cell_y\n"
+            "xqn_load1 clk_load qn 0 0 vpwr_load vpwr_load qn_load1_q qn_load1_qn cell_y");
+  EXPECT_EQ(bench::unit_line("cell_y", {"q", "qn"}), "xunit clk d 0 0 vpwr_unit vpwr_unit q qn cell_y");
   EXPECT_THROW(bench::dummy_lines("d", "d", -1), bench::BenchError);
 }
 
@@ -341,6 +377,109 @@ TEST(StudyBench, TemplatesRenderWithTheirRecordCounts) {
   const fit::SweepBracket collapsed{80.0000001 * ps, 80.0000002 * ps, 100 * ps, true};
   EXPECT_THROW(bench::plan_refine(config, corner, cell, header, 2.0, three_dummies, three_dummies, collapsed, fine),
                bench::BenchError);
+}
+
+// THE SDFF'S WINDOW
+TEST(StudyBench, SdffDataAfterTheWindowComesBackNotCaptured) {
+  // Rising data 120 ps after the clock finds the shut-off NAND already closed, while data 20 ps
+  // after it still falls inside the window. Ratio and drivers as the tt run sized them.
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  TempDir folder("sdff_window_");
+  Config config = bench_config();
+  config.bench.sweep_first_ps = 30;
+  config.bench.sweep_last_ps = -120;
+  config.bench.sweep_points = 4;
+  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const CellEntry sdff{"node_settle__sdff_1", "sdff", "cells/node_settle__sdff_1.spice", "own"};
+  liberty::KitHeader header;
+  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
+  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
+  const bench::DriverSize clk{1.032, 2, 0, 4.0, 0.485};
+  const bench::DriverSize d{1.069, 4, 0, 4.0, 0.936};
+
+  const auto results =
+      engine::run_jobs({bench::plan_sweep(config, corner, sdff, header, 3.8305, clk, d)}, pool_options(folder.path));
+  const auto sweep = bench::read_sweep(results.front());
+  ASSERT_EQ(sweep.rise.size(), 4u);
+  EXPECT_NEAR(sweep.rise[1].offset_s, -20 * ps, 1e-18);
+  EXPECT_TRUE(sweep.rise[1].captured);
+  EXPECT_GT(sweep.rise[1].tdq_s, 0);
+  EXPECT_NEAR(sweep.rise.back().offset_s, -120 * ps, 1e-18);
+  EXPECT_FALSE(sweep.rise.back().captured);
+  EXPECT_FALSE(results.front().records.back().has("tdq_r"));
+  EXPECT_TRUE(sweep.fall[1].captured);
+
+  // A point past the window bounds the bracket rather than entering it.
+  EXPECT_FALSE(fit::choose_bracket(sweep.rise).low_captured);
+}
+
+// OUTPUTS AND THEIR LOADS
+TEST(StudyBench, OutputsComeFromTheSubcircuitLine) {
+  Config config = bench_config();
+  const CellEntry saff{"node_settle__saff_1", "saff", "cells/node_settle__saff_1.spice", "own"};
+  const CellEntry msff{"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
+  EXPECT_EQ(bench::cell_outputs(config, saff), (std::vector<std::string>{"q", "qn"}));
+  EXPECT_EQ(bench::cell_outputs(config, msff), std::vector<std::string>{"q"});
+
+  const std::string continued = "* two lines\n.SUBCKT cell_z CLK D VGND\n+ VNB VPB VPWR Q QN params: w=1\nx1 a b c\n.ends\n";
+  EXPECT_EQ(bench::subckt_ports(continued, "cell_z"),
+            (std::vector<std::string>{"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "QN"}));
+  EXPECT_THROW(bench::subckt_ports(continued, "cell_w"), ConfigError);
+
+  using Ports = std::vector<std::string>;
+  EXPECT_THROW(bench::outputs_of_ports(Ports{"D", "CLK", "VGND", "VNB", "VPB", "VPWR", "Q"}), ConfigError);
+  EXPECT_THROW(bench::outputs_of_ports(Ports{"CLK", "D", "VGND", "VNB", "VPB", "VPWR"}), ConfigError);
+  EXPECT_THROW(bench::outputs_of_ports(Ports{"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "QB"}), ConfigError);
+  EXPECT_THROW(bench::outputs_of_ports(Ports{"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "QN", "Q"}), ConfigError);
+  EXPECT_THROW(bench::outputs_of_ports(Ports{"CLK", "D", "VGND", "VNB", "VPB"}), ConfigError);
+}
+
+TEST(StudyBench, EveryOutputCarriesItsLoadCopies) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  Config config = bench_config();
+  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const CellEntry saff{"node_settle__saff_1", "saff", "cells/node_settle__saff_1.spice", "own"};
+  liberty::KitHeader header;
+  const fit::SweepBracket bracket{60 * ps, 80 * ps, 100 * ps, true};
+  const std::vector<std::string> outputs{"q", "qn"};
+
+  const auto refine = engine::render_job(
+      bench::plan_refine(config, corner, saff, header, 2.0, three_dummies, three_dummies, bracket, bracket));
+  const auto sweep =
+      engine::render_job(bench::plan_sweep(config, corner, saff, header, 2.0, three_dummies, three_dummies));
+  EXPECT_NO_THROW(bench::check_output_loads(refine, saff.name, outputs, config.bench.load_copies));
+  EXPECT_NO_THROW(bench::check_output_loads(sweep, saff.name, outputs, config.bench.load_copies));
+  EXPECT_NE(refine.find("save clk d q qn "), std::string::npos);
+  EXPECT_NE(refine.find("let has_qn = 1"), std::string::npos);
+
+  // The same deck without QN's copies, with one copy short, and with a unit that leaves QN out.
+  auto drop_lines = [](const std::string& deck, const std::string& start, int count) {
+    std::string text = deck;
+    for (int k = 0; k < count; ++k) {
+      const auto at = text.find("\n" + start);
+      if (at == std::string::npos) break;
+      text.erase(at, text.find('\n', at + 1) - at);
+    }
+    return text;
+  };
+  const auto no_qn_load = drop_lines(refine, "xqn_load", 4);
+  try {
+    bench::check_output_loads(no_qn_load, saff.name, outputs, config.bench.load_copies);
+    ADD_FAILURE() << "a bench without QN's load passed";
+  } catch (const bench::BenchError& error) {
+    EXPECT_NE(std::string(error.what()).find("output QN of the unit (node qn) drives 0 load copies, not 4"),
+              std::string::npos)
+        << error.what();
+  }
+  EXPECT_THROW(bench::check_output_loads(drop_lines(refine, "xqn_load", 1), saff.name, outputs, 4), bench::BenchError);
+  EXPECT_THROW(bench::check_output_loads(drop_lines(refine, "xq_load", 1), saff.name, outputs, 4), bench::BenchError);
+  EXPECT_THROW(bench::check_output_loads(refine, saff.name, outputs, 5), bench::BenchError);
+  std::string short_unit = refine;
+  const auto unit = short_unit.find("xunit clk d 0 0 vpwr_unit vpwr_unit q qn ");
+  ASSERT_NE(unit, std::string::npos);
+  short_unit.erase(unit + 38, 3);
+  EXPECT_THROW(bench::check_output_loads(short_unit, saff.name, outputs, 4), bench::BenchError);
+  EXPECT_THROW(bench::check_output_loads(drop_lines(refine, "xunit", 1), saff.name, outputs, 4), bench::BenchError);
 }
 
 TEST(StudyBench, PlanLimits) {

@@ -131,6 +131,17 @@ TEST(CheckPlan, MissingNetlistNamesTheCellBeforeAnyJob) {
   EXPECT_FALSE(fs::exists(options.cache_dir));
 }
 
+TEST(CheckPlan, PortsOutOfTheKitsOrderNameTheCellBeforeAnyJob) {
+  auto config = own_cells_only();
+  config.cells.back().name = "node_settle__swapped_1";
+  config.cells.back().tag = "swapped";
+  config.cells.back().netlist = "tests/cases/ports_swapped.spice";
+  const auto message = plan_failure(config);
+  EXPECT_NE(message.find("cell swapped"), std::string::npos) << message;
+  EXPECT_NE(message.find("ports_swapped.spice"), std::string::npos) << message;
+  EXPECT_NE(message.find("do not start with the kit's CLK D VGND VNB VPB VPWR"), std::string::npos) << message;
+}
+
 TEST(CheckPlan, SweepBeyondTheQuarterPeriodFails) {
   const auto message = plan_failure(own_cells_only("sweep_first_ps = 400", "sweep_first_ps = 700"));
   EXPECT_NE(message.find("quarter period"), std::string::npos) << message;
@@ -173,8 +184,8 @@ TEST(CountStages, OtherCornerRunsTheRingAtTheRatio) {
   EXPECT_EQ(ring_jobs, 1);
   EXPECT_EQ(delay_jobs, 1);
   EXPECT_EQ(delay_loads, 4);
-  EXPECT_EQ(caps_jobs, 1);
-  EXPECT_EQ(sweep_jobs, 2);
+  EXPECT_EQ(caps_jobs, 3);
+  EXPECT_EQ(sweep_jobs, 6);
 }
 
 // Every reset reloads the circuit with its models, so a template counted as one load a job may

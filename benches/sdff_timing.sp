@@ -1,0 +1,30 @@
+node_settle__sdff_1 clock-to-Q and D-to-Q at the reported offsets, driver gain and power
+.include $ROOT/build/study_bench/reported.spice
+.param clk_drv_scale = {sdff_clk_drv_scale}
+.param d_drv_scale = {sdff_d_drv_scale}
+.param rep_clk_cap = {sdff_clk_cap}
+.param rep_d_cap = {sdff_d_cap}
+.param clk_dummies = {sdff_clk_dummies}
+.param d_dummies = {sdff_d_dummies}
+.param rep_src_off_rise = {sdff_src_off_rise}
+.param rep_src_off_fall = {sdff_src_off_fall}
+.param rep_tcq_rise = {sdff_tcq_rise}
+.param rep_tcq_fall = {sdff_tcq_fall}
+.param rep_tdq_rise = {sdff_tdq_rise}
+.param rep_tdq_fall = {sdff_tdq_fall}
+.param rep_gain_clk = {sdff_gain_clk}
+.param rep_gain_d = {sdff_gain_d}
+.param rep_power = {sdff_power}
+.param rep_power_stable = {sdff_power_stable}
+.param has_qn = 0
+.include $ROOT/benches/study_bench.inc
+
+* UNIT AND LOAD COPIES
+xdut clk d 0 0 vdut vdut q node_settle__sdff_1
+xload1 clk_load q 0 0 vload vload q_load1 node_settle__sdff_1
+xload2 clk_load q 0 0 vload vload q_load2 node_settle__sdff_1
+xload3 clk_load q 0 0 vload vload q_load3 node_settle__sdff_1
+xload4 clk_load q 0 0 vload vload q_load4 node_settle__sdff_1
+
+.include $ROOT/benches/timing_power.inc
+.end

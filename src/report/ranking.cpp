@@ -1,0 +1,45 @@
+#include "report/ranking.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+
+namespace ns::report {
+
+Ranking rank_least_first(const std::vector<Ranked>& entries, double resolution) {
+  if (entries.empty()) throw RankError("nothing to rank");
+  if (!(std::isfinite(resolution) && resolution > 0)) throw RankError("ranking resolution must be positive");
+  std::set<std::string> names;
+  for (const auto& entry : entries) {
+    if (!std::isfinite(entry.value)) throw RankError(entry.name + " has no finite value to rank");
+    if (!names.insert(entry.name).second) throw RankError(entry.name + " is ranked twice");
+  }
+
+  // Ties are decided on the printed steps, so the report never orders two equal-looking values.
+  auto step = [resolution](double value) { return std::llround(value / resolution); };
+  auto sorted = entries;
+  std::stable_sort(sorted.begin(), sorted.end(),
+                   [&](const Ranked& a, const Ranked& b) { return step(a.value) < step(b.value); });
+
+  Ranking ranking;
+  for (const auto& entry : sorted) {
+    if (ranking.places.empty() || step(ranking.places.back().front().value) != step(entry.value))
+      ranking.places.emplace_back();
+    ranking.places.back().push_back(entry);
+  }
+  return ranking;
+}
+
+std::string order_text(const Ranking& ranking) {
+  std::string text;
+  for (std::size_t p = 0; p < ranking.places.size(); ++p) {
+    if (p > 0) text += " < ";
+    for (std::size_t k = 0; k < ranking.places[p].size(); ++k) {
+      if (k > 0) text += " = ";
+      text += ranking.places[p][k].name;
+    }
+  }
+  return text;
+}
+
+}  // namespace ns::report

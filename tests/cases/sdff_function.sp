@@ -1,0 +1,44 @@
+* node_settle__sdff_1 capture of both values over eight cycles, tt 1.8 V 25 C
+*@ records 8
+
+.include build/models/tt.spice
+.include cells/node_settle__sdff_1.spice
+
+.param vdd = 1.8
+.csparam vdd = {vdd}
+.temp 25
+
+* SUPPLIES AND STIMULUS
+vdd vpwr 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 1.45n 100p 100p 1.4n 3n)
+vd d 0 pwl(0 {vdd} 1.95n {vdd} 2.05n 0 7.95n 0 8.05n {vdd} 13.95n {vdd} 14.05n 0
++ 16.95n 0 17.05n {vdd} 19.95n {vdd} 20.05n 0)
+
+* UNIT AND LOAD
+xdut clk d 0 0 vpwr vpwr q node_settle__sdff_1
+cload q 0 4f
+
+.control
+set num_threads=1
+tran 1p 25.5n 0 5p
+
+* Q is read 50 ps before the next rising edge, as in the MSFF deck. CLK has been
+* low for 1.35 ns by then, so X must be back at the supply whatever the cycle
+* before did to it.
+compose expected values 1 0 0 1 1 0 1 0
+let half = vdd / 2
+let rail = 0.9 * vdd
+let cycle = 0
+while cycle lt 8
+  let at = 4.4e-9 + 3e-9 * cycle
+  meas tran q_level find v(q) at=$&at
+  meas tran x_level find v(xdut.x) at=$&at
+  let captured = q_level gt half
+  let precharged = x_level gt rail
+  let value = expected[cycle]
+  echo "NS cycle=$&cycle expected=$&value captured=$&captured q_level=$&q_level precharged=$&precharged x_level=$&x_level"
+  let cycle = cycle + 1
+end
+.endc
+
+.end

@@ -1,0 +1,121 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+#include "report/ranking.hpp"
+#include "report/study_report.hpp"
+
+using namespace ns;
+using report::rank_least_first;
+using report::Ranked;
+
+namespace {
+
+std::vector<std::string> names(const std::vector<Ranked>& place) {
+  std::vector<std::string> out;
+  for (const auto& entry : place) out.push_back(entry.name);
+  return out;
+}
+
+bench::CellStudy cell(const std::string& tag, const std::string& view, double setup_rise_ps, double setup_fall_ps,
+                      double tcq_ps, double power_uw) {
+  bench::CellStudy study;
+  study.cell = {"cell_" + tag, tag, "cells/" + tag + ".spice", view};
+  study.captured = true;
+  study.figures.rise.setup_s = setup_rise_ps * 1e-12;
+  study.figures.fall.setup_s = setup_fall_ps * 1e-12;
+  study.figures.rise.tcq_s = tcq_ps * 1e-12;
+  study.figures.fall.tcq_s = (tcq_ps - 5) * 1e-12;
+  study.figures.power_w = power_uw * 1e-6;
+  study.figures.pdp_j = power_uw * 1e-6 * 200e-12;
+  study.figures.edp_js = study.figures.pdp_j * 200e-12;
+  return study;
+}
+
+// The text of the table row that starts with `figure`.
+std::string row(const std::string& markdown, const std::string& figure) {
+  const auto at = markdown.find("| " + figure);
+  EXPECT_NE(at, std::string::npos) << figure;
+  return markdown.substr(at, markdown.find('\n', at) - at);
+}
+
+// The row's cells, trimmed.
+std::vector<std::string> cells(const std::string& line) {
+  std::vector<std::string> out;
+  std::size_t start = line.find('|') + 1;
+  for (auto end = line.find('|', start); end != std::string::npos; end = line.find('|', start)) {
+    auto text = line.substr(start, end - start);
+    text.erase(0, text.find_first_not_of(' '));
+    text.erase(text.find_last_not_of(' ') + 1);
+    out.push_back(text);
+    start = end + 1;
+  }
+  return out;
+}
+
+}  // namespace
+
+TEST(Ranking, UnequalValuesInBothOrders) {
+  const std::vector<Ranked> forward{{"msff", 46.8}, {"sdff", -35.7}, {"dfxtp", 140.7}, {"saff", -0.6}};
+  auto backward = forward;
+  std::reverse(backward.begin(), backward.end());
+  for (const auto& entries : {forward, backward}) {
+    const auto ranking = rank_least_first(entries, 0.1);
+    ASSERT_EQ(ranking.places.size(), 4u);
+    EXPECT_EQ(names(ranking.best()), std::vector<std::string>{"sdff"});
+    EXPECT_EQ(names(ranking.worst()), std::vector<std::string>{"dfxtp"});
+    EXPECT_EQ(report::order_text(ranking), "sdff < saff < msff < dfxtp");
+  }
+}
+
+TEST(Ranking, ValuesThatPrintAlikeTie) {
+  // 10.04 and 9.96 both print as 10.0; 10.06 prints as 10.1, one step past.
+  const auto tie = rank_least_first({{"a", 10.04}, {"b", 9.96}, {"c", 12.0}}, 0.1);
+  ASSERT_EQ(tie.places.size(), 2u);
+  EXPECT_EQ(names(tie.best()), (std::vector<std::string>{"a", "b"}));
+  EXPECT_EQ(report::order_text(tie), "a = b < c");
+
+  const auto apart = rank_least_first({{"a", 10.06}, {"b", 9.96}}, 0.1);
+  ASSERT_EQ(apart.places.size(), 2u);
+  EXPECT_EQ(names(apart.best()), std::vector<std::string>{"b"});
+  EXPECT_EQ(names(apart.worst()), std::vector<std::string>{"a"});
+}
+
+TEST(Ranking, BadEntriesFail) {
+  EXPECT_THROW(rank_least_first({}, 0.1), report::RankError);
+  EXPECT_THROW(rank_least_first({{"a", std::nan("")}}, 0.1), report::RankError);
+  EXPECT_THROW(rank_least_first({{"a", std::numeric_limits<double>::infinity()}}, 0.1), report::RankError);
+  EXPECT_THROW(rank_least_first({{"a", 1}, {"a", 2}}, 0.1), report::RankError);
+  EXPECT_THROW(rank_least_first({{"a", 1}}, 0), report::RankError);
+}
+
+TEST(Ranking, SectionTakesTheWorseEdgeAndLeavesOutPlainAndMissedCells) {
+  // sdff has the least rising setup but the greatest falling one, so by the worse edge it is last.
+  bench::CornerStudy corner;
+  corner.cells.push_back(cell("dfxtp", "extracted", 77.4, 140.7, 370.6, 33.98));
+  corner.cells.push_back(cell("dfxtp_plain", "plain", -500, -500, 1, 0.01));
+  corner.cells.push_back(cell("msff", "own", 21.5, 46.8, 211.6, 26.21));
+  corner.cells.push_back(cell("sdff", "own", -35.7, 160.0, 283.0, 30.66));
+  auto missed = cell("saff", "own", -90, -90, 100, 1);
+  missed.captured = false;
+  corner.cells.push_back(missed);
+
+  for (int order = 0; order < 2; ++order) {
+    if (order == 1) std::reverse(corner.cells.begin(), corner.cells.end());
+    const auto markdown = report::ranking_section(corner);
+    const auto setup = cells(row(markdown, "setup, worse edge"));
+    ASSERT_EQ(setup.size(), 4u);
+    EXPECT_EQ(setup[1], "msff 46.8 < dfxtp 140.7 < sdff 160.0");
+    EXPECT_EQ(setup[2], "msff");
+    EXPECT_EQ(setup[3], "sdff");
+    const auto clock_to_q = cells(row(markdown, "clock-to-Q, worse edge"));
+    EXPECT_EQ(clock_to_q[2], "msff");
+    EXPECT_EQ(clock_to_q[3], "dfxtp");
+    const auto power = cells(row(markdown, "power, 100 % activity"));
+    EXPECT_EQ(power[1], "msff 26.21 < sdff 30.66 < dfxtp 33.98");
+    EXPECT_EQ(markdown.find("dfxtp_plain"), std::string::npos);
+    EXPECT_NE(markdown.find("Left out because they did not capture: cell_saff."), std::string::npos);
+  }
+}

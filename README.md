@@ -8,6 +8,19 @@ oscillator, a bench with gain-4 drivers and four load copies, setup at minimum D
 clock-to-Q, power, PDP and EDP. Every number comes from our own ngspice runs on the kit's device
 models.
 
+## Cells
+
+| cell | design | outputs |
+|---|---|---|
+| `sky130_fd_sc_hd__dfxtp_1` | the kit's flip-flop, run from its extracted layout and reported beside its plain netlist | Q |
+| `node_settle__msff_1` | transmission-gate master-slave flip-flop (the study's Figure 5) | Q |
+| `node_settle__sdff_1` | semi-dynamic flip-flop with conditional shut-off (the study's Figure 3) | Q |
+| `node_settle__saff_1` | sense-amplifier flip-flop, single input and dual output (the study's Figure 4) | Q, QN |
+
+Our own cells are in `cells/`, with their Verilog models in `verilog/`. `doc/cells.md` describes
+each design, its devices and what each node does in each clock phase. Each has a plain function
+deck in `tests/cases/` that the unit tests run.
+
 ## Commands
 
 On a fresh machine with the kit under `$PDK_ROOT`, two commands do everything:

@@ -18,6 +18,7 @@ them. A cell with a second output adds it after `Q`.
 | `VPB` | bias | PMOS body |
 | `VPWR` | supply | positive supply |
 | `Q` | output | stored value |
+| `QN` | output | complement of `Q`, SAFF only |
 
 ## Devices
 
@@ -37,6 +38,9 @@ the gate, for a device of width W:
 No credit is taken for diffusion shared between neighbouring devices. The extracted dfxtp_1 shows
 about 0.26 um on its unshared terminals and about half that on shared ones, so our junction
 capacitance sits somewhat above that of a compact layout. Wiring capacitance is not modelled.
+
+The unit tests `CellRules.*` check every device of every file here against these rules
+(`src/bench/cell_rules.cpp`).
 
 ## node_settle__msff_1
 
@@ -72,3 +76,17 @@ The output inverter has the size of dfxtp_1's output stage. The clock inverters 
 forward inverter get 0.64 um PMOS because the hvt PMOS is weak. Every other device is at minimum
 width. The clock opens each feedback loop before new data arrives, so no loop has to be
 overdriven.
+
+## node_settle__sdff_1
+
+The semi-dynamic flip-flop with conditional shut-off of the study's Figure 3. A dynamic node,
+precharged while CLK is low, can discharge only in a short window after the rising edge, and a
+static stage with a clocked keeper passes the result to `Q`. `doc/cells.md` describes its
+operation and lists its devices.
+
+## node_settle__saff_1
+
+The sense-amplifier flip-flop of the study's Figure 4, built with a single data input and the
+two outputs `Q` and `QN`. An inverter on `D` feeds the second input of the amplifier, and an
+output latch with cut-off keepers holds both outputs while the amplifier precharges.
+`doc/cells.md` describes its operation and lists its devices.

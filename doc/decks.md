@@ -15,6 +15,19 @@ placeholder is an error. Every template uses these:
 | `{{cells}}` | the cell netlist's text, written into the deck so that the deck does not depend on where the checkout lies |
 | `{{temp}}`, `{{vdd}}` | the corner's temperature and supply |
 
+The bench templates take the unit and its loads from the cell's `.subckt` line, which must start
+with the kit's `CLK D VGND VNB VPB VPWR` and end in `Q`, or in `Q QN`:
+
+| placeholder | value |
+|---|---|
+| `{{unit_line}}` | the unit, its outputs on nodes `q` (and `qn`) |
+| `{{load_lines}}` | the load copies, whose D pins hang on each output in turn |
+| `{{output_nodes}}` | the output nodes, for `save` |
+| `{{has_qn}}` | 1 when the cell has QN, so the control section reads it too |
+
+Before the first job, every rendered bench deck must load each output of the unit with
+`load_copies` copies of the cell, or the run stops naming the output.
+
 A relative `.include` or `.lib FILE SECTION` in a cell netlist or a template is replaced by the
 text it names, resolved against the folder of the file that holds the line, because the deck runs
 in a run folder of its own. Absolute paths, such as the kit's model files, stay.
@@ -39,8 +52,8 @@ Each step of a `.control` loop echoes one record, a line such as
     NS step=3 off_r=7.65e-11 tdq_r=4.4877e-10 cap_r=1
 
 Keys are lower-case words. An empty value is a measure that found nothing. Capture flags are
-named `cap_*` and are 0 or 1, decided by Q's level at a fixed late time of the cycle under test,
-a measure that always exists. Timing measures are windowed to that cycle, because with a periodic
+named `cap_*` and are 0 or 1, decided by Q's level (and QN's, on a cell that has it) at a fixed
+late time of the cycle under test, a measure that always exists. Timing measures are windowed to that cycle, because with a periodic
 clock a missed capture can otherwise return the next cycle's edge.
 
 A run fails when ngspice exits non-zero or is ended by a signal, prints an error other than a
