@@ -133,6 +133,16 @@ std::string refine_text(int steps, const std::function<double(double)>& rise,
   return text;
 }
 
+const Corner tt_corner{"tt_025C_1v80", "tt", 1.8, 25};
+
+// A header whose delay thresholds are all at half the supply.
+liberty::KitHeader half_thresholds() {
+  liberty::KitHeader header;
+  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
+  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
+  return header;
+}
+
 engine::JobResult records(const std::string& text) { return {spice::read_records(text), false}; }
 
 // The evaluation record of a refine log with QN's delays added: rising data gives QN's fall.
@@ -348,11 +358,9 @@ TEST(StudyBench, DummyAndLoadLines) {
 TEST(StudyBench, TemplatesRenderWithTheirRecordCounts) {
   ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
   Config config = bench_config();
-  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const Corner corner = tt_corner;
   const CellEntry cell{"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
-  liberty::KitHeader header;
-  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
-  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
+  const auto header = half_thresholds();
 
   const auto sweep = bench::plan_sweep(config, corner, cell, header, 2.0, three_dummies, three_dummies);
   const auto sweep_deck = engine::render_job(sweep);
@@ -389,11 +397,9 @@ TEST(StudyBench, SdffDataAfterTheWindowComesBackNotCaptured) {
   config.bench.sweep_first_ps = 30;
   config.bench.sweep_last_ps = -120;
   config.bench.sweep_points = 4;
-  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const Corner corner = tt_corner;
   const CellEntry sdff{"node_settle__sdff_1", "sdff", "cells/node_settle__sdff_1.spice", "own"};
-  liberty::KitHeader header;
-  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
-  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
+  const auto header = half_thresholds();
   const bench::DriverSize clk{1.032, 2, 0, 4.0, 0.485};
   const bench::DriverSize d{1.069, 4, 0, 4.0, 0.936};
 
@@ -437,7 +443,7 @@ TEST(StudyBench, OutputsComeFromTheSubcircuitLine) {
 TEST(StudyBench, EveryOutputCarriesItsLoadCopies) {
   ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
   Config config = bench_config();
-  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const Corner corner = tt_corner;
   const CellEntry saff{"node_settle__saff_1", "saff", "cells/node_settle__saff_1.spice", "own"};
   liberty::KitHeader header;
   const fit::SweepBracket bracket{60 * ps, 80 * ps, 100 * ps, true};
@@ -484,7 +490,7 @@ TEST(StudyBench, EveryOutputCarriesItsLoadCopies) {
 
 TEST(StudyBench, PlanLimits) {
   ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
-  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const Corner corner = tt_corner;
   const CellEntry cell{"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
   const liberty::KitHeader header;
   const fit::SweepBracket bracket{60 * ps, 80 * ps, 100 * ps, true};
