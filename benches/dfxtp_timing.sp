@@ -14,6 +14,8 @@ sky130_fd_sc_hd__dfxtp_1 clock-to-Q and D-to-Q at the reported offsets, driver g
 .param rep_tdq_fall = {dfxtp_tdq_fall}
 .param rep_gain_clk = {dfxtp_gain_clk}
 .param rep_gain_d = {dfxtp_gain_d}
+.param rep_held_q_rise = {dfxtp_held_q_rise}
+.param rep_held_q_fall = {dfxtp_held_q_fall}
 .param rep_power = {dfxtp_power}
 .param rep_power_stable = {dfxtp_power_stable}
 .param has_qn = 0

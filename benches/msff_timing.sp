@@ -14,6 +14,8 @@ node_settle__msff_1 clock-to-Q and D-to-Q at the reported offsets, driver gain a
 .param rep_tdq_fall = {msff_tdq_fall}
 .param rep_gain_clk = {msff_gain_clk}
 .param rep_gain_d = {msff_gain_d}
+.param rep_held_q_rise = {msff_held_q_rise}
+.param rep_held_q_fall = {msff_held_q_fall}
 .param rep_power = {msff_power}
 .param rep_power_stable = {msff_power_stable}
 .param has_qn = 0

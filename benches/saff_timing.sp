@@ -14,6 +14,8 @@ node_settle__saff_1 clock-to-Q, clock-to-QN, D-to-Q and D-to-QN at the reported 
 .param rep_tdq_fall = {saff_tdq_fall}
 .param rep_gain_clk = {saff_gain_clk}
 .param rep_gain_d = {saff_gain_d}
+.param rep_held_q_rise = {saff_held_q_rise}
+.param rep_held_q_fall = {saff_held_q_fall}
 .param rep_power = {saff_power}
 .param rep_power_stable = {saff_power_stable}
 .param has_qn = 1
@@ -21,6 +23,8 @@ node_settle__saff_1 clock-to-Q, clock-to-QN, D-to-Q and D-to-QN at the reported 
 .csparam rep_tcqn_fall = {saff_tcqn_fall}
 .csparam rep_tdqn_rise = {saff_tdqn_rise}
 .csparam rep_tdqn_fall = {saff_tdqn_fall}
+.csparam rep_held_qn_rise = {saff_held_qn_rise}
+.csparam rep_held_qn_fall = {saff_held_qn_fall}
 .include $ROOT/benches/study_bench.inc
 
 * UNIT AND LOAD COPIES, FOUR ON Q AND FOUR ON QN

@@ -14,6 +14,8 @@ node_settle__sdff_1 clock-to-Q and D-to-Q at the reported offsets, driver gain a
 .param rep_tdq_fall = {sdff_tdq_fall}
 .param rep_gain_clk = {sdff_gain_clk}
 .param rep_gain_d = {sdff_gain_d}
+.param rep_held_q_rise = {sdff_held_q_rise}
+.param rep_held_q_fall = {sdff_held_q_fall}
 .param rep_power = {sdff_power}
 .param rep_power_stable = {sdff_power_stable}
 .param has_qn = 0

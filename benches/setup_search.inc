@@ -137,7 +137,11 @@ while runs < run_limit
         quit 1
       end
       if best_off > coarse_first - coarse_step/2
-        echo "Error: the least D-Q delay lies at the latest offset of the sweep"
+        echo "Error: the least D-Q delay lies at the earliest data of the sweep"
+        quit 1
+      end
+      if best_off < coarse_first - (coarse_points - 1.5)*coarse_step
+        echo "Error: the least D-Q delay lies at the latest data of the sweep, which every point captured"
         quit 1
       end
       let level = 1

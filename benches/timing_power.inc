@@ -9,8 +9,10 @@
 .param src_active = {data_toggle > 0.5 ? 0 : src_idle}
 .param src_fall = {first_edge + period - data_lead_rise}
 .param src_rise = {first_edge + 2*period - data_lead_fall}
-vd_src d_src 0 pulse({src_idle} {src_active} {src_fall - slew/2} {slew} {slew}
+vd_src d_src d_dip pulse({src_idle} {src_active} {src_fall - slew/2} {slew} {slew}
 + {src_rise - src_fall - slew} {2*period})
+* The held-data runs add a pulse here by alter, and it stays at 0 V otherwise.
+vd_dip d_dip 0 pwl(0 0 1 0)
 
 .csparam vdd_level = {vdd}
 .csparam period_length = {period}
@@ -24,6 +26,11 @@ vd_src d_src 0 pulse({src_idle} {src_active} {src_fall - slew/2} {slew} {slew}
 .csparam rep_power = {rep_power}
 .csparam rep_power_stable = {rep_power_stable}
 .csparam qn_present = {has_qn}
+.csparam rep_held_q_rise = {rep_held_q_rise}
+.csparam rep_held_q_fall = {rep_held_q_fall}
+.csparam rep_src_off_rise = {rep_src_off_rise}
+.csparam rep_src_off_fall = {rep_src_off_fall}
+.csparam slew_time = {slew}
 .csparam rep_clk_dummies = {clk_dummies}
 .csparam rep_d_dummies = {d_dummies}
 
@@ -46,6 +53,11 @@ let tcqn_rise = 0
 let tcqn_fall = 0
 let tdqn_rise = 0
 let tdqn_fall = 0
+let held_q_rise = 0
+let held_q_fall = 0
+let held_qn_rise = 0
+let held_qn_fall = 0
+let dip = vector(10)
 let power = 0
 let power_stable_low = 0
 let power_stable_high = 0
@@ -194,6 +206,44 @@ meas tran i_d_drv_high avg i(vdrv_d) from=4.4n to=16.4n
 let power_stable_high = -vdd_level*(i_dut_high + clk_share*i_clk_drv_high + d_share*i_d_drv_high)
 let power_stable = (power_stable_low + power_stable_high)/2
 
+* HELD DATA AT THE REPORTED OFFSETS
+* D's pin holds 1 through the edge at 0.5 ns, leaves it at 2.75 ns and comes back at the reported
+* rising offset before the edge at 3.5 ns, so Q must stay high. Then it holds 0 and comes back to 0
+* at the falling offset before 6.5 ns, so Q must stay low. Each run adds a dip to the held source.
+alterparam data_level = 1
+reset
+let dip[0] = 0
+let dip[1] = 0
+let dip[2] = 2.75n - slew_time/2
+let dip[3] = 0
+let dip[4] = 2.75n + slew_time/2
+let dip[5] = vdd_level
+let dip[6] = 3.5n - rep_src_off_rise - slew_time/2
+let dip[7] = vdd_level
+let dip[8] = 3.5n - rep_src_off_rise + slew_time/2
+let dip[9] = 0
+alter @vd_dip[pwl] = dip
+tran 5p 4.8n
+meas tran held_q_rise min v(q) from=2.75n to=4.7n
+if qn_present
+  meas tran held_qn_rise max v(qn) from=2.75n to=4.7n
+end
+
+alterparam data_level = 0
+reset
+let dip[2] = 5.75n - slew_time/2
+let dip[4] = 5.75n + slew_time/2
+let dip[5] = -vdd_level
+let dip[6] = 6.5n - rep_src_off_fall - slew_time/2
+let dip[7] = -vdd_level
+let dip[8] = 6.5n - rep_src_off_fall + slew_time/2
+alter @vd_dip[pwl] = dip
+tran 5p 7.8n
+meas tran held_q_fall max v(q) from=5.75n to=7.7n
+if qn_present
+  meas tran held_qn_fall min v(qn) from=5.75n to=7.7n
+end
+
 * RESULTS
 echo "tcq_rise_direct = $&tcq_rise"
 echo "tcq_fall_direct = $&tcq_fall"
@@ -242,6 +292,21 @@ if qn_present
   let tolerance = max(0.05*abs(reported), 2p)
   let ratio = abs(tdqn_fall - reported)/tolerance
   echo "tdqn_fall_err_ratio = $&ratio"
+end
+echo "held_q_rise_direct = $&held_q_rise"
+echo "held_q_fall_direct = $&held_q_fall"
+let tolerance = 0.05*vdd_level
+let ratio = abs(held_q_rise - rep_held_q_rise)/tolerance
+echo "held_q_rise_err_ratio = $&ratio"
+let ratio = abs(held_q_fall - rep_held_q_fall)/tolerance
+echo "held_q_fall_err_ratio = $&ratio"
+if qn_present
+  echo "held_qn_rise_direct = $&held_qn_rise"
+  echo "held_qn_fall_direct = $&held_qn_fall"
+  let ratio = abs(held_qn_rise - rep_held_qn_rise)/tolerance
+  echo "held_qn_rise_err_ratio = $&ratio"
+  let ratio = abs(held_qn_fall - rep_held_qn_fall)/tolerance
+  echo "held_qn_fall_err_ratio = $&ratio"
 end
 let reported = rep_gain_clk
 let ratio = abs(gain_clk - reported)/(0.05*reported)

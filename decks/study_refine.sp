@@ -575,6 +575,48 @@ end
 echo "NS final=1 best_step_r=$&best_step_r off_r=$&off_eval_r shift_r=$&vertex_r setup_r=$&setup_r tdq_r=$tdq_r_text tcq_r=$tcq_r_text cap_r=$&cap_r best_step_f=$&best_step_f off_f=$&off_eval_f shift_f=$&vertex_f setup_f=$&setup_f tdq_f=$tdq_f_text tcq_f=$tcq_f_text cap_f=$&cap_f$qn_fields"
 destroy all
 
+* HELD DATA AT THE EVALUATED OFFSETS
+* The rising test edge now follows a stored 1 and the falling one a stored 0. D's pin leaves
+* the held value a quarter period before each edge and comes back at the evaluated offset, so
+* Q must hold. A first stage that starts to evaluate before late data arrives shows here as a
+* glitch, which the rising and falling test edges of the search never see.
+let held = vector(22)
+let held[0] = 0
+let held[1] = 0
+let held[2] = t2_v - period_v/4 - slew_v/2
+let held[3] = 0
+let held[4] = t2_v - period_v/4 + slew_v/2
+let held[5] = vdd_v
+let held[6] = t2_v - off_eval_r - slew_v/2
+let held[7] = vdd_v
+let held[8] = t2_v - off_eval_r + slew_v/2
+let held[9] = 0
+let held[10] = t3_v - period_v/4 - slew_v/2
+let held[11] = 0
+let held[12] = t3_v - period_v/4 + slew_v/2
+let held[13] = vdd_v
+let held[14] = t4_v - period_v/4 - slew_v/2
+let held[15] = vdd_v
+let held[16] = t4_v - period_v/4 + slew_v/2
+let held[17] = 0
+let held[18] = t4_v - off_eval_f - slew_v/2
+let held[19] = 0
+let held[20] = t4_v - off_eval_f + slew_v/2
+let held[21] = vdd_v
+alter @vdata[pwl] = held
+tran 2p $&stop 0 5p
+
+meas tran q_low_r min v(q) from=$&open_r to=$&sample_r
+meas tran q_high_f max v(q) from=$&open_f to=$&sample_f
+set held_qn_fields = ""
+if has_qn
+  meas tran qn_high_r max v(qn) from=$&open_r to=$&sample_r
+  meas tran qn_low_f min v(qn) from=$&open_f to=$&sample_f
+  set held_qn_fields = " qn_high_r=$&qn_high_r qn_low_f=$&qn_low_f"
+end
+echo "NS held=1 q_low_r=$&q_low_r q_high_f=$&q_high_f$held_qn_fields"
+destroy all
+
 * POWER
 * Toggling data first, then data held at 0 and at 1. The window starts after
 * the first clock cycle and spans whole cycles.

@@ -7,7 +7,8 @@ The second (cases S1 to S4) worked from the plan and the specification without s
 Row T5 comes from the review of the corners and the low-voltage point. Rows C1 to C12 are the
 cases of the engine repairs that change the design, found by running the engine on bad input,
 and rows E1 to E11 are faults that a review of the repair plan found before it was built, most
-of them with short ngspice runs.
+of them with short ngspice runs. Rows D1 to D5 come from the review of the SDFF and SAFF as built
+through the study bench, found with runs of the bench's decks and with inputs to the checks.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A fault whose part is not built yet names that part, and the part stays on
 ``signoff/pending``.
@@ -325,3 +326,45 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - The key hashes length-framed fields behind a scheme name, raised when what a record means
        changes. A fresh run is held to its record count before it is used or stored.
      - ``Cache.SetupTagMovesTheKey``, ``Parser.*``.
+   * - D1
+     - On the SDFF, rising data at the reported setup (-35.7 ps, D's pin 35.6 ps after CLK's) over
+       a stored 1 takes Q down to 0.06 V for 88 ps, because the second stage pulls ``y`` down from
+       the clock edge until the late data discharges ``x``. The search's test edges always change
+       the stored value, so it never sees this.
+     - high
+     - The refine deck repeats each data edge at its setup offset over an equal stored value and
+       reports each output's furthest level. A move past half the supply is a finding of the
+       report, and the direct timing runs measure the same levels again. A setup that keeps a
+       repeated value clean is not built yet.
+     - ``StudyBench.RefineFromRealRun`` (the MSFF holds within 10 %),
+       ``StudyReport.HeldGlitchPastHalfTheSupplyIsAFinding``; the ``*_held_*`` rows of
+       ``signoff run``; ``part:held_data_setup`` on the pending list.
+   * - D2
+     - PDP, EDP and the clock-to-Q ranking took Q's delays alone, while the SAFF's QN is slower
+       (D-QN 246.8 ps against D-Q 225.5 ps for falling data), so its PDP read 7.20 fJ instead of
+       7.88 fJ and it ranked first where it is last of the own cells.
+     - medium
+     - PDP and EDP take the worst D-to-output delay and the ranking the worst clock-to-output
+       delay over both edges and both outputs.
+     - ``StudyBench.PdpTakesTheSlowerOfQAndQn``, ``Ranking.QnCountsInClockToQOfACellThatHasIt``.
+   * - D3
+     - The output-load check passed a deck whose unit had Q and QN swapped, load copies on the
+       unit's clock or supply, or a copy's output shorted onto QN.
+     - low
+     - The unit must read exactly as ``unit_line`` writes it, every copy must be clocked by
+       ``clk_load`` and fed from ``vpwr_load``, and no copy may drive a node of the bench.
+     - ``StudyBench.EveryOutputCarriesItsLoadCopies``.
+   * - D4
+     - The ranking rounded halves away from zero while the report prints the binary value, so
+       3.65 and 3.6 (both printed 3.6) were ranked apart.
+     - low
+     - Ties are decided on the printed text.
+     - ``Ranking.ValuesThatPrintAlikeTie``.
+   * - D5
+     - The direct setup search named its early end "latest" and did not check its late end, where
+       a minimum at the last point with every point captured would be taken as found (read from
+       the deck, not run).
+     - low
+     - The message names the earliest data, and a minimum at the latest data with every point
+       captured fails.
+     - None yet: no deck exercises either end.

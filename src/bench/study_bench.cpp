@@ -270,33 +270,57 @@ void check_output_loads(const std::string& deck, const std::string& cell, const 
     for (auto& c : word) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return word;
   };
-  constexpr std::size_t fixed_ports = 6;
-  std::vector<std::string> unit;
-  std::map<std::string, int> loads;
-  std::istringstream lines(deck);
-  for (std::string line; std::getline(lines, line);) {
+  auto words_of = [](const std::string& line) {
     std::istringstream words(line);
     std::vector<std::string> tokens;
-    for (std::string word; words >> word;) tokens.push_back(lower(word));
+    for (std::string word; words >> word;) tokens.push_back(word);
+    return tokens;
+  };
+  auto joined = [](const std::vector<std::string>& tokens, std::size_t from, std::size_t to) {
+    std::string text;
+    for (std::size_t k = from; k < to; ++k) text += (k > from ? " " : "") + tokens[k];
+    return text;
+  };
+  constexpr std::size_t fixed_ports = 6;
+  const auto expected_unit = words_of(unit_line(lower(cell), outputs));
+
+  // INSTANCES OF THE CELL
+  std::vector<std::vector<std::string>> units, copies_found;
+  std::istringstream lines(deck);
+  for (std::string line; std::getline(lines, line);) {
+    auto tokens = words_of(lower(line));
     if (tokens.size() < 3 || tokens.front()[0] != 'x' || tokens.back() != lower(cell)) continue;
-    const std::vector<std::string> ports(tokens.begin() + 1, tokens.end() - 1);
-    if (tokens.front() == "xunit") {
-      if (!unit.empty()) throw BenchError("the deck holds two units");
-      unit = ports;
-    } else if (ports.size() > 1) {
-      ++loads[ports[1]];
-    }
+    (tokens.front() == "xunit" ? units : copies_found).push_back(tokens);
   }
-  if (unit.empty()) throw BenchError("the deck has no unit xunit of " + cell);
-  if (unit.size() != fixed_ports + outputs.size())
-    throw BenchError("the unit connects " + std::to_string(unit.size()) + " ports, and " + cell + " has " +
-                     std::to_string(fixed_ports + outputs.size()));
-  for (std::size_t k = 0; k < outputs.size(); ++k) {
-    const auto& node = unit[fixed_ports + k];
-    std::string name = outputs[k];
+  if (units.size() != 1) throw BenchError("the deck holds " + std::to_string(units.size()) + " units xunit of " + cell + ", not 1");
+  if (units.front() != expected_unit)
+    throw BenchError("the unit reads \"" + joined(units.front(), 0, units.front().size()) + "\", not \"" +
+                     joined(expected_unit, 0, expected_unit.size()) + "\"");
+
+  // LOAD COPIES
+  // A copy is clocked by the load clock and fed from the load supply, and its own outputs hang
+  // on nodes of their own, so neither its power nor its outputs reach the unit's figures.
+  const std::vector<std::string> own_nodes{"clk", "d", "clk_load", "vpwr_unit", "vpwr_load", "0"};
+  std::map<std::string, int> loads;
+  for (const auto& tokens : copies_found) {
+    const auto& name = tokens.front();
+    if (tokens.size() != 2 + fixed_ports + outputs.size() || tokens[1] != "clk_load" ||
+        joined(tokens, 3, 7) != "0 0 vpwr_load vpwr_load")
+      throw BenchError("load copy " + name + " is not clocked by clk_load and fed from vpwr_load with " +
+                       std::to_string(fixed_ports + outputs.size()) + " ports");
+    for (std::size_t k = 1 + fixed_ports; k + 1 < tokens.size(); ++k) {
+      const auto& node = tokens[k];
+      const bool taken = std::find(outputs.begin(), outputs.end(), node) != outputs.end() ||
+                         std::find(own_nodes.begin(), own_nodes.end(), node) != own_nodes.end();
+      if (taken) throw BenchError("load copy " + name + " drives node " + node + " of the bench");
+    }
+    ++loads[tokens[2]];
+  }
+  for (const auto& output : outputs) {
+    std::string name = output;
     for (auto& c : name) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    if (loads[node] != copies)
-      throw BenchError("output " + name + " of the unit (node " + node + ") drives " + std::to_string(loads[node]) +
+    if (loads[output] != copies)
+      throw BenchError("output " + name + " of the unit (node " + output + ") drives " + std::to_string(loads[output]) +
                        " load copies, not " + std::to_string(copies));
   }
 }
@@ -304,16 +328,34 @@ void check_output_loads(const std::string& deck, const std::string& cell, const 
 // COUNTS
 int sweep_transients(const Config& config) { return config.bench.sweep_points; }
 
-// Golden-section steps, parabola points, the evaluation and three power runs.
+// Golden-section steps, parabola points, the evaluation, the held-data run and three power runs.
 int refine_transients(const Config& config) {
   int points = 0;
   for (const auto& shape : parabola_rounds) points += shape.points;
-  return config.bench.golden_steps + points + 4;
+  return config.bench.golden_steps + points + 5;
 }
 
 // Each parabola round adds its result to its points' records.
 int refine_records(const Config& config) {
-  return config.bench.golden_steps + static_cast<int>(round_records()) + 4;
+  return config.bench.golden_steps + static_cast<int>(round_records()) + 5;
+}
+
+double worst_delay(const BenchFigures& figures) {
+  double worst = std::max(figures.rise.tdq_s, figures.fall.tdq_s);
+  if (figures.has_qn) worst = std::max({worst, figures.rise.tdqn_s, figures.fall.tdqn_s});
+  return worst;
+}
+
+double worst_clock_to_output(const BenchFigures& figures) {
+  double worst = std::max(figures.rise.tcq_s, figures.fall.tcq_s);
+  if (figures.has_qn) worst = std::max({worst, figures.rise.tcqn_s, figures.fall.tcqn_s});
+  return worst;
+}
+
+double held_glitch(const EdgeFigures& edge, bool rising, bool has_qn, double vdd) {
+  double moved = rising ? vdd - edge.held_q_v : edge.held_q_v;
+  if (has_qn) moved = std::max(moved, rising ? edge.held_qn_v : vdd - edge.held_qn_v);
+  return moved / vdd;
 }
 
 double pdp(double power_w, double tdq_s) { return power_w * tdq_s; }
@@ -429,10 +471,22 @@ BenchFigures read_refine(const engine::JobResult& result, const Config& config, 
   figures.fall = evaluate_edge(records, final_record, fall, steps, "f", has_qn);
   figures.has_qn = has_qn;
 
+  // HELD DATA
+  const auto& held = records[evaluation + 1];
+  require_key(held, "held", 1, "held-data record");
+  figures.rise.held_q_v = held.at("q_low_r");
+  figures.fall.held_q_v = held.at("q_high_f");
+  if (has_qn) {
+    figures.rise.held_qn_v = held.at("qn_high_r");
+    figures.fall.held_qn_v = held.at("qn_low_f");
+  } else if (held.values.count("qn_high_r") || held.values.count("qn_low_f")) {
+    throw BenchError("the held-data record gives QN levels for a cell without QN");
+  }
+
   // POWER
-  const auto& toggling = records[evaluation + 1];
-  const auto& held_low = records[evaluation + 2];
-  const auto& held_high = records[evaluation + 3];
+  const auto& toggling = records[evaluation + 2];
+  const auto& held_low = records[evaluation + 3];
+  const auto& held_high = records[evaluation + 4];
   require_key(toggling, "power", 0, "toggling power record");
   require_key(toggling, "activity", 1, "toggling power record");
   require_key(held_low, "power", 1, "D=0 power record");
@@ -455,7 +509,7 @@ BenchFigures read_refine(const engine::JobResult& result, const Config& config, 
   figures.power_stable_d1_w = total_power(read_power(held_high), caps, clk, d);
   figures.power_stable_w = 0.5 * (figures.power_stable_d0_w + figures.power_stable_d1_w);
 
-  const double worse = std::max(figures.rise.tdq_s, figures.fall.tdq_s);
+  const double worse = worst_delay(figures);
   figures.pdp_j = pdp(figures.power_w, worse);
   figures.edp_js = edp(figures.power_w, worse);
   figures.steps = records;

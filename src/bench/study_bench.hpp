@@ -27,7 +27,15 @@ struct EdgeFigures {
   double tdq_s = 0;          // D pin to Q
   double tcqn_s = 0;         // CLK pin to QN, on cells with QN
   double tdqn_s = 0;         // D pin to QN
+  // The same data edge over a stored value equal to the new one, where the output must hold: Q's
+  // level furthest from that value (least for rising data, greatest for falling), and QN's.
+  double held_q_v = 0;
+  double held_qn_v = 0;
 };
+
+// How far an output that must hold moved towards the other rail in the held-data run, as a share
+// of the supply, the worse of Q and QN.
+double held_glitch(const EdgeFigures& edge, bool rising, bool has_qn, double vdd);
 
 struct BenchFigures {
   EdgeFigures rise, fall;
@@ -41,7 +49,7 @@ struct BenchFigures {
   double power_stable_w = 0;                // the same with stable data (mean of D=0 and D=1)
   double power_stable_d0_w = 0;
   double power_stable_d1_w = 0;
-  double pdp_j = 0, edp_js = 0;             // power_w x D-Q delay (worse edge), x D-Q again
+  double pdp_j = 0, edp_js = 0;             // power_w x worst_delay, x worst_delay again
   std::vector<spice::Record> steps;
 };
 
@@ -73,6 +81,11 @@ int sweep_transients(const Config& config);
 int refine_transients(const Config& config);
 int refine_records(const Config& config);
 
+// The greatest D-to-output and CLK-to-output delay over both data edges, QN included where the
+// cell has it.
+double worst_delay(const BenchFigures& figures);
+double worst_clock_to_output(const BenchFigures& figures);
+
 double pdp(double power_w, double tdq_s);
 double edp(double power_w, double tdq_s);
 
@@ -85,8 +98,9 @@ std::string unit_line(const std::string& cell, const std::vector<std::string>& o
 std::string load_lines(const std::string& cell, const std::vector<std::string>& outputs, int copies);
 
 // Counts, in a rendered bench deck, the copies of `cell` whose D pin hangs on each output of the
-// unit (instance xunit). Throws BenchError naming the output when a count is not `copies`, or when
-// the unit does not connect exactly the cell's outputs.
+// unit (instance xunit). Throws BenchError naming the output when a count is not `copies`, when
+// the unit is not unit_line's, or when a copy is not clocked and fed like a load or drives a node
+// of the bench.
 void check_output_loads(const std::string& deck, const std::string& cell, const std::vector<std::string>& outputs,
                         int copies);
 

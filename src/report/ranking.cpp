@@ -1,22 +1,25 @@
 #include "report/ranking.hpp"
 
+#include "report/table.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <set>
+#include <string>
 
 namespace ns::report {
 
-Ranking rank_least_first(const std::vector<Ranked>& entries, double resolution) {
+Ranking rank_least_first(const std::vector<Ranked>& entries, int decimals) {
   if (entries.empty()) throw RankError("nothing to rank");
-  if (!(std::isfinite(resolution) && resolution > 0)) throw RankError("ranking resolution must be positive");
+  if (decimals < 0 || decimals > 17) throw RankError("ranking decimals must lie between 0 and 17");
   std::set<std::string> names;
   for (const auto& entry : entries) {
     if (!std::isfinite(entry.value)) throw RankError(entry.name + " has no finite value to rank");
     if (!names.insert(entry.name).second) throw RankError(entry.name + " is ranked twice");
   }
 
-  // Ties are decided on the printed steps, so the report never orders two equal-looking values.
-  auto step = [resolution](double value) { return std::llround(value / resolution); };
+  // Ties are decided on the printed text, so the report never orders two values that look equal.
+  auto step = [decimals](double value) { return std::stod(format_fixed(value, decimals)); };
   auto sorted = entries;
   std::stable_sort(sorted.begin(), sorted.end(),
                    [&](const Ranked& a, const Ranked& b) { return step(a.value) < step(b.value); });

@@ -15,8 +15,8 @@ struct Ranked {
   double value = 0;
 };
 
-// Places from best (least value) to worst. Values that round to the same multiple of
-// `resolution`, the step the report prints, share a place and are reported as a tie.
+// Places from best (least value) to worst. Values that print alike at the report's count of
+// decimals share a place and are reported as a tie.
 struct Ranking {
   std::vector<std::vector<Ranked>> places;
 
@@ -24,9 +24,9 @@ struct Ranking {
   const std::vector<Ranked>& worst() const { return places.back(); }
 };
 
-// Throws RankError on no entries, a value that is not finite, a repeated name or a resolution that
-// is not positive. The order of the entries given does not matter; tied names keep their order.
-Ranking rank_least_first(const std::vector<Ranked>& entries, double resolution);
+// Throws RankError on no entries, a value that is not finite, a repeated name or a count of
+// decimals outside 0 to 17. The order of the entries given does not matter; tied names keep their order.
+Ranking rank_least_first(const std::vector<Ranked>& entries, int decimals);
 
 // "a < b = c < d", the names in their places.
 std::string order_text(const Ranking& ranking);

@@ -10,6 +10,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <thread>
+#include <tuple>
 
 #include "report/ranking.hpp"
 #include "report/table.hpp"
@@ -30,6 +31,9 @@ std::string command_output(const std::string& command) {
   return text;
 }
 
+// A held output that moves further than this towards the other rail crosses the logic threshold.
+constexpr double held_glitch_limit = 0.5;
+
 std::string ps(double seconds) { return format_fixed(seconds_to_ps(seconds), 1); }
 std::string uw(double watts) { return format_fixed(watts_to_uw(watts), 2); }
 std::string ff(double farads) { return format_fixed(farads * 1e15, 3); }
@@ -49,23 +53,22 @@ void write_file(const std::filesystem::path& path, const std::string& text) {
 
 // The worse edge of each figure, where a cell needs both.
 double worse_setup(const bench::BenchFigures& f) { return std::max(f.rise.setup_s, f.fall.setup_s); }
-double worse_clock_to_q(const bench::BenchFigures& f) { return std::max(f.rise.tcq_s, f.fall.tcq_s); }
 
 }  // namespace
 
 std::string ranking_section(const bench::CornerStudy& corner) {
   struct Figure {
     std::string name, unit;
-    double scale, resolution;
+    double scale;
     double (*value)(const bench::BenchFigures&);
     int digits;
   };
   const std::vector<Figure> figures{
-      {"setup, worse edge", "ps", 1e12, 0.1, worse_setup, 1},
-      {"clock-to-Q, worse edge", "ps", 1e12, 0.1, worse_clock_to_q, 1},
-      {"power, 100 % activity", "uW", 1e6, 0.01, [](const bench::BenchFigures& f) { return f.power_w; }, 2},
-      {"PDP", "fJ", 1e15, 0.01, [](const bench::BenchFigures& f) { return f.pdp_j; }, 2},
-      {"EDP", "fJ.ns", 1e24, 0.001, [](const bench::BenchFigures& f) { return f.edp_js; }, 3},
+      {"setup, worse edge", "ps", 1e12, worse_setup, 1},
+      {"clock-to-Q, worst", "ps", 1e12, bench::worst_clock_to_output, 1},
+      {"power, 100 % activity", "uW", 1e6, [](const bench::BenchFigures& f) { return f.power_w; }, 2},
+      {"PDP", "fJ", 1e15, [](const bench::BenchFigures& f) { return f.pdp_j; }, 2},
+      {"EDP", "fJ.ns", 1e24, [](const bench::BenchFigures& f) { return f.edp_js; }, 3},
   };
 
   std::vector<const bench::CellStudy*> ranked;
@@ -81,7 +84,7 @@ std::string ranking_section(const bench::CornerStudy& corner) {
   for (const auto& figure : figures) {
     std::vector<Ranked> entries;
     for (const auto* cell : ranked) entries.push_back({cell->cell.tag, figure.value(cell->figures) * figure.scale});
-    const auto ranking = rank_least_first(entries, figure.resolution);
+    const auto ranking = rank_least_first(entries, figure.digits);
     std::string order;
     for (std::size_t p = 0; p < ranking.places.size(); ++p) {
       for (std::size_t k = 0; k < ranking.places[p].size(); ++k) {
@@ -103,7 +106,8 @@ std::string ranking_section(const bench::CornerStudy& corner) {
      << "The kit's flip-flop is ranked by its extracted netlist, and cells go by their tags (";
   for (std::size_t k = 0; k < ranked.size(); ++k)
     md << (k ? ", " : "") << ranked[k]->cell.tag << " is " << ranked[k]->cell.name;
-  md << "). Values that print alike are a tie (=). Setup and clock-to-Q take the worse of the two data edges.";
+  md << "). Values that print alike are a tie (=). Setup takes the worse of the two data edges, and clock-to-Q "
+     << "the worst over both edges and both outputs, so QN counts on the SAFF as it does in PDP and EDP.";
   if (!left_out.empty()) {
     md << " Left out because they did not capture:";
     for (const auto& name : left_out) md << " " << name;
@@ -235,6 +239,30 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
          << complement.markdown() << "\n";
     }
 
+    // HELD DATA
+    Table held({{"cell"}, {"view"}, {"data"}, {"stored", Align::right}, {"Q extreme (V)", Align::right},
+                {"QN extreme (V)", Align::right}, {"moved", Align::right}});
+    for (const auto& cell : corner.cells) {
+      if (!cell.captured) continue;
+      const auto& f = cell.figures;
+      for (const auto& [edge, figures, rising] :
+           {std::tuple{"rise", f.rise, true}, std::tuple{"fall", f.fall, false}}) {
+        const double moved = bench::held_glitch(figures, rising, f.has_qn, corner.corner.vdd);
+        held.add_row({cell.cell.name, cell.cell.view, edge, rising ? "1" : "0", format_fixed(figures.held_q_v, 3),
+                      f.has_qn ? format_fixed(figures.held_qn_v, 3) : "", format_fixed(moved * 100, 1) + " %"});
+        csv_row(name, cell, "held_q_level", edge, figures.held_q_v, "V");
+        if (f.has_qn) csv_row(name, cell, "held_qn_level", edge, figures.held_qn_v, "V");
+        csv_row(name, cell, "held_moved", edge, moved, "");
+      }
+    }
+    md << "### Held data at the setup offset\n\n"
+       << "Each data edge is run again at its setup offset over a stored value equal to the new one: D's pin "
+       << "leaves that value a quarter period before the clock edge and comes back at the offset, so every "
+       << "output must hold. The table gives each output's level furthest from the value it holds, and how far "
+       << "the worse output moved towards the other rail as a share of the supply. A move past half the supply "
+       << "is a glitch that a following gate sees, and is listed as a finding.\n\n"
+       << held.markdown() << "\n";
+
     // POWER
     md << "### Power, PDP and EDP\n\n";
     Table power({{"cell"}, {"view"}, {"unit (uW)", Align::right}, {"CLK driver (uW)", Align::right},
@@ -261,7 +289,8 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
     }
     md << "Driver columns give each driver's whole supply power and the share counted for the unit, which is the "
        << "pin's share of the driver's load. Power is at 100 % data activity except in the stable-data column "
-       << "(the mean of D held at 0 and at 1). PDP is total power times the worse edge's D-Q delay, and EDP is "
+       << "(the mean of D held at 0 and at 1). PDP is total power times the worst D-to-output delay over both data edges (and over Q and QN, "
+       << "where the cell has both), and EDP is "
        << "PDP times that delay again.\n\n"
        << power.markdown() << "\n";
 
@@ -270,11 +299,27 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
 
     // FINDINGS
     bool any = false;
-    for (const auto& cell : corner.cells) {
-      if (cell.captured) continue;
+    auto finding = [&](const std::string& text) {
       if (!any) md << "### Findings\n\n";
       any = true;
-      md << "- " << cell.cell.name << " (" << cell.cell.view << ") did not capture: " << cell.finding << "\n";
+      md << "- " << text << "\n";
+    };
+    for (const auto& cell : corner.cells) {
+      const auto who = cell.cell.name + " (" + cell.cell.view + ")";
+      if (!cell.captured) {
+        finding(who + " did not capture: " + cell.finding);
+        continue;
+      }
+      const auto& f = cell.figures;
+      for (const auto& [edge, figures, rising] :
+           {std::tuple{"rising", f.rise, true}, std::tuple{"falling", f.fall, false}}) {
+        const double moved = bench::held_glitch(figures, rising, f.has_qn, corner.corner.vdd);
+        if (moved <= held_glitch_limit) continue;
+        finding(who + ": " + edge + " data at its setup offset (" + ps(figures.setup_s) + " ps) over a stored " +
+                (rising ? "1" : "0") + " moves an output " + format_fixed(moved * 100, 1) +
+                " % of the supply towards the other rail, past half, so the setup figure holds only where the "
+                "stored value differs from the new one.");
+      }
     }
     if (any) md << "\n";
   }
@@ -333,6 +378,12 @@ void write_reported_params(const bench::StudyResult& study, const std::filesyste
         param("tcqn_fall", f.fall.tcqn_s);
         param("tdqn_rise", f.rise.tdqn_s);
         param("tdqn_fall", f.fall.tdqn_s);
+      }
+      param("held_q_rise", f.rise.held_q_v);
+      param("held_q_fall", f.fall.held_q_v);
+      if (f.has_qn) {
+        param("held_qn_rise", f.rise.held_qn_v);
+        param("held_qn_fall", f.fall.held_qn_v);
       }
       param("power", f.power_w);
       param("power_stable", f.power_stable_w);

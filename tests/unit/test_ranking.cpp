@@ -62,7 +62,7 @@ TEST(Ranking, UnequalValuesInBothOrders) {
   auto backward = forward;
   std::reverse(backward.begin(), backward.end());
   for (const auto& entries : {forward, backward}) {
-    const auto ranking = rank_least_first(entries, 0.1);
+    const auto ranking = rank_least_first(entries, 1);
     ASSERT_EQ(ranking.places.size(), 4u);
     EXPECT_EQ(names(ranking.best()), std::vector<std::string>{"sdff"});
     EXPECT_EQ(names(ranking.worst()), std::vector<std::string>{"dfxtp"});
@@ -72,23 +72,28 @@ TEST(Ranking, UnequalValuesInBothOrders) {
 
 TEST(Ranking, ValuesThatPrintAlikeTie) {
   // 10.04 and 9.96 both print as 10.0; 10.06 prints as 10.1, one step past.
-  const auto tie = rank_least_first({{"a", 10.04}, {"b", 9.96}, {"c", 12.0}}, 0.1);
+  const auto tie = rank_least_first({{"a", 10.04}, {"b", 9.96}, {"c", 12.0}}, 1);
   ASSERT_EQ(tie.places.size(), 2u);
   EXPECT_EQ(names(tie.best()), (std::vector<std::string>{"a", "b"}));
   EXPECT_EQ(report::order_text(tie), "a = b < c");
 
-  const auto apart = rank_least_first({{"a", 10.06}, {"b", 9.96}}, 0.1);
+  const auto apart = rank_least_first({{"a", 10.06}, {"b", 9.96}}, 1);
   ASSERT_EQ(apart.places.size(), 2u);
   EXPECT_EQ(names(apart.best()), std::vector<std::string>{"b"});
   EXPECT_EQ(names(apart.worst()), std::vector<std::string>{"a"});
+
+  // Halves print as the binary value rounds: 3.65 and 0.25 print as 3.6 and 0.2.
+  EXPECT_EQ(report::order_text(rank_least_first({{"saff", 3.65}, {"msff", 3.6}}, 1)), "saff = msff");
+  EXPECT_EQ(report::order_text(rank_least_first({{"saff", 0.25}, {"msff", 0.2}}, 1)), "saff = msff");
 }
 
 TEST(Ranking, BadEntriesFail) {
-  EXPECT_THROW(rank_least_first({}, 0.1), report::RankError);
-  EXPECT_THROW(rank_least_first({{"a", std::nan("")}}, 0.1), report::RankError);
-  EXPECT_THROW(rank_least_first({{"a", std::numeric_limits<double>::infinity()}}, 0.1), report::RankError);
-  EXPECT_THROW(rank_least_first({{"a", 1}, {"a", 2}}, 0.1), report::RankError);
-  EXPECT_THROW(rank_least_first({{"a", 1}}, 0), report::RankError);
+  EXPECT_THROW(rank_least_first({}, 1), report::RankError);
+  EXPECT_THROW(rank_least_first({{"a", std::nan("")}}, 1), report::RankError);
+  EXPECT_THROW(rank_least_first({{"a", std::numeric_limits<double>::infinity()}}, 1), report::RankError);
+  EXPECT_THROW(rank_least_first({{"a", 1}, {"a", 2}}, 1), report::RankError);
+  EXPECT_THROW(rank_least_first({{"a", 1}}, -1), report::RankError);
+  EXPECT_THROW(rank_least_first({{"a", 1}}, 18), report::RankError);
 }
 
 TEST(Ranking, SectionTakesTheWorseEdgeAndLeavesOutPlainAndMissedCells) {
@@ -110,7 +115,7 @@ TEST(Ranking, SectionTakesTheWorseEdgeAndLeavesOutPlainAndMissedCells) {
     EXPECT_EQ(setup[1], "msff 46.8 < dfxtp 140.7 < sdff 160.0");
     EXPECT_EQ(setup[2], "msff");
     EXPECT_EQ(setup[3], "sdff");
-    const auto clock_to_q = cells(row(markdown, "clock-to-Q, worse edge"));
+    const auto clock_to_q = cells(row(markdown, "clock-to-Q, worst"));
     EXPECT_EQ(clock_to_q[2], "msff");
     EXPECT_EQ(clock_to_q[3], "dfxtp");
     const auto power = cells(row(markdown, "power, 100 % activity"));
@@ -118,4 +123,21 @@ TEST(Ranking, SectionTakesTheWorseEdgeAndLeavesOutPlainAndMissedCells) {
     EXPECT_EQ(markdown.find("dfxtp_plain"), std::string::npos);
     EXPECT_NE(markdown.find("Left out because they did not capture: cell_saff."), std::string::npos);
   }
+}
+
+TEST(Ranking, QnCountsInClockToQOfACellThatHasIt) {
+  // saff's Q is the fastest, but its QN is the slowest output of all.
+  bench::CornerStudy corner;
+  corner.cells.push_back(cell("msff", "own", 21.5, 46.8, 239.6, 26.21));
+  auto saff = cell("saff", "own", -0.6, -15.2, 200.0, 31.92);
+  saff.figures.has_qn = true;
+  saff.figures.rise.tcqn_s = 184.9e-12;
+  saff.figures.fall.tcqn_s = 262.0e-12;
+  corner.cells.push_back(saff);
+  const auto clock_to_q = cells(row(report::ranking_section(corner), "clock-to-Q, worst"));
+  EXPECT_EQ(clock_to_q[1], "msff 239.6 < saff 262.0");
+
+  saff.figures.has_qn = false;
+  corner.cells.back() = saff;
+  EXPECT_EQ(cells(row(report::ranking_section(corner), "clock-to-Q, worst"))[1], "saff 200.0 < msff 239.6");
 }

@@ -126,6 +126,7 @@ std::string refine_text(int steps, const std::function<double(double)>& rise,
           printed(rise(off_r) - off_r) + " cap_r=1 best_step_f=" + std::to_string(f.best + 1) + " off_f=" +
           printed(off_f) + " shift_f=" + printed(shift_f) + " setup_f=" + printed(off_f) + " tdq_f=" +
           printed(fall(off_f)) + " tcq_f=" + printed(fall(off_f) - off_f) + " cap_f=1\n";
+  text += "NS held=1 q_low_r=1.79 q_high_f=0.012\n";
   text += "NS power=0 activity=1 p_unit=3E-05 p_clk=8E-06 p_d=4E-06 p_load=1E-04 p_dummy=4E-06 q_clk_in=-3E-15"
           " q_clk_load=1.2E-14 q_d_in=-2.9E-15 q_d_load=1.16E-14 gain_clk=4 gain_d=4\n";
   text += "NS power=1 activity=0 d_held=0 p_unit=1.4E-05 p_clk=8E-06 p_d=2E-12 p_load=5E-05 p_dummy=3E-06\n";
@@ -145,9 +146,14 @@ liberty::KitHeader half_thresholds() {
 
 engine::JobResult records(const std::string& text) { return {spice::read_records(text), false}; }
 
-// The evaluation record of a refine log with QN's delays added: rising data gives QN's fall.
-std::string with_qn(std::string text, const std::string& fields) {
-  const auto at = text.find(" cap_f=1\nNS power=0");
+// The evaluation record of a refine log with QN's delays added (rising data gives QN's fall), and
+// the held-data record with QN's levels.
+std::string with_qn(std::string text, const std::string& fields,
+                    const std::string& held_fields = " qn_high_r=0.021 qn_low_f=1.77") {
+  const auto held = text.find("\nNS power=0");
+  EXPECT_NE(held, std::string::npos);
+  text.insert(held, held_fields);
+  const auto at = text.find(" cap_f=1\nNS held=1");
   EXPECT_NE(at, std::string::npos);
   return text.insert(at + 8, fields);
 }
@@ -195,7 +201,7 @@ TEST(StudyBench, RefineReadsSearchEvaluationAndPower) {
   EXPECT_NEAR(figures.power_stable_w, 16.5 * uW, 1e-12);
   EXPECT_NEAR(figures.power_clk_driver_w, 8 * uW, 1e-12);
   EXPECT_NEAR(figures.power_load_w, 100 * uW, 1e-12);
-  EXPECT_EQ(figures.steps.size(), static_cast<std::size_t>(config.bench.golden_steps + 14));
+  EXPECT_EQ(figures.steps.size(), static_cast<std::size_t>(config.bench.golden_steps + 15));
 }
 
 TEST(StudyBench, WorseEdgeInBothOrders) {
@@ -232,7 +238,7 @@ TEST(StudyBench, RefineRecordCountMustMatch) {
 TEST(StudyBench, RefineEvaluationMustCapture) {
   Config config = bench_config();
   auto text = refine_text(config.bench.golden_steps, delay(460, 80, 65), delay(500, 82, 70));
-  const auto at = text.find(" cap_f=1\nNS power=0");
+  const auto at = text.find(" cap_f=1\nNS held=1");
   ASSERT_NE(at, std::string::npos);
   text.replace(at, 8, " cap_f=0");
   EXPECT_THROW(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies),
@@ -250,6 +256,10 @@ TEST(StudyBench, RefineReadsQnOfACellThatHasIt) {
   EXPECT_NEAR(figures.fall.tdqn_s, 290 * ps, 1e-18);
   EXPECT_NEAR(figures.fall.tcqn_s, 210 * ps, 1e-18);
   EXPECT_NEAR(figures.rise.tdq_s, 460 * ps, 0.01 * ps);
+  EXPECT_DOUBLE_EQ(figures.rise.held_q_v, 1.79);
+  EXPECT_DOUBLE_EQ(figures.fall.held_q_v, 0.012);
+  EXPECT_DOUBLE_EQ(figures.rise.held_qn_v, 0.021);
+  EXPECT_DOUBLE_EQ(figures.fall.held_qn_v, 1.77);
 
   // QN's delays are required of a cell with QN and refused from one without.
   EXPECT_THROW(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies, true),
@@ -260,6 +270,43 @@ TEST(StudyBench, RefineReadsQnOfACellThatHasIt) {
   EXPECT_THROW(bench::read_refine(records(with_qn(text, qn_fields)), config, unit_caps, three_dummies, three_dummies),
                bench::BenchError);
   EXPECT_FALSE(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies).has_qn);
+  const auto no_held_qn = with_qn(text, qn_fields, "");
+  EXPECT_THROW(bench::read_refine(records(no_held_qn), config, unit_caps, three_dummies, three_dummies, true),
+               std::exception);
+}
+
+// HELD DATA
+TEST(StudyBench, HeldGlitchIsTheWorseOutputsShareOfTheSupply) {
+  // Rising data over a stored 1: Q dips to 1.62 V of 1.8 V (10 %), QN rises to 0.36 V (20 %).
+  bench::EdgeFigures rise;
+  rise.held_q_v = 1.62;
+  rise.held_qn_v = 0.36;
+  EXPECT_NEAR(bench::held_glitch(rise, true, true, 1.8), 0.2, 1e-12);
+  EXPECT_NEAR(bench::held_glitch(rise, true, false, 1.8), 0.1, 1e-12);
+  rise.held_q_v = 0.9;
+  EXPECT_NEAR(bench::held_glitch(rise, true, true, 1.8), 0.5, 1e-12);
+
+  // Falling data over a stored 0: Q rises to 0.18 V (10 %), QN falls to 1.26 V (30 %).
+  bench::EdgeFigures fall;
+  fall.held_q_v = 0.18;
+  fall.held_qn_v = 1.26;
+  EXPECT_NEAR(bench::held_glitch(fall, false, true, 1.8), 0.3, 1e-12);
+  EXPECT_NEAR(bench::held_glitch(fall, false, false, 1.8), 0.1, 1e-12);
+}
+
+TEST(StudyBench, PdpTakesTheSlowerOfQAndQn) {
+  // D-Q is 460 and 500 ps. QN's falling-data delay of 530 ps is the worst, and then one of 290 ps is not.
+  Config config = bench_config();
+  const auto text = refine_text(config.bench.golden_steps, delay(460, 80, 65), delay(500, 82, 70));
+  const auto slow_qn = with_qn(text, " tdqn_r=2.5E-10 tcqn_r=1.7E-10 tdqn_f=5.3E-10 tcqn_f=2.1E-10");
+  const auto slow = bench::read_refine(records(slow_qn), config, unit_caps, three_dummies, three_dummies, true);
+  EXPECT_NEAR(slow.pdp_j, 33 * uW * 530 * ps, 1e-20);
+  EXPECT_NEAR(slow.edp_js, 33 * uW * 530 * ps * 530 * ps, 1e-31);
+  EXPECT_NEAR(bench::worst_clock_to_output(slow), std::max(slow.rise.tcq_s, slow.fall.tcq_s), 1e-18);
+
+  const auto fast = bench::read_refine(records(with_qn(text, qn_fields)), config, unit_caps, three_dummies, three_dummies, true);
+  EXPECT_NEAR(fast.pdp_j, 33 * uW * fast.fall.tdq_s, 1e-20);
+  EXPECT_NEAR(fast.fall.tdq_s, 500 * ps, 0.01 * ps);
 }
 
 TEST(StudyBench, RefineRoundsMustFollowTheirPoints) {
@@ -289,20 +336,35 @@ TEST(StudyBench, RefineRoundsMustFollowTheirPoints) {
 }
 
 TEST(StudyBench, RefineFromRealRun) {
-  // dfxtp_1 extracted, tt 1.8 V, ratio 2.0, drivers sized from charges measured outside the flow,
-  // 8 golden-section steps.
+  // The MSFF at tt, 1.8 V through the refine deck, with the ratio, pin capacitances and drivers
+  // of the tt run, brackets around its offsets of least D-Q delay and three golden-section steps.
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  TempDir folder("refine_real_");
   Config config = bench_config();
-  config.bench.golden_steps = 8;
-  const bench::PinCaps caps{2.03729 * fF, 1.82946 * fF, 1.54188 * fF};
-  const bench::DriverSize clk{1.080, 3, 6.66 * fF, 4.0, 0.69};
-  const bench::DriverSize d{1.047, 3, 6.45 * fF, 4.0, 0.72};
-  const auto figures = bench::read_refine(read_records_case("study_refine_dfxtp.txt"), config, caps, clk, d);
-  EXPECT_GT(figures.rise.src_offset_s, 60 * ps);
-  EXPECT_LT(figures.rise.src_offset_s, 100 * ps);
-  EXPECT_GT(figures.rise.tdq_s, figures.rise.tcq_s);
+  config.bench.golden_steps = 3;
+  const CellEntry msff{"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
+  const bench::PinCaps caps{1.32944 * fF, 3.63142 * fF, 2.350 * fF};
+  const bench::DriverSize clk{1.1414, 4, 0, 4.0, 0.876};
+  const bench::DriverSize d{1.1363, 3, 0, 4.0, 0.660};
+  const fit::SweepBracket bracket{0, 25 * ps, 50 * ps, true};
+  const auto job = bench::plan_refine(config, tt_corner, msff, half_thresholds(), 3.8305, clk, d, bracket, bracket);
+  const auto results = engine::run_jobs({job}, pool_options(folder.path));
+  const auto figures = bench::read_refine(results.front(), config, caps, clk, d);
+
+  for (const auto* edge : {&figures.rise, &figures.fall}) {
+    EXPECT_GT(edge->src_offset_s, -5 * ps);
+    EXPECT_LT(edge->src_offset_s, 55 * ps);
+    EXPECT_GT(edge->tdq_s, edge->tcq_s);
+  }
   EXPECT_NEAR(figures.gain_clk, 4.0, 0.2);
   EXPECT_NEAR(figures.gain_d, 4.0, 0.2);
   EXPECT_GT(figures.power_w, figures.power_unit_w);
+
+  // The MSFF holds a repeated value without a glitch: within 10 % of the rail it holds.
+  EXPECT_LT(bench::held_glitch(figures.rise, true, false, 1.8), 0.1);
+  EXPECT_LT(bench::held_glitch(figures.fall, false, false, 1.8), 0.1);
+  EXPECT_GT(figures.rise.held_q_v, 1.6);
+  EXPECT_LT(figures.fall.held_q_v, 0.2);
 }
 
 // SWEEP
@@ -372,8 +434,8 @@ TEST(StudyBench, TemplatesRenderWithTheirRecordCounts) {
   const auto refine = bench::plan_refine(config, corner, cell, header, 2.0, three_dummies, three_dummies, bracket,
                                          bracket);
   const auto refine_deck = engine::render_job(refine);
-  EXPECT_EQ(spice::read_directives(refine_deck).records, config.bench.golden_steps + 14);
-  EXPECT_EQ(refine.transients, config.bench.golden_steps + 12);
+  EXPECT_EQ(spice::read_directives(refine_deck).records, config.bench.golden_steps + 15);
+  EXPECT_EQ(refine.transients, config.bench.golden_steps + 13);
   EXPECT_EQ(refine.values.at("round1_points"), "5");
   EXPECT_EQ(refine.values.at("round2_spacing_ps"), "1.5");
   EXPECT_NE(refine_deck.find("xdummy_clk3 clk"), std::string::npos);
@@ -486,6 +548,23 @@ TEST(StudyBench, EveryOutputCarriesItsLoadCopies) {
   short_unit.erase(unit + 38, 3);
   EXPECT_THROW(bench::check_output_loads(short_unit, saff.name, outputs, 4), bench::BenchError);
   EXPECT_THROW(bench::check_output_loads(drop_lines(refine, "xunit", 1), saff.name, outputs, 4), bench::BenchError);
+
+  // Outputs swapped on the unit, copies on the unit's clock or supply, and a copy whose own output
+  // is shorted onto QN.
+  auto replaced = [](std::string text, const std::string& from, const std::string& to) {
+    const auto at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    return text.replace(at, from.size(), to);
+  };
+  for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
+           {"vpwr_unit vpwr_unit q qn ", "vpwr_unit vpwr_unit qn q "},
+           {"xq_load2 clk_load q", "xq_load2 clk q"},
+           {"xqn_load3 clk_load qn 0 0 vpwr_load vpwr_load", "xqn_load3 clk_load qn 0 0 vpwr_unit vpwr_unit"},
+           {"xq_load4 clk_load q 0 0 vpwr_load vpwr_load q_load4_q q_load4_qn",
+            "xq_load4 clk_load q 0 0 vpwr_load vpwr_load q_load4_q qn"}}) {
+    EXPECT_THROW(bench::check_output_loads(replaced(refine, from, to), saff.name, outputs, 4), bench::BenchError)
+        << to;
+  }
 }
 
 TEST(StudyBench, PlanLimits) {

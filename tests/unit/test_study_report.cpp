@@ -78,3 +78,34 @@ TEST(StudyReport, QnFiguresOfTheSaffAreReported) {
   EXPECT_EQ(read(folder.path / "study_bench.md").find("clock-to-QN (ps)"), std::string::npos);
   EXPECT_EQ(read(folder.path / "reported.spice").find("tcqn"), std::string::npos);
 }
+
+TEST(StudyReport, HeldGlitchPastHalfTheSupplyIsAFinding) {
+  TempDir folder("study_report_held_");
+  Config config;
+  report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
+  auto report_with = [&](double q_low_rise, double q_high_fall, double qn_high_rise) {
+    bench::StudyResult study;
+    bench::CornerStudy corner;
+    corner.corner = {"tt_025C_1v80", "tt", 1.8, 25};
+    corner.ring = {3.8305, 71.7e-12, 71.7e-12, 87.5e-12, {}};
+    auto cell = saff();
+    cell.figures.rise.held_q_v = q_low_rise;
+    cell.figures.rise.held_qn_v = qn_high_rise;
+    cell.figures.fall.held_q_v = q_high_fall;
+    cell.figures.fall.held_qn_v = 1.8;
+    corner.cells.push_back(cell);
+    study.corners.push_back(corner);
+    report::write_study_reports(study, config, info, folder.path);
+    return read(folder.path / "study_bench.md");
+  };
+
+  // Exactly half the supply is no finding, and just past it on Q or on QN is one, for either edge.
+  EXPECT_EQ(report_with(0.9, 0.0, 0.0).find("### Findings"), std::string::npos);
+  const auto q_dips = report_with(0.89, 0.0, 0.0);
+  EXPECT_NE(q_dips.find("rising data at its setup offset (-0.6 ps) over a stored 1 moves an output 50.6 %"),
+            std::string::npos) << q_dips;
+  EXPECT_NE(report_with(1.8, 0.0, 0.91).find("over a stored 1 moves an output 50.6 %"), std::string::npos);
+  EXPECT_NE(report_with(1.8, 0.91, 0.0).find("falling data at its setup offset (-15.2 ps) over a stored 0"),
+            std::string::npos);
+  EXPECT_NE(q_dips.find("|         0.890 |          0.000 | 50.6 % |"), std::string::npos) << q_dips;
+}

@@ -79,7 +79,9 @@ of `x` and `clkd` drives `s`. If `x` is still high when `clkd` rises, `s` falls 
 stack, which closes the evaluation window. If `x` has already fallen, `s` stays high and does not
 switch, which is the conditional part of the shut-off. A keeper holds `x`. Its pull-up is an
 inverter loop that holds the precharged level, and its pull-down path has a foot clocked by
-`CLK`, so the precharge never fights it.
+`CLK`, so the precharge fights it only while `CLK` falls through both thresholds. With `D` held
+at 1 that overlap took `y` down to 1.74 V at the falling edge in a review run, and changed no
+stored value.
 
 The second stage is static while CLK is high. A PMOS with gate `x` pulls `y` up, and an NMOS
 pair with gates `x` and `CLK` pulls it down, so `y` is the complement of `x` while the clock is
@@ -154,6 +156,22 @@ for the first part of the window. Both NMOS of the second stage then conduct aga
 pull-up, so `y` dips until `x` falls and `Xy_p` restores it. In the same run `y` drops to about
 0.76 V while `yb` stays below 0.05 V and `Q` above 1.79 V. The dip lasts as long as `x` stays
 high, so it deepens when `x` discharges late.
+
+The contention matters most when `D` comes late. If `D` falls while CLK is low and rises again
+just after the rising edge, over a stored 1, the second stage pulls `y` down from the edge on
+and only the late discharge of `x` restores it, so `Q` glitches. A review run of the study's
+bench with the tt drivers found `Q` down to 1.35 V with `D`'s pin 24 ps after CLK's, to 0.15 V at
+34.5 ps and to 0.06 V at 35.6 ps, which is the rising setup of the tt run. The setup at least
+D-Q delay therefore holds only for data that changes the stored value. The bench repeats each
+data edge over an equal stored value at its setup offset, and the report lists a move past half
+the supply as a finding.
+
+The same contention sets the SDFF's slower edge. For rising data `y` cannot rise until `x` has
+fallen below the threshold of `Xy_x_n`, because the pull-down conducts while `x` is high. In a run
+of the study's sweep deck with data 400 ps ahead of the clock (tt, 1.8 V, the drivers of
+`reports/study_bench.md`), the edge took 79 ps from `CLK` to `x`, 80 ps on to `y`, 41 ps to `yb`
+and 53 ps to `Q`. For falling data `y` falls 47 ps after `CLK`, and widening `yb`'s inverter to
+0.64/1.00 um gained only 2 ps on the rising edge and 15 ps on the falling one, so it stays small.
 
 At the falling edge `CLK` turns off the second stage's foot before `clkb` enables the `y`
 keeper's pull-down, so a low `y` is held only dynamically for one inverter delay. `x` is
