@@ -362,9 +362,8 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - ``Ranking.ValuesThatPrintAlikeTie``.
    * - D5
      - The direct setup search named its early end "latest" and did not check its late end, where
-       a minimum at the last point with every point captured would be taken as found (read from
-       the deck, not run).
+       a minimum at the last point with every point captured would be taken as found.
      - low
      - The message names the earliest data, and a minimum at the latest data with every point
        captured fails.
-     - None yet: no deck exercises either end.
+     - ``setup_search_ends`` (an ideal flop on RC-delayed clock or data, one case for each end).
