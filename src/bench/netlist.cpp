@@ -81,18 +81,26 @@ std::vector<std::string> outputs_of_ports(const std::vector<std::string>& ports)
   return outputs;
 }
 
-std::vector<std::string> cell_outputs(const Config& config, const CellEntry& cell) {
+CellNetlist read_cell_netlist(const Config& config, const CellEntry& cell) {
   const auto netlist = config.root / cell.netlist;
+  const auto expanded = expanded_netlist(netlist);
+  CellNetlist read;
   try {
-    return outputs_of_ports(subckt_ports(expanded_netlist(netlist), cell.name));
+    read.outputs = outputs_of_ports(subckt_ports(expanded, cell.name));
   } catch (const ConfigError& error) {
     throw ConfigError("netlist " + netlist.string() + ", subcircuit " + cell.name + ": " + error.what());
   }
+  read.text = "* " + cell.netlist.string() + "\n" + expanded;
+  return read;
+}
+
+std::vector<std::string> cell_outputs(const Config& config, const CellEntry& cell) {
+  return read_cell_netlist(config, cell).outputs;
 }
 
 std::string cell_netlist_text(const Config& config, const CellEntry& cell) {
   const auto netlist = config.root / cell.netlist;
-  std::string expanded = expanded_netlist(netlist);
+  const auto expanded = expanded_netlist(netlist);
   if (!defines(expanded, cell.name))
     throw ConfigError("netlist " + netlist.string() + " has no subcircuit " + cell.name);
   return "* " + cell.netlist.string() + "\n" + expanded;

@@ -13,6 +13,14 @@ namespace ns::bench {
 // netlist's own folder. Errors name the netlist; the caller adds the cell and corner.
 std::string cell_netlist_text(const Config& config, const CellEntry& cell);
 
+// The netlist's text as cell_netlist_text gives it, with the outputs of its .subckt line, for the
+// bench and sizing decks, which need the kit's port order.
+struct CellNetlist {
+  std::string text;
+  std::vector<std::string> outputs;
+};
+CellNetlist read_cell_netlist(const Config& config, const CellEntry& cell);
+
 // The ports of subcircuit `name` in netlist text, with continuation lines joined, as written.
 // Throws ConfigError when the text does not define it.
 std::vector<std::string> subckt_ports(const std::string& text, const std::string& name);

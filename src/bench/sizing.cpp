@@ -51,6 +51,7 @@ engine::Job plan_input_cap(const Config& config, const Corner& corner, const Cel
   if (!std::isfinite(time_scale) || time_scale <= 0)
     throw std::invalid_argument("time scale " + fit::message_number(time_scale) + " is not positive");
 
+  const auto netlist = read_cell_netlist(config, cell);
   engine::Job job;
   job.stage = "sizing";
   job.cell = cell.tag;
@@ -59,7 +60,7 @@ engine::Job plan_input_cap(const Config& config, const Corner& corner, const Cel
   job.transients = input_cap_transients(config);
   job.values = {
       {"models", spice::section_text(config.model_lib(), corner.process)},
-      {"cells", cell_netlist_text(config, cell)},
+      {"cells", netlist.text},
       {"cell", cell.name},
       {"temp", spice::format_number(corner.temp)},
       {"vdd", spice::format_number(corner.vdd)},
@@ -67,10 +68,9 @@ engine::Job plan_input_cap(const Config& config, const Corner& corner, const Cel
       {"slew_ps", spice::format_number(config.bench.source_slew_ps * time_scale)},
       {"ratio", spice::format_number(ratio)},
   };
-  const auto outputs = cell_outputs(config, cell);
   for (const std::string instance : {"d", "d0", "d1"}) {
     std::string nodes;
-    for (const auto& output : outputs) nodes += (nodes.empty() ? "" : " ") + output + "_" + instance;
+    for (const auto& output : netlist.outputs) nodes += (nodes.empty() ? "" : " ") + output + "_" + instance;
     job.values["outputs_" + instance] = nodes;
   }
   return job;

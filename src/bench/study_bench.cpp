@@ -53,12 +53,13 @@ spice::ValueMap bench_values(const Config& config, const Corner& corner, const C
   check_drivers(ratio, clk, d);
 
   const auto& bench = config.bench;
-  const auto outputs = cell_outputs(config, cell);
+  const auto netlist = read_cell_netlist(config, cell);
+  const auto& outputs = netlist.outputs;
   std::string output_nodes;
   for (const auto& output : outputs) output_nodes += (output_nodes.empty() ? "" : " ") + output;
   return {
       {"models", spice::section_text(config.model_lib(), corner.process)},
-      {"cells", cell_netlist_text(config, cell)},
+      {"cells", netlist.text},
       {"cell", cell.name},
       {"temp", spice::format_number(corner.temp)},
       {"vdd", spice::format_number(corner.vdd)},
