@@ -33,13 +33,14 @@ Ranking rank_least_first(const std::vector<Ranked>& entries, int decimals) {
   return ranking;
 }
 
-std::string order_text(const Ranking& ranking) {
+std::string order_text(const Ranking& ranking, int decimals) {
   std::string text;
   for (std::size_t p = 0; p < ranking.places.size(); ++p) {
     if (p > 0) text += " < ";
     for (std::size_t k = 0; k < ranking.places[p].size(); ++k) {
       if (k > 0) text += " = ";
       text += ranking.places[p][k].name;
+      if (decimals >= 0) text += " " + format_fixed(ranking.places[p][k].value, decimals);
     }
   }
   return text;

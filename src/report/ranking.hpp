@@ -28,7 +28,8 @@ struct Ranking {
 // decimals outside 0 to 17. The order of the entries given does not matter; tied names keep their order.
 Ranking rank_least_first(const std::vector<Ranked>& entries, int decimals);
 
-// "a < b = c < d", the names in their places.
-std::string order_text(const Ranking& ranking);
+// "a < b = c < d", the names in their places, each followed by its value at `decimals` when that
+// is not negative.
+std::string order_text(const Ranking& ranking, int decimals = -1);
 
 }  // namespace ns::report

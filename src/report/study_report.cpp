@@ -85,19 +85,13 @@ std::string ranking_section(const bench::CornerStudy& corner) {
     std::vector<Ranked> entries;
     for (const auto* cell : ranked) entries.push_back({cell->cell.tag, figure.value(cell->figures) * figure.scale});
     const auto ranking = rank_least_first(entries, figure.digits);
-    std::string order;
-    for (std::size_t p = 0; p < ranking.places.size(); ++p) {
-      for (std::size_t k = 0; k < ranking.places[p].size(); ++k) {
-        if (p + k > 0) order += k > 0 ? " = " : " < ";
-        order += ranking.places[p][k].name + " " + format_fixed(ranking.places[p][k].value, figure.digits);
-      }
-    }
     auto names = [](const std::vector<Ranked>& place) {
       std::string text;
       for (const auto& entry : place) text += (text.empty() ? "" : ", ") + entry.name;
       return text;
     };
-    table.add_row({figure.name + " (" + figure.unit + ")", order, names(ranking.best()), names(ranking.worst())});
+    table.add_row({figure.name + " (" + figure.unit + ")", order_text(ranking, figure.digits), names(ranking.best()),
+                   names(ranking.worst())});
   }
 
   std::ostringstream md;
@@ -240,6 +234,7 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
     }
 
     // HELD DATA
+    std::vector<std::string> glitches;
     Table held({{"cell"}, {"view"}, {"data"}, {"stored", Align::right}, {"Q extreme (V)", Align::right},
                 {"QN extreme (V)", Align::right}, {"moved", Align::right}});
     for (const auto& cell : corner.cells) {
@@ -253,6 +248,12 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
         csv_row(name, cell, "held_q_level", edge, figures.held_q_v, "V");
         if (f.has_qn) csv_row(name, cell, "held_qn_level", edge, figures.held_qn_v, "V");
         csv_row(name, cell, "held_moved", edge, moved, "");
+        if (moved > held_glitch_limit)
+          glitches.push_back(cell.cell.name + " (" + cell.cell.view + "): " + (rising ? "rising" : "falling") +
+                             " data at its setup offset (" + ps(figures.setup_s) + " ps) over a stored " +
+                             (rising ? "1" : "0") + " moves an output " + format_fixed(moved * 100, 1) +
+                             " % of the supply towards the other rail, past half, so the setup figure holds only "
+                             "where the stored value differs from the new one.");
       }
     }
     md << "### Held data at the setup offset\n\n"
@@ -305,22 +306,9 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
       md << "- " << text << "\n";
     };
     for (const auto& cell : corner.cells) {
-      const auto who = cell.cell.name + " (" + cell.cell.view + ")";
-      if (!cell.captured) {
-        finding(who + " did not capture: " + cell.finding);
-        continue;
-      }
-      const auto& f = cell.figures;
-      for (const auto& [edge, figures, rising] :
-           {std::tuple{"rising", f.rise, true}, std::tuple{"falling", f.fall, false}}) {
-        const double moved = bench::held_glitch(figures, rising, f.has_qn, corner.corner.vdd);
-        if (moved <= held_glitch_limit) continue;
-        finding(who + ": " + edge + " data at its setup offset (" + ps(figures.setup_s) + " ps) over a stored " +
-                (rising ? "1" : "0") + " moves an output " + format_fixed(moved * 100, 1) +
-                " % of the supply towards the other rail, past half, so the setup figure holds only where the "
-                "stored value differs from the new one.");
-      }
+      if (!cell.captured) finding(cell.cell.name + " (" + cell.cell.view + ") did not capture: " + cell.finding);
     }
+    for (const auto& glitch : glitches) finding(glitch);
     if (any) md << "\n";
   }
 
@@ -373,15 +361,13 @@ void write_reported_params(const bench::StudyResult& study, const std::filesyste
       param("tcq_fall", f.fall.tcq_s);
       param("tdq_rise", f.rise.tdq_s);
       param("tdq_fall", f.fall.tdq_s);
+      param("held_q_rise", f.rise.held_q_v);
+      param("held_q_fall", f.fall.held_q_v);
       if (f.has_qn) {
         param("tcqn_rise", f.rise.tcqn_s);
         param("tcqn_fall", f.fall.tcqn_s);
         param("tdqn_rise", f.rise.tdqn_s);
         param("tdqn_fall", f.fall.tdqn_s);
-      }
-      param("held_q_rise", f.rise.held_q_v);
-      param("held_q_fall", f.fall.held_q_v);
-      if (f.has_qn) {
         param("held_qn_rise", f.rise.held_qn_v);
         param("held_qn_fall", f.fall.held_qn_v);
       }

@@ -76,6 +76,7 @@ TEST(Ranking, ValuesThatPrintAlikeTie) {
   ASSERT_EQ(tie.places.size(), 2u);
   EXPECT_EQ(names(tie.best()), (std::vector<std::string>{"a", "b"}));
   EXPECT_EQ(report::order_text(tie), "a = b < c");
+  EXPECT_EQ(report::order_text(tie, 2), "a 10.04 = b 9.96 < c 12.00");
 
   const auto apart = rank_least_first({{"a", 10.06}, {"b", 9.96}}, 1);
   ASSERT_EQ(apart.places.size(), 2u);
