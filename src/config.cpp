@@ -66,6 +66,15 @@ std::string temperature_warning(const Corner& corner) {
   return text.str();
 }
 
+toml::table parse_table(const std::filesystem::path& file) {
+  if (!std::filesystem::is_regular_file(file)) throw ConfigError(file.string() + ": no such configuration file");
+  try {
+    return toml::parse_file(file.string());
+  } catch (const toml::parse_error& error) {
+    throw ConfigError(file.string() + ": " + std::string(error.description()));
+  }
+}
+
 }  // namespace
 
 std::filesystem::path Config::header_lib() const {
@@ -84,17 +93,40 @@ bool same_point(const Corner& a, const Corner& b) {
 }
 
 Config load_config(const std::filesystem::path& file, const std::filesystem::path& root) {
-  toml::table doc;
-  try {
-    doc = toml::parse_file(file.string());
-  } catch (const toml::parse_error& error) {
-    throw ConfigError(file.string() + ": " + std::string(error.description()));
-  }
-  const std::string where = file.filename().string();
-  check_keys(doc, {"kit", "corner", "cell", "ring", "bench"}, where);
-
   Config config;
   config.root = root;
+  auto doc = parse_table(file);
+  const std::string where = file.filename().string();
+  config.files.push_back(file);
+
+  // A file may include one base file, whose keys it adds to: its corners follow the base's, and
+  // a key that both set is an error, so no file can quietly override another.
+  if (doc.contains("include")) {
+    auto included = doc["include"].value<std::string>();
+    if (!included || included->empty()) throw ConfigError(where + ": include must name a file");
+    std::filesystem::path base_file = *included;
+    if (base_file.is_relative()) base_file = root / base_file;
+    auto base = parse_table(base_file);
+    if (base.contains("include"))
+      throw ConfigError(base_file.string() + ": an included file may not include another (from " + where + ")");
+    doc.erase("include");
+    for (auto& [key, value] : doc) {
+      const std::string name(key.str());
+      if (name == "corner" && base.contains("corner")) {
+        auto* base_corners = base.get_as<toml::array>("corner");
+        const auto* own = value.as_array();
+        if (!base_corners || !own) throw ConfigError(where + ": [[corner]] must be an array of tables");
+        for (const auto& corner : *own) base_corners->push_back(corner);
+        continue;
+      }
+      if (base.contains(name))
+        throw ConfigError(where + ": '" + name + "' is set both here and in the included " + base_file.string());
+      base.insert(name, value);
+    }
+    doc = std::move(base);
+    config.files.insert(config.files.begin(), base_file);
+  }
+  check_keys(doc, {"kit", "corner", "cell", "ring", "bench", "report"}, where);
   const char* pdk_root = std::getenv("PDK_ROOT");
   if (!pdk_root || !*pdk_root) throw ConfigError("PDK_ROOT is not set");
   config.pdk_root = pdk_root;
@@ -184,6 +216,15 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
   if (!(config.bench.gain > 0)) throw ConfigError(bench_where + ": gain must be positive");
   if (!(config.bench.gain_tolerance > 0 && config.bench.gain_tolerance < 1))
     throw ConfigError(bench_where + ": gain_tolerance must lie between 0 and 1");
+
+  // REPORT: reports/ unless the file names another folder, as the release configuration does.
+  config.report_folder = "reports";
+  if (doc.contains("report")) {
+    const auto& report = table_at(doc, "report", where);
+    check_keys(report, {"folder"}, where + " [report]");
+    config.report_folder = string_at(report, "folder", where + " [report]");
+    if (config.report_folder.empty()) throw ConfigError(where + " [report]: folder is empty");
+  }
 
   return config;
 }

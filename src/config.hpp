@@ -61,6 +61,8 @@ struct Config {
   std::vector<CellEntry> cells;
   RingConfig ring;
   BenchConfig bench;
+  std::filesystem::path report_folder;   // relative to the project root
+  std::vector<std::filesystem::path> files;   // the TOML files read, an included base first
   std::vector<std::string> warnings;   // printed before any job runs
 
   std::filesystem::path kit_dir() const { return pdk_root / pdk; }
@@ -68,7 +70,7 @@ struct Config {
   std::filesystem::path model_lib() const;    // the same kit's combined sky130.lib.spice
 };
 
-// Reads the TOML file. A missing key, a wrong type, an unknown key, a value
+// Reads the TOML file and the one base file it may include. A missing key, a wrong type, an unknown key, a value
 // out of its range, two corners at one point or no corner at the design point
 // throws ConfigError naming it. pdk_root comes from $PDK_ROOT. A corner whose
 // temperature lies outside the models' range gets a warning.

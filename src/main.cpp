@@ -86,7 +86,7 @@ int main(int argc, char** argv) {
     }
 
     ns::report::RunInfo info = ns::report::describe_run(argc, argv, workers);
-    ns::report::write_study_reports(study, config, info, "reports");
+    ns::report::write_study_reports(study, config, info, root / config.report_folder);
     ns::report::write_reported_params(study, "build/study_bench/reported.spice");
 
     // A driver off its gain means the bench is not the study's, so the run fails after reporting.
