@@ -1,6 +1,7 @@
 #include <signal.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cstdio>
 #include <cstring>
 #include <filesystem>
@@ -80,10 +81,13 @@ int main(int argc, char** argv) {
     options.scripts_dir = root / "config" / "ngspice";
     auto study = ns::bench::run_study(config, options);
 
-    for (const auto& stage : study.stage_times) {
-      std::fprintf(stderr, "stage %-8s %3zu jobs, %3zu cached, %7.1f s\n", stage.stage.c_str(), stage.jobs,
-                   stage.cache_hits, stage.seconds);
+    for (const auto& stage : study.run.stages) {
+      std::fprintf(stderr, "stage %-8s %3zu jobs, %3zu cached, %8.1f s busy, from %7.1f s to %7.1f s\n",
+                   stage.stage.c_str(), stage.jobs, stage.cache_hits, stage.busy_seconds,
+                   std::max(0.0, stage.first_start), std::max(0.0, stage.last_end));
     }
+    std::fprintf(stderr, "run: %.1f s wall, %.1f s CPU in ngspice on %d workers\n", study.run.wall_seconds,
+                 study.run.child_cpu_seconds, workers);
 
     ns::report::RunInfo info = ns::report::describe_run(argc, argv, workers);
     ns::report::write_study_reports(study, config, info, root / config.report_folder);

@@ -1,7 +1,6 @@
 #include "bench/study_flow.hpp"
 
 #include <algorithm>
-#include <chrono>
 #include <cmath>
 #include <stdexcept>
 
@@ -11,22 +10,6 @@
 namespace ns::bench {
 
 namespace {
-
-using Clock = std::chrono::steady_clock;
-
-// Runs one stage's jobs and records its wall time and cache hits.
-std::vector<engine::JobResult> run_stage(const std::string& stage, const std::vector<engine::Job>& jobs,
-                                         const engine::PoolOptions& options, StudyResult& result) {
-  auto start = Clock::now();
-  auto results = engine::run_jobs(jobs, options);
-  StageTime time;
-  time.stage = stage;
-  time.jobs = jobs.size();
-  for (const auto& item : results) time.cache_hits += item.cache_hit ? 1 : 0;
-  time.seconds = std::chrono::duration<double>(Clock::now() - start).count();
-  result.stage_times.push_back(time);
-  return results;
-}
 
 // Reads one job's results, and names the stage, corner and cell of any error.
 template <class Read>
@@ -42,6 +25,17 @@ auto within(const std::string& stage, const Corner& corner, const std::string& c
 
 bool is_design(const Config& config, const Corner& corner) { return same_point(corner, config.design); }
 
+engine::Task task_of(const std::string& stage, const Corner& corner, const std::string& cell, int weight,
+                     std::vector<std::size_t> needs) {
+  engine::Task task;
+  task.stage = stage;
+  task.corner = corner.name;
+  task.cell = cell;
+  task.weight = weight;
+  task.needs = std::move(needs);
+  return task;
+}
+
 }  // namespace
 
 StudyResult run_study(const Config& config, const engine::PoolOptions& options) {
@@ -50,100 +44,140 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
   check_plan(config, result.header);
   const auto& design = config.design;
   const auto& header = result.header;
+  const auto cell_count = config.cells.size();
 
-  // P/N RATIO AT THE DESIGN POINT
-  auto ring_results = run_stage("ring", {plan_ring(config, design, header)}, options, result);
-  result.design_ring = within("ring", design, "", [&] { return read_ring(ring_results.front(), config); });
-  const double ratio = result.design_ring.ratio;
-
-  // DRIVER SIZES AT THE DESIGN POINT
-  std::vector<engine::Job> sizing_jobs;
-  for (const auto& cell : config.cells) sizing_jobs.push_back(plan_input_cap(config, design, cell, header, ratio));
-  auto sizing_results = run_stage("sizing", sizing_jobs, options, result);
-  std::vector<CellStudy> design_cells;
-  for (std::size_t i = 0; i < config.cells.size(); ++i) {
-    CellStudy cell;
-    cell.cell = config.cells[i];
-    cell.outputs = within("sizing", design, cell.cell.tag, [&] { return cell_outputs(config, cell.cell); });
-    cell.caps = within("sizing", design, cell.cell.tag, [&] { return read_input_cap(sizing_results[i]); });
-    cell.clk_driver = within("sizing", design, cell.cell.tag,
-                             [&] { return size_driver(cell.caps.clk_f, cell.caps.min_inverter_f, config.bench.gain); });
-    cell.d_driver = within("sizing", design, cell.cell.tag,
-                           [&] { return size_driver(cell.caps.d_f, cell.caps.min_inverter_f, config.bench.gain); });
-    design_cells.push_back(cell);
-  }
-
-  // STAGE DELAY AND PIN CAPACITANCE AT THE OTHER CORNERS
-  std::vector<engine::Job> delay_jobs, caps_jobs;
-  for (const auto& corner : config.corners) {
-    if (is_design(config, corner)) continue;
-    delay_jobs.push_back(plan_stage_delay(config, corner, header, ratio));
-    for (const auto& cell : config.cells) {
-      caps_jobs.push_back(plan_input_cap(config, corner, cell, header, ratio));
-      caps_jobs.back().stage = "caps";
-    }
-  }
-  auto delay_results = run_stage("delay", delay_jobs, options, result);
-  auto caps_results = run_stage("caps", caps_jobs, options, result);
-
-  std::size_t other = 0;
-  for (const auto& corner : config.corners) {
+  // Every corner holds every cell; the design point's drivers reach them all once sized.
+  std::size_t design_index = 0;
+  for (std::size_t c = 0; c < config.corners.size(); ++c) {
     CornerStudy study;
-    study.corner = corner;
-    study.cells = design_cells;
-    if (is_design(config, corner)) {
-      study.ring = result.design_ring;
-    } else {
-      study.ring = within("delay", corner, "", [&] { return read_stage_delay(delay_results[other], config, ratio); });
-      for (std::size_t i = 0; i < study.cells.size(); ++i) {
-        study.cells[i].caps = within("caps", corner, study.cells[i].cell.tag,
-                                     [&] { return read_input_cap(caps_results[other * config.cells.size() + i]); });
-      }
-      ++other;
+    study.corner = config.corners[c];
+    if (is_design(config, study.corner)) design_index = c;
+    for (const auto& entry : config.cells) {
+      CellStudy cell;
+      cell.cell = entry;
+      cell.outputs = within("sizing", study.corner, entry.tag, [&] { return cell_outputs(config, entry); });
+      study.cells.push_back(cell);
     }
     result.corners.push_back(study);
   }
+  std::vector<SweepResult> sweeps(config.corners.size() * cell_count);
 
-  // COARSE SWEEP
-  std::vector<engine::Job> sweep_jobs;
-  for (const auto& study : result.corners) {
-    for (const auto& cell : study.cells)
-      sweep_jobs.push_back(plan_sweep(config, study.corner, cell.cell, header, ratio, cell.clk_driver, cell.d_driver));
-  }
-  auto sweep_results = run_stage("sweep", sweep_jobs, options, result);
+  // The graph: each job waits only for the results its deck or its reading holds.
+  std::vector<engine::Task> tasks;
+  auto add = [&tasks](engine::Task task) {
+    tasks.push_back(std::move(task));
+    return tasks.size() - 1;
+  };
 
-  // A cell that captures at no offset is a finding and leaves the later stages.
-  std::vector<engine::Job> refine_jobs;
-  std::vector<std::pair<std::size_t, std::size_t>> refined;
-  std::size_t sweep_index = 0;
-  for (std::size_t c = 0; c < result.corners.size(); ++c) {
-    auto& study = result.corners[c];
-    for (std::size_t i = 0; i < study.cells.size(); ++i) {
-      auto& cell = study.cells[i];
-      const auto sweep = within("sweep", study.corner, cell.cell.tag, [&] { return read_sweep(sweep_results[sweep_index]); });
-      ++sweep_index;
-      try {
-        auto rise = fit::choose_bracket(sweep.rise);
-        auto fall = fit::choose_bracket(sweep.fall);
-        refine_jobs.push_back(plan_refine(config, study.corner, cell.cell, header, ratio, cell.clk_driver,
-                                          cell.d_driver, rise, fall));
-        refined.emplace_back(c, i);
-        cell.captured = true;
-      } catch (const fit::NoCapture& finding) {
-        cell.captured = false;
-        cell.finding = finding.what();
+  // P/N RATIO AT THE DESIGN POINT
+  auto ring = task_of("ring", design, "", ring_transients(config), {});
+  ring.plan = [&] { return std::optional(plan_ring(config, design, header)); };
+  ring.take = [&](const engine::JobResult& job) {
+    result.design_ring = within("ring", design, "", [&] { return read_ring(job, config); });
+    result.corners[design_index].ring = result.design_ring;
+  };
+  const auto ring_task = add(ring);
+  auto ratio = [&result] { return result.design_ring.ratio; };
+
+  // DRIVER SIZES AT THE DESIGN POINT
+  std::vector<std::size_t> sizing_tasks;
+  for (std::size_t i = 0; i < cell_count; ++i) {
+    const auto& entry = config.cells[i];
+    auto sizing = task_of("sizing", design, entry.tag, input_cap_transients(config), {ring_task});
+    sizing.plan = [&, i] { return std::optional(plan_input_cap(config, design, config.cells[i], header, ratio())); };
+    sizing.take = [&, i](const engine::JobResult& job) {
+      auto& own = result.corners[design_index].cells[i];
+      within("sizing", design, own.cell.tag, [&] {
+        own.caps = read_input_cap(job);
+        own.clk_driver = size_driver(own.caps.clk_f, own.caps.min_inverter_f, config.bench.gain);
+        own.d_driver = size_driver(own.caps.d_f, own.caps.min_inverter_f, config.bench.gain);
+        return 0;
+      });
+      for (auto& study : result.corners) {
+        study.cells[i].clk_driver = own.clk_driver;
+        study.cells[i].d_driver = own.d_driver;
       }
+    };
+    sizing_tasks.push_back(add(sizing));
+  }
+
+  for (std::size_t c = 0; c < config.corners.size(); ++c) {
+    const auto& corner = config.corners[c];
+    std::vector<std::size_t> caps_tasks(cell_count, ring_task);
+
+    // STAGE DELAY AND PIN CAPACITANCE AT THE OTHER CORNERS
+    if (!is_design(config, corner)) {
+      auto delay = task_of("delay", corner, "", stage_delay_transients(config), {ring_task});
+      delay.plan = [&, c] { return std::optional(plan_stage_delay(config, config.corners[c], header, ratio())); };
+      delay.take = [&, c](const engine::JobResult& job) {
+        auto& study = result.corners[c];
+        study.ring = within("delay", study.corner, "", [&] { return read_stage_delay(job, config, ratio()); });
+      };
+      add(delay);
+      for (std::size_t i = 0; i < cell_count; ++i) {
+        auto caps = task_of("caps", corner, config.cells[i].tag, input_cap_transients(config), {ring_task});
+        caps.plan = [&, c, i] {
+          return std::optional(plan_input_cap(config, config.corners[c], config.cells[i], header, ratio()));
+        };
+        caps.take = [&, c, i](const engine::JobResult& job) {
+          auto& cell = result.corners[c].cells[i];
+          cell.caps = within("caps", result.corners[c].corner, cell.cell.tag, [&] { return read_input_cap(job); });
+        };
+        caps_tasks[i] = add(caps);
+      }
+    }
+
+    for (std::size_t i = 0; i < cell_count; ++i) {
+      const auto slot = c * cell_count + i;
+      const auto& tag = config.cells[i].tag;
+
+      // COARSE SWEEP
+      auto sweep = task_of("sweep", corner, tag, sweep_transients(config), {ring_task, sizing_tasks[i]});
+      sweep.plan = [&, c, i] {
+        const auto& cell = result.corners[c].cells[i];
+        return std::optional(plan_sweep(config, config.corners[c], cell.cell, header, ratio(), cell.clk_driver, cell.d_driver));
+      };
+      sweep.take = [&, c, i, slot](const engine::JobResult& job) {
+        sweeps[slot] = within("sweep", config.corners[c], config.cells[i].tag, [&] { return read_sweep(job); });
+      };
+      const auto sweep_task = add(sweep);
+
+      // GOLDEN SECTION AND PARABOLA ROUNDS, CLOCK-TO-Q, HELD DATA AND POWER
+      // A cell that captures at no offset of the sweep is a finding and has nothing to refine.
+      auto refine = task_of("refine", corner, tag, refine_transients(config), {sweep_task, caps_tasks[i]});
+      refine.plan = [&, c, i, slot]() -> std::optional<engine::Job> {
+        auto& cell = result.corners[c].cells[i];
+        try {
+          auto rise = fit::choose_bracket(sweeps[slot].rise);
+          auto fall = fit::choose_bracket(sweeps[slot].fall);
+          cell.captured = true;
+          return plan_refine(config, config.corners[c], cell.cell, header, ratio(), cell.clk_driver, cell.d_driver,
+                             rise, fall);
+        } catch (const fit::NoCapture& finding) {
+          cell.captured = false;
+          cell.finding = finding.what();
+          return std::nullopt;
+        }
+      };
+      refine.take = [&, c, i](const engine::JobResult& job) {
+        auto& cell = result.corners[c].cells[i];
+        cell.figures = within("refine", config.corners[c], cell.cell.tag, [&] {
+          return read_refine(job, config, cell.caps, cell.clk_driver, cell.d_driver, cell.outputs.size() > 1);
+        });
+      };
+      add(refine);
     }
   }
 
-  // GOLDEN SECTION AND PARABOLA ROUNDS, CLOCK-TO-Q AND POWER
-  auto refine_results = run_stage("refine", refine_jobs, options, result);
-  for (std::size_t k = 0; k < refined.size(); ++k) {
-    auto& study = result.corners[refined[k].first];
-    auto& cell = study.cells[refined[k].second];
-    cell.figures = within("refine", study.corner, cell.cell.tag, [&] {
-      return read_refine(refine_results[k], config, cell.caps, cell.clk_driver, cell.d_driver, cell.outputs.size() > 1);
-    });
+  result.run = engine::run_graph(tasks, options);
+  if (!result.run.failures.empty()) {
+    std::string message = std::to_string(result.run.failures.size()) + " job(s) failed, so no report is written:";
+    for (const auto& failure : result.run.failures) message += "\n" + failure;
+    if (!result.run.not_run.empty()) {
+      message += "\nnot run, because a job they need failed:";
+      for (const auto& item : result.run.not_run) message += "\n  " + item;
+    }
+    throw StudyError(message);
   }
   return result;
 }

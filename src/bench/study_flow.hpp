@@ -33,24 +33,20 @@ struct StudyError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-struct StageTime {
-  std::string stage;
-  std::size_t jobs = 0;
-  std::size_t cache_hits = 0;
-  double seconds = 0;
-};
-
 struct StudyResult {
   liberty::KitHeader header;
   RingResult design_ring;         // the bisection at the design point
   std::vector<CornerStudy> corners;
-  std::vector<StageTime> stage_times;
+  engine::GraphRun run;            // the statistics of the run, stage by stage
 };
 
-// The study's method, stage by stage. The P/N ratio and the driver sizes are
-// found once at the design point. Every corner runs the ring at that ratio for
-// its stage delay, measures its own pin capacitances and runs the bench with
-// the design point's drivers. check_plan runs first.
+// The study's method. The P/N ratio and the driver sizes are found once at the
+// design point. Every corner runs the ring at that ratio for its stage delay,
+// measures its own pin capacitances and runs the bench with the design point's
+// drivers. check_plan runs first. Each job runs as soon as the results it needs
+// exist (engine::run_graph), so one cell's refine can run beside another's
+// sweep. When any job fails, every runnable job still runs and is cached, and
+// StudyError then lists every failure with its kept deck.
 StudyResult run_study(const Config& config, const engine::PoolOptions& options);
 
 // Plans every stage once with stand-in ratio, drivers and brackets and renders

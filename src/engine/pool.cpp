@@ -2,11 +2,14 @@
 
 #include <fcntl.h>
 #include <sys/file.h>
+#include <sys/resource.h>
 #include <sys/stat.h>
 #include <unistd.h>
 
 #include <algorithm>
 #include <cerrno>
+#include <chrono>
+#include <condition_variable>
 #include <cstring>
 #include <deque>
 #include <fstream>
@@ -16,6 +19,7 @@
 #include <mutex>
 #include <regex>
 #include <sstream>
+#include <thread>
 
 #include "engine/cache.hpp"
 #include "engine/progress.hpp"
@@ -51,13 +55,6 @@ std::string failed_name(const Job& job, std::size_t index) {
   return name + '-' + std::to_string(index);
 }
 
-std::string job_identity(const Job& job, std::size_t index) {
-  std::string text = "job " + std::to_string(index) + " (stage " + (job.stage.empty() ? "?" : job.stage);
-  if (!job.cell.empty()) text += ", cell " + job.cell;
-  if (!job.corner.empty()) text += ", corner " + job.corner;
-  return text + ")";
-}
-
 // Keep the failed run where the next job on this worker cannot empty it.
 fs::path keep_failed_run(const fs::path& run_dir, const fs::path& failed_root, const std::string& name) {
   const auto target = failed_root / name;
@@ -65,13 +62,6 @@ fs::path keep_failed_run(const fs::path& run_dir, const fs::path& failed_root, c
   fs::create_directories(target.parent_path());
   fs::copy(run_dir, target, fs::copy_options::recursive);
   return target;
-}
-
-std::string stage_label(const std::vector<Job>& jobs) {
-  if (jobs.empty()) return "jobs";
-  for (const auto& job : jobs)
-    if (job.stage != jobs.front().stage) return "jobs";
-  return jobs.front().stage;
 }
 
 // RUN FOLDERS
@@ -206,119 +196,363 @@ std::string render_deck(const Job& job) {
   return deck;
 }
 
-std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions& options) {
-  Cache cache(options.cache_dir, setup_tag(options));
-  Progress progress(stage_label(jobs), jobs.size(), options.progress);
-  std::vector<JobResult> results(jobs.size());
+namespace {
 
-  // RENDER AND LOOK UP
-  std::vector<Prepared> prepared(jobs.size());
-  std::vector<std::size_t> misses;
-  for (std::size_t index = 0; index < jobs.size(); ++index) {
-    const auto& job = jobs[index];
-    try {
-      prepared[index] = prepare(job, cache);
-    } catch (const std::exception& error) {
-      progress.done(false, true);
-      progress.finish();
-      throw JobError(job_identity(job, index) + " failed before ngspice ran: " + error.what() +
-                     "\n  template: " + job.template_path.string());
-    }
-    auto lookup = cache.load(prepared[index].keyed.key, prepared[index].records);
-    if (lookup.records) {
-      results[index] = {std::move(*lookup.records), true};
-      progress.done(true, false);
-      continue;
-    }
-    if (!lookup.damage.empty())
-      std::cerr << "node-settle: " << lookup.damage << "\n  " << job_identity(job, index)
-                << " runs again and replaces it\n";
-    misses.push_back(index);
-  }
+using Clock = std::chrono::steady_clock;
 
-  // Jobs with one key run once.
-  std::map<std::string, std::size_t> first_of_key;
-  std::vector<std::pair<std::size_t, std::size_t>> copies;
-  std::erase_if(misses, [&](std::size_t index) {
-    const auto [first, inserted] = first_of_key.emplace(prepared[index].keyed.key, index);
-    if (!inserted) copies.emplace_back(index, first->second);
-    return !inserted;
-  });
-  if (misses.empty()) {
-    progress.finish();
-    return results;
-  }
+double seconds_since(Clock::time_point start) { return std::chrono::duration<double>(Clock::now() - start).count(); }
 
-  // A cache that cannot take results stops the run before any simulation.
-  std::vector<std::unique_ptr<FolderClaim>> folders;
+double child_cpu_seconds() {
+  struct rusage usage {};
+  ::getrusage(RUSAGE_CHILDREN, &usage);
+  auto seconds = [](const timeval& time) { return static_cast<double>(time.tv_sec) + 1e-6 * time.tv_usec; };
+  return seconds(usage.ru_utime) + seconds(usage.ru_stime);
+}
+
+std::string task_identity(const Task& task, std::size_t index) {
+  std::string text = "job " + std::to_string(index) + " (stage " + (task.stage.empty() ? "?" : task.stage);
+  if (!task.cell.empty()) text += ", cell " + task.cell;
+  if (!task.corner.empty()) text += ", corner " + task.corner;
+  return text + ")";
+}
+
+// A run of one deck on one worker: its result, or why it failed.
+struct Finished {
+  std::size_t index = 0;
+  JobResult result;
+  std::string failure;
+  double start = 0, end = 0;
+};
+
+// Runs one deck in the worker's folder, parses it and stores the result. A failure keeps the
+// run folder and is returned as a message; nothing failed is cached.
+Finished run_one(const Task& task, const Job& job, const Prepared& deck, std::size_t index, int worker,
+                 const Cache& cache, const PoolOptions& options, std::mutex& warning_mutex) {
+  Finished finished;
+  finished.index = index;
+  const auto identity = task_identity(task, index);
+  const auto run_dir = run_folder(options.work_root, worker);
+  spice::RunOutput output;
+  std::string reason;
   try {
-    cache.check_writable();
-    remove_stale_folders(options.work_root);
-    for (int worker = 0; worker < std::min<int>(options.workers, static_cast<int>(misses.size())); ++worker)
-      folders.push_back(std::make_unique<FolderClaim>(run_folder(options.work_root, worker)));
-  } catch (...) {
-    progress.finish();
-    throw;
+    output = spice::run_ngspice(run_dir, deck.deck, options.scripts_dir);
+    reason = output.failure();
+    if (reason.empty()) finished.result.records = spice::parse_log(output.log, spice::read_directives(deck.deck));
+    if (const auto changed = changed_file(deck.keyed.files); reason.empty() && !changed.empty())
+      reason = changed + " changed after the job's key was made, so its result is not kept";
+  } catch (const std::exception& error) {
+    reason = error.what();
   }
-  std::mutex warning_mutex;
 
-  auto task = [&](std::size_t miss, int worker) -> JobResult {
-    const auto index = misses[miss];
-    const auto& job = jobs[index];
-    const auto& deck = prepared[index];
-    const auto identity = job_identity(job, index);
-    JobResult result;
-
-    // RUN AND PARSE
-    const auto run_dir = run_folder(options.work_root, worker);
-    spice::RunOutput output;
-    std::string reason;
+  if (reason.empty()) {
     try {
-      output = spice::run_ngspice(run_dir, deck.deck, options.scripts_dir);
-      reason = output.failure();
-      if (reason.empty()) result.records = spice::parse_log(output.log, spice::read_directives(deck.deck));
-      if (const auto changed = changed_file(deck.keyed.files); reason.empty() && !changed.empty())
-        reason = changed + " changed after the job's key was made, so its result is not kept";
+      cache.store(deck.keyed.key, finished.result.records);
     } catch (const std::exception& error) {
-      reason = error.what();
+      std::lock_guard lock(warning_mutex);
+      std::cerr << "node-settle: " << identity << " is used uncached: " << error.what() << "\n";
     }
+    return finished;
+  }
 
-    if (reason.empty()) {
-      try {
-        cache.store(deck.keyed.key, result.records);
-      } catch (const std::exception& error) {
-        std::lock_guard lock(warning_mutex);
-        std::cerr << "node-settle: " << identity << " is used uncached: " << error.what() << "\n";
+  std::string kept = "(run folder not kept)";
+  try {
+    kept = (keep_failed_run(run_dir, options.failed_root, failed_name(job, index)) / "deck.sp").string();
+  } catch (const std::exception& error) {
+    kept = (run_dir / "deck.sp").string() + " (copy failed: " + error.what() + ")";
+  }
+  finished.failure = identity + " failed: " + reason + "\n  deck: " + kept + "\n  last " +
+                     std::to_string(log_tail_lines) + " lines of the log:\n" + tail(output.log, log_tail_lines);
+  return finished;
+}
+
+// The workers and their run folders. The destructor stops and joins them, so no thread
+// outlives a run that ends by an exception.
+class Workers {
+ public:
+  using RunFn = std::function<Finished(std::size_t index, int worker)>;
+
+  bool started() const { return !threads_.empty(); }
+
+  // Claims every run folder first, so a folder held elsewhere stops the run before any job.
+  void start(const PoolOptions& options, RunFn run) {
+    run_ = std::move(run);
+    for (int worker = 0; worker < options.workers; ++worker)
+      folders_.push_back(std::make_unique<FolderClaim>(run_folder(options.work_root, worker)));
+    for (int worker = 0; worker < options.workers; ++worker) threads_.emplace_back([this, worker] { loop(worker); });
+  }
+
+  // Hands one job to the next free worker.
+  void assign(std::size_t index) {
+    {
+      std::lock_guard lock(mutex_);
+      assigned_.push_back(index);
+    }
+    work_.notify_one();
+  }
+
+  Finished wait_finished() {
+    std::unique_lock lock(mutex_);
+    finished_cv_.wait(lock, [this] { return !finished_.empty(); });
+    auto item = std::move(finished_.front());
+    finished_.pop_front();
+    return item;
+  }
+
+  ~Workers() {
+    {
+      std::lock_guard lock(mutex_);
+      stop_ = true;
+      assigned_.clear();
+    }
+    work_.notify_all();
+    for (auto& thread : threads_) thread.join();
+  }
+
+ private:
+  void loop(int worker) {
+    for (;;) {
+      std::size_t index = 0;
+      {
+        std::unique_lock lock(mutex_);
+        work_.wait(lock, [this] { return stop_ || !assigned_.empty(); });
+        if (stop_) return;
+        index = assigned_.front();
+        assigned_.pop_front();
       }
-      progress.done(false, false);
-      return result;
+      auto item = run_(index, worker);
+      {
+        std::lock_guard lock(mutex_);
+        finished_.push_back(std::move(item));
+      }
+      finished_cv_.notify_one();
     }
+  }
 
-    // FAILURE
+  RunFn run_;
+  std::vector<std::unique_ptr<FolderClaim>> folders_;
+  std::vector<std::thread> threads_;
+  std::mutex mutex_;
+  std::condition_variable work_, finished_cv_;
+  std::deque<std::size_t> assigned_;
+  std::deque<Finished> finished_;
+  bool stop_ = false;
+};
+
+}  // namespace
+
+GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
+  if (options.workers < 1) throw std::invalid_argument("run_graph needs at least one worker");
+  const auto count = tasks.size();
+  for (std::size_t index = 0; index < count; ++index)
+    for (auto need : tasks[index].needs)
+      if (need >= index) throw std::invalid_argument(task_identity(tasks[index], index) + " needs a task that is not earlier");
+
+  const auto start = Clock::now();
+  const double cpu_before = child_cpu_seconds();
+  GraphRun run;
+  Cache cache(options.cache_dir, setup_tag(options));
+  Progress progress("jobs", count, options.progress);
+
+  // STATISTICS, BY STAGE
+  std::map<std::string, std::size_t> stage_of;
+  std::vector<std::size_t> stage_index(count);
+  for (std::size_t index = 0; index < count; ++index) {
+    const auto [found, added] = stage_of.emplace(tasks[index].stage, run.stages.size());
+    if (added) run.stages.push_back({tasks[index].stage});
+    stage_index[index] = found->second;
+    ++run.stages[found->second].tasks;
+  }
+  auto stats = [&](std::size_t index) -> StageStats& { return run.stages[stage_index[index]]; };
+
+  // RANK: the longest chain of weight from a task to the graph's end, itself included.
+  std::vector<std::vector<std::size_t>> dependents(count);
+  for (std::size_t index = 0; index < count; ++index)
+    for (auto need : tasks[index].needs) dependents[need].push_back(index);
+  std::vector<double> rank(count, 0);
+  for (std::size_t index = count; index-- > 0;) {
+    double ahead = 0;
+    for (auto dependent : dependents[index]) ahead = std::max(ahead, rank[dependent]);
+    rank[index] = tasks[index].weight + ahead;
+  }
+
+  enum class State { waiting, queued, done, failed, not_run };
+  std::vector<State> state(count, State::waiting);
+  std::vector<Job> jobs(count);
+  std::vector<Prepared> prepared(count);
+  std::map<std::string, std::vector<std::size_t>> in_flight;   // key -> tasks served by its one run
+  std::size_t outstanding = 0;
+  std::mutex warning_mutex;
+  Workers workers;
+
+  std::vector<std::pair<std::size_t, std::string>> failures;
+  auto fail = [&](std::size_t index, std::string message) {
+    state[index] = State::failed;
+    ++stats(index).failed;
+    failures.emplace_back(index, std::move(message));
     progress.done(false, true);
-    std::string kept = "(run folder not kept)";
+  };
+  auto finish = [&](std::size_t index, const JobResult& result, bool cache_hit) {
     try {
-      kept = (keep_failed_run(run_dir, options.failed_root, failed_name(job, index)) / "deck.sp").string();
+      if (tasks[index].take) tasks[index].take(result);
     } catch (const std::exception& error) {
-      kept = (run_dir / "deck.sp").string() + " (copy failed: " + error.what() + ")";
+      fail(index, task_identity(tasks[index], index) + ": " + error.what());
+      return;
     }
-    throw JobError(identity + " failed: " + reason + "\n  deck: " + kept + "\n  last " +
-                   std::to_string(log_tail_lines) + " lines of the log:\n" + tail(output.log, log_tail_lines));
+    state[index] = State::done;
+    if (cache_hit) ++stats(index).cache_hits;
+    progress.done(cache_hit, false);
+  };
+
+  // Jobs wait here until a worker is free, so the choice among them is made as late as it can
+  // be: the highest rank first, and the lowest index among equal ranks.
+  struct Ready {
+    double rank;
+    std::size_t index;
+  };
+  auto later = [](const Ready& a, const Ready& b) { return a.rank < b.rank || (a.rank == b.rank && a.index > b.index); };
+  std::vector<Ready> ready;
+  int idle = options.workers;
+  auto dispatch = [&] {
+    for (; idle > 0 && !ready.empty(); --idle) {
+      std::pop_heap(ready.begin(), ready.end(), later);
+      workers.assign(ready.back().index);
+      ready.pop_back();
+    }
+  };
+
+  // Plans every task whose needs have all finished, until none is left to plan.
+  auto advance = [&] {
+    for (bool moved = true; moved;) {
+      moved = false;
+      for (std::size_t index = 0; index < count; ++index) {
+        if (state[index] != State::waiting) continue;
+        const auto& task = tasks[index];
+        const auto identity = task_identity(task, index);
+        bool blocked = false, needs_done = true;
+        for (auto need : task.needs) {
+          blocked = blocked || state[need] == State::failed || state[need] == State::not_run;
+          needs_done = needs_done && state[need] == State::done;
+        }
+        if (blocked) {
+          state[index] = State::not_run;
+          ++stats(index).not_run;
+          run.not_run.push_back(identity);
+          progress.skip();
+          moved = true;
+          continue;
+        }
+        if (!needs_done) continue;
+        moved = true;
+
+        std::optional<Job> job;
+        try {
+          if (task.plan) job = task.plan();
+        } catch (const std::exception& error) {
+          fail(index, identity + " could not be planned: " + error.what());
+          continue;
+        }
+        if (!job) {
+          state[index] = State::done;
+          progress.skip();
+          continue;
+        }
+        jobs[index] = std::move(*job);
+        ++stats(index).jobs;
+        try {
+          prepared[index] = prepare(jobs[index], cache);
+        } catch (const std::exception& error) {
+          fail(index, identity + " failed before ngspice ran: " + error.what() + "\n  template: " +
+                          jobs[index].template_path.string());
+          continue;
+        }
+        auto lookup = cache.load(prepared[index].keyed.key, prepared[index].records);
+        if (lookup.records) {
+          finish(index, {std::move(*lookup.records), true}, true);
+          continue;
+        }
+        if (!lookup.damage.empty())
+          std::cerr << "node-settle: " << lookup.damage << "\n  " << identity << " runs again and replaces it\n";
+
+        state[index] = State::queued;
+        auto& waiting = in_flight[prepared[index].keyed.key];
+        waiting.push_back(index);
+        if (waiting.size() > 1) continue;   // a job with this key is already queued or running
+
+        // A cache that cannot take results stops the run before any simulation.
+        if (!workers.started()) {
+          cache.check_writable();
+          remove_stale_folders(options.work_root);
+          workers.start(options, [&](std::size_t item, int worker) {
+            const double began = seconds_since(start);
+            auto finished = run_one(tasks[item], jobs[item], prepared[item], item, worker, cache, options, warning_mutex);
+            finished.start = began;
+            finished.end = seconds_since(start);
+            return finished;
+          });
+        }
+        ++outstanding;
+        ready.push_back({rank[index], index});
+        std::push_heap(ready.begin(), ready.end(), later);
+      }
+    }
+    dispatch();
   };
 
   try {
-    auto ran = run_ordered<JobResult>(misses.size(), options.workers, task);
-    for (std::size_t miss = 0; miss < misses.size(); ++miss) results[misses[miss]] = std::move(ran[miss]);
-    for (const auto& [copy, first] : copies) {
-      results[copy] = results[first];
-      progress.done(false, false);
+    advance();
+    while (outstanding > 0) {
+      auto item = workers.wait_finished();
+      --outstanding;
+      ++idle;
+      auto& own = stats(item.index);
+      ++own.jobs_run;
+      own.busy_seconds += item.end - item.start;
+      if (own.first_start < 0 || item.start < own.first_start) own.first_start = item.start;
+      own.last_end = std::max(own.last_end, item.end);
+
+      const auto key = prepared[item.index].keyed.key;
+      const auto served = std::move(in_flight[key]);
+      in_flight.erase(key);
+      for (auto index : served) {
+        if (item.failure.empty()) {
+          finish(index, item.result, false);
+        } else if (index == item.index) {
+          fail(index, item.failure);
+        } else {
+          fail(index, task_identity(tasks[index], index) + " has the deck of " +
+                          task_identity(tasks[item.index], item.index) + ", which failed");
+        }
+      }
+      advance();
     }
-    progress.finish();
-    return results;
   } catch (...) {
     progress.finish();
     throw;
   }
+  progress.finish();
+  std::sort(failures.begin(), failures.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
+  for (auto& [index, message] : failures) run.failures.push_back(std::move(message));
+  run.wall_seconds = seconds_since(start);
+  run.child_cpu_seconds = child_cpu_seconds() - cpu_before;
+  return run;
+}
+
+std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions& options) {
+  std::vector<JobResult> results(jobs.size());
+  std::vector<Task> tasks;
+  for (std::size_t index = 0; index < jobs.size(); ++index) {
+    Task task;
+    task.stage = jobs[index].stage;
+    task.cell = jobs[index].cell;
+    task.corner = jobs[index].corner;
+    task.weight = jobs[index].transients;
+    task.plan = [&jobs, index] { return std::optional<Job>(jobs[index]); };
+    task.take = [&results, index](const JobResult& result) { results[index] = result; };
+    tasks.push_back(std::move(task));
+  }
+  auto run = run_graph(tasks, options);
+  if (!run.failures.empty()) throw JobError(run.failures.front());
+  return results;
 }
 
 }  // namespace ns::engine

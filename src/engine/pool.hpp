@@ -3,19 +3,13 @@
 #include <cstddef>
 #include <filesystem>
 #include <functional>
+#include <optional>
 #include <string>
 #include <vector>
 
 #include "engine/job.hpp"
 
 namespace ns::engine {
-
-// Runs task(index, worker) for every index on `workers` threads and returns
-// the results in index order, whatever the finish order. Every task runs; the
-// first exception (by index) is rethrown after all have finished.
-template <class T>
-std::vector<T> run_ordered(std::size_t count, int workers,
-                           const std::function<T(std::size_t index, int worker)>& task);
 
 struct PoolOptions {
   int workers = 2;
@@ -25,6 +19,46 @@ struct PoolOptions {
   std::filesystem::path scripts_dir = "config/ngspice";  // SPICE_SCRIPTS, our spinit
   bool progress = true;                                  // the progress line on stderr
 };
+
+// One node of a run's graph: a job that can be planned only once the tasks it
+// needs have finished, because its deck holds their results.
+struct Task {
+  std::string stage;                    // for the statistics and the messages
+  std::string cell, corner;             // for the messages; either may be empty
+  std::vector<std::size_t> needs;       // indices of earlier tasks
+  double weight = 1;                    // expected cost (transients), for the order of runs
+  // Called once every need has finished, on the thread that called run_graph.
+  // Returns the job to run, or nothing when the task has nothing to run.
+  std::function<std::optional<Job>()> plan;
+  // Called with the job's result, on the same thread. An exception fails the task.
+  std::function<void(const JobResult&)> take;
+};
+
+struct StageStats {
+  std::string stage;
+  std::size_t tasks = 0;
+  std::size_t jobs = 0;                 // tasks that had a job to run: taken from the cache, run, or served by a run
+  std::size_t jobs_run = 0, cache_hits = 0, failed = 0, not_run = 0;
+  double busy_seconds = 0;              // the wall time of its ngspice runs, summed over workers
+  double first_start = -1, last_end = -1;   // of its runs, in seconds after run_graph began
+};
+
+struct GraphRun {
+  std::vector<StageStats> stages;       // in the order of the tasks' first appearance
+  double wall_seconds = 0;
+  double child_cpu_seconds = 0;         // user and system time of the ngspice processes
+  std::vector<std::string> failures;    // one message per failed task, in task order
+  std::vector<std::string> not_run;     // tasks left out because a task they need failed
+};
+
+// Runs a graph of tasks on `workers` ngspice processes at once. A task is planned as soon
+// as every task it needs has finished; its deck is rendered and looked up in the cache, and
+// a miss waits for a worker. Among waiting jobs, the one with the longest chain of weight
+// still ahead of it runs first. Tasks whose decks have one key run once. A failed task keeps
+// its run folder and fails every task that needs it, while all other tasks still run; the
+// failures are returned, not thrown. Errors that stop the whole run (a cache that cannot take
+// results, a run folder held elsewhere) are thrown before any ngspice run starts.
+GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options);
 
 // Renders every job and looks it up in the cache, then runs the misses. A
 // damaged entry is named on stderr and run again. Before the first run the
@@ -52,5 +86,3 @@ std::string render_job(const Job& job);
 std::string render_deck(const Job& job);
 
 }  // namespace ns::engine
-
-#include "engine/pool_impl.hpp"

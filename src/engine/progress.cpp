@@ -17,6 +17,11 @@ void Progress::done(bool cache_hit, bool failed) {
   draw(failed);
 }
 
+void Progress::skip() {
+  std::lock_guard lock(mutex_);
+  if (total_ > 0) --total_;
+}
+
 void Progress::finish() {
   std::lock_guard lock(mutex_);
   if (!enabled_) return;

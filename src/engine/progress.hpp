@@ -11,6 +11,7 @@ class Progress {
  public:
   Progress(std::string stage, std::size_t total, bool enabled);
   void done(bool cache_hit, bool failed);
+  void skip();   // a task with nothing to run leaves the total
   void finish();
 
  private:

@@ -136,7 +136,7 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
      << "This run: `" << info.command << "` at commit " << info.commit << ", " << info.date << ", " << info.cores
      << " cores, " << info.workers << " ngspice processes at once. ";
   std::size_t jobs = 0, hits = 0;
-  for (const auto& stage : study.stage_times) {
+  for (const auto& stage : study.run.stages) {
     jobs += stage.jobs;
     hits += stage.cache_hits;
   }
