@@ -1,0 +1,35 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "config.hpp"
+
+namespace ns::engine {
+
+struct DigestError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct DigestInput {
+  std::string role;     // config, deck, netlist, header, models, model, setup or source
+  std::string path;     // relative to the project root inside it, absolute outside
+  std::string sha256;   // of the file's bytes; for the set-up tag, the tag itself
+};
+
+// Every input the results of a configuration depend on, sorted by role and
+// path. A missing input throws DigestError naming the file and its role. The
+// cache is neither read nor written, but "ngspice -v" runs once in a scratch
+// folder below <root>/build/run for the set-up tag.
+std::vector<DigestInput> digest_inputs(const Config& config);
+
+// SHA-256 of "node-settle inputs 1\n" followed by one line per input,
+// "<role> <sha256> <length of path> <path>\n", in the order given.
+std::string input_digest(const std::vector<DigestInput>& inputs);
+std::string input_digest(const Config& config);
+
+// One line per input: role, SHA-256 and path.
+std::string format_inputs(const std::vector<DigestInput>& inputs);
+
+}  // namespace ns::engine
