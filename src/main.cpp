@@ -12,6 +12,7 @@
 #include "bench/study_flow.hpp"
 #include "config.hpp"
 #include "engine/cache.hpp"
+#include "engine/digest.hpp"
 #include "report/study_report.hpp"
 
 namespace {
@@ -43,8 +44,13 @@ int main(int argc, char** argv) {
   run->add_option("-j,--jobs", workers, "ngspice processes at once")->check(CLI::Range(1, 256));
 
   auto* plan = app.add_subcommand("plan", "the job list without running it");
-  bool count = false;
-  plan->add_flag("--count", count, "jobs, model loads and transients per stage");
+  bool count = false, digest = false, inputs = false;
+  auto* count_flag = plan->add_flag("--count", count, "jobs, model loads and transients per stage");
+  auto* digest_flag = plan->add_flag("--digest", digest,
+                                     "SHA-256 of every input the results depend on (64 hex digits), without the cache");
+  auto* inputs_flag = plan->add_flag("--inputs", inputs, "the digest's inputs, one a line: role, SHA-256 and path");
+  digest_flag->excludes(count_flag);
+  inputs_flag->excludes(count_flag)->excludes(digest_flag);
 
   CLI11_PARSE(app, argc, argv);
 
@@ -55,11 +61,24 @@ int main(int argc, char** argv) {
     const auto config = ns::load_config(config_file, root);
     for (const auto& warning : config.warnings) std::cerr << "node-settle: warning: " << warning << "\n";
 
+    // The digest covers the tree's files whatever the plan would do with them, so it skips
+    // check_plan. Nothing reaches stdout until every input has been read.
+    if (*plan && (digest || inputs)) {
+      const auto list = ns::engine::digest_inputs(config);
+      const auto text = inputs ? ns::engine::format_inputs(list) : ns::engine::input_digest(list) + "\n";
+      std::fputs(text.c_str(), stdout);
+      if (std::fflush(stdout) != 0) {
+        std::cerr << "node-settle: cannot write to stdout\n";
+        return 1;
+      }
+      return 0;
+    }
+
     // run_study makes the same checks before its first job.
     if (*plan) {
       ns::bench::check_plan(config, ns::liberty::read_kit_header_file(config.header_lib()));
       if (!count) {
-        std::cerr << "node-settle plan: give --count\n";
+        std::cerr << "node-settle plan: give --count, --digest or --inputs\n";
         return 2;
       }
       int jobs = 0, loads = 0, transients = 0;
