@@ -31,7 +31,7 @@ set num_threads=1
 * only bounds the search.
 let coarse_first = 320p
 let coarse_step = 20p
-let coarse_points = 22
+let coarse_points = 25
 let zoom_levels = 2
 let fit_step = 2.5p
 let run_limit = coarse_points + 2*zoom_levels + 3

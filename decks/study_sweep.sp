@@ -157,7 +157,8 @@ while point lt {{sweep_points}}
     set tcq_f_text = "$&tcq_f"
   end
 
-  echo "NS point=$&point off=$&offset setup_r=$&setup_r tdq_r=$tdq_r_text tcq_r=$tcq_r_text cap_r=$&cap_r setup_f=$&setup_f tdq_f=$tdq_f_text tcq_f=$tcq_f_text cap_f=$&cap_f"
+  * Q's levels before and after each edge tell what Q did where it did not capture.
+  echo "NS point=$&point off=$&offset setup_r=$&setup_r tdq_r=$tdq_r_text tcq_r=$tcq_r_text cap_r=$&cap_r q0_r=$&q_before_r q1_r=$&q_after_r setup_f=$&setup_f tdq_f=$tdq_f_text tcq_f=$tcq_f_text cap_f=$&cap_f q0_f=$&q_before_f q1_f=$&q_after_f"
   destroy all
   let point = point + 1
 end

@@ -1,7 +1,9 @@
 #include "config.hpp"
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -10,6 +12,12 @@
 namespace ns {
 
 namespace {
+
+std::string plain_number(double value) {
+  std::ostringstream text;
+  text << value;
+  return text.str();
+}
 
 // Every key of a table must be known, so a misspelt key is an error and not a silent default.
 void check_keys(const toml::table& table, const std::set<std::string>& known, const std::string& where) {
@@ -55,6 +63,16 @@ Corner read_corner(const toml::table& table, const std::string& where) {
   if (!(corner.vdd > 0 && std::isfinite(corner.vdd)))
     throw ConfigError(where + " " + corner.name + ": vdd must be positive");
   if (!std::isfinite(corner.temp)) throw ConfigError(where + " " + corner.name + ": temp is not a number");
+  // The name is the kit's, made from the point, so no figure can be labelled with another corner's name.
+  std::string expected;
+  try {
+    expected = kit_corner_name(corner.process, corner.temp, corner.vdd);
+  } catch (const ConfigError& error) {
+    throw ConfigError(where + " " + corner.name + ": " + error.what());
+  }
+  if (corner.name != expected)
+    throw ConfigError(where + " " + corner.name + ": the name of process " + corner.process + " at " +
+                      plain_number(corner.temp) + " C and " + plain_number(corner.vdd) + " V is " + expected);
   return corner;
 }
 
@@ -84,6 +102,34 @@ std::filesystem::path Config::header_lib() const {
 
 std::filesystem::path Config::model_lib() const {
   return kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice";
+}
+
+std::string kit_corner_name(const std::string& process, double temp, double vdd) {
+  if (temp != std::round(temp)) throw ConfigError("a corner's temperature must be whole degrees for the kit's name, not " +
+                                                  plain_number(temp));
+  const double millivolts = vdd * 1000;
+  if (std::abs(millivolts - std::round(millivolts / 10) * 10) > 1e-6)
+    throw ConfigError("a corner's supply must lie on a 10 mV grid for the kit's name, not " + plain_number(vdd));
+  const long hundredths = std::lround(millivolts / 10);
+  const long degrees = std::lround(temp);
+  char text[64];
+  // The kit writes 025C and 100C, and n40C below zero.
+  if (degrees < 0)
+    std::snprintf(text, sizeof text, "_n%02ldC_%ldv%02ld", -degrees, hundredths / 100, hundredths % 100);
+  else
+    std::snprintf(text, sizeof text, "_%03ldC_%ldv%02ld", degrees, hundredths / 100, hundredths % 100);
+  return process + text;
+}
+
+long corner_code(const Corner& corner) {
+  static const std::map<std::string, long> digits{{"tt", 1}, {"ff", 2}, {"ss", 3}, {"sf", 4}, {"fs", 5}};
+  const auto digit = digits.find(corner.process);
+  if (digit == digits.end()) throw ConfigError("corner " + corner.name + ": process " + corner.process + " has no corner code");
+  const long millivolts = std::lround(corner.vdd * 1000);
+  const long kelvin = std::lround(corner.temp + 273.15);
+  if (millivolts < 0 || millivolts > 9999 || kelvin < 0 || kelvin > 999)
+    throw ConfigError("corner " + corner.name + ": supply or temperature outside the corner code's digits");
+  return digit->second * 10000000 + millivolts * 1000 + kelvin;
 }
 
 Corner design_point() { return {"tt_025C_1v80", "tt", 1.8, 25}; }

@@ -70,11 +70,22 @@ struct Config {
   std::filesystem::path model_lib() const;    // the same kit's combined sky130.lib.spice
 };
 
-// Reads the TOML file and the one base file it may include. A missing key, a wrong type, an unknown key, a value
+// Reads the TOML file and the one base file it may include. A corner not named the
+// kit's way (kit_corner_name) is an error. A missing key, a wrong type, an unknown key, a value
 // out of its range, two corners at one point or no corner at the design point
 // throws ConfigError naming it. pdk_root comes from $PDK_ROOT. A corner whose
 // temperature lies outside the models' range gets a warning.
 Config load_config(const std::filesystem::path& file, const std::filesystem::path& root);
+
+// The kit's name of a corner: process, temperature and supply, as tt_025C_1v80 or
+// ss_n40C_0v74. A temperature off whole degrees or a supply off the 10 mV grid throws ConfigError.
+std::string kit_corner_name(const std::string& process, double temp, double vdd);
+
+// A number for the corner that a deck can compare: the process's digit (tt 1, ff 2, ss 3, sf 4,
+// fs 5), then the supply in millivolts, then the temperature in kelvin, as 21800298 for
+// ff_025C_1v80. The direct runs' sign-off configuration names its corners by it. An unknown
+// process, or a supply or temperature outside the code's digits, throws ConfigError.
+long corner_code(const Corner& corner);
 
 // The study's design point, where the P/N ratio and the drivers are found:
 // tt, 1.8 V and 25 C. The corners must include it.

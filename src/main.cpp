@@ -110,7 +110,8 @@ int main(int argc, char** argv) {
 
     ns::report::RunInfo info = ns::report::describe_run(argc, argv, workers);
     ns::report::write_study_reports(study, config, info, root / config.report_folder);
-    ns::report::write_reported_params(study, "build/study_bench/reported.spice");
+    ns::report::write_reported_params(study, config, "build/study_bench/reported.spice");
+    ns::report::write_text_file("build/study_bench/config", config_file + "\n");
 
     // A driver off its gain means the bench is not the study's, so the run fails after reporting.
     auto misses = ns::bench::gain_misses(study, config.design, config.bench.gain, config.bench.gain_tolerance);

@@ -1,5 +1,7 @@
 #include "bench/netlist.hpp"
 
+#include "spice/kit.hpp"
+
 #include <algorithm>
 #include <cctype>
 #include <fstream>
@@ -104,6 +106,10 @@ std::string cell_netlist_text(const Config& config, const CellEntry& cell) {
   if (!defines(expanded, cell.name))
     throw ConfigError("netlist " + netlist.string() + " has no subcircuit " + cell.name);
   return "* " + cell.netlist.string() + "\n" + expanded;
+}
+
+std::string corner_models(const Config& config, const Corner& corner) {
+  return spice::section_text(config.model_lib(), corner.process);
 }
 
 }  // namespace ns::bench

@@ -13,6 +13,10 @@ namespace ns::bench {
 // netlist's own folder. Errors name the netlist; the caller adds the cell and corner.
 std::string cell_netlist_text(const Config& config, const CellEntry& cell);
 
+// The corner's models for a deck: the section of the kit's sky130.lib.spice that the corner's
+// process names, with its files included directly. Every deck takes its models from here.
+std::string corner_models(const Config& config, const Corner& corner);
+
 // The netlist's text as cell_netlist_text gives it, with the outputs of its .subckt line, for the
 // bench and sizing decks, which need the kit's port order.
 struct CellNetlist {

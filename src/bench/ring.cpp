@@ -4,10 +4,10 @@
 #include <cmath>
 #include <stdexcept>
 
+#include "bench/netlist.hpp"
 #include "bench/sizing.hpp"
 #include "fit/bisect.hpp"
 #include "fit/printed.hpp"
-#include "spice/kit.hpp"
 #include "spice/template.hpp"
 
 namespace ns::bench {
@@ -86,7 +86,7 @@ engine::Job ring_job(const Config& config, const Corner& corner, const liberty::
   job.template_path = config.root / "decks" / "ring_oscillator.sp";
   job.transients = transients;
   job.values = {
-      {"models", spice::section_text(config.model_lib(), corner.process)},
+      {"models", corner_models(config, corner)},
       {"temp", spice::format_number(corner.temp)},
       {"vdd", spice::format_number(corner.vdd)},
       {"total_width_um", spice::format_number(config.ring.total_width_um)},

@@ -7,7 +7,6 @@
 
 #include "bench/netlist.hpp"
 #include "fit/printed.hpp"
-#include "spice/kit.hpp"
 #include "spice/template.hpp"
 
 namespace ns::bench {
@@ -59,7 +58,7 @@ engine::Job plan_input_cap(const Config& config, const Corner& corner, const Cel
   job.template_path = config.root / "decks" / "input_cap.sp";
   job.transients = input_cap_transients(config);
   job.values = {
-      {"models", spice::section_text(config.model_lib(), corner.process)},
+      {"models", corner_models(config, corner)},
       {"cells", netlist.text},
       {"cell", cell.name},
       {"temp", spice::format_number(corner.temp)},

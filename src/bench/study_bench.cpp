@@ -13,7 +13,6 @@
 #include "bench/netlist.hpp"
 #include "fit/golden.hpp"
 #include "fit/printed.hpp"
-#include "spice/kit.hpp"
 #include "spice/template.hpp"
 
 namespace ns::bench {
@@ -58,7 +57,7 @@ spice::ValueMap bench_values(const Config& config, const Corner& corner, const C
   std::string output_nodes;
   for (const auto& output : outputs) output_nodes += (output_nodes.empty() ? "" : " ") + output;
   return {
-      {"models", spice::section_text(config.model_lib(), corner.process)},
+      {"models", corner_models(config, corner)},
       {"cells", netlist.text},
       {"cell", cell.name},
       {"temp", spice::format_number(corner.temp)},
@@ -79,6 +78,12 @@ spice::ValueMap bench_values(const Config& config, const Corner& corner, const C
       {"out_rise_pct", spice::format_number(header.output_threshold_pct_rise)},
       {"out_fall_pct", spice::format_number(header.output_threshold_pct_fall)},
   };
+}
+
+double finite(const spice::Record& record, const std::string& key) {
+  const double value = record.at(key);
+  if (!std::isfinite(value)) throw BenchError(key + " is not a finite number");
+  return value;
 }
 
 double positive(const spice::Record& record, const std::string& key) {
@@ -403,11 +408,39 @@ SweepResult read_sweep(const engine::JobResult& result) {
       point.offset_s = offset;
       point.captured = record.captured("cap_" + edge);
       if (point.captured) point.tdq_s = positive(record, "tdq_" + edge);
+      point.q_before_v = finite(record, "q0_" + edge);
+      point.q_after_v = finite(record, "q1_" + edge);
       (edge == "r" ? sweep.rise : sweep.fall).push_back(point);
     }
   }
   sweep.points = result.records;
   return sweep;
+}
+
+std::string no_capture_text(const std::vector<fit::SweepPoint>& points, bool rising, double vdd) {
+  if (points.empty()) throw BenchError("no sweep points to describe");
+  const auto earliest = *std::max_element(points.begin(), points.end(),
+                                          [](const auto& a, const auto& b) { return a.offset_s < b.offset_s; });
+  const auto latest = *std::min_element(points.begin(), points.end(),
+                                        [](const auto& a, const auto& b) { return a.offset_s < b.offset_s; });
+  double low = points.front().q_after_v, high = low;
+  for (const auto& point : points) {
+    low = std::min(low, point.q_after_v);
+    high = std::max(high, point.q_after_v);
+  }
+  const double half = vdd / 2;
+  const bool held_old = rising ? high < half : low > half;
+  std::ostringstream text;
+  text.setf(std::ios::fixed);
+  text.precision(2);
+  text << (rising ? "rising" : "falling") << " data captured at no offset from " << fit::message_number(earliest.offset_s * 1e12)
+       << " to " << fit::message_number(latest.offset_s * 1e12) << " ps; at the earliest, Q read " << earliest.q_before_v
+       << " V a quarter period before the clock edge and " << earliest.q_after_v << " V after it, and after the edge "
+       << "Q lay between " << low << " and " << high << " V over the sweep";
+  if (held_old) text << ", so it kept the stored " << (rising ? "0" : "1");
+  else text << ", so where Q took the new value another condition of capture (QN's complement, or Q's level before "
+               "the edge) failed";
+  return text.str();
 }
 
 // REFINE

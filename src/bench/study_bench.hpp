@@ -67,6 +67,10 @@ engine::Job plan_sweep(const Config& config, const Corner& corner, const CellEnt
                        const DriverSize& d);
 SweepResult read_sweep(const engine::JobResult& result);
 
+// What Q did at one data edge of a sweep in which the cell captured at no offset, for the
+// finding: the offsets, Q's levels at the earliest offset and the range of Q after the edge.
+std::string no_capture_text(const std::vector<fit::SweepPoint>& points, bool rising, double vdd);
+
 // Bracket ends are rounded to six significant digits before they are written,
 // so the deck echoes them back exactly and read_refine can replay the search.
 engine::Job plan_refine(const Config& config, const Corner& corner, const CellEntry& cell,

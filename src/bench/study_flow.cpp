@@ -147,17 +147,25 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       auto refine = task_of("refine", corner, tag, refine_transients(config), {sweep_task, caps_tasks[i]});
       refine.plan = [&, c, i, slot]() -> std::optional<engine::Job> {
         auto& cell = result.corners[c].cells[i];
-        try {
-          auto rise = fit::choose_bracket(sweeps[slot].rise);
-          auto fall = fit::choose_bracket(sweeps[slot].fall);
-          cell.captured = true;
-          return plan_refine(config, config.corners[c], cell.cell, header, ratio(), cell.clk_driver, cell.d_driver,
-                             rise, fall);
-        } catch (const fit::NoCapture& finding) {
-          cell.captured = false;
-          cell.finding = finding.what();
+        const auto& corner = config.corners[c];
+        std::optional<fit::SweepBracket> rise, fall;
+        std::vector<std::string> misses;
+        for (const bool rising : {true, false}) {
+          const auto& points = rising ? sweeps[slot].rise : sweeps[slot].fall;
+          try {
+            (rising ? rise : fall) = fit::choose_bracket(points);
+          } catch (const fit::NoCapture&) {
+            misses.push_back(within("sweep", corner, cell.cell.tag,
+                                    [&] { return no_capture_text(points, rising, corner.vdd); }));
+          }
+        }
+        cell.captured = misses.empty();
+        if (!cell.captured) {
+          cell.finding = "at " + corner.name + ", ";
+          for (std::size_t k = 0; k < misses.size(); ++k) cell.finding += (k ? "; " : "") + misses[k];
           return std::nullopt;
         }
+        return plan_refine(config, corner, cell.cell, header, ratio(), cell.clk_driver, cell.d_driver, *rise, *fall);
       };
       refine.take = [&, c, i](const engine::JobResult& job) {
         auto& cell = result.corners[c].cells[i];

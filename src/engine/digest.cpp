@@ -1,7 +1,10 @@
 #include "engine/digest.hpp"
 
 #include <algorithm>
+#include <array>
+#include <cstdio>
 #include <filesystem>
+#include <memory>
 #include <fstream>
 #include <sstream>
 #include <tuple>
@@ -24,6 +27,7 @@ std::string describe(const std::string& role) {
   if (role == "models") return "model library";
   if (role == "model") return "model file";
   if (role == "setup") return "ngspice start-up file";
+  if (role == "toolchain") return "toolchain";
   return "source file";
 }
 
@@ -40,6 +44,37 @@ std::vector<FileStamp> reached_files(const std::string& text, const fs::path& fo
   } catch (const CacheError& error) {
     throw DigestError(what + ": " + error.what());
   }
+}
+
+// The files below `folder` that git tracks, as absolute paths. Not being in a git checkout is an error.
+std::vector<fs::path> tracked_files(const fs::path& folder) {
+  const auto command = "git -C '" + folder.string() + "' ls-files -z --full-name -- . 2>&1";
+  std::unique_ptr<FILE, int (*)(FILE*)> pipe(popen(command.c_str(), "r"), pclose);
+  if (!pipe) throw DigestError("cannot run git ls-files in " + folder.string());
+  std::string output;
+  std::array<char, 4096> buffer{};
+  for (std::size_t count; (count = fread(buffer.data(), 1, buffer.size(), pipe.get())) > 0;) output.append(buffer.data(), count);
+  const int status = pclose(pipe.release());
+  if (status != 0) throw DigestError("git ls-files failed in " + folder.string() + ": " + output);
+
+  // --full-name gives paths from the top of the checkout.
+  const auto top_command = "git -C '" + folder.string() + "' rev-parse --show-toplevel 2>/dev/null";
+  std::unique_ptr<FILE, int (*)(FILE*)> top_pipe(popen(top_command.c_str(), "r"), pclose);
+  std::string top;
+  if (top_pipe)
+    for (std::size_t count; (count = fread(buffer.data(), 1, buffer.size(), top_pipe.get())) > 0;) top.append(buffer.data(), count);
+  while (!top.empty() && (top.back() == '\n' || top.back() == '\r')) top.pop_back();
+  if (top.empty()) throw DigestError("cannot find the top of the git checkout of " + folder.string());
+
+  std::vector<fs::path> files;
+  for (std::size_t start = 0; start < output.size();) {
+    const auto end = output.find('\0', start);
+    const auto name = output.substr(start, end == std::string::npos ? std::string::npos : end - start);
+    if (!name.empty()) files.push_back(fs::path(top) / name);
+    if (end == std::string::npos) break;
+    start = end + 1;
+  }
+  return files;
 }
 
 std::string include_line(const fs::path& file) { return ".include \"" + fs::absolute(file).string() + "\"\n"; }
@@ -74,16 +109,15 @@ class InputList {
     inputs_.push_back({role, name, sha256_hex(bytes.str())});
   }
 
+  // The files of a folder that git tracks, so a file that patch or an editor leaves beside them
+  // (which a clean clone lacks) cannot change the digest. Their bytes are read from the tree.
   void add_tree(const std::string& role, const fs::path& folder) {
     std::error_code error;
     if (!fs::is_directory(folder, error))
       throw DigestError("the folder " + shown(folder) + " of the " + describe(role) + "s is missing");
-    try {
-      for (const auto& entry : fs::recursive_directory_iterator(folder))
-        if (entry.is_regular_file()) add_file(role, entry.path());
-    } catch (const fs::filesystem_error& failure) {
-      throw DigestError("cannot list the " + describe(role) + "s in " + shown(folder) + ": " + failure.what());
-    }
+    const auto listed = tracked_files(folder);
+    if (listed.empty()) throw DigestError("git tracks no " + describe(role) + " in " + shown(folder));
+    for (const auto& file : listed) add_file(role, file);
   }
 
   void add_value(const std::string& role, const std::string& name, const std::string& sha256) {
@@ -117,6 +151,11 @@ std::vector<DigestInput> digest_inputs(const Config& config) {
   inputs.add_tree("deck", root / "decks");
   inputs.add_tree("source", root / "src");
   inputs.add_file("source", root / "CMakeLists.txt");
+  inputs.add_file("source", root / "Makefile");
+
+  // The compiler and the build type make the arithmetic that turns records into figures.
+  inputs.add_value("toolchain", "compiler", sha256_hex(std::string("compiler ") + __VERSION__ + "\nbuild type " +
+                                                       NODE_SETTLE_BUILD_TYPE));
 
   // CELL NETLISTS
   // A netlist's own includes reach ngspice too, so they are followed as the cache key follows them.

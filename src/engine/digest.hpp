@@ -13,13 +13,17 @@ struct DigestError : std::runtime_error {
 };
 
 struct DigestInput {
-  std::string role;     // config, deck, netlist, header, models, model, setup or source
+  std::string role;     // config, deck, netlist, header, models, model, setup, source or toolchain
   std::string path;     // relative to the project root inside it, absolute outside
   std::string sha256;   // of the file's bytes; for the set-up tag, the tag itself
 };
 
 // Every input the results of a configuration depend on, sorted by role and
-// path. A missing input throws DigestError naming the file and its role. The
+// path: the configuration files, the templates and sources that git tracks
+// (decks/, src/, CMakeLists.txt, Makefile), the cell netlists, the kit header,
+// model library and every model file each corner's section reaches, the
+// ngspice set-up, and the compiler with the build type. A missing input, or a
+// tree that is not a git checkout, throws DigestError naming it. The
 // cache is neither read nor written, but "ngspice -v" runs once in a scratch
 // folder below <root>/build/run for the set-up tag.
 std::vector<DigestInput> digest_inputs(const Config& config);

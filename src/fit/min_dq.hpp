@@ -20,6 +20,8 @@ struct SweepPoint {
   double offset_s = 0;     // data source edge before the clock source edge
   bool captured = false;
   double tdq_s = 0;        // D pin to Q, only meaningful when captured
+  double q_before_v = 0;   // Q a quarter period before the clock edge under test
+  double q_after_v = 0;    // Q where capture is judged, before the clock falls
 };
 
 // The least captured D-Q point and its two neighbours on the offset axis.

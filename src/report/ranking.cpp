@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <set>
 #include <string>
 
@@ -44,6 +45,43 @@ std::string order_text(const Ranking& ranking, int decimals) {
     }
   }
   return text;
+}
+
+namespace {
+
+std::map<std::string, std::size_t> place_of(const Ranking& ranking) {
+  std::map<std::string, std::size_t> places;
+  for (std::size_t p = 0; p < ranking.places.size(); ++p)
+    for (const auto& entry : ranking.places[p]) places[entry.name] = p;
+  return places;
+}
+
+char relation(std::size_t a, std::size_t b) { return a < b ? '<' : a > b ? '>' : '='; }
+
+}  // namespace
+
+std::vector<OrderChange> order_changes(const Ranking& before, const Ranking& after) {
+  const auto then = place_of(before);
+  const auto now = place_of(after);
+  std::vector<std::string> names;
+  for (const auto& place : before.places)
+    for (const auto& entry : place)
+      if (now.count(entry.name)) names.push_back(entry.name);
+
+  std::vector<OrderChange> changes;
+  for (std::size_t i = 0; i < names.size(); ++i) {
+    for (std::size_t j = i + 1; j < names.size(); ++j) {
+      const char was = relation(then.at(names[i]), then.at(names[j]));
+      const char is = relation(now.at(names[i]), now.at(names[j]));
+      if (was != is) changes.push_back({names[i], names[j], was, is});
+    }
+  }
+  return changes;
+}
+
+std::string relation_text(const std::string& first, char relation, const std::string& second) {
+  if (relation == '>') return second + " < " + first;
+  return first + (relation == '<' ? " < " : " = ") + second;
 }
 
 }  // namespace ns::report

@@ -32,4 +32,19 @@ Ranking rank_least_first(const std::vector<Ranked>& entries, int decimals);
 // is not negative.
 std::string order_text(const Ranking& ranking, int decimals = -1);
 
+// A pair of names whose relation differs between two rankings: '<', '=' or '>' of `first`
+// against `second` in each.
+struct OrderChange {
+  std::string first, second;
+  char before = '=', after = '=';
+};
+
+// Every pair of names ranked in both whose relation differs, in the order of `before`'s places
+// (and of the entries within a place). Names ranked in only one are left out; the relations are
+// those of the places, so ties count and the order of tied names does not.
+std::vector<OrderChange> order_changes(const Ranking& before, const Ranking& after);
+
+// "saff < sdff" for the relation of a change at one side.
+std::string relation_text(const std::string& first, char relation, const std::string& second);
+
 }  // namespace ns::report

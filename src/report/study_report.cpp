@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <ctime>
 #include <fstream>
+#include <map>
 #include <memory>
 #include <sstream>
 #include <stdexcept>
@@ -38,8 +39,9 @@ std::string ps(double seconds) { return format_fixed(seconds_to_ps(seconds), 1);
 std::string uw(double watts) { return format_fixed(watts_to_uw(watts), 2); }
 std::string ff(double farads) { return format_fixed(farads * 1e15, 3); }
 
-// Writes under a temporary name and renames, so a failed run leaves the old file whole.
-void write_file(const std::filesystem::path& path, const std::string& text) {
+}  // namespace
+
+void write_text_file(const std::filesystem::path& path, const std::string& text) {
   std::filesystem::create_directories(path.parent_path());
   auto temporary = path;
   temporary += ".tmp";
@@ -51,12 +53,30 @@ void write_file(const std::filesystem::path& path, const std::string& text) {
   std::filesystem::rename(temporary, path);
 }
 
+namespace {
+
 // The worse edge of each figure, where a cell needs both.
 double worse_setup(const bench::BenchFigures& f) { return std::max(f.rise.setup_s, f.fall.setup_s); }
 
 }  // namespace
 
-std::string ranking_section(const bench::CornerStudy& corner) {
+namespace {
+
+struct RankedFigure {
+  std::string name, unit;
+  int digits = 1;
+  Ranking ranking;
+};
+
+// The rankings of one corner's cells that captured, the kit's plain netlist left out, and the
+// cells left out because they did not capture.
+struct CornerRankings {
+  std::vector<const bench::CellStudy*> ranked;
+  std::vector<std::string> left_out;
+  std::vector<RankedFigure> figures;
+};
+
+CornerRankings rank_corner(const bench::CornerStudy& corner) {
   struct Figure {
     std::string name, unit;
     double scale;
@@ -70,28 +90,37 @@ std::string ranking_section(const bench::CornerStudy& corner) {
       {"PDP", "fJ", 1e15, [](const bench::BenchFigures& f) { return f.pdp_j; }, 2},
       {"EDP", "fJ.ns", 1e24, [](const bench::BenchFigures& f) { return f.edp_js; }, 3},
   };
-
-  std::vector<const bench::CellStudy*> ranked;
-  std::vector<std::string> left_out;
+  CornerRankings out;
   for (const auto& cell : corner.cells) {
     if (cell.cell.view == "plain") continue;
-    if (cell.captured) ranked.push_back(&cell);
-    else left_out.push_back(cell.cell.name);
+    if (cell.captured) out.ranked.push_back(&cell);
+    else out.left_out.push_back(cell.cell.name);
   }
-  if (ranked.empty()) return {};
-
-  Table table({{"figure"}, {"best to worst"}, {"best"}, {"worst"}});
+  if (out.ranked.empty()) return out;
   for (const auto& figure : figures) {
     std::vector<Ranked> entries;
-    for (const auto* cell : ranked) entries.push_back({cell->cell.tag, figure.value(cell->figures) * figure.scale});
-    const auto ranking = rank_least_first(entries, figure.digits);
+    for (const auto* cell : out.ranked) entries.push_back({cell->cell.tag, figure.value(cell->figures) * figure.scale});
+    out.figures.push_back({figure.name, figure.unit, figure.digits, rank_least_first(entries, figure.digits)});
+  }
+  return out;
+}
+
+}  // namespace
+
+std::string ranking_section(const bench::CornerStudy& corner) {
+  const auto rankings = rank_corner(corner);
+  if (rankings.ranked.empty()) return {};
+  const auto& ranked = rankings.ranked;
+
+  Table table({{"figure"}, {"best to worst"}, {"best"}, {"worst"}});
+  for (const auto& figure : rankings.figures) {
     auto names = [](const std::vector<Ranked>& place) {
       std::string text;
       for (const auto& entry : place) text += (text.empty() ? "" : ", ") + entry.name;
       return text;
     };
-    table.add_row({figure.name + " (" + figure.unit + ")", order_text(ranking, figure.digits), names(ranking.best()),
-                   names(ranking.worst())});
+    table.add_row({figure.name + " (" + figure.unit + ")", order_text(figure.ranking, figure.digits),
+                   names(figure.ranking.best()), names(figure.ranking.worst())});
   }
 
   std::ostringstream md;
@@ -102,12 +131,82 @@ std::string ranking_section(const bench::CornerStudy& corner) {
     md << (k ? ", " : "") << ranked[k]->cell.tag << " is " << ranked[k]->cell.name;
   md << "). Values that print alike are a tie (=). Setup takes the worse of the two data edges, and clock-to-Q "
      << "the worst over both edges and both outputs, so QN counts on the SAFF as it does in PDP and EDP.";
-  if (!left_out.empty()) {
+  if (!rankings.left_out.empty()) {
     md << " Left out because they did not capture:";
-    for (const auto& name : left_out) md << " " << name;
+    for (const auto& name : rankings.left_out) md << " " << name;
     md << ".";
   }
   md << "\n\n" << table.markdown() << "\n";
+  return md.str();
+}
+
+std::string corner_ranking_section(const bench::StudyResult& study, const Corner& design) {
+  const bench::CornerStudy* reference = nullptr;
+  for (const auto& corner : study.corners)
+    if (same_point(corner.corner, design)) reference = &corner;
+  if (!reference || study.corners.size() < 2) return {};
+  const auto base = rank_corner(*reference);
+  if (base.figures.empty()) return {};
+
+  std::vector<CornerRankings> rankings;
+  std::vector<Column> columns{{"figure"}};
+  for (const auto& corner : study.corners) {
+    rankings.push_back(rank_corner(corner));
+    columns.push_back({corner.corner.name + ", best first"});
+  }
+  Table table(columns);
+  for (std::size_t f = 0; f < base.figures.size(); ++f) {
+    std::vector<std::string> row{base.figures[f].name};
+    for (const auto& corner : rankings)
+      row.push_back(corner.figures.empty() ? "no cell captured" : order_text(corner.figures[f].ranking));
+    table.add_row(row);
+  }
+
+  std::ostringstream md;
+  const auto& name = reference->corner.name;
+  md << "## Ranking across corners\n\n"
+     << "The orders of the rankings above, side by side. A change is a pair of cells ranked at both corners "
+     << "whose order, or tie, differs from " << name << "'s; ties are values that print alike at the ranking's "
+     << "decimals.\n\n"
+     << table.markdown() << "\n";
+  for (std::size_t c = 0; c < study.corners.size(); ++c) {
+    const auto& corner = study.corners[c];
+    if (&corner == reference) continue;
+    std::vector<std::string> lines;
+    if (rankings[c].figures.empty()) {
+      lines.push_back("no cell captured, so nothing is ranked");
+    } else {
+      for (std::size_t f = 0; f < base.figures.size(); ++f) {
+        for (const auto& change : order_changes(base.figures[f].ranking, rankings[c].figures[f].ranking)) {
+          lines.push_back(base.figures[f].name + ": " + relation_text(change.first, change.after, change.second) +
+                          " where " + name + " has " + relation_text(change.first, change.before, change.second));
+        }
+      }
+    }
+    md << "- **" << corner.corner.name << "**: ";
+    if (lines.empty()) {
+      md << "every figure ranks the cells in " << name << "'s order.";
+    } else {
+      md << "the order changes from " << name << "'s.";
+      for (const auto& line : lines) md << "\n  - " << line << ".";
+    }
+    std::vector<std::string> missing;
+    for (const auto* cell : base.ranked)
+      if (std::none_of(rankings[c].ranked.begin(), rankings[c].ranked.end(),
+                       [&](const bench::CellStudy* other) { return other->cell.tag == cell->cell.tag; }))
+        missing.push_back(cell->cell.tag);
+    for (const auto* cell : rankings[c].ranked)
+      if (std::none_of(base.ranked.begin(), base.ranked.end(),
+                       [&](const bench::CellStudy* other) { return other->cell.tag == cell->cell.tag; }))
+        missing.push_back(cell->cell.tag);
+    if (!missing.empty()) {
+      md << "\n  - Ranked at only one of the two corners, so not compared:";
+      for (const auto& tag : missing) md << " " << tag;
+      md << ".";
+    }
+    md << "\n";
+  }
+  md << "\n";
   return md.str();
 }
 
@@ -131,10 +230,12 @@ RunInfo describe_run(int argc, char** argv, int workers) {
 void write_study_reports(const bench::StudyResult& study, const Config& config, const RunInfo& info,
                          const std::filesystem::path& folder) {
   std::ostringstream md;
+  const auto origin = config.files.empty() ? std::string("its configuration") : config.files.back().generic_string();
   md << "# Study bench\n\n";
-  md << "Generated by `node-settle run` from `config/node-settle.toml`, so edits here are lost. "
+  md << "Generated by `node-settle run` from `" << origin << "`, so edits here are lost. "
      << "This run: `" << info.command << "` at commit " << info.commit << ", " << info.date << ", " << info.cores
-     << " cores, " << info.workers << " ngspice processes at once. ";
+     << " cores, " << info.workers << " ngspice processes at once, " << format_fixed(study.run.wall_seconds, 0)
+     << " s of wall time and " << format_fixed(study.run.child_cpu_seconds, 0) << " s of CPU time in ngspice. ";
   std::size_t jobs = 0, hits = 0;
   for (const auto& stage : study.run.stages) {
     jobs += stage.jobs;
@@ -144,7 +245,14 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
     md << "It ran all " << jobs << " of its ngspice jobs.\n\n";
   } else {
     md << "It ran " << jobs - hits << " of its " << jobs << " ngspice jobs and took the other " << hits
-       << " from the cache, where earlier runs of the identical decks and model files left them.\n\n";
+       << " from the cache, where earlier runs of the identical decks and model files left them; the times are "
+       << "this run's alone.\n\n";
+  }
+  if (!info.digest.empty()) {
+    md << "The inputs (configuration, templates, cell netlists, kit header and model files, ngspice and its "
+       << "set-up, and the sources) have this digest, computed before the first job and again after the last. "
+       << "CI recomputes it from the tree and fails when it differs.\n\n"
+       << "Input digest (node-settle plan --digest): `" << info.digest << "`\n\n";
   }
   md << "The method is the study's (sections 3 and 4): drivers at the ring's P/N ratio sized for an electrical "
      << "gain of " << format_fixed(config.bench.gain, 0) << " by measured input capacitance, "
@@ -173,10 +281,17 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
     ring.add_row({format_fixed(corner.ring.ratio, 4), ps(corner.ring.trise_s), ps(corner.ring.tfall_s),
                   ps(corner.ring.stage_delay_s)});
     md << "Five-stage ring, each stage loaded by four inverters, Wp + Wn = "
-       << format_fixed(config.ring.total_width_um, 2) << " um, bisected " << config.ring.steps
-       << " times on the sign of t_rise - t_fall (" << format_fixed(study.header.slew_lower_threshold_pct_rise, 0)
-       << " to " << format_fixed(study.header.slew_upper_threshold_pct_rise, 0) << " %).\n\n"
-       << ring.markdown() << "\n";
+       << format_fixed(config.ring.total_width_um, 2) << " um";
+    if (same_point(corner.corner, config.design)) {
+      md << ", bisected " << config.ring.steps << " times on the sign of t_rise - t_fall ("
+         << format_fixed(study.header.slew_lower_threshold_pct_rise, 0) << " to "
+         << format_fixed(study.header.slew_upper_threshold_pct_rise, 0) << " %).\n\n";
+    } else {
+      md << ", run at the design point's ratio for its stage delay only: the ratio and the drivers are found at "
+         << config.design.name << " and kept at every corner, as the study does, so t_rise and t_fall need not "
+         << "balance here.\n\n";
+    }
+    md << ring.markdown() << "\n";
 
     // DRIVERS
     md << "### Drivers\n\n";
@@ -198,7 +313,14 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
     }
     md << "Scale multiplies the minimum legal inverter (Wn 0.42 um, Wp " << format_fixed(corner.ring.ratio, 3)
        << " x 0.42 um). Dummies are minimum inverters on the driver's output. The measured gain is the "
-       << "charge into the driver's load over the charge into its input, in the bench.\n\n"
+       << "charge into the driver's load over the charge into its input, in the bench. "
+       << (same_point(corner.corner, config.design)
+               ? "Here, where the drivers are sized, it must lie within " +
+                     format_fixed(config.bench.gain_tolerance * 100, 0) + " % of " + format_fixed(config.bench.gain, 0) +
+                     ", or the run fails."
+               : "The sizes are the design point's, and the gain here is measured and reported without a limit, "
+                 "since each pin's charge moves with the corner.")
+       << " Pin capacitances are this corner's.\n\n"
        << drivers.markdown() << "\n";
 
     // TIMING
@@ -312,37 +434,44 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
     if (any) md << "\n";
   }
 
+  md << corner_ranking_section(study, config.design);
+
   md << "## Checks\n\n"
-     << "`signoff run signoff/node-settle.toml` re-runs setup (with a search of its own), clock-to-Q, clock-to-QN, "
+     << "`signoff run signoff/node-settle.toml` (and `signoff/node-settle-release.toml` at every corner of the release, "
+     << "each corner reading its own reported figures) re-runs setup (with a search of its own), clock-to-Q, clock-to-QN, "
      << "driver gains and power of the extracted dfxtp_1 and of each own cell from the plain decks in `benches/`, "
      << "measures every pin capacitance again and checks the ring's balance at the reported ratio. The figures of "
      << "the kit's plain dfxtp_1 netlist are reported beside the extracted ones and are not re-run. PDP, EDP and "
      << "the ranking are checked against hand calculations in the unit tests.\n";
 
-  write_file(folder / "study_bench.md", md.str());
-  write_file(folder / "study_bench.csv",
+  write_text_file(folder / "study_bench.md", md.str());
+  write_text_file(folder / "study_bench.csv",
              "# Generated by node-settle run; " + info.commit + ", " + info.date + "\n" + csv.csv());
 }
 
-void write_reported_params(const bench::StudyResult& study, const std::filesystem::path& file) {
-  std::ostringstream out;
-  out << "* Generated by node-settle run for the direct runs in benches/\n";
+void write_reported_params(const bench::StudyResult& study, const Config& config, const std::filesystem::path& file) {
+  // Each corner's values under its own name; the plain names are chosen below.
+  std::vector<std::string> keys;
+  std::map<std::string, std::map<std::string, double>> values;   // key -> corner -> value
+  auto put = [&](const std::string& corner, const std::string& key, double value) {
+    if (values.find(key) == values.end()) keys.push_back(key);
+    values[key][corner] = value;
+  };
   for (const auto& corner : study.corners) {
-    out << ".param pn_ratio = " << spice::format_number(corner.ring.ratio) << "\n";
-    out << ".param ring_trise = " << spice::format_number(corner.ring.trise_s) << "\n";
-    out << ".param ring_tfall = " << spice::format_number(corner.ring.tfall_s) << "\n";
-    out << ".param ring_stage_delay = " << spice::format_number(corner.ring.stage_delay_s) << "\n";
+    const auto& name = corner.corner.name;
+    put(name, "pn_ratio", corner.ring.ratio);
+    put(name, "ring_trise", corner.ring.trise_s);
+    put(name, "ring_tfall", corner.ring.tfall_s);
+    put(name, "ring_stage_delay", corner.ring.stage_delay_s);
     bool inverter_written = false;
     for (const auto& cell : corner.cells) {
       if (cell.cell.view == "plain") continue;
       if (!cell.captured) continue;
       const auto& t = cell.cell.tag;
       const auto& f = cell.figures;
-      auto param = [&](const std::string& key, double value) {
-        out << ".param " << t << "_" << key << " = " << spice::format_number(value) << "\n";
-      };
+      auto param = [&](const std::string& key, double value) { put(name, t + "_" + key, value); };
       if (!inverter_written) {
-        out << ".param min_inverter_cap = " << spice::format_number(cell.caps.min_inverter_f) << "\n";
+        put(name, "min_inverter_cap", cell.caps.min_inverter_f);
         inverter_written = true;
       }
       param("clk_cap", cell.caps.clk_f);
@@ -375,7 +504,55 @@ void write_reported_params(const bench::StudyResult& study, const std::filesyste
       param("power_stable", f.power_stable_w);
     }
   }
-  write_file(file, out.str());
+
+  const Corner* design = nullptr;
+  for (const auto& corner : study.corners)
+    if (same_point(corner.corner, config.design)) design = &corner.corner;
+  if (!design) throw std::runtime_error("the study holds no corner at the design point, so reported.spice has no default");
+
+  std::ostringstream out;
+  const auto origin = config.files.empty() ? std::string("its configuration") : config.files.back().string();
+  out << "* Generated by node-settle run from " << origin << " for the direct runs in benches/; edits are lost.\n"
+      << "* Every corner's figures carry the corner's name. corner_code picks one corner for the plain names: the\n"
+      << "* design point's unless the sign-off configuration's [[corner]] sets params = {corner_code = N}, which\n"
+      << "* signoff writes after the deck, where it takes the place of the default. A code that names no corner of\n"
+      << "* this file stops the run, so a corner is never judged against another corner's figures.\n";
+  out << ".param corner_code = " << corner_code(*design) << "\n";
+  for (const auto& corner : study.corners) {
+    out << "\n* " << corner.corner.name << ", corner_code = " << corner_code(corner.corner) << "\n";
+    for (const auto& key : keys) {
+      const auto& by_corner = values[key];
+      if (const auto found = by_corner.find(corner.corner.name); found != by_corner.end())
+        out << ".param " << corner.corner.name << "_" << key << " = " << spice::format_number(found->second) << "\n";
+    }
+  }
+
+  // A name that a corner lacks (a cell that did not capture there) is left undefined, so a direct
+  // run that reads it stops with the corner's name in ngspice's error.
+  out << "\n* THE SELECTED CORNER\n";
+  for (const auto& key : keys) {
+    std::string expression = design->name + "_" + key;
+    for (auto corner = study.corners.rbegin(); corner != study.corners.rend(); ++corner) {
+      if (corner->corner.name == design->name) continue;
+      expression = "corner_code == " + std::to_string(corner_code(corner->corner)) + " ? " + corner->corner.name + "_" +
+                   key + " : " + expression;
+    }
+    out << ".param " << key << " = {" << expression << "}\n";
+  }
+  std::string known, found;
+  for (const auto& corner : study.corners) {
+    known += (known.empty() ? "" : ", ") + corner.corner.name + " (" + std::to_string(corner_code(corner.corner)) + ")";
+    found += (found.empty() ? "" : " || ") + std::string("corner_code == ") + std::to_string(corner_code(corner.corner));
+  }
+  out << ".csparam reported_corner_found = {" << found << "}\n"
+      << ".control\n"
+      << "if reported_corner_found < 0.5\n"
+      << "  echo \"Error: this run's corner_code names no corner of the reported figures, which hold "
+      << known << "\"\n"
+      << "  quit 1\n"
+      << "end\n"
+      << ".endc\n";
+  write_text_file(file, out.str());
 }
 
 }  // namespace ns::report

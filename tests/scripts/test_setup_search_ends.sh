@@ -26,7 +26,7 @@ expect() {
   fi
 }
 
-# A clock through 30 kohm samples late enough to capture at every offset down to -100 ps, and data
+# A clock through 30 kohm samples late enough to capture at every offset down to -160 ps, and data
 # through 22 kohm captures only at the first offset, 320 ps.
 expect 30k 1 "the least D-Q delay lies at the latest data of the sweep, which every point captured"
 expect 1 22k "the least D-Q delay lies at the earliest data of the sweep"

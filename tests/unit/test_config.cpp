@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <tuple>
+
 #include <cstdlib>
 #include <fstream>
 #include <regex>
@@ -85,16 +87,64 @@ TEST(Config, CornerNamedTwiceFails) {
   EXPECT_THROW(ns::load_config(path, "."), ns::ConfigError);
 }
 
-// A second name for the design point would run every job twice.
+// A second corner at the design point would run every job twice; its name cannot be the kit's either.
 TEST(Config, TwoCornersAtOnePointFail) {
   auto path = write_variant("same", kConfig + "\n[[corner]]\nname = \"typical\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 25\n");
   EXPECT_THROW(ns::load_config(path, "."), ns::ConfigError);
 }
 
-// Matched by process, supply and temperature, not by name.
-TEST(Config, DesignPointUnderAnotherName) {
-  auto path = write_variant("renamed", std::regex_replace(kConfig, std::regex("name = \"tt_025C_1v80\""), "name = \"typical\""));
-  EXPECT_EQ(ns::load_config(path, ".").design.name, "typical");
+// A corner's name is the kit's, made from its point, so a figure cannot carry another corner's name.
+TEST(Config, CornerNameMustBeTheKits) {
+  for (const auto& [name, process, vdd, temp] :
+       {std::tuple{"typical", "tt", "1.8", "25"}, std::tuple{"ff_025C_1v80", "ss", "1.8", "25"},
+        std::tuple{"ss_025C_1v80", "ss", "1.8", "27"}, std::tuple{"ss_025C_1v80", "ss", "1.81", "25"},
+        std::tuple{"ss_025C_1v80", "ss", "1.805", "25"}, std::tuple{"ss_025C_1v80", "ss", "1.8", "25.5"}}) {
+    const std::string corner = std::string("\n[[corner]]\nname = \"") + name + "\"\nprocess = \"" + process +
+                               "\"\nvdd = " + vdd + "\ntemp = " + temp + "\n";
+    auto path = write_variant("misnamed", kConfig + corner);
+    try {
+      ns::load_config(path, ".");
+      ADD_FAILURE() << "accepted " << name << " for " << process << " " << vdd << " V " << temp << " C";
+    } catch (const ns::ConfigError& error) {
+      EXPECT_NE(std::string(error.what()).find(name), std::string::npos) << error.what();
+    }
+  }
+}
+
+TEST(Config, KitCornerNames) {
+  EXPECT_EQ(ns::kit_corner_name("tt", 25, 1.8), "tt_025C_1v80");
+  EXPECT_EQ(ns::kit_corner_name("ss", -40, 1.44), "ss_n40C_1v44");
+  EXPECT_EQ(ns::kit_corner_name("ff", 100, 1.95), "ff_100C_1v95");
+  EXPECT_EQ(ns::kit_corner_name("tt", 25, 0.74), "tt_025C_0v74");
+  EXPECT_EQ(ns::kit_corner_name("tt", 25, 0.3), "tt_025C_0v30");
+  EXPECT_THROW(ns::kit_corner_name("tt", 25, 0.745), ns::ConfigError);
+  EXPECT_THROW(ns::kit_corner_name("tt", 24.9, 1.8), ns::ConfigError);
+}
+
+TEST(Config, ReleaseIncludesTheSampleAndAddsCorners) {
+  const auto sample = ns::load_config("config/node-settle.toml", ".");
+  const auto release = ns::load_config("config/node-settle-release.toml", ".");
+  EXPECT_EQ(release.files.size(), 2u);
+  EXPECT_EQ(release.cells.size(), sample.cells.size());
+  ASSERT_EQ(release.corners.size(), 3u);
+  EXPECT_EQ(release.corners[0].name, "tt_025C_1v80");
+  EXPECT_EQ(release.corners[1].name, "ff_025C_1v80");
+  EXPECT_EQ(release.corners[2].name, "ss_025C_1v80");
+  EXPECT_EQ(release.report_folder, "reports/release");
+  EXPECT_EQ(sample.report_folder, "reports");
+}
+
+TEST(Config, IncludedKeysCannotBeSetTwice) {
+  const auto base = write_variant("base", kConfig);
+  for (const auto& extra : {std::string("[ring]\nsteps = 3\n"), std::string("[[cell]]\nname = \"x\"\n")}) {
+    auto path = write_variant("twice_set", "include = \"" + base.string() + "\"\n" + extra);
+    EXPECT_THROW(ns::load_config(path, "."), ns::ConfigError) << extra;
+  }
+  auto nested = write_variant("nested", "include = \"" + base.string() + "\"\n");
+  auto top = write_variant("top", "include = \"" + nested.string() + "\"\n");
+  EXPECT_THROW(ns::load_config(top, "."), ns::ConfigError);
+  auto missing = write_variant("missing_base", "include = \"config/absent.toml\"\n");
+  EXPECT_THROW(ns::load_config(missing, "."), ns::ConfigError);
 }
 
 // BAD SETTINGS
@@ -114,7 +164,8 @@ namespace {
 
 std::vector<std::string> warnings_at(double temp) {
   std::ostringstream corner;
-  corner << "\n[[corner]]\nname = \"tt_hot\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = " << temp << "\n";
+  corner << "\n[[corner]]\nname = \"" << ns::kit_corner_name("tt", temp, 1.8) << "\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = "
+         << temp << "\n";
   auto path = write_variant("temp", kConfig + corner.str());
   return ns::load_config(path, ".").warnings;
 }
@@ -124,10 +175,11 @@ std::vector<std::string> warnings_at(double temp) {
 TEST(Config, TemperatureOutsideTheModelsWarns) {
   EXPECT_TRUE(warnings_at(-40).empty());
   EXPECT_TRUE(warnings_at(125).empty());
-  for (double temp : {-40.1, 125.1, 150.0}) {
+  // Corners lie on whole degrees, so one degree past each limit is the nearest case.
+  for (double temp : {-41.0, 126.0, 150.0}) {
     const auto warnings = warnings_at(temp);
     ASSERT_EQ(warnings.size(), 1u) << temp;
-    EXPECT_NE(warnings[0].find("corner tt_hot"), std::string::npos) << warnings[0];
+    EXPECT_NE(warnings[0].find("corner " + ns::kit_corner_name("tt", temp, 1.8)), std::string::npos) << warnings[0];
     EXPECT_NE(warnings[0].find("-40 to 125 C"), std::string::npos) << warnings[0];
   }
 }

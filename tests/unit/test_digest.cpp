@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <regex>
@@ -85,6 +86,7 @@ struct Tree {
     write(project / "src/main.cpp", "int main() { return 0; }\n");
     write(project / "src/engine/flow.cpp", "int flow() { return 1; }\n");
     write(project / "CMakeLists.txt", "project(node_settle)\n");
+    write(project / "Makefile", "build:\n");
     write(project / "reports/study_bench.md", "# Study bench\n");
     write(project / "build/study_bench/reported.spice", ".param own_setup = 1\n");
 
@@ -93,6 +95,10 @@ struct Tree {
     write(combined / "models/top.spice", "* top\n.include nested.spice\n");
     write(combined / "models/nested.spice", ".model nch nmos level=1 vto=0.45\n");
     write(pdk / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", "library (hd) { }\n");
+
+    // The templates and sources are those git tracks.
+    const auto command = "git -C '" + project.string() + "' init -q && git -C '" + project.string() + "' add -A";
+    if (std::system(command.c_str()) != 0) throw std::runtime_error("git init failed in " + project.string());
   }
 
   ns::Config config(const fs::path& root) const {
@@ -139,11 +145,11 @@ TEST(Digest, EveryInputChangesIt) {
   for (const auto& file : {tree.project / "cells/node_settle__own_1.spice", tree.project / "decks/ring_oscillator.sp",
                            tree.project / "decks/extra/input_cap.sp", tree.project / "src/engine/flow.cpp",
                            tree.project / "config/base.toml", tree.project / "config/node-settle.toml",
-                           tree.combined / "models/nested.spice"}) {
+                           tree.project / "Makefile", tree.combined / "models/nested.spice"}) {
     SCOPED_TRACE(file.string());
     const auto before = tree.digest();
     const auto extension = file.extension();
-    append(file, extension == ".toml" ? "# changed\n" : extension == ".cpp" ? "// changed\n" : "* changed\n");
+    append(file, extension == ".toml" || file.filename() == "Makefile" ? "# changed\n" : extension == ".cpp" ? "// changed\n" : "* changed\n");
     EXPECT_NE(tree.digest(), before);
   }
 }
@@ -155,6 +161,24 @@ TEST(Digest, ReportsAndBuildOutputsDoNotChangeIt) {
   write(tree.project / "reports/release/study_bench.md", "# Study bench\n");
   append(tree.project / "build/study_bench/reported.spice", ".param own_hold = 2\n");
   EXPECT_EQ(tree.digest(), before);
+}
+
+TEST(Digest, FilesGitDoesNotTrackLeaveIt) {
+  // What patch leaves beside a source (design review F7) is in no clean clone.
+  Tree tree;
+  const auto before = tree.digest();
+  write(tree.project / "src/engine/flow.cpp.orig", "int flow() { return 2; }\n");
+  write(tree.project / "decks/ring_oscillator.sp.rej", "* rejected hunk\n");
+  EXPECT_EQ(tree.digest(), before);
+  // Tracked, it counts.
+  ASSERT_EQ(std::system(("git -C '" + tree.project.string() + "' add -f src/engine/flow.cpp.orig").c_str()), 0);
+  EXPECT_NE(tree.digest(), before);
+}
+
+TEST(Digest, OutsideAGitCheckoutItFails) {
+  Tree tree;
+  fs::remove_all(tree.project / ".git");
+  EXPECT_THROW(tree.digest(), DigestError);
 }
 
 TEST(Digest, CopyInAnotherFolderGivesTheSameDigest) {

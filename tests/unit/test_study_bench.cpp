@@ -368,38 +368,47 @@ TEST(StudyBench, RefineFromRealRun) {
 }
 
 // SWEEP
+// Both recordings are the tt sweeps of a run of the configuration's 24 points from 400 ps to
+// -150 ps, 23.9 ps apart, with Q's levels in every record.
 TEST(StudyBench, SweepFromRealRunBracketsCliff) {
   const auto sweep = bench::read_sweep(read_records_case("study_sweep_dfxtp.txt"));
   ASSERT_EQ(sweep.rise.size(), 24u);
   const auto rise = fit::choose_bracket(sweep.rise);
   const auto fall = fit::choose_bracket(sweep.fall);
-  EXPECT_NEAR(rise.mid_s, 80 * ps, 1e-18);
-  EXPECT_NEAR(fall.mid_s, 80 * ps, 1e-18);
-  EXPECT_NEAR(rise.low_s, 60 * ps, 1e-18);
-  EXPECT_NEAR(rise.high_s, 100 * ps, 1e-18);
+  EXPECT_NEAR(rise.mid_s, 89.1304 * ps, 1e-16);
+  EXPECT_NEAR(fall.mid_s, 136.957 * ps, 1e-16);
+  EXPECT_NEAR(rise.low_s, 65.2174 * ps, 1e-16);
+  EXPECT_NEAR(rise.high_s, 113.043 * ps, 1e-16);
   EXPECT_FALSE(sweep.rise.back().captured);
+  EXPECT_LT(sweep.rise.back().q_after_v, 0.9);    // Q kept the stored 0
+  EXPECT_GT(sweep.fall.back().q_after_v, 0.9);    // and the stored 1
 }
 
 TEST(StudyBench, SweepFromRealRunBoundedByCliff) {
-  // The MSFF's falling data captures at -20 ps and not at -40 ps.
+  // The MSFF's falling data captures at 41.3 ps and not at 17.4 ps.
   const auto sweep = bench::read_sweep(read_records_case("study_sweep_msff.txt"));
   const auto fall = fit::choose_bracket(sweep.fall);
-  EXPECT_NEAR(fall.low_s, -40 * ps, 1e-18);
-  EXPECT_NEAR(fall.mid_s, -20 * ps, 1e-18);
-  EXPECT_NEAR(fall.high_s, 0, 1e-18);
+  EXPECT_NEAR(fall.low_s, 17.3913 * ps, 1e-16);
+  EXPECT_NEAR(fall.mid_s, 41.3043 * ps, 1e-16);
+  EXPECT_NEAR(fall.high_s, 65.2174 * ps, 1e-16);
   EXPECT_FALSE(fall.low_captured);
 }
 
 TEST(StudyBench, SweepWithMissingKeyFails) {
   const std::string good =
-      "NS point=0 off=1E-10 setup_r=1E-10 tdq_r=4.7E-10 tcq_r=3.7E-10 cap_r=1 setup_f=1.3E-10 tdq_f=4.9E-10 "
-      "tcq_f=3.6E-10 cap_f=1\n"
-      "NS point=1 off=4E-11 setup_r=4E-11 tdq_r= tcq_r= cap_r=0 setup_f=7E-11 tdq_f= tcq_f= cap_f=0\n";
+      "NS point=0 off=1E-10 setup_r=1E-10 tdq_r=4.7E-10 tcq_r=3.7E-10 cap_r=1 q0_r=0.01 q1_r=1.79 setup_f=1.3E-10 "
+      "tdq_f=4.9E-10 tcq_f=3.6E-10 cap_f=1 q0_f=1.79 q1_f=0.02\n"
+      "NS point=1 off=4E-11 setup_r=4E-11 tdq_r= tcq_r= cap_r=0 q0_r=0.01 q1_r=0.03 setup_f=7E-11 tdq_f= tcq_f= "
+      "cap_f=0 q0_f=1.79 q1_f=1.78\n";
   const auto sweep = bench::read_sweep(records(good));
   EXPECT_TRUE(sweep.rise[0].captured);
   EXPECT_FALSE(sweep.fall[1].captured);
+  EXPECT_DOUBLE_EQ(sweep.rise[1].q_after_v, 0.03);
+  EXPECT_DOUBLE_EQ(sweep.fall[0].q_before_v, 1.79);
   EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " off=1E-10"))));
   EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " cap_f=1"))));
+  EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " q1_r=0.03"))));
+  EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " q0_f=1.79 q1_f=0.02"))));
   EXPECT_ANY_THROW(bench::read_sweep(records(without(good, "point=1 "))));
   EXPECT_THROW(bench::read_sweep(engine::JobResult{}), bench::BenchError);
 }
@@ -609,4 +618,42 @@ TEST(StudyBench, PlanLimits) {
                bench::BenchError);
   const CellEntry missing{"nocell", "nocell", "cells/nocell.spice", "own"};
   EXPECT_THROW(bench::plan_sweep(config, corner, missing, header, 2.0, three_dummies, three_dummies), ConfigError);
+}
+
+// NO CAPTURE
+
+namespace {
+
+fit::SweepPoint missed(double offset_ps, double before, double after) {
+  fit::SweepPoint point;
+  point.offset_s = offset_ps * 1e-12;
+  point.q_before_v = before;
+  point.q_after_v = after;
+  return point;
+}
+
+}  // namespace
+
+TEST(StudyBench, NoCaptureNamesTheEdgeAndWhatQDidInEitherOrder) {
+  std::vector<fit::SweepPoint> points{missed(400, 0.01, 0.02), missed(100, 0.02, 0.31), missed(-150, 0.03, 0.05)};
+  for (int order = 0; order < 2; ++order) {
+    const auto text = bench::no_capture_text(points, true, 1.8);
+    EXPECT_NE(text.find("rising data captured at no offset from 400 to -150 ps"), std::string::npos) << text;
+    EXPECT_NE(text.find("Q read 0.01 V a quarter period before the clock edge and 0.02 V after it"), std::string::npos)
+        << text;
+    EXPECT_NE(text.find("between 0.02 and 0.31 V"), std::string::npos) << text;
+    EXPECT_NE(text.find("kept the stored 0"), std::string::npos) << text;
+    std::reverse(points.begin(), points.end());
+  }
+}
+
+TEST(StudyBench, NoCaptureJustPastHalfIsNotAKeptValue) {
+  // Falling data over a stored 1: Q at 0.89 V after the edge lies just past half of 1.8 V.
+  const std::vector<fit::SweepPoint> kept{missed(200, 1.79, 0.91), missed(0, 1.79, 1.78)};
+  EXPECT_NE(bench::no_capture_text(kept, false, 1.8).find("kept the stored 1"), std::string::npos);
+  const std::vector<fit::SweepPoint> moved{missed(200, 1.79, 0.89), missed(0, 1.79, 1.78)};
+  const auto text = bench::no_capture_text(moved, false, 1.8);
+  EXPECT_EQ(text.find("kept the stored"), std::string::npos) << text;
+  EXPECT_NE(text.find("another condition of capture"), std::string::npos) << text;
+  EXPECT_THROW(bench::no_capture_text({}, true, 1.8), bench::BenchError);
 }

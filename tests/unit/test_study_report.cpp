@@ -6,6 +6,10 @@
 #include <sstream>
 
 #include "report/study_report.hpp"
+#include "spice/ngspice.hpp"
+
+#include <map>
+#include <regex>
 
 using namespace ns;
 
@@ -66,15 +70,17 @@ TEST(StudyReport, QnFiguresOfTheSaffAreReported) {
   EXPECT_NE(csv.find("tt_025C_1v80,node_settle__saff_1,saff,own,clock_to_qn,rise,1.849"), std::string::npos) << csv;
   EXPECT_NE(csv.find("tt_025C_1v80,node_settle__saff_1,saff,own,d_to_qn,fall,2.468"), std::string::npos) << csv;
 
-  report::write_reported_params(study, folder.path / "reported.spice");
+  config.design = corner.corner;
+  report::write_reported_params(study, config, folder.path / "reported.spice");
   const auto params = read(folder.path / "reported.spice");
-  EXPECT_NE(params.find(".param saff_tcqn_rise = 1.849"), std::string::npos) << params;
-  EXPECT_NE(params.find(".param saff_tdqn_fall = 2.468"), std::string::npos) << params;
+  EXPECT_NE(params.find(".param tt_025C_1v80_saff_tcqn_rise = 1.849"), std::string::npos) << params;
+  EXPECT_NE(params.find(".param tt_025C_1v80_saff_tdqn_fall = 2.468"), std::string::npos) << params;
+  EXPECT_NE(params.find(".param saff_tcqn_rise = {tt_025C_1v80_saff_tcqn_rise}"), std::string::npos) << params;
 
   // A cell without QN writes neither the table nor the parameters.
   study.corners.front().cells.front().figures.has_qn = false;
   report::write_study_reports(study, config, info, folder.path);
-  report::write_reported_params(study, folder.path / "reported.spice");
+  report::write_reported_params(study, config, folder.path / "reported.spice");
   EXPECT_EQ(read(folder.path / "study_bench.md").find("clock-to-QN (ps)"), std::string::npos);
   EXPECT_EQ(read(folder.path / "reported.spice").find("tcqn"), std::string::npos);
 }
@@ -108,4 +114,143 @@ TEST(StudyReport, HeldGlitchPastHalfTheSupplyIsAFinding) {
   EXPECT_NE(report_with(1.8, 0.91, 0.0).find("falling data at its setup offset (-15.2 ps) over a stored 0"),
             std::string::npos);
   EXPECT_NE(q_dips.find("|         0.890 |          0.000 | 50.6 % |"), std::string::npos) << q_dips;
+}
+
+// REPORTED VALUES AT SEVERAL CORNERS
+
+namespace {
+
+// Three corners whose every figure differs: corner k's values are k times the SAFF's.
+bench::StudyResult three_corners() {
+  bench::StudyResult study;
+  const std::vector<Corner> corners{{"tt_025C_1v80", "tt", 1.8, 25}, {"ff_025C_1v80", "ff", 1.8, 25},
+                                    {"ss_025C_1v80", "ss", 1.8, 25}};
+  for (std::size_t k = 0; k < corners.size(); ++k) {
+    const double factor = static_cast<double>(k + 1);
+    bench::CornerStudy corner;
+    corner.corner = corners[k];
+    corner.ring = {3.8305 + 0.1 * k, 71.7e-12 * factor, 71.8e-12 * factor, 87.5e-12 * factor, {}};   // the ratio too, for this test
+    auto cell = saff();
+    cell.caps.clk_f *= factor;
+    cell.caps.d_f *= factor;
+    cell.caps.min_inverter_f *= factor;
+    cell.clk_driver.scale *= factor;
+    cell.clk_driver.dummies = static_cast<int>(k + 1);
+    cell.d_driver.scale *= factor;
+    cell.d_driver.dummies = static_cast<int>(k + 2);
+    for (auto* edge : {&cell.figures.rise, &cell.figures.fall}) {
+      for (auto* value : {&edge->src_offset_s, &edge->setup_s, &edge->tcq_s, &edge->tdq_s, &edge->tcqn_s, &edge->tdqn_s})
+        *value *= factor;
+      edge->held_q_v = 0.01 * factor;
+      edge->held_qn_v = 1.8 - 0.01 * factor;
+    }
+    cell.figures.gain_clk *= factor;
+    cell.figures.gain_d *= factor;
+    cell.figures.power_w *= factor;
+    cell.figures.power_stable_w *= factor;
+    corner.cells.push_back(cell);
+    study.corners.push_back(corner);
+  }
+  return study;
+}
+
+// Reads every plain name of `params` in ngspice with corner_code set after the deck, as signoff
+// sets a corner's params, and returns the values by name, or the log when the run fails.
+std::map<std::string, double> read_plain_names(const std::filesystem::path& params, const std::string& code,
+                                               const std::filesystem::path& folder, std::string& log) {
+  const auto text = read(params);
+  std::vector<std::string> names;
+  const std::regex plain(R"(^\.param ([a-z_]+) = \{)");
+  std::istringstream lines(text);
+  for (std::string line; std::getline(lines, line);) {
+    std::smatch match;
+    if (std::regex_search(line, match, plain)) names.push_back(match[1]);
+  }
+  std::ostringstream deck;
+  deck << "reading the reported values\n.include " << params.string() << "\n";
+  for (const auto& name : names) deck << ".csparam read_" << name << " = {" << name << "}\n";
+  deck << "v1 n 0 1\nr1 n 0 1\n.control\nop\n";
+  for (const auto& name : names) deck << "echo \"VALUE " << name << " $&read_" << name << "\"\n";
+  deck << ".endc\n";
+  if (!code.empty()) deck << ".param corner_code = " << code << "\n";
+  deck << ".end\n";
+  const auto output =
+      spice::run_ngspice(folder / "run", deck.str(), std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "config/ngspice");
+  log = output.log;
+  std::map<std::string, double> values;
+  const std::regex value(R"(VALUE ([a-z_]+) (\S+))");
+  for (auto it = std::sregex_iterator(log.begin(), log.end(), value); it != std::sregex_iterator(); ++it)
+    values[(*it)[1]] = std::stod((*it)[2]);
+  return values;
+}
+
+}  // namespace
+
+TEST(StudyReport, EachCornerCodeReadsItsOwnCornersValues) {
+  TempDir folder("study_report_corners_");
+  auto study = three_corners();
+  Config config;
+  config.design = study.corners.front().corner;
+  const auto file = folder.path / "reported.spice";
+  report::write_reported_params(study, config, file);
+  const auto text = read(file);
+
+  // The value each corner's own name holds, as written.
+  std::map<std::string, std::map<std::string, double>> written;
+  const std::regex own(R"(^\.param (tt|ff|ss)_025C_1v80_([a-z_]+) = (\S+)$)");
+  std::istringstream lines(text);
+  for (std::string line; std::getline(lines, line);) {
+    std::smatch match;
+    if (std::regex_match(line, match, own)) written[std::string(match[1]) + "_025C_1v80"][match[2]] = std::stod(match[3]);
+  }
+  ASSERT_EQ(written.size(), 3u);
+  ASSERT_GT(written["ff_025C_1v80"].size(), 30u);
+
+  for (const auto& [name, code] : std::vector<std::pair<std::string, std::string>>{
+           {"tt_025C_1v80", ""}, {"tt_025C_1v80", "11800298"}, {"ff_025C_1v80", "21800298"},
+           {"ss_025C_1v80", "31800298"}}) {
+    std::string log;
+    const auto values = read_plain_names(file, code, folder.path, log);
+    ASSERT_EQ(values.size(), written[name].size()) << name << " " << code << "\n" << log;
+    for (const auto& [key, value] : written[name]) {
+      ASSERT_TRUE(values.count(key)) << key;
+      EXPECT_NEAR(values.at(key), value, 1e-5 * std::abs(value)) << name << " " << key;
+      // Every other corner's value differs, so a name read from another corner fails here.
+      for (const auto& [other, other_values] : written)
+        if (other != name) EXPECT_NE(other_values.at(key), value) << other << " " << key;
+    }
+  }
+
+  // A code that names no corner here stops the run with its error.
+  std::string log;
+  const auto values = read_plain_names(file, "21800233", folder.path, log);
+  EXPECT_TRUE(values.empty()) << log;
+  EXPECT_NE(log.find("Error: this run's corner_code names no corner"), std::string::npos) << log;
+}
+
+TEST(StudyReport, CornerCodesOfTheReleaseSignOffMatchTheConfiguration) {
+  // Every corner of the release configuration but the design point has its code in the sign-off
+  // configuration's [[corner]] params, and the sign-off configuration has no corner beyond them.
+  const auto release = load_config("config/node-settle-release.toml", NODE_SETTLE_SOURCE_DIR);
+  const auto signoff = read(std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "signoff/node-settle-release.toml");
+  std::map<std::string, std::string> listed;
+  const std::regex corner(R"re(\[\[corner\]\]\s*name = "([^"]+)"\s*process = "([a-z]+)"\s*vdd = ([0-9.]+)\s*temp = (-?[0-9.]+)\s*params = \{corner_code = ([0-9]+)\})re");
+  for (auto it = std::sregex_iterator(signoff.begin(), signoff.end(), corner); it != std::sregex_iterator(); ++it) {
+    const Corner read_back{(*it)[1], (*it)[2], std::stod((*it)[3]), std::stod((*it)[4])};
+    EXPECT_EQ(read_back.name, kit_corner_name(read_back.process, read_back.temp, read_back.vdd));
+    EXPECT_EQ((*it)[5], std::to_string(corner_code(read_back))) << read_back.name;
+    listed[read_back.name] = (*it)[5];
+  }
+  std::size_t others = 0;
+  for (const auto& entry : release.corners) {
+    if (same_point(entry, release.design)) continue;
+    ++others;
+    EXPECT_TRUE(listed.count(entry.name)) << entry.name << " has no corner code in signoff/node-settle-release.toml";
+  }
+  EXPECT_EQ(listed.size(), others) << "the sign-off configuration has a corner the release configuration lacks";
+  // A [[corner]] without its code would read the design point's figures, so none may stand there.
+  std::size_t tables = 0;
+  for (auto at = signoff.find("[[corner]]"); at != std::string::npos; at = signoff.find("[[corner]]", at + 1)) ++tables;
+  EXPECT_EQ(tables, listed.size()) << "a [[corner]] of signoff/node-settle-release.toml has no corner_code";
+  EXPECT_EQ(corner_code(release.design), 11800298);
 }
