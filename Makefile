@@ -6,11 +6,14 @@ BIN := $(BUILD)/node-settle
 COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: run test deps build unit netlists characterise signoff clean
+RELEASE_CONFIG := config/node-settle-release.toml
+RELEASE_REPORT := reports/release/study_bench.md
+
+.PHONY: run test deps build unit netlists characterise digest signoff release clean
 
 run: deps build netlists characterise
 
-test: run unit signoff
+test: run unit digest signoff
 
 deps:
 	scripts/timed.sh deps scripts/install-deps.sh
@@ -49,9 +52,22 @@ characterise:
 unit:
 	scripts/timed.sh unit ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
 
+# The committed release report must name the inputs of this tree.
+digest:
+	scripts/timed.sh digest scripts/check-digest.sh $(BIN) $(RELEASE_CONFIG) $(RELEASE_REPORT)
+
 signoff:
 	scripts/check-pending.sh signoff/pending
 	scripts/timed.sh signoff signoff run signoff/node-settle.toml
+
+# RELEASE
+# Every cell at every corner on 8 workers unless JOBS is given (make release JOBS=4), resuming
+# from build/cache, then the release sign-off whole. The reports name the run and its input digest.
+release: JOBS = 8
+release: deps build netlists
+	$(BIN) --config $(RELEASE_CONFIG) plan --count
+	scripts/timed.sh release-characterise $(BIN) --config $(RELEASE_CONFIG) run -j $(JOBS)
+	scripts/timed.sh release-signoff signoff run signoff/node-settle-release.toml
 
 clean:
 	rm -rf build/cmake build/run build/failed

@@ -42,6 +42,10 @@ int main(int argc, char** argv) {
 
   auto* run = app.add_subcommand("run", "characterise and write the reports");
   run->add_option("-j,--jobs", workers, "ngspice processes at once")->check(CLI::Range(1, 256));
+  std::string out_folder;
+  run->add_option("--out", out_folder,
+                  "write the reports and the reported values here, not to the configuration's report folder and "
+                  "build/study_bench (for a benchmark beside a real run)");
 
   auto* plan = app.add_subcommand("plan", "the job list without running it");
   bool count = false, digest = false, inputs = false;
@@ -98,7 +102,16 @@ int main(int argc, char** argv) {
     options.cache_dir = ns::engine::cache_dir_from_env("build/cache");
     options.work_root = "build/run";
     options.scripts_dir = root / "config" / "ngspice";
+    // The digest is taken before the first job and again after the last, so a report never names
+    // inputs that changed while its figures were made.
+    const auto digest_before = ns::engine::input_digest(config);
     auto study = ns::bench::run_study(config, options);
+    const auto digest_after = ns::engine::input_digest(config);
+    if (digest_after != digest_before) {
+      std::cerr << "node-settle: the inputs changed during the run (input digest " << digest_before << " before, "
+                << digest_after << " after), so no report is written; `node-settle plan --inputs` lists them\n";
+      return 1;
+    }
 
     for (const auto& stage : study.run.stages) {
       std::fprintf(stderr, "stage %-8s %3zu jobs, %3zu cached, %8.1f s busy, from %7.1f s to %7.1f s\n",
@@ -109,9 +122,12 @@ int main(int argc, char** argv) {
                  study.run.child_cpu_seconds, workers);
 
     ns::report::RunInfo info = ns::report::describe_run(argc, argv, workers);
-    ns::report::write_study_reports(study, config, info, root / config.report_folder);
-    ns::report::write_reported_params(study, config, "build/study_bench/reported.spice");
-    ns::report::write_text_file("build/study_bench/config", config_file + "\n");
+    info.digest = digest_after;
+    const auto reports = out_folder.empty() ? root / config.report_folder : std::filesystem::path(out_folder);
+    const auto reported = out_folder.empty() ? std::filesystem::path("build/study_bench") : std::filesystem::path(out_folder);
+    ns::report::write_study_reports(study, config, info, reports);
+    ns::report::write_reported_params(study, config, reported / "reported.spice");
+    ns::report::write_text_file(reported / "config", config_file + "\n");
 
     // A driver off its gain means the bench is not the study's, so the run fails after reporting.
     auto misses = ns::bench::gain_misses(study, config.design, config.bench.gain, config.bench.gain_tolerance);

@@ -142,3 +142,81 @@ TEST(Ranking, QnCountsInClockToQOfACellThatHasIt) {
   corner.cells.back() = saff;
   EXPECT_EQ(cells(row(report::ranking_section(corner), "clock-to-Q, worst"))[1], "saff 200.0 < msff 239.6");
 }
+
+// ORDER ACROSS CORNERS
+
+namespace {
+
+std::string changes_text(const std::vector<report::OrderChange>& changes) {
+  std::string text;
+  for (const auto& change : changes)
+    text += (text.empty() ? "" : "; ") + report::relation_text(change.first, change.before, change.second) + " -> " +
+            report::relation_text(change.first, change.after, change.second);
+  return text;
+}
+
+}  // namespace
+
+TEST(Ranking, OrderChangesFindSwapsWhicheverOrderTheEntriesCome) {
+  const std::vector<Ranked> tt{{"msff", 211.6}, {"saff", 240.7}, {"sdff", 283.0}, {"dfxtp", 370.6}};
+  const std::vector<Ranked> ss{{"msff", 320.3}, {"saff", 301.0}, {"sdff", 359.5}, {"dfxtp", 473.6}};
+  for (int order = 0; order < 2; ++order) {
+    auto before = tt, after = ss;
+    if (order == 1) {
+      std::reverse(before.begin(), before.end());
+      std::reverse(after.begin(), after.end());
+    }
+    const auto changes = report::order_changes(rank_least_first(before, 1), rank_least_first(after, 1));
+    EXPECT_EQ(changes_text(changes), "msff < saff -> saff < msff") << "order " << order;
+  }
+  EXPECT_TRUE(report::order_changes(rank_least_first(tt, 1), rank_least_first(tt, 1)).empty());
+}
+
+TEST(Ranking, ATieIsAChangeAndItsOrderIsNot) {
+  // At ff msff and saff print alike, so they tie where tt ranked them apart.
+  const auto tt = rank_least_first({{"msff", 211.6}, {"saff", 240.7}, {"sdff", 283.0}}, 1);
+  const auto ff = rank_least_first({{"saff", 190.04}, {"msff", 189.96}, {"sdff", 234.0}}, 1);
+  EXPECT_EQ(changes_text(report::order_changes(tt, ff)), "msff < saff -> msff = saff");
+  EXPECT_EQ(changes_text(report::order_changes(ff, tt)), "saff = msff -> msff < saff");
+  // A tie in both, whatever the order of the tied names, is no change.
+  const auto ff_other = rank_least_first({{"msff", 189.96}, {"saff", 190.04}, {"sdff", 234.0}}, 1);
+  EXPECT_TRUE(report::order_changes(ff, ff_other).empty());
+  // One step past the printed resolution is an order again.
+  const auto apart = rank_least_first({{"saff", 190.06}, {"msff", 189.96}, {"sdff", 234.0}}, 1);
+  EXPECT_EQ(changes_text(report::order_changes(ff, apart)), "saff = msff -> msff < saff");
+}
+
+TEST(Ranking, CellsRankedAtOneCornerOnlyAreNotCompared) {
+  const auto tt = rank_least_first({{"msff", 1}, {"saff", 2}, {"sdff", 3}}, 1);
+  const auto ss = rank_least_first({{"sdff", 1}, {"msff", 2}}, 1);
+  EXPECT_EQ(changes_text(report::order_changes(tt, ss)), "msff < sdff -> sdff < msff");
+}
+
+TEST(Ranking, CornerSectionSaysWhereTheOrderChanges) {
+  bench::StudyResult study;
+  const std::vector<Corner> corners{{"tt_025C_1v80", "tt", 1.8, 25}, {"ff_025C_1v80", "ff", 1.8, 25},
+                                    {"ss_025C_1v80", "ss", 1.8, 25}};
+  for (const auto& point : corners) {
+    bench::CornerStudy corner;
+    corner.corner = point;
+    const bool ss = point.process == "ss";
+    corner.cells.push_back(cell("msff", "own", 21.5, 46.8, ss ? 320.3 : 211.6, 26.21));
+    corner.cells.push_back(cell("saff", "own", -0.6, -15.2, ss ? 301.0 : 240.7, 31.92));
+    auto sdff = cell("sdff", "own", -35.7, -70.2, 283.0, 30.66);
+    sdff.captured = point.process != "ff";
+    corner.cells.push_back(sdff);
+    study.corners.push_back(corner);
+  }
+  const auto markdown = report::corner_ranking_section(study, corners[0]);
+  EXPECT_NE(markdown.find("## Ranking across corners"), std::string::npos);
+  EXPECT_NE(markdown.find("- **ff_025C_1v80**: every figure ranks the cells in tt_025C_1v80's order."),
+            std::string::npos) << markdown;
+  EXPECT_NE(markdown.find("Ranked at only one of the two corners, so not compared: sdff."), std::string::npos)
+      << markdown;
+  EXPECT_NE(markdown.find("- **ss_025C_1v80**: the order changes from tt_025C_1v80's.\n"
+                          "  - clock-to-Q, worst: saff < msff where tt_025C_1v80 has msff < saff."),
+            std::string::npos) << markdown;
+  // One corner has nothing to compare.
+  study.corners.resize(1);
+  EXPECT_TRUE(report::corner_ranking_section(study, corners[0]).empty());
+}
