@@ -9,6 +9,10 @@ cases of the engine repairs that change the design, found by running the engine 
 and rows E1 to E11 are faults that a review of the repair plan found before it was built, most
 of them with short ngspice runs. Rows D1 to D5 come from the review of the SDFF and SAFF as built
 through the study bench, found with runs of the bench's decks and with inputs to the checks.
+Row T1 is the design review's fault of the input digest, and rows F1 to F16 come from the review
+of the plan for the ff and ss corners, the release run, the input digest and the job graph,
+found with short ngspice runs of the bench decks at ff and ss and with inputs to the planned
+checks; each says whether its case was run or is reasoning only.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A fault whose part is not built yet names that part, and the part stays on
 ``signoff/pending``.
@@ -367,3 +371,157 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - The message names the earliest data, and a minimum at the latest data with every point
        captured fails.
      - ``setup_search_ends`` (an ideal flop on RC-delayed clock or data, one case for each end).
+   * - T1
+     - CI cannot recompute a digest of cache keys on a clean clone: later decks hold earlier
+       results (the refine deck carries the sweep's brackets), so the release plan's keys exist
+       only after the release has run, and an edit to the arithmetic that turns records into
+       figures changes no deck.
+     - high
+     - The release report records a digest of its inputs, computed from the tree without the
+       cache: the configuration files, the templates and sources that git tracks (``decks/``,
+       ``src/``, ``CMakeLists.txt``, ``Makefile``), the cell netlists, the kit header, the model
+       library and every model file each corner's section reaches, the ngspice set-up tag, and
+       the compiler with the build type. ``make test`` recomputes it and fails when it differs.
+     - ``Digest.*`` (a changed netlist, template, source, configuration or nested model file
+       changes it, a changed report does not, a copy elsewhere gives the same digest, a missing
+       netlist or model file fails); ``check_digest`` (missing, doubled, garbled and stale lines,
+       a failing command); the ``digest`` stage of every CI run.
+   * - F1
+     - Run: the ring's balance and sign-flip rows judge the bisection, which exists only at tt.
+       At the committed ratio the balance error ratio is 4.24 at ff and 1.93 at ss, and at ff
+       the sign never changes between 0.9 and 1.1 times the ratio, so the release sign-off
+       would fail on a correct tree.
+     - high
+     - ``ring_balance`` and ``ring_sign_flip`` hold at ``tt_025C_1v80`` only, with the reason;
+       stage delay and slew hold at every corner against that corner's reported figures.
+     - The release sign-off's ring rows (``signoff run signoff/node-settle-release.toml``).
+   * - F2
+     - Run: a cell that does not capture at one corner has no figures there, and the plain
+       name's selector then names an undefined parameter, which ngspice refuses at parse time,
+       so that cell's direct runs fail at every corner, tt included.
+     - medium
+     - None yet. At 1.8 V every cell captures at tt, ff and ss (the release run), so no direct
+       run meets it; the low-voltage corners will, and the direct run at a corner where a cell
+       does not capture must then confirm the finding. The name is left undefined rather than
+       given a stand-in value, so the failure names the corner.
+     - ``part:low_voltage`` on the pending list.
+   * - F3
+     - Run: a sign-off corner without its flag read tt's figures, and at ff six of ten
+       ``msff_timing`` rows passed with them; so did a corner added only to the sign-off
+       configuration, two flags on one corner, and a release sign-off after ``make test`` had
+       rewritten the reported values with tt alone.
+     - medium
+     - One number, ``corner_code`` (process digit, supply in mV, temperature in K), picks the
+       corner; the design point's is the default, which the locked tt corner cannot set. The
+       reported values stop every direct run whose code names no corner they hold. A unit test
+       reads both release configurations: every corner but the design point has its code, with
+       the value node-settle computes, and no sign-off corner lacks one.
+     - ``StudyReport.EachCornerCodeReadsItsOwnCornersValues`` (each code reads its own corner's
+       values in ngspice, an unknown code stops the run),
+       ``StudyReport.CornerCodesOfTheReleaseSignOffMatchTheConfiguration``.
+   * - F4
+     - Run: a corner named ``ff_025C_1v80`` with process ss was accepted, and every figure,
+       ranking and selector would have labelled ss as ff.
+     - medium
+     - A corner's name must be the kit's name of its process, temperature and supply
+       (``ss_025C_1v80``, ``ss_n40C_1v44``); a temperature off whole degrees or a supply off the
+       10 mV grid has no such name and fails.
+     - ``Config.CornerNameMustBeTheKits`` (wrong process, temperature, supply, a half step),
+       ``Config.KitCornerNames``.
+   * - F5
+     - Run in part: under a swap of the ff and ss sections, the power, gain and held rows pass at
+       ff (another corner's figures lie within their tolerance), and the timing runs at ss stop
+       at the reported offset, which signoff counts as no catch.
+     - medium
+     - The planted fault ``ff_ss_swapped`` names ``spec:ring_stage_delay``: ss's 105 ps reported
+       as ff's against 77 ps simulated.
+     - The faults check of the release sign-off.
+   * - F6
+     - Reasoning, with ratios run: the release sign-off includes ``setup_doubled``, whose copy
+       ran the CI configuration and held tt's figures only, so its setup rows at ff and ss would
+       fail whatever the patch did; and its patch no longer matched the writer.
+     - medium
+     - node-settle names the configuration that wrote the reported values in
+       ``build/study_bench/config``, and the fault's build runs that one again (from the copy's
+       cache); the patch was made again against the writer that reports every corner.
+     - The faults check of both sign-offs.
+   * - F7
+     - Run on a model of the digest: a ``kit.cpp.orig`` that ``patch`` left beside the source
+       changed the digest while ``git status`` showed nothing, so a release made in that tree
+       would fail every CI run.
+     - medium
+     - The templates and sources are the files git tracks, their bytes read from the tree. Kit
+       files keep absolute paths: CI and the release run on machines of one image with the kit
+       under one ``$PDK_ROOT``, so this is left as it is.
+     - ``Digest.FilesGitDoesNotTrackLeaveIt``, ``Digest.OutsideAGitCheckoutItFails``.
+   * - F8
+     - Reasoning: the digest describes the tree and not the binary or the run. A source or
+       template edited and committed during a long release, or a run of a binary built before an
+       edit, gives a report whose digest CI accepts.
+     - high
+     - The run takes the digest before its first job and again after its last, and writes no
+       report when they differ. The build writes the digest of the sources it compiles into the
+       binary (``cmake/source_digest.cmake``), and a run refuses a binary whose sources differ
+       from the tree's.
+     - ``Digest.ThisBinaryWasBuiltFromTheTreesSources``, ``Digest.SourcesDigestFollowsSourcesAlone``;
+       a run after a one-line edit of ``src/fit/printed.cpp`` without a rebuild was refused. The
+       check after the last job has no test: an edit while a run is in flight was not tried.
+   * - F9
+     - Reasoning: the Makefile's build type, the compiler and the libraries ngspice loads are not
+       inputs, while each can move the last digits of a figure.
+     - low
+     - The Makefile is an input, and so are the compiler's version and the build type, as the
+       binary that computes the digest was built. ngspice's shared libraries are not (its
+       executable's bytes are).
+     - ``Digest.EveryInputChangesIt`` (the Makefile).
+   * - F10
+     - Run: tied names print in the order given, so a comparison of order texts would see a
+       change that is not there; and at one decimal 233.149 and 233.151 print as an order.
+     - medium
+     - A change is a pair of cells whose relation (less, tie, greater) differs, so the order of
+       tied names is no change. Ties stay decided on the printed text (D4): the report calls two
+       values an order exactly when it prints them apart.
+     - ``Ranking.ATieIsAChangeAndItsOrderIsNot``,
+       ``Ranking.OrderChangesFindSwapsWhicheverOrderTheEntriesCome``.
+   * - F11
+     - Reasoning: the ranking had no rule for a cell that did not capture at one corner, so a
+       comparison could see three names against four.
+     - medium
+     - Each ranking leaves such a cell out and names it; the comparison takes the cells ranked
+       at both corners and names the others.
+     - ``Ranking.CellsRankedAtOneCornerOnlyAreNotCompared``,
+       ``Ranking.CornerSectionSaysWhereTheOrderChanges``.
+   * - F12
+     - Run: ``release: JOBS ?= 8`` under the file's ``JOBS ?= 2`` ran the release on 2 workers.
+     - low
+     - ``release: JOBS = 8``; a ``JOBS`` on the command line still wins.
+     - ``make_release``.
+   * - F13
+     - Reasoning: the stages' "CPU seconds" were the summed wall time of their runs, and a
+       resumed run reports only its own part.
+     - low
+     - A stage reports busy seconds (the wall time of its runs, summed), the run the CPU time of
+       its ngspice processes; the report says when results came from the cache and that the
+       times are the run's alone. The cost behind cached results is not kept.
+     - The header of ``reports/release/study_bench.md``.
+   * - F14
+     - Run: the direct setup search stopped its coarse sweep at -100 ps, and the SDFF's falling
+       data at ss had its least D-Q delay at -87.6 ps, 2.4 ps inside the end.
+     - low
+     - The coarse sweep runs 25 points, to -160 ps, beyond node-settle's own sweep.
+     - ``setup_search_ends``; the SDFF's setup rows of the release sign-off.
+   * - F15
+     - Reasoning: with the job graph, results arrive in the order jobs finish, so anything
+       gathered in that order would move report lines from run to run.
+     - low
+     - Each task writes into the slot of its corner and cell, fixed when the graph is made, and
+       the writers walk the configuration's order.
+     - The reports of the release at different worker counts, which differ only in the lines
+       naming the run.
+   * - F16
+     - Run: at ff, tt's power, gains and held levels pass their rows, so a writer that put the
+       design point's power in the ff slot would be signed off.
+     - medium
+     - A unit test writes a study whose every figure differs by corner and reads each plain name
+       in ngspice under each corner's code.
+     - ``StudyReport.EachCornerCodeReadsItsOwnCornersValues``.

@@ -12,6 +12,7 @@
 #include "bench/study_flow.hpp"
 #include "config.hpp"
 #include "engine/cache.hpp"
+#include "built_sources.hpp"
 #include "engine/digest.hpp"
 #include "report/study_report.hpp"
 
@@ -104,7 +105,13 @@ int main(int argc, char** argv) {
     options.scripts_dir = root / "config" / "ngspice";
     // The digest is taken before the first job and again after the last, so a report never names
     // inputs that changed while its figures were made.
-    const auto digest_before = ns::engine::input_digest(config);
+    const auto inputs_before = ns::engine::digest_inputs(config);
+    if (ns::engine::sources_digest(inputs_before) != NODE_SETTLE_BUILT_SOURCES) {
+      std::cerr << "node-settle: this binary was built from other sources than the tree's (src/, CMakeLists.txt, "
+                   "Makefile), so its figures would not be the tree's; rebuild it (make build) and run again\n";
+      return 1;
+    }
+    const auto digest_before = ns::engine::input_digest(inputs_before);
     auto study = ns::bench::run_study(config, options);
     const auto digest_after = ns::engine::input_digest(config);
     if (digest_after != digest_before) {

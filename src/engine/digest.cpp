@@ -206,6 +206,16 @@ std::string input_digest(const std::vector<DigestInput>& inputs) {
 
 std::string input_digest(const Config& config) { return input_digest(digest_inputs(config)); }
 
+std::string sources_digest(const std::vector<DigestInput>& inputs) {
+  std::vector<const DigestInput*> sources;
+  for (const auto& input : inputs)
+    if (input.role == "source") sources.push_back(&input);
+  std::sort(sources.begin(), sources.end(), [](const auto* a, const auto* b) { return a->path < b->path; });
+  std::string material;
+  for (const auto* input : sources) material += input->sha256 + ' ' + input->path + '\n';
+  return sha256_hex(material);
+}
+
 std::string format_inputs(const std::vector<DigestInput>& inputs) {
   std::string text;
   for (const auto& input : inputs) {

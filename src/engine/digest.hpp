@@ -33,6 +33,11 @@ std::vector<DigestInput> digest_inputs(const Config& config);
 std::string input_digest(const std::vector<DigestInput>& inputs);
 std::string input_digest(const Config& config);
 
+// SHA-256 of "<sha256> <path>\n" for each input of role source (the tracked files under src/,
+// CMakeLists.txt and Makefile), in path order: what cmake/source_digest.cmake computes when the
+// binary is built, so the two agree exactly when the binary was built from the tree's sources.
+std::string sources_digest(const std::vector<DigestInput>& inputs);
+
 // One line per input: role, SHA-256 and path.
 std::string format_inputs(const std::vector<DigestInput>& inputs);
 

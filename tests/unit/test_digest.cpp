@@ -8,6 +8,7 @@
 #include <string>
 #include <tuple>
 
+#include "built_sources.hpp"
 #include "config.hpp"
 #include "engine/digest.hpp"
 #include "support.hpp"
@@ -220,4 +221,25 @@ TEST(Digest, FramingSeparatesPathFromRole) {
   const std::string sha(64, 'a');
   EXPECT_NE(input_digest({{"deck", "a b", sha}}), input_digest({{"deck", "a", sha}, {"deck", "b", sha}}));
   EXPECT_NE(input_digest({{"deck", "a", sha}}), input_digest({{"source", "a", sha}}));
+}
+
+// BUILT SOURCES
+
+TEST(Digest, ThisBinaryWasBuiltFromTheTreesSources) {
+  // cmake/source_digest.cmake and sources_digest frame the sources alike, so a fresh build agrees.
+  const auto config = ns::load_config(fs::path(NODE_SETTLE_SOURCE_DIR) / "config/node-settle.toml", NODE_SETTLE_SOURCE_DIR);
+  EXPECT_EQ(sources_digest(digest_inputs(config)), NODE_SETTLE_BUILT_SOURCES);
+}
+
+TEST(Digest, SourcesDigestFollowsSourcesAlone) {
+  Tree tree;
+  const auto before = sources_digest(digest_inputs(tree.config(tree.project)));
+  append(tree.project / "decks/ring_oscillator.sp", "* changed\n");
+  append(tree.project / "config/base.toml", "# changed\n");
+  EXPECT_EQ(sources_digest(digest_inputs(tree.config(tree.project))), before);
+  for (const auto& file : {tree.project / "src/engine/flow.cpp", tree.project / "Makefile", tree.project / "CMakeLists.txt"}) {
+    const auto now = sources_digest(digest_inputs(tree.config(tree.project)));
+    append(file, "# changed\n");
+    EXPECT_NE(sources_digest(digest_inputs(tree.config(tree.project))), now) << file;
+  }
 }

@@ -28,7 +28,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do everything:
 | command | what it does |
 |---|---|
 | `make run` | installs missing packages, builds, extracts the kit's dfxtp_1 and runs the characterisation, writing `reports/study_bench.md` and `reports/study_bench.csv` |
-| `make test` | the same, then the unit tests and `signoff run signoff/node-settle.toml` |
+| `make test` | the same, then the unit tests, the check that `reports/release/study_bench.md` names this tree's input digest, and `signoff run signoff/node-settle.toml` |
 
 `make run JOBS=8` runs eight ngspice processes at once (default 2). Results are cached under
 `build/cache` (or `$NODE_SETTLE_CACHE`), keyed by the rendered deck, every model file it
@@ -37,6 +37,31 @@ changed. A damaged cache entry is named and run again. ngspice runs in an enviro
 so no `~/.spiceinit` or installed `spinit` reaches it. `build/cmake/node-settle plan --count`
 checks every setting and input file and prints the jobs, model loads and transients of each
 stage without running them; `run` makes the same checks before its first job.
+
+The CI sample is the four cells at `tt_025C_1v80` (`config/node-settle.toml`). Each job runs as
+soon as the results its deck holds exist, so one cell's refine runs beside another's sweep, and
+a failed job stops only the jobs that need it; every failure is listed with its kept deck.
+
+## Release
+
+`make release` characterises every cell at the kit's `tt`, `ff` and `ss` sections at 1.8 V and
+25 C (`config/node-settle-release.toml`, which includes the CI sample and adds the corners) on 8
+ngspice processes (`JOBS=N` overrides), resuming from the cache after a stop, writes
+`reports/release/study_bench.md` and `.csv`, and runs `signoff run signoff/node-settle-release.toml`
+whole. The P/N ratio and the drivers are found at tt 1.8 V and kept at every corner; a corner is
+named the kit's way from its process, temperature and supply, and its figures carry that name.
+The direct runs read each corner's reported figures by `corner_code`, which the release sign-off
+sets for every corner but the design point.
+
+The release report records the digest of its inputs: the configuration, the templates and
+sources that git tracks, the cell netlists, the kit header and the model files the decks reach,
+ngspice and its set-up, the Makefile and the compiler. `node-settle --config
+config/node-settle-release.toml plan --digest` computes it from the tree without the cache
+(`plan --inputs` lists each input), and `make test` fails when it differs from the committed
+report's, so a report never describes other inputs than the tree's. After a change to any of
+them, `make release` and a commit of `reports/release/` bring the report up to date.
+`scripts/bench-release.sh` times the release characterisation from a cold cache at the worker
+counts it is given.
 
 ## Sign-off
 
@@ -54,8 +79,8 @@ figures not met yet and parts not built yet, which CI prints.
 | `decks/` | SPICE deck templates, one per measurement |
 | `benches/` | plain decks for the direct runs that `signoff run` executes |
 | `cells/`, `verilog/` | own cells as sky130_fd_pr subcircuits, and their Verilog models |
-| `config/` | the design point, cells, corners, bench settings and ngspice's `spinit` |
+| `config/` | the CI sample and the release configurations (cells, corners, bench settings) and ngspice's `spinit` |
 | `reports/` | generated reports, each naming the run that made it |
-| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `signoff/` | the CI and release sign-off configurations, the locked limits and `pending` |
 | `doc/` | engineering notes and the design review table |
 | `tests/` | `unit/` (GoogleTest), `cases/` (inputs we wrote), `fixtures/` (files taken from elsewhere), `faults/` (planted faults) |
