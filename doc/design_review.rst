@@ -464,8 +464,9 @@ run that covers it. A fault whose part is not built yet names that part, and the
        binary (``cmake/source_digest.cmake``), and a run refuses a binary whose sources differ
        from the tree's.
      - ``Digest.ThisBinaryWasBuiltFromTheTreesSources``, ``Digest.SourcesDigestFollowsSourcesAlone``;
-       a run after a one-line edit of ``src/fit/printed.cpp`` without a rebuild was refused. The
-       check after the last job has no test: an edit while a run is in flight was not tried.
+       a run after a one-line edit of ``src/fit/printed.cpp`` without a rebuild was refused, and
+       a release run during which sources were edited and committed ended with the two digests
+       named and no report. Neither run is an automated test.
    * - F9
      - Reasoning: the Makefile's build type, the compiler and the libraries ngspice loads are not
        inputs, while each can move the last digits of a figure.

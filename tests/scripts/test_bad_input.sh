@@ -58,31 +58,31 @@ plan_fails() {
   fi
 }
 
+# Run on the configuration $1 must fail before any ngspice job, with a message that matches $2.
+run_stops() {
+  begin
+  local failed_before
+  failed_before=$(ls build/failed 2>/dev/null | wc -l)
+  if "$bin" --config "$1" run -j 2 > "$work/out" 2>&1; then
+    fail "run accepted $3"
+  elif [ -e "$work/cache" ] || [ "$(ls build/failed 2>/dev/null | wc -l)" -ne "$failed_before" ]; then
+    fail "run with $3 reached ngspice"
+  elif ! grep -q -- "$2" "$work/out"; then
+    fail "run did not name $3: $(cat "$work/out")"
+  fi
+}
+
 # BAD SETTINGS FOUND BEFORE THE FIRST JOB
 config=$(variant period 's/^period_ns = 3.0/period_ns = -3/')
 plan_fails "$config" 'period_ns must be positive' "period_ns = -3"
 
-begin
-failed_before=$(ls build/failed 2>/dev/null | wc -l)
-if "$bin" --config "$config" run -j 2 > "$work/out" 2>&1; then
-  fail "run accepted period_ns = -3"
-elif [ -e "$work/cache" ] || [ "$(ls build/failed 2>/dev/null | wc -l)" -ne "$failed_before" ]; then
-  fail "run with period_ns = -3 reached ngspice"
-fi
+run_stops "$config" 'period_ns must be positive' "period_ns = -3"
 
 # A corner whose section the kit lacks stops the run before its first job.
 config=$(variant nokit '')
 printf '\n[[corner]]\nname = "nokit_025C_1v80"\nprocess = "nokit"\nvdd = 1.8\ntemp = 25\n' >> "$config"
 plan_fails "$config" 'corner nokit_025C_1v80.*no section nokit' "a corner whose kit section is missing"
-begin
-failed_before=$(ls build/failed 2>/dev/null | wc -l)
-if "$bin" --config "$config" run -j 2 > "$work/out" 2>&1; then
-  fail "run accepted a corner whose kit section is missing"
-elif [ -e "$work/cache" ] || [ "$(ls build/failed 2>/dev/null | wc -l)" -ne "$failed_before" ]; then
-  fail "run with a missing kit section reached ngspice"
-elif ! grep -q 'corner nokit_025C_1v80.*no section nokit' "$work/out"; then
-  fail "run did not name the corner and the section: $(cat "$work/out")"
-fi
+run_stops "$config" 'corner nokit_025C_1v80.*no section nokit' "a corner whose kit section is missing"
 
 config=$(variant netlist 's|^netlist = "cells/node_settle__msff_1.spice"|netlist = "cells/node_settle__absent_1.spice"|')
 plan_fails "$config" 'corner tt_025C_1v80, cell msff: netlist .*node_settle__absent_1.spice not found' \

@@ -5,8 +5,8 @@
 
 #include <cstdlib>
 #include <filesystem>
-#include <optional>
 #include <fstream>
+#include <optional>
 #include <sstream>
 #include <string>
 
@@ -29,6 +29,12 @@ struct TempDir {
 };
 
 // The records of a recorded run in tests/cases, as the pool would return them.
+// Writes a file in binary mode, making its folder first.
+inline void write_file(const std::filesystem::path& file, const std::string& text) {
+  std::filesystem::create_directories(file.parent_path());
+  std::ofstream(file, std::ios::binary) << text;
+}
+
 inline ns::engine::JobResult read_records_case(const std::string& name) {
   std::ifstream in(std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "tests/cases" / name);
   EXPECT_TRUE(in) << name;

@@ -18,11 +18,6 @@ using namespace ns::engine;
 
 namespace {
 
-void write(const fs::path& file, const std::string& text) {
-  fs::create_directories(file.parent_path());
-  std::ofstream(file, std::ios::binary) << text;
-}
-
 // Rewrites one byte in place and moves the mtime on, as an edit made later would.
 void change_byte(const fs::path& file, std::size_t position, char value) {
   std::fstream stream(file, std::ios::in | std::ios::out | std::ios::binary);
@@ -34,12 +29,12 @@ void change_byte(const fs::path& file, std::size_t position, char value) {
 
 // deck -> models.spice -> nested/corner.spice -> .lib ../sections.lib tt -> tt_only.spice
 void write_kit(const fs::path& root) {
-  write(root / "models.spice", "* models\n.include nested/corner.spice\n");
-  write(root / "nested/corner.spice", ".param corner_factor=1\n.LIB \"../sections.lib\" tt\n");
-  write(root / "sections.lib",
+  write_file(root / "models.spice", "* models\n.include nested/corner.spice\n");
+  write_file(root / "nested/corner.spice", ".param corner_factor=1\n.LIB \"../sections.lib\" tt\n");
+  write_file(root / "sections.lib",
         ".lib tt\n.include tt_only.spice\n.endl tt\n.lib ss\n.include ss_only.spice\n.endl ss\n");
-  write(root / "tt_only.spice", ".model nch nmos level=1 vto=0.45\n");
-  write(root / "ss_only.spice", ".model nch nmos level=1 vto=0.55\n");
+  write_file(root / "tt_only.spice", ".model nch nmos level=1 vto=0.45\n");
+  write_file(root / "ss_only.spice", ".model nch nmos level=1 vto=0.55\n");
 }
 
 const std::string deck = "* deck\n.include models.spice\nv1 a 0 1\n.end\n";
@@ -103,7 +98,7 @@ std::string damage_after(const std::function<std::string(const std::string&)>& e
   cache.store(key_a, two_records());
   const auto path = cache.result_path(key_a);
   const auto text = read_text(path);
-  write(path, edit(text));
+  write_file(path, edit(text));
   const auto lookup = cache.load(key_a, expected);
   EXPECT_FALSE(lookup.records) << "a damaged entry was read back";
   EXPECT_NE(lookup.damage.find(path.string()), std::string::npos) << lookup.damage;
@@ -199,7 +194,7 @@ TEST(Cache, GarbledRecordIsAMiss) {
 TEST(Cache, KilledWriteLeavesNoResult) {
   TempDir temp("node_settle_cache_");
   Cache cache(temp.path / "cache");
-  write(cache.dir() / (key_b + ".tmp.4242.0"), "NS tdq=4.18");
+  write_file(cache.dir() / (key_b + ".tmp.4242.0"), "NS tdq=4.18");
   EXPECT_FALSE(cache.load(key_b, 1).records);
 }
 
@@ -219,7 +214,7 @@ TEST(Cache, SetupTagMovesTheKey) {
 // Root may write anywhere, so the folder that takes no results is one below a plain file.
 TEST(Cache, FolderThatTakesNoResultsGivesTheReason) {
   TempDir temp("node_settle_cache_");
-  write(temp.path / "plain_file", "not a folder\n");
+  write_file(temp.path / "plain_file", "not a folder\n");
   Cache cache(temp.path / "plain_file" / "cache");
   try {
     cache.check_writable();

@@ -18,11 +18,6 @@ using namespace ns::engine;
 
 namespace {
 
-void write(const fs::path& file, const std::string& text) {
-  fs::create_directories(file.parent_path());
-  std::ofstream(file, std::ios::binary) << text;
-}
-
 void append(const fs::path& file, const std::string& text) {
   std::ofstream(file, std::ios::binary | std::ios::app) << text;
 }
@@ -77,25 +72,25 @@ struct Tree {
 
   Tree() {
     // PROJECT
-    write(project / "config/base.toml", base_config);
-    write(project / "config/node-settle.toml", own_config);
+    write_file(project / "config/base.toml", base_config);
+    write_file(project / "config/node-settle.toml", own_config);
     fs::create_directories(project / "config/ngspice");
     fs::copy_file(fs::path(NODE_SETTLE_SOURCE_DIR) / "config/ngspice/spinit", project / "config/ngspice/spinit");
-    write(project / "decks/ring_oscillator.sp", "* ring\n*@ records 1\n.end\n");
-    write(project / "decks/extra/input_cap.sp", "* input cap\n*@ records 1\n.end\n");
-    write(project / "cells/node_settle__own_1.spice", ".subckt node_settle__own_1 CLK D Q VGND VPWR\n.ends\n");
-    write(project / "src/main.cpp", "int main() { return 0; }\n");
-    write(project / "src/engine/flow.cpp", "int flow() { return 1; }\n");
-    write(project / "CMakeLists.txt", "project(node_settle)\n");
-    write(project / "Makefile", "build:\n");
-    write(project / "reports/study_bench.md", "# Study bench\n");
-    write(project / "build/study_bench/reported.spice", ".param own_setup = 1\n");
+    write_file(project / "decks/ring_oscillator.sp", "* ring\n*@ records 1\n.end\n");
+    write_file(project / "decks/extra/input_cap.sp", "* input cap\n*@ records 1\n.end\n");
+    write_file(project / "cells/node_settle__own_1.spice", ".subckt node_settle__own_1 CLK D Q VGND VPWR\n.ends\n");
+    write_file(project / "src/main.cpp", "int main() { return 0; }\n");
+    write_file(project / "src/engine/flow.cpp", "int flow() { return 1; }\n");
+    write_file(project / "CMakeLists.txt", "project(node_settle)\n");
+    write_file(project / "Makefile", "build:\n");
+    write_file(project / "reports/study_bench.md", "# Study bench\n");
+    write_file(project / "build/study_bench/reported.spice", ".param own_setup = 1\n");
 
     // KIT
-    write(combined / "sky130.lib.spice", "* combined\n.lib tt\n.param mc_mm_switch=0\n.include models/top.spice\n.endl tt\n");
-    write(combined / "models/top.spice", "* top\n.include nested.spice\n");
-    write(combined / "models/nested.spice", ".model nch nmos level=1 vto=0.45\n");
-    write(pdk / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", "library (hd) { }\n");
+    write_file(combined / "sky130.lib.spice", "* combined\n.lib tt\n.param mc_mm_switch=0\n.include models/top.spice\n.endl tt\n");
+    write_file(combined / "models/top.spice", "* top\n.include nested.spice\n");
+    write_file(combined / "models/nested.spice", ".model nch nmos level=1 vto=0.45\n");
+    write_file(pdk / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", "library (hd) { }\n");
 
     // The templates and sources are those git tracks.
     const auto command = "git -C '" + project.string() + "' init -q && git -C '" + project.string() + "' add -A";
@@ -159,7 +154,7 @@ TEST(Digest, ReportsAndBuildOutputsDoNotChangeIt) {
   Tree tree;
   const auto before = tree.digest();
   append(tree.project / "reports/study_bench.md", "A later run.\n");
-  write(tree.project / "reports/release/study_bench.md", "# Study bench\n");
+  write_file(tree.project / "reports/release/study_bench.md", "# Study bench\n");
   append(tree.project / "build/study_bench/reported.spice", ".param own_hold = 2\n");
   EXPECT_EQ(tree.digest(), before);
 }
@@ -168,8 +163,8 @@ TEST(Digest, FilesGitDoesNotTrackLeaveIt) {
   // What patch leaves beside a source (design review F7) is in no clean clone.
   Tree tree;
   const auto before = tree.digest();
-  write(tree.project / "src/engine/flow.cpp.orig", "int flow() { return 2; }\n");
-  write(tree.project / "decks/ring_oscillator.sp.rej", "* rejected hunk\n");
+  write_file(tree.project / "src/engine/flow.cpp.orig", "int flow() { return 2; }\n");
+  write_file(tree.project / "decks/ring_oscillator.sp.rej", "* rejected hunk\n");
   EXPECT_EQ(tree.digest(), before);
   // Tracked, it counts.
   ASSERT_EQ(std::system(("git -C '" + tree.project.string() + "' add -f src/engine/flow.cpp.orig").c_str()), 0);
