@@ -319,7 +319,14 @@ class Workers {
         index = assigned_.front();
         assigned_.pop_front();
       }
-      auto item = run_(index, worker);
+      Finished item;
+      try {
+        item = run_(index, worker);
+      } catch (const std::exception& error) {
+        // A failure outside ngspice (a folder that cannot be written, memory) fails the job, not the process.
+        item.index = index;
+        item.failure = "job " + std::to_string(index) + " failed on worker " + std::to_string(worker) + ": " + error.what();
+      }
       {
         std::lock_guard lock(mutex_);
         finished_.push_back(std::move(item));
