@@ -2,7 +2,8 @@
 # Benchmark: the release characterisation from a cold cache at each worker count given, one run
 # after another. Each run has an empty cache of its own and writes its reports to a scratch
 # folder, so the committed reports and build/cache are left alone. Appends one line per run to
-# TSV: workers, wall seconds, ngspice CPU seconds, jobs, commit.
+# TSV: workers, wall seconds, ngspice CPU seconds, jobs, commit; and keeps each run's report
+# beside TSV as release_jN.md, so runs at different worker counts can be compared.
 #   scripts/bench-release.sh build/bench/release.tsv 1 2 4 8
 set -u
 if [ $# -lt 2 ]; then
@@ -38,6 +39,7 @@ for workers in "$@"; do
   fi
   total=$(awk '/^stage / { jobs += $3 } END { print jobs + 0 }' "$log")
   printf '%s\t%s\t%s\t%s\t%s\n' "$workers" "$wall" "$cpu" "$total" "$commit" >> "$tsv"
+  cp "$work/out/study_bench.md" "$(dirname "$tsv")/release_j$workers.md"
   echo "bench-release: -j $workers: $wall s wall, $cpu s CPU, $total jobs"
   rm -rf "$work"
 done
