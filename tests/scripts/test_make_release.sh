@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # make release runs on 8 workers unless JOBS is given, and runs the release sign-off whole.
 set -u
+# A make that runs this test (make test JOBS=2) passes its settings down; this test reads the Makefile alone.
+unset MAKEFLAGS MAKEOVERRIDES MAKELEVEL MFLAGS
 failures=0
 check() {
   local expected=$1
