@@ -159,6 +159,7 @@ let fitted_f = 0
 let round = 1
 let count = 0
 let spacing = 0
+let fits = 0
 let step_limit = 0
 let point = 0
 let u = 0
@@ -318,9 +319,10 @@ end
 * Each round runs evenly spaced points around the last vertex, starting from
 * the golden-section best, and fits a least-squares parabola to the points
 * that captured. Points that did not capture take no part, and the
-* vertex is kept within the captured points. A round with fewer than three
-* captured points, or a curvature that is not positive, moves to its least
-* captured point, and one with none keeps its centre. Offsets and delays are
+* vertex is kept within the captured points. A round that does not fit
+* (round 1), or one with fewer than three captured points or a curvature that
+* is not positive, moves to its least captured point, and one with none keeps
+* its centre. Offsets and delays are
 * echoed relative to the golden-section best, which keeps them exact at six
 * printed digits.
 *
@@ -328,15 +330,22 @@ end
 * the golden section's 20 ps step limit it carries 0.1 to 0.4 ps of noise and
 * up to 1.2 ps of bias, and the D pin crossing moves by up to 1 ps, so
 * round 1 limits the step to 10 ps and round 2 and the evaluation to 5 ps.
-* At 5 ps both lie within 0.07 ps of a 2 ps limit.
+* At 5 ps both lie within 0.07 ps of a 2 ps limit. Where the valley is flat
+* (the SAFF's falling data at ss and ff), that noise put the golden-section
+* best 10 ps from the least D-Q delay, so round 1 spans 20 ps and round 2
+* the 10 ps around round 1's vertex. Round 1 takes its least point, as a
+* parabola over 20 ps is pulled by a point near the capture cliff. A last
+* vertex at the end of its round gives no setup: node-settle fails the job.
 while round le 2
   if round eq 1
     let count = {{round1_points}}
     let spacing = {{round1_spacing_ps}}*1e-12
+    let fits = {{round1_fits}}
     let step_limit = 10e-12
   else
     let count = {{round2_points}}
     let spacing = {{round2_spacing_ps}}*1e-12
+    let fits = {{round2_fits}}
     let step_limit = 5e-12
   end
   let n_r = 0
@@ -453,7 +462,7 @@ while round le 2
   if n_r gt 0
     let vertex_r = least_shift_r
   end
-  if n_r ge 3
+  if n_r ge 3 and fits
     let cramer_b = n_r*(suy_r*su4_r - su3_r*su2y_r) - sy_r*(su_r*su4_r - su3_r*su2_r) + su2_r*(su_r*su2y_r - suy_r*su2_r)
     let cramer_a = n_r*(su2_r*su2y_r - suy_r*su3_r) - su_r*(su_r*su2y_r - suy_r*su2_r) + sy_r*(su_r*su3_r - su2_r*su2_r)
     if cramer_a gt 0
@@ -475,7 +484,7 @@ while round le 2
   if n_f gt 0
     let vertex_f = least_shift_f
   end
-  if n_f ge 3
+  if n_f ge 3 and fits
     let cramer_b = n_f*(suy_f*su4_f - su3_f*su2y_f) - sy_f*(su_f*su4_f - su3_f*su2_f) + su2_f*(su_f*su2y_f - suy_f*su2_f)
     let cramer_a = n_f*(su2_f*su2y_f - suy_f*su3_f) - su_f*(su_f*su2y_f - suy_f*su2_f) + sy_f*(su_f*su3_f - su2_f*su2_f)
     if cramer_a gt 0

@@ -12,7 +12,8 @@ through the study bench, found with runs of the bench's decks and with inputs to
 Row T1 is the design review's fault of the input digest, and rows F1 to F16 come from the review
 of the plan for the ff and ss corners, the release run, the input digest and the job graph,
 found with short ngspice runs of the bench decks at ff and ss and with inputs to the planned
-checks; each says whether its case was run or is reasoning only.
+checks; each says whether its case was run or is reasoning only. Row F17 is a fault of the
+search method that the release sign-off found after the corners were built.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A fault whose part is not built yet names that part, and the part stays on
 ``signoff/pending``.
@@ -526,3 +527,24 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - A unit test writes a study whose every figure differs by corner and reads each plain name
        in ngspice under each corner's code.
      - ``StudyReport.EachCornerCodeReadsItsOwnCornersValues``.
+   * - F17
+     - Run: ``signoff run signoff/node-settle-release.toml`` at commit 79c3d86 failed
+       ``saff_setup_fall`` at ss_025C_1v80 with an error ratio of 1.755: the SAFF's falling data
+       has a valley so flat there (D-Q 0.03 ps above its least 2.5 ps away) that the golden
+       section's noise at its 20 ps step limit put its best 10 ps from the least D-Q delay.
+       Round 1 (5 points, 2.5 ps apart) and round 2 (3 points, 1.5 ps apart) keep their vertex
+       within their points, so both ended at their last point and the reported setup, -16.8 ps,
+       was 3.5 ps from the sign-off's -20.3 ps. At ff the same search also ended at its last
+       point (ratio 0.79).
+     - high
+     - Round 1 spans 20 ps (5 points, 5 ps apart) and moves to its least point, so a point near
+       the capture cliff cannot pull it as a least-squares parabola over 20 ps did (the plain
+       dfxtp_1's rising data at tt, whose point 10 ps late sat 101 ps above the least); round 2
+       fits a parabola to 5 points 2.5 ps apart: 15 ps of reach in all. A last vertex at the
+       first or last point of its round gives no setup: the job fails and names the edge. With
+       the new rounds the release run gives the SAFF's falling-data setup as -19.6 ps at ss and
+       -10.6 ps at ff.
+     - ``StudyBench.RefineLastVertexAtTheEndOfItsRoundGivesNoSetup`` (a minimum 14.5 ps and
+       15.5 ps from the golden-section best, on both sides),
+       ``Parabola.ReplayOfRoundThatDoesNotFitTakesItsLeastPoint``; the release run and its
+       sign-off (``reports/release/study_bench.md`` names the run).

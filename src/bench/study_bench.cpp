@@ -189,6 +189,16 @@ EdgeFigures evaluate_edge(const std::vector<spice::Record>& records, const spice
     throw BenchError(name + ": " + error.what());
   }
 
+  // BRACKET
+  // Each round keeps its vertex within its points, so a last vertex at the first or last point
+  // of its round, where the data still captured, says only that the least D-Q delay lies there
+  // or beyond: the offset would be a bound, not the setup, and no figure is given.
+  const auto& last = rounds.back();
+  for (const auto* end : {&last.points.front(), &last.points.back()})
+    if (end->captured && std::abs(last.vertex - end->x) <= fit::printed_rounding * (std::abs(last.vertex) + std::abs(end->x)) + 1e-18)
+      throw BenchError(name + ": the last parabola round ends at its outermost point " + fit::message_number(end->x) +
+                       " s from the best step, so the least D-Q delay may lie beyond the rounds' reach");
+
   // EVALUATION AT THE LAST VERTEX
   const double shift = final_record.at("shift_" + edge);
   if (shift != rounds.back().vertex)
@@ -480,6 +490,7 @@ engine::Job plan_refine(const Config& config, const Corner& corner, const CellEn
     const auto round = "round" + std::to_string(k + 1);
     job.values[round + "_points"] = std::to_string(parabola_rounds[k].points);
     job.values[round + "_spacing_ps"] = spice::format_number(parabola_rounds[k].spacing * 1e12);
+    job.values[round + "_fits"] = parabola_rounds[k].fits ? "1" : "0";
   }
   return job;
 }

@@ -53,9 +53,12 @@ struct BenchFigures {
   std::vector<spice::Record> steps;
 };
 
-// Points and spacing (s) of the parabola rounds that follow the golden-section
-// search. The refine deck runs exactly two.
-inline constexpr std::array<fit::RoundShape, 2> parabola_rounds{{{5, 2.5e-12}, {3, 1.5e-12}}};
+// Points and spacing (s) of the rounds that follow the golden-section search.
+// The refine deck runs exactly two. Round 1 spans 20 ps and moves to its least
+// point, so it reaches a minimum that the golden section's noise left up to
+// 10 ps away, without a fit that a point near the capture cliff would pull.
+// Round 2 fits a parabola to the 10 ps around it: together 15 ps.
+inline constexpr std::array<fit::RoundShape, 2> parabola_rounds{{{5, 5e-12, false}, {5, 2.5e-12, true}}};
 
 struct SweepResult {
   std::vector<fit::SweepPoint> rise, fall;

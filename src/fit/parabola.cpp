@@ -169,15 +169,7 @@ std::vector<ParabolaFit> replay_rounds(double start, const std::vector<RoundShap
     }
 
     // VERTEX
-    const auto fit = fit_parabola(round.points);
-    const bool open = fit.captured >= 3 && std::abs(fit.curvature) <= fit.curvature_slack;
-    if (round.fitted && (fit.fitted || open)) {
-      const bool inside = round.vertex >= round.points[first_captured].x - rounding(round.vertex) &&
-                          round.vertex <= round.points.back().x + rounding(round.vertex);
-      if (fit.fitted && !open && !near(round.vertex, fit.vertex, fit.vertex_slack))
-        throw ParabolaError(where + "vertex " + message_number(round.vertex) + " is not the fitted " + message_number(fit.vertex));
-      if (!inside) throw ParabolaError(where + "vertex " + message_number(round.vertex) + " lies outside the captured points");
-    } else if (!round.fitted && (!fit.fitted || open)) {
+    auto least_point = [&] {
       double least = round.points[first_captured].y;
       for (const auto& point : round.points)
         if (point.captured) least = std::min(least, point.y);
@@ -187,6 +179,27 @@ std::vector<ParabolaFit> replay_rounds(double start, const std::vector<RoundShap
           found = true;
       if (!found)
         throw ParabolaError(where + "vertex " + message_number(round.vertex) + " is not the least captured point");
+    };
+    const auto fit = fit_parabola(round.points);
+    if (!shape.fits) {
+      if (round.fitted) throw ParabolaError(where + "echoed as fitted, but the round moves to its least captured point");
+      least_point();
+      ParabolaFit least;
+      least.captured = fit.captured;
+      least.vertex = round.vertex;
+      fits.push_back(least);
+      centre = round.vertex;
+      continue;
+    }
+    const bool open = fit.captured >= 3 && std::abs(fit.curvature) <= fit.curvature_slack;
+    if (round.fitted && (fit.fitted || open)) {
+      const bool inside = round.vertex >= round.points[first_captured].x - rounding(round.vertex) &&
+                          round.vertex <= round.points.back().x + rounding(round.vertex);
+      if (fit.fitted && !open && !near(round.vertex, fit.vertex, fit.vertex_slack))
+        throw ParabolaError(where + "vertex " + message_number(round.vertex) + " is not the fitted " + message_number(fit.vertex));
+      if (!inside) throw ParabolaError(where + "vertex " + message_number(round.vertex) + " lies outside the captured points");
+    } else if (!round.fitted && (!fit.fitted || open)) {
+      least_point();
     } else {
       throw ParabolaError(where + (round.fitted ? "echoed as fitted, but " : "echoed as not fitted, but ") +
                           std::to_string(fit.captured) + " captured points give a curvature of " +

@@ -33,9 +33,13 @@ ParabolaFit fit_parabola(const std::vector<ParabolaPoint>& points);
 // `count` offsets `spacing` apart, centred on `centre`, in increasing order.
 std::vector<double> stencil(double centre, int count, double spacing);
 
+// A round's points and spacing. A round that does not fit moves to its least
+// captured point: a least-squares parabola over a wide span, one of whose points
+// lies near a capture cliff, puts its vertex far from the least delay.
 struct RoundShape {
   int points = 0;
   double spacing = 0;
+  bool fits = true;
 };
 
 // One round of a deck's search as it was echoed with six significant digits.
@@ -49,7 +53,8 @@ struct ParabolaRound {
 // round on the vertex echoed by the round before. Every round must hold its
 // shape's points on their stencil, capture at every offset above its least
 // captured one, and echo the vertex and fitted flag that fit_parabola gives,
-// to within printed rounding. A round with no captured point keeps its
+// to within printed rounding, or, for a round that does not fit, its least
+// captured point, not fitted. A round with no captured point keeps its
 // centre. Where printed rounding leaves the sign of the curvature open,
 // either outcome is accepted. Returns the fit of each round and throws
 // ParabolaError at the first round that does not follow.

@@ -223,3 +223,32 @@ TEST(Parabola, ReplayOfUnfittedRoundNeedsLeastPoint) {
   round.fitted = true;
   EXPECT_THROW(fit::replay_rounds(0, one, {round}), fit::ParabolaError);
 }
+
+TEST(Parabola, ReplayOfRoundThatDoesNotFitTakesItsLeastPoint) {
+  // Five captured points of a parabola whose vertex lies 0.4 ps from the least point, and the
+  // same mirrored, so the least point is on either side of the fitted vertex.
+  const std::vector<fit::RoundShape> grid{{5, 1 * ps, false}};
+  for (const double side : {1.0, -1.0}) {
+    SCOPED_TRACE(side);
+    fit::ParabolaRound round;
+    for (const double x : fit::stencil(0, 5, 1 * ps)) {
+      const double d = x / ps - side * 0.4;
+      round.points.push_back(point(x, (2 + d * d) * ps));
+    }
+    ASSERT_NEAR(fit::fit_parabola(round.points).vertex, side * 0.4 * ps, 1e-6 * ps);
+    round.vertex = 0;
+    EXPECT_NO_THROW(fit::replay_rounds(0, grid, {round}));
+    // The fitted vertex, echoed as fitted or not, is not this round's.
+    round.vertex = side * 0.4 * ps;
+    EXPECT_THROW(fit::replay_rounds(0, grid, {round}), fit::ParabolaError);
+    round.fitted = true;
+    EXPECT_THROW(fit::replay_rounds(0, grid, {round}), fit::ParabolaError);
+    // The least point echoed as fitted.
+    round.vertex = 0;
+    EXPECT_THROW(fit::replay_rounds(0, grid, {round}), fit::ParabolaError);
+    // A neighbour of the least point.
+    round.fitted = false;
+    round.vertex = side * 1 * ps;
+    EXPECT_THROW(fit::replay_rounds(0, grid, {round}), fit::ParabolaError);
+  }
+}

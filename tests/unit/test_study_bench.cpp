@@ -72,18 +72,32 @@ Rounds run_rounds(const std::function<double(double)>& f, const fit::GoldenStep&
       const double value = f(best.probe + shift);
       points.push_back({shift, !std::isinf(value), std::isinf(value) ? 0 : value - best.score});
     }
-    rounds.fits.push_back(fit::fit_parabola(points));
+    auto fit = fit::fit_parabola(points);
+    if (!shape.fits) {
+      // The least captured point, not fitted.
+      fit.fitted = false;
+      double least = infinity;
+      for (const auto& point : points)
+        if (point.captured && point.y < least) {
+          least = point.y;
+          fit.vertex = point.x;
+        }
+    }
+    rounds.fits.push_back(fit);
     rounds.points.push_back(points);
     centre = rounds.fits.back().vertex;
   }
   return rounds;
 }
 
-// A refine log as the deck echoes it, for two synthetic edges.
+// A refine log as the deck echoes it, for two synthetic edges. The golden section of falling
+// data sees golden_fall where one is given, as the deck's coarser step limit sees another curve
+// than its rounds do.
 std::string refine_text(int steps, const std::function<double(double)>& rise,
-                        const std::function<double(double)>& fall) {
+                        const std::function<double(double)>& fall,
+                        const std::function<double(double)>& golden_fall = {}) {
   const auto r = fit::golden_minimize(rise, 60 * ps, 100 * ps, steps);
-  const auto f = fit::golden_minimize(fall, 60 * ps, 100 * ps, steps);
+  const auto f = fit::golden_minimize(golden_fall ? golden_fall : fall, 60 * ps, 100 * ps, steps);
   auto score = [](double value) { return std::isinf(value) ? std::string() : printed(value); };
   auto cap = [](double value) { return std::isinf(value) ? std::string("0") : std::string("1"); };
 
@@ -201,7 +215,7 @@ TEST(StudyBench, RefineReadsSearchEvaluationAndPower) {
   EXPECT_NEAR(figures.power_stable_w, 16.5 * uW, 1e-12);
   EXPECT_NEAR(figures.power_clk_driver_w, 8 * uW, 1e-12);
   EXPECT_NEAR(figures.power_load_w, 100 * uW, 1e-12);
-  EXPECT_EQ(figures.steps.size(), static_cast<std::size_t>(config.bench.golden_steps + 15));
+  EXPECT_EQ(figures.steps.size(), static_cast<std::size_t>(config.bench.golden_steps + 17));
 }
 
 TEST(StudyBench, WorseEdgeInBothOrders) {
@@ -315,7 +329,8 @@ TEST(StudyBench, RefineRoundsMustFollowTheirPoints) {
   ASSERT_NO_THROW(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies));
 
   // A vertex 0.1 ps away from the fit of its round.
-  const auto round = records(text).records.at(config.bench.golden_steps + 9);
+  const auto round2_result = config.bench.golden_steps + bench::parabola_rounds[0].points + 1 + bench::parabola_rounds[1].points;
+  const auto round = records(text).records.at(static_cast<std::size_t>(round2_result));
   ASSERT_EQ(round.at("round"), 2);
   const auto moved = with_value(text, "NS round=2 ", "vertex_r", printed(round.at("vertex_r") + 0.1 * ps));
   EXPECT_THROW(bench::read_refine(records(moved), config, unit_caps, three_dummies, three_dummies),
@@ -333,6 +348,35 @@ TEST(StudyBench, RefineRoundsMustFollowTheirPoints) {
   const auto order = with_value(text, "NS point=1 round=1 ", "point", "2");
   EXPECT_THROW(bench::read_refine(records(order), config, unit_caps, three_dummies, three_dummies),
                bench::BenchError);
+}
+
+// The rounds reach 15 ps from the golden-section best: 10 ps in round 1 and 5 ps in round 2.
+// A least D-Q delay 15.5 ps from it, on either side, leaves the last vertex at the end of its
+// round, which gives no setup; one 14.5 ps from it is found.
+TEST(StudyBench, RefineLastVertexAtTheEndOfItsRoundGivesNoSetup) {
+  Config config = bench_config();
+  const int steps = config.bench.golden_steps;
+  for (const double centre : {75.0, 85.0}) {
+    const auto golden_fall = delay(500, centre, 40);
+    const auto search = fit::golden_minimize(golden_fall, 60 * ps, 100 * ps, steps);
+    const double best = search.steps[search.best].probe / ps;
+    for (const double side : {-1.0, 1.0}) {
+      SCOPED_TRACE("golden minimum " + std::to_string(centre) + " ps, side " + std::to_string(side));
+      const auto inside = refine_text(steps, delay(460, 80, 65), delay(500, best + side * 14.5, 40), golden_fall);
+      const auto figures = bench::read_refine(records(inside), config, unit_caps, three_dummies, three_dummies);
+      EXPECT_NEAR(figures.fall.src_offset_s, (best + side * 14.5) * ps, 0.05 * ps);
+
+      const auto beyond = refine_text(steps, delay(460, 80, 65), delay(500, best + side * 15.5, 40), golden_fall);
+      try {
+        bench::read_refine(records(beyond), config, unit_caps, three_dummies, three_dummies);
+        ADD_FAILURE() << "a last vertex at the end of its round gave a setup";
+      } catch (const bench::BenchError& error) {
+        EXPECT_NE(std::string(error.what()).find("falling data: the last parabola round ends at its outermost point"),
+                  std::string::npos)
+            << error.what();
+      }
+    }
+  }
 }
 
 TEST(StudyBench, RefineFromRealRun) {
@@ -443,10 +487,11 @@ TEST(StudyBench, TemplatesRenderWithTheirRecordCounts) {
   const auto refine = bench::plan_refine(config, corner, cell, header, 2.0, three_dummies, three_dummies, bracket,
                                          bracket);
   const auto refine_deck = engine::render_job(refine);
-  EXPECT_EQ(spice::read_directives(refine_deck).records, config.bench.golden_steps + 15);
-  EXPECT_EQ(refine.transients, config.bench.golden_steps + 13);
+  EXPECT_EQ(spice::read_directives(refine_deck).records, config.bench.golden_steps + 17);
+  EXPECT_EQ(refine.transients, config.bench.golden_steps + 15);
   EXPECT_EQ(refine.values.at("round1_points"), "5");
-  EXPECT_EQ(refine.values.at("round2_spacing_ps"), "1.5");
+  EXPECT_EQ(refine.values.at("round1_spacing_ps"), "5");
+  EXPECT_EQ(refine.values.at("round2_spacing_ps"), "2.5");
   EXPECT_NE(refine_deck.find("xdummy_clk3 clk"), std::string::npos);
 
   // Bracket ends go out at six digits, so the deck's echo returns them exactly.
