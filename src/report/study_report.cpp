@@ -56,6 +56,18 @@ void write_text_file(const std::filesystem::path& path, const std::string& text)
 namespace {
 
 // The worse edge of each figure, where a cell needs both.
+// The rounds after the golden section, as bench::parabola_rounds gives them.
+std::string search_rounds_text() {
+  std::string text;
+  for (std::size_t k = 0; k < bench::parabola_rounds.size(); ++k) {
+    const auto& shape = bench::parabola_rounds[k];
+    if (k > 0) text += k + 1 == bench::parabola_rounds.size() ? " and " : ", ";
+    text += shape.fits ? "a least-squares parabola through " : "the least of ";
+    text += std::to_string(shape.points) + " points " + format_fixed(shape.spacing * 1e12, 1) + " ps apart";
+  }
+  return text + ", each round around the last round's best offset";
+}
+
 double worse_setup(const bench::BenchFigures& f) { return std::max(f.rise.setup_s, f.fall.setup_s); }
 
 }  // namespace
@@ -258,7 +270,7 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
      << "gain of " << format_fixed(config.bench.gain, 0) << " by measured input capacitance, "
      << config.bench.load_copies << " load copies on each output (Q, and QN where the cell has it), a " << format_fixed(config.bench.period_ns, 1)
      << " ns clock and 100 % data activity. Setup is the D to CLK offset at the pins at minimum D-Q delay, found by "
-     << "a coarse sweep, a golden-section search and two least-squares parabola rounds. "
+     << "a coarse sweep, a golden-section search, then " << search_rounds_text() << ". "
      << "Times are at the kit header's thresholds (" << format_fixed(study.header.input_threshold_pct_rise, 0)
      << " % of the supply). Power is the unit's supply plus the share of each driver's supply that its pin "
      << "takes of the driver's load, averaged over whole cycles while the D pin changes a quarter period before "

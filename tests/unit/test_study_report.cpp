@@ -63,6 +63,11 @@ TEST(StudyReport, QnFiguresOfTheSaffAreReported) {
   report::write_study_reports(study, config, info, folder.path);
   const auto markdown = read(folder.path / "study_bench.md");
   EXPECT_NE(markdown.find("clock-to-QN (ps)"), std::string::npos);
+  // The method names the rounds the refine deck runs.
+  EXPECT_NE(markdown.find("a golden-section search, then the least of 5 points 5.0 ps apart and a least-squares "
+                          "parabola through 5 points 2.5 ps apart, each round around the last round's best offset."),
+            std::string::npos)
+      << markdown;
   EXPECT_NE(markdown.find("|            184.9 |     184.2 |"), std::string::npos) << markdown;
   EXPECT_NE(markdown.find("|            262.0 |     246.8 |"), std::string::npos) << markdown;
 
