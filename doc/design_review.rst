@@ -518,8 +518,9 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - low
      - Each task writes into the slot of its corner and cell, fixed when the graph is made, and
        the writers walk the configuration's order.
-     - Run: the reports of ``scripts/bench-release.sh`` at commit 79e5f8e at -j 1, 2, 4 and 8,
-       each from a cold cache, compared with diff: they differ only in the line naming the run.
+     - Run: the reports of ``scripts/bench-release.sh`` at commits 79e5f8e and ecab189 at -j 1,
+       2, 4 and 8, each from a cold cache, compared with diff: at each commit they differ only in
+       the line naming the run.
    * - F16
      - Run: at ff, tt's power, gains and held levels pass their rows, so a writer that put the
        design point's power in the ff slot would be signed off.

@@ -61,7 +61,19 @@ config/node-settle-release.toml plan --digest` computes it from the tree without
 report's, so a report never describes other inputs than the tree's. After a change to any of
 them, `make release` and a commit of `reports/release/` bring the report up to date.
 `scripts/bench-release.sh` times the release characterisation from a cold cache at the worker
-counts it is given.
+counts it is given. At commit ecab189 on an 8-core machine (48 ngspice jobs each run):
+
+| workers | wall (s) | ngspice CPU (s) | wall of -j 1 over wall |
+| ------: | -------: | --------------: | ---------------------: |
+|       1 |   2241.9 |          2232.1 |                   1.00 |
+|       2 |   1110.4 |          2026.0 |                   2.02 |
+|       4 |    592.9 |          2007.3 |                   3.78 |
+|       8 |    363.1 |          2213.5 |                   6.17 |
+
+The -j 8 and -j 4 runs had the machine to themselves. The -j 1 run (pinned to one core) and the
+-j 2 run (pinned to two others) ran beside each other, and -j 1 also beside a release sign-off
+pinned to five further cores, so its wall time is the least certain figure. The four reports
+differ only in the line that names the run.
 
 ## Sign-off
 
