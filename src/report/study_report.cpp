@@ -55,7 +55,6 @@ void write_text_file(const std::filesystem::path& path, const std::string& text)
 
 namespace {
 
-// The worse edge of each figure, where a cell needs both.
 // The rounds after the golden section, as bench::parabola_rounds gives them.
 std::string search_rounds_text() {
   std::string text;
@@ -68,6 +67,7 @@ std::string search_rounds_text() {
   return text + ", each round around the last round's best offset";
 }
 
+// The worse edge of each figure, where a cell needs both.
 double worse_setup(const bench::BenchFigures& f) { return std::max(f.rise.setup_s, f.fall.setup_s); }
 
 }  // namespace
