@@ -13,7 +13,8 @@ Row T1 is the design review's fault of the input digest, and rows F1 to F16 come
 of the plan for the ff and ss corners, the release run, the input digest and the job graph,
 found with short ngspice runs of the bench decks at ff and ss and with inputs to the planned
 checks; each says whether its case was run or is reasoning only. Row F17 is a fault of the
-search method that the release sign-off found after the corners were built.
+search method that the release sign-off found after the corners were built. Row G7 comes from
+probes of the tool run as a new user would run it.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A fault whose part is not built yet names that part, and the part stays on
 ``signoff/pending``.
@@ -549,3 +550,24 @@ run that covers it. A fault whose part is not built yet names that part, and the
        15.5 ps from the golden-section best, on both sides),
        ``Parabola.ReplayOfRoundThatDoesNotFitTakesItsLeastPoint``; the release run and its
        sign-off (``reports/release/study_bench.md`` names the run).
+   * - G7
+     - Run: a cache entry of the sizing job of ``node_settle__msff_1`` at tt_025C_1v80, with one
+       CLK fall charge edited from 1.32967 fF to 1.62967 fF and its digest recomputed, passed the
+       cache's checks, and every later run of the CI sample failed with "the charge window did not
+       settle", naming no cache entry and keeping no deck. A fresh result that parsed but that its
+       reader refused kept no deck either and was stored, so the next run read it back as a hit.
+     - medium
+     - A cached entry whose records the task's reader refuses is a miss. Its file and the
+       reader's error are named on stderr, the task runs again, and the new result replaces the
+       entry. Tasks of that key planned meanwhile wait for the run and do not read the entry. A
+       fresh result is stored only after every task it serves has taken it, and a task that
+       refuses it fails with the deck and log kept under ``build/failed``. A rerun counts as a
+       run in the progress line and the stage statistics. A refused entry in a cache that takes
+       no results stops the run before ngspice, by the policy of C8.
+     - ``Graph.RefusedCacheEntryIsNamedRunAgainAndReplaced`` (two tasks of one key),
+       ``Graph.FreshResultTheReaderRefusesKeepsItsDeckAndIsNotCached``,
+       ``Graph.GoodHitStaysAHitBesideARefusedOne``,
+       ``Graph.RefusedEntryInACacheThatTakesNoResultsStopsBeforeNgspice``,
+       ``Graph.AFailureStopsOnlyTheTasksThatNeedIt``; the CI sample run from a copy of a full
+       cache with the edited entry, which ran that one job again and wrote back the entry's
+       original bytes.

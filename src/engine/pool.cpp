@@ -64,6 +64,21 @@ fs::path keep_failed_run(const fs::path& run_dir, const fs::path& failed_root, c
   return target;
 }
 
+// A finished run whose records its reader refused. The worker may already hold another deck,
+// so the deck and log are written from what the run returned.
+fs::path keep_refused_run(const fs::path& failed_root, const std::string& name, const std::string& deck,
+                          const std::string& log) {
+  const auto target = failed_root / name;
+  fs::remove_all(target);
+  fs::create_directories(target);
+  for (const auto& [file, text] : {std::pair{"deck.sp", &deck}, std::pair{"run.log", &log}}) {
+    std::ofstream out(target / file, std::ios::binary | std::ios::trunc);
+    out << *text;
+    if (!out.flush()) throw std::runtime_error("cannot write " + (target / file).string());
+  }
+  return target / "deck.sp";
+}
+
 // RUN FOLDERS
 
 // A folder held with an exclusive lock for as long as this process uses it,
@@ -216,18 +231,19 @@ std::string task_identity(const Task& task, std::size_t index) {
   return text + ")";
 }
 
-// A run of one deck on one worker: its result, or why it failed.
+// A run of one deck on one worker: its result and log, or why it failed.
 struct Finished {
   std::size_t index = 0;
   JobResult result;
+  std::string log;
   std::string failure;
   double start = 0, end = 0;
 };
 
-// Runs one deck in the worker's folder, parses it and stores the result. A failure keeps the
-// run folder and is returned as a message; nothing failed is cached.
+// Runs one deck in the worker's folder and parses it. A failure keeps the run folder and is
+// returned as a message. The result is stored only once its readers have taken it.
 Finished run_one(const Task& task, const Job& job, const Prepared& deck, std::size_t index, int worker,
-                 const Cache& cache, const PoolOptions& options, std::mutex& warning_mutex) {
+                 const PoolOptions& options) {
   Finished finished;
   finished.index = index;
   const auto identity = task_identity(task, index);
@@ -245,12 +261,7 @@ Finished run_one(const Task& task, const Job& job, const Prepared& deck, std::si
   }
 
   if (reason.empty()) {
-    try {
-      cache.store(deck.keyed.key, finished.result.records);
-    } catch (const std::exception& error) {
-      std::lock_guard lock(warning_mutex);
-      std::cerr << "node-settle: " << identity << " is used uncached: " << error.what() << "\n";
-    }
+    finished.log = std::move(output.log);
     return finished;
   }
 
@@ -388,7 +399,6 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
   std::vector<Prepared> prepared(count);
   std::map<std::string, std::vector<std::size_t>> in_flight;   // key -> tasks served by its one run
   std::size_t outstanding = 0;
-  std::mutex warning_mutex;
   Workers workers;
 
   std::vector<std::pair<std::size_t, std::string>> failures;
@@ -398,16 +408,21 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
     failures.emplace_back(index, std::move(message));
     progress.done(false, true);
   };
-  auto finish = [&](std::size_t index, const JobResult& result, bool cache_hit) {
-    try {
-      if (tasks[index].take) tasks[index].take(result);
-    } catch (const std::exception& error) {
-      fail(index, task_identity(tasks[index], index) + ": " + error.what());
-      return;
-    }
+  auto finish = [&](std::size_t index, bool cache_hit) {
     state[index] = State::done;
     if (cache_hit) ++stats(index).cache_hits;
     progress.done(cache_hit, false);
+  };
+
+  // The reader's error, or an empty string once the task has taken the result.
+  auto take = [&](std::size_t index, const JobResult& result) -> std::string {
+    try {
+      if (tasks[index].take) tasks[index].take(result);
+    } catch (const std::exception& error) {
+      const std::string what = error.what();
+      return what.empty() ? "the reader refused the records" : what;
+    }
+    return "";
   };
 
   // Jobs wait here until a worker is free, so the choice among them is made as late as it can
@@ -472,18 +487,31 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
                           jobs[index].template_path.string());
           continue;
         }
-        auto lookup = cache.load(prepared[index].keyed.key, prepared[index].records);
-        if (lookup.records) {
-          finish(index, {std::move(*lookup.records), true}, true);
+        // A key already queued or running waits for that run, which replaces an entry refused
+        // by the task that queued it.
+        const auto& key = prepared[index].keyed.key;
+        if (const auto waiting = in_flight.find(key); waiting != in_flight.end()) {
+          state[index] = State::queued;
+          waiting->second.push_back(index);
           continue;
+        }
+
+        // An entry whose digest was recomputed after an edit passes the cache's checks, so one
+        // whose records the reader refuses is a miss as well.
+        auto lookup = cache.load(key, prepared[index].records);
+        if (lookup.records) {
+          const auto refusal = take(index, {std::move(*lookup.records), true});
+          if (refusal.empty()) {
+            finish(index, true);
+            continue;
+          }
+          lookup.damage = "cache entry " + cache.result_path(key).string() + " is refused by its reader: " + refusal;
         }
         if (!lookup.damage.empty())
           std::cerr << "node-settle: " << lookup.damage << "\n  " << identity << " runs again and replaces it\n";
 
         state[index] = State::queued;
-        auto& waiting = in_flight[prepared[index].keyed.key];
-        waiting.push_back(index);
-        if (waiting.size() > 1) continue;   // a job with this key is already queued or running
+        in_flight[key].push_back(index);
 
         // A cache that cannot take results stops the run before any simulation.
         if (!workers.started()) {
@@ -491,7 +519,7 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
           remove_stale_folders(options.work_root);
           workers.start(options, [&](std::size_t item, int worker) {
             const double began = seconds_since(start);
-            auto finished = run_one(tasks[item], jobs[item], prepared[item], item, worker, cache, options, warning_mutex);
+            auto finished = run_one(tasks[item], jobs[item], prepared[item], item, worker, options);
             finished.start = began;
             finished.end = seconds_since(start);
             return finished;
@@ -520,14 +548,38 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
       const auto key = prepared[item.index].keyed.key;
       const auto served = std::move(in_flight[key]);
       in_flight.erase(key);
+      bool taken = item.failure.empty();
       for (auto index : served) {
-        if (item.failure.empty()) {
-          finish(index, item.result, false);
-        } else if (index == item.index) {
-          fail(index, item.failure);
-        } else {
-          fail(index, task_identity(tasks[index], index) + " has the deck of " +
-                          task_identity(tasks[item.index], item.index) + ", which failed");
+        if (!item.failure.empty()) {
+          fail(index, index == item.index ? item.failure
+                                          : task_identity(tasks[index], index) + " has the deck of " +
+                                                task_identity(tasks[item.index], item.index) + ", which failed");
+          continue;
+        }
+        const auto refusal = take(index, item.result);
+        if (refusal.empty()) {
+          finish(index, false);
+          continue;
+        }
+
+        // The records parsed but cannot be used, so the run counts as failed and is not stored.
+        taken = false;
+        const auto name = failed_name(jobs[index], index);
+        std::string kept;
+        try {
+          kept = keep_refused_run(options.failed_root, name, prepared[index].deck, item.log).string();
+        } catch (const std::exception& error) {
+          kept = "(not kept: " + std::string(error.what()) + ")";
+        }
+        fail(index, task_identity(tasks[index], index) + ": " + refusal + "\n  deck: " + kept);
+      }
+
+      if (taken) {
+        try {
+          cache.store(key, item.result.records);
+        } catch (const std::exception& error) {
+          std::cerr << "node-settle: " << task_identity(tasks[item.index], item.index)
+                    << " is used uncached: " << error.what() << "\n";
         }
       }
       advance();

@@ -30,7 +30,8 @@ struct Task {
   // Called once every need has finished, on the thread that called run_graph.
   // Returns the job to run, or nothing when the task has nothing to run.
   std::function<std::optional<Job>()> plan;
-  // Called with the job's result, on the same thread. An exception fails the task.
+  // Called with the job's result, on the same thread. An exception refuses the records. A
+  // cached result it refuses is run again and taken again, so take must only assign.
   std::function<void(const JobResult&)> take;
 };
 
@@ -53,11 +54,14 @@ struct GraphRun {
 
 // Runs a graph of tasks on `workers` ngspice processes at once. A task is planned as soon
 // as every task it needs has finished; its deck is rendered and looked up in the cache, and
-// a miss waits for a worker. Among waiting jobs, the one with the longest chain of weight
-// still ahead of it runs first. Tasks whose decks have one key run once. A failed task keeps
-// its run folder and fails every task that needs it, while all other tasks still run; the
-// failures are returned, not thrown. Errors that stop the whole run (a cache that cannot take
-// results, a run folder held elsewhere) are thrown before any ngspice run starts.
+// a miss waits for a worker. A cached entry whose records the task's take refuses is a miss,
+// named on stderr with the reader's error, and its run replaces it. Among waiting jobs, the
+// one with the longest chain of weight still ahead of it runs first. Tasks whose decks have
+// one key run once. A fresh result is stored only when every task it serves has taken it.
+// A failed task keeps its deck and log under failed_root and fails every task that needs it,
+// while all other tasks still run; the failures are returned, not thrown. Errors that stop
+// the whole run (a cache that cannot take results, a run folder held elsewhere) are thrown
+// before any ngspice run starts.
 GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options);
 
 // Renders every job and looks it up in the cache, then runs the misses. A

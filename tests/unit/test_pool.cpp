@@ -7,10 +7,13 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 #include <thread>
 
 #include "support.hpp"
+#include "engine/cache.hpp"
 #include "engine/pool.hpp"
 #include "spice/ngspice.hpp"
 #include "spice/template.hpp"
@@ -36,6 +39,57 @@ const StageStats& stage_of(const GraphRun& run, const std::string& stage) {
   for (const auto& stats : run.stages)
     if (stats.stage == stage) return stats;
   throw std::runtime_error("no stage " + stage);
+}
+
+Job charge_job(double fall_end_ns) {
+  return case_job("charge_window.sp", {{"fall_end_ns", ns::spice::format_number(fall_end_ns)}});
+}
+
+// What a charge task took: the falling charge, and whether it came from the cache.
+struct Taken {
+  double charge = 0;
+  bool cache_hit = false;
+};
+
+// Refuses a rising and a falling charge more than 1 % apart, as the sizing reader does.
+Task charge_task(double fall_end_ns, Taken& taken) {
+  Task task;
+  task.stage = "charge";
+  task.cell = "rc";
+  task.plan = [fall_end_ns] { return std::optional<Job>(charge_job(fall_end_ns)); };
+  task.take = [&taken](const JobResult& result) {
+    const double rise = std::abs(result.records.at(0).at("q_rise"));
+    const double fall = std::abs(result.records.at(0).at("q_fall"));
+    if (std::abs(rise - fall) > 0.01 * 0.5 * (rise + fall))
+      throw std::runtime_error("rise " + ns::spice::format_number(rise) + " C and fall " +
+                               ns::spice::format_number(fall) +
+                               " C differ by more than 1 %, so the charge window did not settle");
+    taken = {fall, result.cache_hit};
+  };
+  return task;
+}
+
+// An entry that parses and carries a valid digest, holding the charges given.
+fs::path write_signed_entry(const Job& job, const PoolOptions& options, double rise, double fall) {
+  const auto key = job_keys({job}, options).front();
+  ns::spice::Record record;
+  record.values = {{"q_rise", -rise}, {"q_fall", fall}};
+  const auto entry = Cache(options.cache_dir).result_path(key);
+  write_file(entry, format_entry(key, {record}));
+  return entry;
+}
+
+std::string file_text(const fs::path& file) {
+  std::ifstream in(file, std::ios::binary);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+std::size_t occurrences(const std::string& text, const std::string& part) {
+  std::size_t count = 0;
+  for (auto at = text.find(part); at != std::string::npos; at = text.find(part, at + part.size())) ++count;
+  return count;
 }
 
 }  // namespace
@@ -110,7 +164,7 @@ TEST(Graph, AFailureStopsOnlyTheTasksThatNeedIt) {
   EXPECT_EQ(stage_of(run, "graph").failed, 2u);
   EXPECT_EQ(stage_of(run, "graph").not_run, 3u);
   EXPECT_EQ(stage_of(run, "graph").jobs_run, 2u);
-  EXPECT_EQ(count_files(options.cache_dir), 1u);   // the run whose reading failed is still a good result
+  EXPECT_EQ(count_files(options.cache_dir), 0u);   // a result its reader refused is not kept
 }
 
 TEST(Graph, IndependentTasksRunPastAFailure) {
@@ -166,6 +220,115 @@ TEST(Graph, BadGraphsAreRefused) {
   EXPECT_THROW(run_graph(itself, pool_options(temp.path, 1)), std::invalid_argument);
   EXPECT_THROW(run_graph({}, pool_options(temp.path, 0)), std::invalid_argument);
   EXPECT_TRUE(taken.empty());
+}
+
+// RESULTS THE READER REFUSES
+
+TEST(Graph, RefusedCacheEntryIsNamedRunAgainAndReplaced) {
+  TempDir temp("node_settle_graph_");
+  const auto options = pool_options(temp.path, 2);
+  const auto entry = write_signed_entry(charge_job(20), options, 1.8e-12, 1.5e-12);
+  std::vector<Taken> taken(2);
+  std::vector<Task> tasks{charge_task(20, taken[0]), charge_task(20, taken[1])};
+
+  testing::internal::CaptureStderr();
+  const auto run = run_graph(tasks, options);
+  const auto printed = testing::internal::GetCapturedStderr();
+  ASSERT_TRUE(run.failures.empty()) << run.failures.front();
+  EXPECT_EQ(occurrences(printed, entry.string()), 1u) << printed;
+  EXPECT_NE(printed.find("did not settle"), std::string::npos) << printed;
+  EXPECT_EQ(stage_of(run, "charge").jobs_run, 1u);
+  EXPECT_EQ(stage_of(run, "charge").cache_hits, 0u);
+  for (const auto& task : taken) {
+    EXPECT_NEAR(task.charge, 1.8e-12, 0.01e-12);
+    EXPECT_FALSE(task.cache_hit);
+  }
+
+  const auto key = entry.stem().string();
+  const auto replaced = Cache(options.cache_dir).load(key, 1);
+  ASSERT_TRUE(replaced.records) << replaced.damage;
+  EXPECT_NEAR(replaced.records->at(0).at("q_fall"), 1.8e-12, 0.01e-12);
+}
+
+TEST(Graph, FreshResultTheReaderRefusesKeepsItsDeckAndIsNotCached) {
+  TempDir temp("node_settle_graph_");
+  const auto options = pool_options(temp.path);
+  const auto job = charge_job(11);
+  const auto entry = Cache(options.cache_dir).result_path(job_keys({job}, options).front());
+  Taken taken;
+
+  const auto first = run_graph({charge_task(11, taken)}, options);
+  ASSERT_EQ(first.failures.size(), 1u);
+  const auto& message = first.failures[0];
+  EXPECT_NE(message.find("did not settle"), std::string::npos) << message;
+  const auto kept = options.failed_root / (std::to_string(::getpid()) + "-engine-rc-none-0") / "deck.sp";
+  EXPECT_NE(message.find("deck: " + kept.string()), std::string::npos) << message;
+  EXPECT_TRUE(fs::exists(kept));
+  EXPECT_TRUE(fs::exists(kept.parent_path() / "run.log"));
+  EXPECT_FALSE(fs::exists(entry));
+
+  const auto second = run_graph({charge_task(11, taken)}, options);
+  EXPECT_EQ(second.failures.size(), 1u);
+  EXPECT_EQ(stage_of(second, "charge").cache_hits, 0u);
+  EXPECT_EQ(stage_of(second, "charge").jobs_run, 1u);
+  EXPECT_EQ(taken.charge, 0);
+}
+
+TEST(Graph, GoodHitStaysAHitBesideARefusedOne) {
+  TempDir temp("node_settle_graph_");
+  auto options = pool_options(temp.path);
+  options.progress = true;
+  const auto good = write_signed_entry(charge_job(20), options, 1.8e-12, 1.8e-12);
+  const auto good_text = file_text(good);
+  const auto good_time = fs::last_write_time(good);
+  const auto refused = write_signed_entry(charge_job(19), options, 1.8e-12, 1.5e-12);
+  std::vector<Taken> taken(3);
+  std::vector<Task> tasks{charge_task(20, taken[0]), charge_task(19, taken[1]), charge_task(20, taken[2])};
+
+  testing::internal::CaptureStderr();
+  const auto run = run_graph(tasks, options);
+  const auto printed = testing::internal::GetCapturedStderr();
+  EXPECT_TRUE(run.failures.empty()) << run.failures.front();
+  EXPECT_EQ(stage_of(run, "charge").cache_hits, 2u);
+  EXPECT_EQ(stage_of(run, "charge").jobs_run, 1u);
+  for (const std::size_t index : {0u, 2u}) {
+    EXPECT_TRUE(taken[index].cache_hit) << index;
+    EXPECT_EQ(taken[index].charge, 1.8e-12) << index;
+  }
+  EXPECT_FALSE(taken[1].cache_hit);
+  EXPECT_NE(printed.find(refused.string()), std::string::npos) << printed;
+  EXPECT_EQ(printed.find(good.string()), std::string::npos) << printed;
+  EXPECT_NE(printed.find("jobs: 3/3 jobs, 2 cached, 0 failed"), std::string::npos) << printed;
+
+  EXPECT_EQ(file_text(good), good_text);
+  EXPECT_EQ(fs::last_write_time(good), good_time);
+}
+
+// A folder in place of this process's probe file makes the cache take no results, even for root.
+TEST(Graph, RefusedEntryInACacheThatTakesNoResultsStopsBeforeNgspice) {
+  TempDir temp("node_settle_graph_");
+  const auto options = pool_options(temp.path);
+  const auto entry = write_signed_entry(charge_job(20), options, 1.8e-12, 1.5e-12);
+  const auto refused_text = file_text(entry);
+  char host[256] = "host";
+  ::gethostname(host, sizeof host - 1);
+  fs::create_directories(options.cache_dir / (std::string(".probe.") + host + "." + std::to_string(::getpid())));
+  Taken taken;
+
+  testing::internal::CaptureStderr();
+  try {
+    run_graph({charge_task(20, taken)}, options);
+    ADD_FAILURE() << "no error";
+  } catch (const CacheError& error) {
+    EXPECT_NE(std::string(error.what()).find("takes no results"), std::string::npos) << error.what();
+  } catch (const std::exception& error) {
+    ADD_FAILURE() << "not a cache error: " << error.what();
+  }
+  const auto printed = testing::internal::GetCapturedStderr();
+  EXPECT_NE(printed.find(entry.string()), std::string::npos) << printed;
+  EXPECT_EQ(taken.charge, 0);
+  EXPECT_FALSE(fs::exists(options.failed_root));
+  EXPECT_EQ(file_text(entry), refused_text);
 }
 
 // NGSPICE

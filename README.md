@@ -33,7 +33,8 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do everything:
 `make run JOBS=8` runs eight ngspice processes at once (default 2). Results are cached under
 `build/cache` (or `$NODE_SETTLE_CACHE`), keyed by the rendered deck, every model file it
 includes, the ngspice version and our `config/ngspice/spinit`, so a second run only re-runs what
-changed. A damaged cache entry is named and run again. ngspice runs in an environment of its own,
+changed. A damaged cache entry, or one whose records the reader refuses, is named and run again.
+ngspice runs in an environment of its own,
 so no `~/.spiceinit` or installed `spinit` reaches it. `build/cmake/node-settle plan --count`
 checks every setting and input file and prints the jobs, model loads and transients of each
 stage without running them; `run` makes the same checks before its first job.
