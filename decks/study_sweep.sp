@@ -1,5 +1,6 @@
 * study bench, coarse sweep of the data offset
 *@ may_fail tq_r:cap_r tdq_r:cap_r tcq_r:cap_r tq_f:cap_f tdq_f:cap_f tcq_f:cap_f
+*@ may_fail setup_r:cap_r setup_f:cap_f
 *@ records {{sweep_points}}
 
 {{models}}
@@ -130,10 +131,21 @@ while point lt {{sweep_points}}
   end
 
   * RISING DATA
-  meas tran td_r when v(d)=$&vin_rise rise=1 from=$&open_r to=$&close_r
-  meas tran tc_r when v(clk)=$&vin_rise rise=1 from=$&open_r to=$&close_r
+  * A pin edge too slow to cross its threshold inside the window (a weak
+  * driver at low supply) has no time, and the point reads as not captured.
+  meas tran d_open_r find v(d) at=$&open_r
+  meas tran d_peak_r max v(d) from=$&open_r to=$&close_r
+  meas tran clk_open_r find v(clk) at=$&open_r
+  meas tran clk_peak_r max v(clk) from=$&open_r to=$&close_r
+  let pins_r = (d_open_r lt vin_rise)*(d_peak_r gt vin_rise)*(clk_open_r lt vin_rise)*(clk_peak_r gt vin_rise)
+  set setup_r_text = ""
+  if pins_r
+    meas tran td_r when v(d)=$&vin_rise rise=1 from=$&open_r to=$&close_r
+    meas tran tc_r when v(clk)=$&vin_rise rise=1 from=$&open_r to=$&close_r
+    let setup_r = tc_r - td_r
+    set setup_r_text = "$&setup_r"
+  end
   meas tran tq_r when v(q)=$&vout_rise rise=1 from=$&open_r to=$&sample_r
-  let setup_r = tc_r - td_r
   set tdq_r_text = ""
   set tcq_r_text = ""
   if cap_r
@@ -144,10 +156,19 @@ while point lt {{sweep_points}}
   end
 
   * FALLING DATA
-  meas tran td_f when v(d)=$&vin_fall fall=1 from=$&open_f to=$&close_f
-  meas tran tc_f when v(clk)=$&vin_rise rise=1 from=$&open_f to=$&close_f
+  meas tran d_open_f find v(d) at=$&open_f
+  meas tran d_least_f min v(d) from=$&open_f to=$&close_f
+  meas tran clk_open_f find v(clk) at=$&open_f
+  meas tran clk_peak_f max v(clk) from=$&open_f to=$&close_f
+  let pins_f = (d_open_f gt vin_fall)*(d_least_f lt vin_fall)*(clk_open_f lt vin_rise)*(clk_peak_f gt vin_rise)
+  set setup_f_text = ""
+  if pins_f
+    meas tran td_f when v(d)=$&vin_fall fall=1 from=$&open_f to=$&close_f
+    meas tran tc_f when v(clk)=$&vin_rise rise=1 from=$&open_f to=$&close_f
+    let setup_f = tc_f - td_f
+    set setup_f_text = "$&setup_f"
+  end
   meas tran tq_f when v(q)=$&vout_fall fall=1 from=$&open_f to=$&sample_f
-  let setup_f = tc_f - td_f
   set tdq_f_text = ""
   set tcq_f_text = ""
   if cap_f
@@ -158,7 +179,7 @@ while point lt {{sweep_points}}
   end
 
   * Q's levels before and after each edge tell what Q did where it did not capture.
-  echo "NS point=$&point off=$&offset setup_r=$&setup_r tdq_r=$tdq_r_text tcq_r=$tcq_r_text cap_r=$&cap_r q0_r=$&q_before_r q1_r=$&q_after_r setup_f=$&setup_f tdq_f=$tdq_f_text tcq_f=$tcq_f_text cap_f=$&cap_f q0_f=$&q_before_f q1_f=$&q_after_f"
+  echo "NS point=$&point off=$&offset setup_r=$setup_r_text tdq_r=$tdq_r_text tcq_r=$tcq_r_text cap_r=$&cap_r pins_r=$&pins_r clk_peak_r=$&clk_peak_r d_far_r=$&d_peak_r q0_r=$&q_before_r q1_r=$&q_after_r setup_f=$setup_f_text tdq_f=$tdq_f_text tcq_f=$tcq_f_text cap_f=$&cap_f pins_f=$&pins_f clk_peak_f=$&clk_peak_f d_far_f=$&d_least_f q0_f=$&q_before_f q1_f=$&q_after_f"
   destroy all
   let point = point + 1
 end

@@ -136,9 +136,22 @@ int main(int argc, char** argv) {
     ns::report::write_reported_params(study, config, reported / "reported.spice");
     ns::report::write_text_file(reported / "config", config_file + "\n");
 
+    // A failed job fails the run after reporting all that succeeded. A cell that captured at no
+    // offset is a finding, not a failure.
+    const auto& failures = study.run.failures;
+    if (!failures.empty()) {
+      std::cerr << "node-settle: " << failures.size() << " job(s) failed; the reports mark the figures they withhold:\n";
+      for (const auto& failure : failures) std::cerr << failure << "\n";
+      if (!study.run.not_run.empty()) {
+        std::cerr << "not run, because a job they need failed:\n";
+        for (const auto& item : study.run.not_run) std::cerr << "  " << item << "\n";
+      }
+    }
+
     // A driver off its gain means the bench is not the study's, so the run fails after reporting.
     auto misses = ns::bench::gain_misses(study, config.design, config.bench.gain, config.bench.gain_tolerance);
     for (const auto& miss : misses) std::cerr << "node-settle: " << miss << "\n";
+    if (!failures.empty()) return 1;
     return misses.empty() ? 0 : 3;
   } catch (const std::exception& error) {
     std::cerr << "node-settle: " << error.what() << "\n";

@@ -420,6 +420,11 @@ SweepResult read_sweep(const engine::JobResult& result) {
       if (point.captured) point.tdq_s = positive(record, "tdq_" + edge);
       point.q_before_v = finite(record, "q0_" + edge);
       point.q_after_v = finite(record, "q1_" + edge);
+      const double pins = record.at("pins_" + edge);
+      if (pins != 0 && pins != 1) throw BenchError("sweep: pins_" + edge + " is " + fit::message_number(pins) + ", not 0 or 1");
+      point.pins_crossed = pins == 1;
+      point.clk_peak_v = finite(record, "clk_peak_" + edge);
+      point.d_far_v = finite(record, "d_far_" + edge);
       (edge == "r" ? sweep.rise : sweep.fall).push_back(point);
     }
   }
@@ -427,8 +432,14 @@ SweepResult read_sweep(const engine::JobResult& result) {
   return sweep;
 }
 
-std::string no_capture_text(const std::vector<fit::SweepPoint>& points, bool rising, double vdd) {
+std::string no_capture_text(const std::vector<fit::SweepPoint>& points, bool rising, double vdd, double clk_threshold_v,
+                            double d_threshold_v) {
   if (points.empty()) throw BenchError("no sweep points to describe");
+  double clk_peak = points.front().clk_peak_v, d_far = points.front().d_far_v;
+  for (const auto& point : points) {
+    clk_peak = std::max(clk_peak, point.clk_peak_v);
+    d_far = rising ? std::max(d_far, point.d_far_v) : std::min(d_far, point.d_far_v);
+  }
   const auto earliest = *std::max_element(points.begin(), points.end(),
                                           [](const auto& a, const auto& b) { return a.offset_s < b.offset_s; });
   const auto latest = *std::min_element(points.begin(), points.end(),
@@ -442,6 +453,19 @@ std::string no_capture_text(const std::vector<fit::SweepPoint>& points, bool ris
   const bool held_old = rising ? high < half : low > half;
   std::ostringstream text;
   text.setf(std::ios::fixed);
+  text.precision(3);
+
+  // Drivers too slow for the period leave the cell untested, which says nothing of the cell.
+  if (std::none_of(points.begin(), points.end(), [](const auto& point) { return point.pins_crossed; })) {
+    text << (rising ? "rising" : "falling") << " data: at no offset from " << fit::message_number(earliest.offset_s * 1e12)
+         << " to " << fit::message_number(latest.offset_s * 1e12) << " ps did the bench's drivers take both pins across "
+         << "their thresholds within a quarter period of the clock edge (CLK reached at most " << clk_peak << " V against "
+         << clk_threshold_v << " V, and D " << (rising ? "reached at most " : "fell only to ") << d_far << " V against "
+         << d_threshold_v << " V), so the cell was not driven at this supply and period; Q lay between " << low
+         << " and " << high << " V after the edge";
+    return text.str();
+  }
+
   text.precision(2);
   text << (rising ? "rising" : "falling") << " data captured at no offset from " << fit::message_number(earliest.offset_s * 1e12)
        << " to " << fit::message_number(latest.offset_s * 1e12) << " ps; at the earliest, Q read " << earliest.q_before_v
@@ -450,6 +474,10 @@ std::string no_capture_text(const std::vector<fit::SweepPoint>& points, bool ris
   if (held_old) text << ", so it kept the stored " << (rising ? "0" : "1");
   else text << ", so where Q took the new value another condition of capture (QN's complement, or Q's level before "
                "the edge) failed";
+  const auto slow = std::count_if(points.begin(), points.end(), [](const auto& point) { return !point.pins_crossed; });
+  if (slow > 0)
+    text << "; at " << slow << " of the " << points.size() << " offsets the D or CLK pin did not cross its threshold "
+         << "within a quarter period of the clock edge";
   return text.str();
 }
 

@@ -72,7 +72,9 @@ SweepResult read_sweep(const engine::JobResult& result);
 
 // What Q did at one data edge of a sweep in which the cell captured at no offset, for the
 // finding: the offsets, Q's levels at the earliest offset and the range of Q after the edge.
-std::string no_capture_text(const std::vector<fit::SweepPoint>& points, bool rising, double vdd);
+// A sweep whose drivers never took both pins across their thresholds says so, with the pins' levels.
+std::string no_capture_text(const std::vector<fit::SweepPoint>& points, bool rising, double vdd, double clk_threshold_v,
+                            double d_threshold_v);
 
 // Bracket ends are rounded to six significant digits before they are written,
 // so the deck echoes them back exactly and read_refine can replay the search.

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <stdexcept>
 
 #include "bench/netlist.hpp"
@@ -101,11 +102,12 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
     sizing_tasks.push_back(add(sizing));
   }
 
+  std::vector<std::size_t> ring_tasks(config.corners.size(), ring_task);
+  std::vector<std::size_t> refine_tasks(config.corners.size() * cell_count);
   for (std::size_t c = 0; c < config.corners.size(); ++c) {
     const auto& corner = config.corners[c];
-    std::vector<std::size_t> caps_tasks(cell_count, ring_task);
 
-    // STAGE DELAY AND PIN CAPACITANCE AT THE OTHER CORNERS
+    // STAGE DELAY AT THE OTHER CORNERS
     if (!is_design(config, corner)) {
       auto delay = task_of("delay", corner, "", stage_delay_transients(config), {ring_task});
       delay.plan = [&, c] { return std::optional(plan_stage_delay(config, config.corners[c], header, ratio())); };
@@ -113,18 +115,7 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
         auto& study = result.corners[c];
         study.ring = within("delay", study.corner, "", [&] { return read_stage_delay(job, config, ratio()); });
       };
-      add(delay);
-      for (std::size_t i = 0; i < cell_count; ++i) {
-        auto caps = task_of("caps", corner, config.cells[i].tag, input_cap_transients(config), {ring_task});
-        caps.plan = [&, c, i] {
-          return std::optional(plan_input_cap(config, config.corners[c], config.cells[i], header, ratio()));
-        };
-        caps.take = [&, c, i](const engine::JobResult& job) {
-          auto& cell = result.corners[c].cells[i];
-          cell.caps = within("caps", result.corners[c].corner, cell.cell.tag, [&] { return read_input_cap(job); });
-        };
-        caps_tasks[i] = add(caps);
-      }
+      ring_tasks[c] = add(delay);
     }
 
     for (std::size_t i = 0; i < cell_count; ++i) {
@@ -132,60 +123,104 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       const auto& tag = config.cells[i].tag;
 
       // COARSE SWEEP
+      // A cell that captures at no offset of the sweep is a finding and has nothing more to run here.
       auto sweep = task_of("sweep", corner, tag, sweep_transients(config), {ring_task, sizing_tasks[i]});
       sweep.plan = [&, c, i] {
         const auto& cell = result.corners[c].cells[i];
         return std::optional(plan_sweep(config, config.corners[c], cell.cell, header, ratio(), cell.clk_driver, cell.d_driver));
       };
       sweep.take = [&, c, i, slot](const engine::JobResult& job) {
-        sweeps[slot] = within("sweep", config.corners[c], config.cells[i].tag, [&] { return read_sweep(job); });
-      };
-      const auto sweep_task = add(sweep);
-
-      // GOLDEN SECTION AND PARABOLA ROUNDS, CLOCK-TO-Q, HELD DATA AND POWER
-      // A cell that captures at no offset of the sweep is a finding and has nothing to refine.
-      auto refine = task_of("refine", corner, tag, refine_transients(config), {sweep_task, caps_tasks[i]});
-      refine.plan = [&, c, i, slot]() -> std::optional<engine::Job> {
         auto& cell = result.corners[c].cells[i];
         const auto& corner = config.corners[c];
-        std::optional<fit::SweepBracket> rise, fall;
+        sweeps[slot] = within("sweep", corner, cell.cell.tag, [&] { return read_sweep(job); });
         std::vector<std::string> misses;
         for (const bool rising : {true, false}) {
           const auto& points = rising ? sweeps[slot].rise : sweeps[slot].fall;
-          try {
-            (rising ? rise : fall) = fit::choose_bracket(points);
-          } catch (const fit::NoCapture&) {
-            misses.push_back(within("sweep", corner, cell.cell.tag,
-                                    [&] { return no_capture_text(points, rising, corner.vdd); }));
-          }
+          if (std::none_of(points.begin(), points.end(), [](const fit::SweepPoint& point) { return point.captured; }))
+            misses.push_back(within("sweep", corner, cell.cell.tag, [&] {
+              const double clk_threshold = corner.vdd * header.input_threshold_pct_rise / 100;
+              const double d_threshold = corner.vdd * (rising ? header.input_threshold_pct_rise : header.input_threshold_pct_fall) / 100;
+              return no_capture_text(points, rising, corner.vdd, clk_threshold, d_threshold);
+            }));
         }
-        cell.captured = misses.empty();
-        if (!cell.captured) {
+        if (!misses.empty()) {
           cell.finding = "at " + corner.name + ", ";
           for (std::size_t k = 0; k < misses.size(); ++k) cell.finding += (k ? "; " : "") + misses[k];
-          return std::nullopt;
         }
-        return plan_refine(config, corner, cell.cell, header, ratio(), cell.clk_driver, cell.d_driver, *rise, *fall);
+      };
+      const auto sweep_task = add(sweep);
+
+      // PIN CAPACITANCE AT THE OTHER CORNERS
+      // Only where the cell captured, since the refine alone uses it. At low supply a cell
+      // that cannot capture may not settle inside the charge windows either.
+      auto caps_task = sizing_tasks[i];
+      if (!is_design(config, corner)) {
+        auto caps = task_of("caps", corner, tag, input_cap_transients(config), {ring_task, sweep_task});
+        caps.plan = [&, c, i]() -> std::optional<engine::Job> {
+          if (!result.corners[c].cells[i].finding.empty()) return std::nullopt;
+          return plan_input_cap(config, config.corners[c], config.cells[i], header, ratio());
+        };
+        caps.take = [&, c, i](const engine::JobResult& job) {
+          auto& cell = result.corners[c].cells[i];
+          cell.caps = within("caps", result.corners[c].corner, cell.cell.tag, [&] { return read_input_cap(job); });
+        };
+        caps_task = add(caps);
+      }
+
+      // GOLDEN SECTION AND PARABOLA ROUNDS, CLOCK-TO-Q, HELD DATA AND POWER
+      auto refine = task_of("refine", corner, tag, refine_transients(config), {sweep_task, caps_task});
+      refine.plan = [&, c, i, slot]() -> std::optional<engine::Job> {
+        const auto& cell = result.corners[c].cells[i];
+        const auto& corner = config.corners[c];
+        if (!cell.finding.empty()) return std::nullopt;
+        const auto rise = within("sweep", corner, cell.cell.tag, [&] { return fit::choose_bracket(sweeps[slot].rise); });
+        const auto fall = within("sweep", corner, cell.cell.tag, [&] { return fit::choose_bracket(sweeps[slot].fall); });
+        return plan_refine(config, corner, cell.cell, header, ratio(), cell.clk_driver, cell.d_driver, rise, fall);
       };
       refine.take = [&, c, i](const engine::JobResult& job) {
         auto& cell = result.corners[c].cells[i];
         cell.figures = within("refine", config.corners[c], cell.cell.tag, [&] {
           return read_refine(job, config, cell.caps, cell.clk_driver, cell.d_driver, cell.outputs.size() > 1);
         });
+        cell.captured = true;
       };
-      add(refine);
+      refine_tasks[slot] = add(refine);
     }
   }
 
   result.run = engine::run_graph(tasks, options);
-  if (!result.run.failures.empty()) {
-    std::string message = std::to_string(result.run.failures.size()) + " job(s) failed, so no report is written:";
-    for (const auto& failure : result.run.failures) message += "\n" + failure;
-    if (!result.run.not_run.empty()) {
-      message += "\nnot run, because a job they need failed:";
-      for (const auto& item : result.run.not_run) message += "\n  " + item;
+
+  // FAILURES
+  // Each cell and corner without figures names the job that failed, followed back through the jobs
+  // it needs, so a report can mark what is missing and where the kept deck lies.
+  std::map<std::size_t, std::size_t> failed, not_run;
+  for (std::size_t k = 0; k < result.run.failed_tasks.size(); ++k) failed[result.run.failed_tasks[k]] = k;
+  for (std::size_t k = 0; k < result.run.not_run_tasks.size(); ++k) not_run[result.run.not_run_tasks[k]] = k;
+  auto reason = [&](std::size_t task) {
+    while (not_run.count(task)) {
+      const auto& needs = tasks[task].needs;
+      const auto next = std::find_if(needs.begin(), needs.end(),
+                                     [&](std::size_t need) { return failed.count(need) || not_run.count(need); });
+      if (next == needs.end()) break;
+      task = *next;
     }
-    throw StudyError(message);
+    const auto found = failed.find(task);
+    if (found == failed.end()) return std::string("not run");
+    const auto& source = tasks[task];
+    std::string text = "the " + source.stage + " job";
+    if (!source.cell.empty()) text += " of " + source.cell;
+    text += " at " + source.corner + " failed";
+    const auto& deck = result.run.failed_decks[found->second];
+    return text + (deck.empty() ? std::string(" before ngspice ran") : " (deck " + deck + ")");
+  };
+  auto withheld = [&](std::size_t task) { return failed.count(task) || not_run.count(task); };
+  for (std::size_t c = 0; c < config.corners.size(); ++c) {
+    auto& study = result.corners[c];
+    if (withheld(ring_tasks[c])) study.ring_failure = reason(ring_tasks[c]);
+    for (std::size_t i = 0; i < cell_count; ++i) {
+      const auto task = refine_tasks[c * cell_count + i];
+      if (withheld(task)) study.cells[i].failure = reason(task);
+    }
   }
   return result;
 }

@@ -17,14 +17,16 @@ struct CellStudy {
   std::vector<std::string> outputs;   // deck nodes: q, or q and qn
   PinCaps caps;
   DriverSize clk_driver, d_driver;
-  bool captured = false;          // false: the cell never captured in the sweep (a finding)
-  std::string finding;            // what failed and under which condition
+  bool captured = false;          // true once the refine's figures are read
+  std::string finding;            // the cell captured at no offset of its sweep: the edge and Q's levels
+  std::string failure;            // a job this cell's figures need failed or did not run: which, and its kept deck
   BenchFigures figures;
 };
 
 struct CornerStudy {
   Corner corner;
   RingResult ring;                // at the design point's ratio
+  std::string ring_failure;       // the ring or stage-delay job failed or did not run
   std::vector<CellStudy> cells;
 };
 
@@ -42,11 +44,13 @@ struct StudyResult {
 
 // The study's method. The P/N ratio and the driver sizes are found once at the
 // design point. Every corner runs the ring at that ratio for its stage delay,
-// measures its own pin capacitances and runs the bench with the design point's
-// drivers. check_plan runs first. Each job runs as soon as the results it needs
-// exist (engine::run_graph), so one cell's refine can run beside another's
-// sweep. When any job fails, every runnable job still runs and is cached, and
-// StudyError then lists every failure with its kept deck.
+// runs the bench with the design point's drivers and, where the cell captured,
+// measures its own pin capacitances. check_plan runs first. Each job runs as
+// soon as the results it needs exist (engine::run_graph), so one cell's refine
+// can run beside another's sweep. A cell that captures at no offset of its sweep
+// is a finding and runs nothing more at that corner. When a job fails, every
+// runnable job still runs and is cached, and each cell and corner whose figures
+// it withholds carries the failure with its kept deck; result.run lists them all.
 StudyResult run_study(const Config& config, const engine::PoolOptions& options);
 
 // Plans every stage once with stand-in ratio, drivers and brackets and renders

@@ -221,6 +221,7 @@ struct Finished {
   std::size_t index = 0;
   JobResult result;
   std::string failure;
+  std::string kept_deck;
   double start = 0, end = 0;
 };
 
@@ -257,6 +258,7 @@ Finished run_one(const Task& task, const Job& job, const Prepared& deck, std::si
   std::string kept = "(run folder not kept)";
   try {
     kept = (keep_failed_run(run_dir, options.failed_root, failed_name(job, index)) / "deck.sp").string();
+    finished.kept_deck = kept;
   } catch (const std::exception& error) {
     kept = (run_dir / "deck.sp").string() + " (copy failed: " + error.what() + ")";
   }
@@ -391,11 +393,15 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
   std::mutex warning_mutex;
   Workers workers;
 
-  std::vector<std::pair<std::size_t, std::string>> failures;
-  auto fail = [&](std::size_t index, std::string message) {
+  struct Failure {
+    std::size_t index;
+    std::string message, deck;
+  };
+  std::vector<Failure> failures;
+  auto fail = [&](std::size_t index, std::string message, std::string deck = {}) {
     state[index] = State::failed;
     ++stats(index).failed;
-    failures.emplace_back(index, std::move(message));
+    failures.push_back({index, std::move(message), std::move(deck)});
     progress.done(false, true);
   };
   auto finish = [&](std::size_t index, const JobResult& result, bool cache_hit) {
@@ -444,6 +450,7 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
           state[index] = State::not_run;
           ++stats(index).not_run;
           run.not_run.push_back(identity);
+          run.not_run_tasks.push_back(index);
           progress.skip();
           moved = true;
           continue;
@@ -524,10 +531,11 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
         if (item.failure.empty()) {
           finish(index, item.result, false);
         } else if (index == item.index) {
-          fail(index, item.failure);
+          fail(index, item.failure, item.kept_deck);
         } else {
           fail(index, task_identity(tasks[index], index) + " has the deck of " +
-                          task_identity(tasks[item.index], item.index) + ", which failed");
+                          task_identity(tasks[item.index], item.index) + ", which failed",
+               item.kept_deck);
         }
       }
       advance();
@@ -537,8 +545,12 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
     throw;
   }
   progress.finish();
-  std::sort(failures.begin(), failures.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
-  for (auto& [index, message] : failures) run.failures.push_back(std::move(message));
+  std::sort(failures.begin(), failures.end(), [](const auto& a, const auto& b) { return a.index < b.index; });
+  for (auto& failure : failures) {
+    run.failures.push_back(std::move(failure.message));
+    run.failed_tasks.push_back(failure.index);
+    run.failed_decks.push_back(std::move(failure.deck));
+  }
   run.wall_seconds = seconds_since(start);
   run.child_cpu_seconds = child_cpu_seconds() - cpu_before;
   return run;

@@ -48,7 +48,10 @@ struct GraphRun {
   double wall_seconds = 0;
   double child_cpu_seconds = 0;         // user and system time of the ngspice processes
   std::vector<std::string> failures;    // one message per failed task, in task order
+  std::vector<std::size_t> failed_tasks;     // the task of each failure
+  std::vector<std::string> failed_decks;     // the deck each failure kept, empty where none was kept
   std::vector<std::string> not_run;     // tasks left out because a task they need failed
+  std::vector<std::size_t> not_run_tasks;    // the task of each line of not_run
 };
 
 // Runs a graph of tasks on `workers` ngspice processes at once. A task is planned as soon

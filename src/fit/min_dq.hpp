@@ -22,6 +22,9 @@ struct SweepPoint {
   double tdq_s = 0;        // D pin to Q, only meaningful when captured
   double q_before_v = 0;   // Q a quarter period before the clock edge under test
   double q_after_v = 0;    // Q where capture is judged, before the clock falls
+  bool pins_crossed = true;   // the D and CLK pins crossed their thresholds inside the window
+  double clk_peak_v = 0;      // CLK's highest level in the window
+  double d_far_v = 0;         // D's level furthest towards its new value in the window
 };
 
 // The least captured D-Q point and its two neighbours on the offset axis.

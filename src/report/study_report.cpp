@@ -260,6 +260,10 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
        << " from the cache, where earlier runs of the identical decks and model files left them; the times are "
        << "this run's alone.\n\n";
   }
+  if (!study.run.failures.empty()) {
+    md << study.run.failures.size() << " of its jobs failed. The figures they withhold are marked failed, and each "
+       << "corner lists them under Failed jobs with the kept deck.\n\n";
+  }
   if (!info.digest.empty()) {
     md << "The inputs (configuration, templates, cell netlists, kit header and model files, ngspice and its "
        << "set-up, and the sources) have this digest, computed before the first job and again after the last. "
@@ -290,8 +294,11 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
     md << "### Driver P/N ratio\n\n";
     Table ring({{"Wp/Wn", Align::right}, {"t_rise (ps)", Align::right}, {"t_fall (ps)", Align::right},
                 {"stage delay (ps)", Align::right}});
-    ring.add_row({format_fixed(corner.ring.ratio, 4), ps(corner.ring.trise_s), ps(corner.ring.tfall_s),
-                  ps(corner.ring.stage_delay_s)});
+    if (corner.ring_failure.empty())
+      ring.add_row({format_fixed(corner.ring.ratio, 4), ps(corner.ring.trise_s), ps(corner.ring.tfall_s),
+                    ps(corner.ring.stage_delay_s)});
+    else
+      ring.add_row({"failed", "failed", "failed", "failed"});
     md << "Five-stage ring, each stage loaded by four inverters, Wp + Wn = "
        << format_fixed(config.ring.total_width_um, 2) << " um";
     if (same_point(corner.corner, config.design)) {
@@ -311,13 +318,22 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
                    {"scale", Align::right}, {"dummies", Align::right}, {"dummy share", Align::right},
                    {"gain, measured", Align::right}});
     for (const auto& cell : corner.cells) {
+      // A figure that was never measured reads "failed" where a job failed and "not run" where the
+      // cell did not capture, never a number.
+      const std::string missing = cell.failure.empty() ? "not run" : "failed";
+      const bool measured_caps = cell.caps.min_inverter_f > 0;
       auto add = [&](const std::string& pin, double pin_f, const bench::DriverSize& size, double measured) {
-        drivers.add_row({cell.cell.name, cell.cell.view, pin, ff(pin_f), ff(cell.caps.min_inverter_f),
-                         format_fixed(size.scale, 3), std::to_string(size.dummies), format_fixed(size.dummy_share, 3),
-                         cell.captured ? format_fixed(measured, 3) : "not run"});
-        csv_row(name, cell, pin + "_pin_cap", "", pin_f, "F");
-        csv_row(name, cell, pin + "_driver_scale", "", size.scale, "");
-        csv_row(name, cell, pin + "_driver_dummies", "", size.dummies, "");
+        const bool sized = size.load_f > 0;
+        drivers.add_row({cell.cell.name, cell.cell.view, pin, measured_caps ? ff(pin_f) : missing,
+                         measured_caps ? ff(cell.caps.min_inverter_f) : missing,
+                         sized ? format_fixed(size.scale, 3) : missing, sized ? std::to_string(size.dummies) : missing,
+                         sized ? format_fixed(size.dummy_share, 3) : missing,
+                         cell.captured ? format_fixed(measured, 3) : missing});
+        if (measured_caps) csv_row(name, cell, pin + "_pin_cap", "", pin_f, "F");
+        if (sized) {
+          csv_row(name, cell, pin + "_driver_scale", "", size.scale, "");
+          csv_row(name, cell, pin + "_driver_dummies", "", size.dummies, "");
+        }
         if (cell.captured) csv_row(name, cell, pin + "_driver_gain", "", measured, "");
       };
       add("CLK", cell.caps.clk_f, cell.clk_driver, cell.figures.gain_clk);
@@ -340,6 +356,8 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
     Table timing({{"cell"}, {"view"}, {"data"}, {"setup (ps)", Align::right}, {"clock-to-Q (ps)", Align::right},
                   {"D-Q (ps)", Align::right}});
     for (const auto& cell : corner.cells) {
+      if (!cell.failure.empty())
+        for (const auto* edge : {"rise", "fall"}) timing.add_row({cell.cell.name, cell.cell.view, edge, "failed", "failed", "failed"});
       if (!cell.captured) continue;
       for (const auto& [edge, figures] : {std::pair{"rise", cell.figures.rise}, std::pair{"fall", cell.figures.fall}}) {
         timing.add_row({cell.cell.name, cell.cell.view, edge, ps(figures.setup_s), ps(figures.tcq_s), ps(figures.tdq_s)});
@@ -354,6 +372,8 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
     // QN
     Table complement({{"cell"}, {"view"}, {"data"}, {"clock-to-QN (ps)", Align::right}, {"D-QN (ps)", Align::right}});
     for (const auto& cell : corner.cells) {
+      if (!cell.failure.empty() && cell.outputs.size() > 1)
+        for (const auto* edge : {"rise", "fall"}) complement.add_row({cell.cell.name, cell.cell.view, edge, "failed", "failed"});
       if (!cell.captured || !cell.figures.has_qn) continue;
       for (const auto& [edge, figures] : {std::pair{"rise", cell.figures.rise}, std::pair{"fall", cell.figures.fall}}) {
         complement.add_row({cell.cell.name, cell.cell.view, edge, ps(figures.tcqn_s), ps(figures.tdqn_s)});
@@ -372,6 +392,10 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
     Table held({{"cell"}, {"view"}, {"data"}, {"stored", Align::right}, {"Q extreme (V)", Align::right},
                 {"QN extreme (V)", Align::right}, {"moved", Align::right}});
     for (const auto& cell : corner.cells) {
+      if (!cell.failure.empty())
+        for (const auto* edge : {"rise", "fall"})
+          held.add_row({cell.cell.name, cell.cell.view, edge, edge == std::string("rise") ? "1" : "0", "failed",
+                        cell.outputs.size() > 1 ? "failed" : "", "failed"});
       if (!cell.captured) continue;
       const auto& f = cell.figures;
       for (const auto& [edge, figures, rising] :
@@ -405,6 +429,11 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
                  {"total (uW)", Align::right}, {"stable data (uW)", Align::right}, {"PDP (fJ)", Align::right},
                  {"EDP (fJ.ns)", Align::right}});
     for (const auto& cell : corner.cells) {
+      if (!cell.failure.empty()) {
+        std::vector<std::string> row{cell.cell.name, cell.cell.view};
+        row.resize(11, "failed");
+        power.add_row(row);
+      }
       if (!cell.captured) continue;
       const auto& f = cell.figures;
       const double clk_counted = bench::counted_driver_power(f.power_clk_driver_w, cell.caps.clk_f,
@@ -440,10 +469,26 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
       md << "- " << text << "\n";
     };
     for (const auto& cell : corner.cells) {
-      if (!cell.captured) finding(cell.cell.name + " (" + cell.cell.view + ") did not capture: " + cell.finding);
+      if (!cell.finding.empty()) finding(cell.cell.name + " (" + cell.cell.view + ") did not capture: " + cell.finding);
     }
     for (const auto& glitch : glitches) finding(glitch);
     if (any) md << "\n";
+
+    // FAILED JOBS
+    std::vector<std::string> failed;
+    if (!corner.ring_failure.empty()) failed.push_back("The ring's figures: " + corner.ring_failure + ".");
+    for (const auto& cell : corner.cells) {
+      if (cell.failure.empty()) continue;
+      failed.push_back(cell.cell.name + " (" + cell.cell.view + "): " + cell.failure + ".");
+      csv.add_row({name, cell.cell.name, cell.cell.tag, cell.cell.view, "status", "", "failed", ""});
+    }
+    if (!failed.empty()) {
+      md << "### Failed jobs\n\n"
+         << "These figures are marked failed above and have no value, because a job they need failed or did not "
+         << "run. The failed job's deck is kept where named.\n\n";
+      for (const auto& line : failed) md << "- " << line << "\n";
+      md << "\n";
+    }
   }
 
   md << corner_ranking_section(study, config.design);
@@ -471,10 +516,12 @@ void write_reported_params(const bench::StudyResult& study, const Config& config
   };
   for (const auto& corner : study.corners) {
     const auto& name = corner.corner.name;
-    put(name, "pn_ratio", corner.ring.ratio);
-    put(name, "ring_trise", corner.ring.trise_s);
-    put(name, "ring_tfall", corner.ring.tfall_s);
-    put(name, "ring_stage_delay", corner.ring.stage_delay_s);
+    if (corner.ring_failure.empty()) {
+      put(name, "pn_ratio", corner.ring.ratio);
+      put(name, "ring_trise", corner.ring.trise_s);
+      put(name, "ring_tfall", corner.ring.tfall_s);
+      put(name, "ring_stage_delay", corner.ring.stage_delay_s);
+    }
     bool inverter_written = false;
     for (const auto& cell : corner.cells) {
       if (cell.cell.view == "plain") continue;
@@ -539,13 +586,20 @@ void write_reported_params(const bench::StudyResult& study, const Config& config
     }
   }
 
-  // A name that a corner lacks (a cell that did not capture there) is left undefined, so a direct
-  // run that reads it stops with the corner's name in ngspice's error.
+  // SELECTED CORNER
+  // ngspice evaluates both sides of a conditional, so each plain name is chosen only among the
+  // corners that hold it. A corner that lacks a name (a cell that did not capture there, or a failed
+  // job) stops every direct run at that corner with the names it lacks, and no other corner's figure
+  // takes their place.
   out << "\n* THE SELECTED CORNER\n";
   for (const auto& key : keys) {
-    std::string expression = design->name + "_" + key;
+    const auto& by_corner = values[key];
+    const auto* base = by_corner.count(design->name) ? design : nullptr;
+    for (auto corner = study.corners.rbegin(); !base && corner != study.corners.rend(); ++corner)
+      if (by_corner.count(corner->corner.name)) base = &corner->corner;
+    std::string expression = base->name + "_" + key;
     for (auto corner = study.corners.rbegin(); corner != study.corners.rend(); ++corner) {
-      if (corner->corner.name == design->name) continue;
+      if (corner->corner.name == base->name || !by_corner.count(corner->corner.name)) continue;
       expression = "corner_code == " + std::to_string(corner_code(corner->corner)) + " ? " + corner->corner.name + "_" +
                    key + " : " + expression;
     }
@@ -556,6 +610,20 @@ void write_reported_params(const bench::StudyResult& study, const Config& config
     known += (known.empty() ? "" : ", ") + corner.corner.name + " (" + std::to_string(corner_code(corner.corner)) + ")";
     found += (found.empty() ? "" : " || ") + std::string("corner_code == ") + std::to_string(corner_code(corner.corner));
   }
+  // The codes are compared in the parameter expressions, which compare exactly. A .csparam holding
+  // the code itself reads back 2e-9 off in the control language.
+  std::string checks;
+  for (std::size_t c = 0; c < study.corners.size(); ++c) {
+    const auto& corner = study.corners[c].corner;
+    std::string lacking;
+    for (const auto& key : keys)
+      if (!values[key].count(corner.name)) lacking += (lacking.empty() ? "" : " ") + key;
+    if (lacking.empty()) continue;
+    const auto flag = "reported_corner_incomplete_" + std::to_string(c + 1);
+    out << ".csparam " << flag << " = {corner_code == " << corner_code(corner) << "}\n";
+    checks += "if " + flag + " > 0.5\n  echo \"Error: the reported figures at " + corner.name + " lack " + lacking +
+              ", because a cell did not capture there or a job failed\"\n  quit 1\nend\n";
+  }
   out << ".csparam reported_corner_found = {" << found << "}\n"
       << ".control\n"
       << "if reported_corner_found < 0.5\n"
@@ -563,7 +631,7 @@ void write_reported_params(const bench::StudyResult& study, const Config& config
       << known << "\"\n"
       << "  quit 1\n"
       << "end\n"
-      << ".endc\n";
+      << checks << ".endc\n";
   write_text_file(file, out.str());
 }
 

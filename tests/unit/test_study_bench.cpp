@@ -440,15 +440,19 @@ TEST(StudyBench, SweepFromRealRunBoundedByCliff) {
 
 TEST(StudyBench, SweepWithMissingKeyFails) {
   const std::string good =
-      "NS point=0 off=1E-10 setup_r=1E-10 tdq_r=4.7E-10 tcq_r=3.7E-10 cap_r=1 q0_r=0.01 q1_r=1.79 setup_f=1.3E-10 "
-      "tdq_f=4.9E-10 tcq_f=3.6E-10 cap_f=1 q0_f=1.79 q1_f=0.02\n"
-      "NS point=1 off=4E-11 setup_r=4E-11 tdq_r= tcq_r= cap_r=0 q0_r=0.01 q1_r=0.03 setup_f=7E-11 tdq_f= tcq_f= "
-      "cap_f=0 q0_f=1.79 q1_f=1.78\n";
+      "NS point=0 off=1E-10 setup_r=1E-10 tdq_r=4.7E-10 tcq_r=3.7E-10 cap_r=1 pins_r=1 q0_r=0.01 q1_r=1.79 "
+      "setup_f=1.3E-10 tdq_f=4.9E-10 tcq_f=3.6E-10 cap_f=1 pins_f=1 q0_f=1.79 q1_f=0.02\n"
+      "NS point=1 off=4E-11 setup_r=4E-11 tdq_r= tcq_r= cap_r=0 pins_r=1 q0_r=0.01 q1_r=0.03 setup_f= tdq_f= tcq_f= "
+      "cap_f=0 pins_f=0 q0_f=1.79 q1_f=1.78\n";
   const auto sweep = bench::read_sweep(records(good));
   EXPECT_TRUE(sweep.rise[0].captured);
   EXPECT_FALSE(sweep.fall[1].captured);
   EXPECT_DOUBLE_EQ(sweep.rise[1].q_after_v, 0.03);
   EXPECT_DOUBLE_EQ(sweep.fall[0].q_before_v, 1.79);
+  EXPECT_TRUE(sweep.fall[0].pins_crossed);
+  EXPECT_FALSE(sweep.fall[1].pins_crossed);
+  EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " pins_r=1"))));
+  EXPECT_ANY_THROW(bench::read_sweep(records(std::string(good).replace(good.find("pins_f=0"), 8, "pins_f=2"))));
   EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " off=1E-10"))));
   EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " cap_f=1"))));
   EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " q1_r=0.03"))));
@@ -480,7 +484,7 @@ TEST(StudyBench, TemplatesRenderWithTheirRecordCounts) {
   const auto sweep = bench::plan_sweep(config, corner, cell, header, 2.0, three_dummies, three_dummies);
   const auto sweep_deck = engine::render_job(sweep);
   EXPECT_EQ(spice::read_directives(sweep_deck).records, config.bench.sweep_points);
-  EXPECT_EQ(spice::read_directives(sweep_deck).may_fail.size(), 6u);
+  EXPECT_EQ(spice::read_directives(sweep_deck).may_fail.size(), 8u);
   EXPECT_EQ(sweep.transients, config.bench.sweep_points);
 
   const fit::SweepBracket bracket{60 * ps, 80 * ps, 100 * ps, true};
@@ -682,7 +686,7 @@ fit::SweepPoint missed(double offset_ps, double before, double after) {
 TEST(StudyBench, NoCaptureNamesTheEdgeAndWhatQDidInEitherOrder) {
   std::vector<fit::SweepPoint> points{missed(400, 0.01, 0.02), missed(100, 0.02, 0.31), missed(-150, 0.03, 0.05)};
   for (int order = 0; order < 2; ++order) {
-    const auto text = bench::no_capture_text(points, true, 1.8);
+    const auto text = bench::no_capture_text(points, true, 1.8, 0.9, 0.9);
     EXPECT_NE(text.find("rising data captured at no offset from 400 to -150 ps"), std::string::npos) << text;
     EXPECT_NE(text.find("Q read 0.01 V a quarter period before the clock edge and 0.02 V after it"), std::string::npos)
         << text;
@@ -692,13 +696,41 @@ TEST(StudyBench, NoCaptureNamesTheEdgeAndWhatQDidInEitherOrder) {
   }
 }
 
+TEST(StudyBench, NoCaptureWithUndrivenPinsBlamesTheBench) {
+  // At 0.5 V with the 1.8 V period the drivers barely move the pins. One point whose pins did cross
+  // makes it the cell's finding again. Levels are given in either order of the points.
+  auto undriven = [](double offset_ps, double clk_peak, double d_far) {
+    auto point = missed(offset_ps, 0.0, 0.001);
+    point.pins_crossed = false;
+    point.clk_peak_v = clk_peak;
+    point.d_far_v = d_far;
+    return point;
+  };
+  std::vector<fit::SweepPoint> points{undriven(400, 0.0012, 0.0045), undriven(-150, 0.0008, 0.0031)};
+  for (int order = 0; order < 2; ++order) {
+    const auto text = bench::no_capture_text(points, true, 0.5, 0.25, 0.25);
+    EXPECT_NE(text.find("CLK reached at most 0.001 V against 0.250 V, and D reached at most 0.005 V"), std::string::npos)
+        << text;
+    EXPECT_NE(text.find("the cell was not driven at this supply and period"), std::string::npos) << text;
+    EXPECT_EQ(text.find("kept the stored"), std::string::npos) << text;
+    std::reverse(points.begin(), points.end());
+  }
+  const auto falling = bench::no_capture_text({undriven(400, 0.001, 0.49), undriven(0, 0.001, 0.46)}, false, 0.5, 0.25, 0.25);
+  EXPECT_NE(falling.find("D fell only to 0.460 V"), std::string::npos) << falling;
+
+  points.push_back(missed(100, 0.0, 0.001));
+  const auto text = bench::no_capture_text(points, true, 0.5, 0.25, 0.25);
+  EXPECT_NE(text.find("kept the stored 0"), std::string::npos) << text;
+  EXPECT_NE(text.find("at 2 of the 3 offsets the D or CLK pin did not cross"), std::string::npos) << text;
+}
+
 TEST(StudyBench, NoCaptureJustPastHalfIsNotAKeptValue) {
   // Falling data over a stored 1: Q at 0.89 V after the edge lies just past half of 1.8 V.
   const std::vector<fit::SweepPoint> kept{missed(200, 1.79, 0.91), missed(0, 1.79, 1.78)};
-  EXPECT_NE(bench::no_capture_text(kept, false, 1.8).find("kept the stored 1"), std::string::npos);
+  EXPECT_NE(bench::no_capture_text(kept, false, 1.8, 0.9, 0.9).find("kept the stored 1"), std::string::npos);
   const std::vector<fit::SweepPoint> moved{missed(200, 1.79, 0.89), missed(0, 1.79, 1.78)};
-  const auto text = bench::no_capture_text(moved, false, 1.8);
+  const auto text = bench::no_capture_text(moved, false, 1.8, 0.9, 0.9);
   EXPECT_EQ(text.find("kept the stored"), std::string::npos) << text;
   EXPECT_NE(text.find("another condition of capture"), std::string::npos) << text;
-  EXPECT_THROW(bench::no_capture_text({}, true, 1.8), bench::BenchError);
+  EXPECT_THROW(bench::no_capture_text({}, true, 1.8, 0.9, 0.9), bench::BenchError);
 }
