@@ -56,10 +56,16 @@ named `cap_*` and are 0 or 1, decided by Q's level (and QN's, on a cell that has
 late time of the cycle under test, a measure that always exists. Timing measures are windowed to that cycle, because with a periodic
 clock a missed capture can otherwise return the next cycle's edge.
 
+The sweep times the D and CLK pins only where both cross their thresholds inside the window, and
+echoes `pins_r` and `pins_f` (1 when they did) with CLK's highest level and D's level furthest
+towards its new value. A supply at which the bench's drivers cannot switch the pins within the
+period then reads as an undriven bench, not as a cell that kept its old value.
+
 A run fails when ngspice exits non-zero or is ended by a signal, prints an error other than a
 listed measure's failure, echoes a garbled record, leaves an unlisted value empty, or echoes
 another number of records than the template states. A failed run keeps its folder under
-`build/failed/PID-stage-cell-corner-index` and is never cached.
+`build/failed/PID-stage-cell-corner-index` and is never cached. Its figures, and those of every job
+that needs it, are marked failed in the reports, and the run exits 1 after writing them.
 
 ## Running ngspice
 
