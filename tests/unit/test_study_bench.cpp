@@ -440,10 +440,11 @@ TEST(StudyBench, SweepFromRealRunBoundedByCliff) {
 
 TEST(StudyBench, SweepWithMissingKeyFails) {
   const std::string good =
-      "NS point=0 off=1E-10 setup_r=1E-10 tdq_r=4.7E-10 tcq_r=3.7E-10 cap_r=1 pins_r=1 q0_r=0.01 q1_r=1.79 "
-      "setup_f=1.3E-10 tdq_f=4.9E-10 tcq_f=3.6E-10 cap_f=1 pins_f=1 q0_f=1.79 q1_f=0.02\n"
-      "NS point=1 off=4E-11 setup_r=4E-11 tdq_r= tcq_r= cap_r=0 pins_r=1 q0_r=0.01 q1_r=0.03 setup_f= tdq_f= tcq_f= "
-      "cap_f=0 pins_f=0 q0_f=1.79 q1_f=1.78\n";
+      "NS point=0 off=1E-10 setup_r=1E-10 tdq_r=4.7E-10 tcq_r=3.7E-10 cap_r=1 pins_r=1 clk_peak_r=1.8 d_far_r=1.8 "
+      "q0_r=0.01 q1_r=1.79 setup_f=1.3E-10 tdq_f=4.9E-10 tcq_f=3.6E-10 cap_f=1 pins_f=1 clk_peak_f=1.8 d_far_f=0 "
+      "q0_f=1.79 q1_f=0.02\n"
+      "NS point=1 off=4E-11 setup_r=4E-11 tdq_r= tcq_r= cap_r=0 pins_r=1 clk_peak_r=1.8 d_far_r=1.8 q0_r=0.01 "
+      "q1_r=0.03 setup_f= tdq_f= tcq_f= cap_f=0 pins_f=0 clk_peak_f=1.8 d_far_f=1.2 q0_f=1.79 q1_f=1.78\n";
   const auto sweep = bench::read_sweep(records(good));
   EXPECT_TRUE(sweep.rise[0].captured);
   EXPECT_FALSE(sweep.fall[1].captured);
@@ -451,6 +452,9 @@ TEST(StudyBench, SweepWithMissingKeyFails) {
   EXPECT_DOUBLE_EQ(sweep.fall[0].q_before_v, 1.79);
   EXPECT_TRUE(sweep.fall[0].pins_crossed);
   EXPECT_FALSE(sweep.fall[1].pins_crossed);
+  EXPECT_DOUBLE_EQ(sweep.fall[1].d_far_v, 1.2);
+  EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " clk_peak_r=1.8"))));
+  EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " d_far_f=0"))));
   EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " pins_r=1"))));
   EXPECT_ANY_THROW(bench::read_sweep(records(std::string(good).replace(good.find("pins_f=0"), 8, "pins_f=2"))));
   EXPECT_ANY_THROW(bench::read_sweep(records(without(good, " off=1E-10"))));
@@ -706,7 +710,7 @@ TEST(StudyBench, NoCaptureWithUndrivenPinsBlamesTheBench) {
     point.d_far_v = d_far;
     return point;
   };
-  std::vector<fit::SweepPoint> points{undriven(400, 0.0012, 0.0045), undriven(-150, 0.0008, 0.0031)};
+  std::vector<fit::SweepPoint> points{undriven(400, 0.0012, 0.0046), undriven(-150, 0.0008, 0.0031)};
   for (int order = 0; order < 2; ++order) {
     const auto text = bench::no_capture_text(points, true, 0.5, 0.25, 0.25);
     EXPECT_NE(text.find("CLK reached at most 0.001 V against 0.250 V, and D reached at most 0.005 V"), std::string::npos)

@@ -259,3 +259,61 @@ TEST(StudyReport, CornerCodesOfTheReleaseSignOffMatchTheConfiguration) {
   EXPECT_EQ(tables, listed.size()) << "a [[corner]] of signoff/node-settle-release.toml has no corner_code";
   EXPECT_EQ(corner_code(release.design), 11800298);
 }
+
+TEST(StudyReport, FiguresOfAFailedJobAreMarkedAndNeverWritten) {
+  // The MSFF's refine failed after its sizing, so its drivers and pins are known and its figures are
+  // the defaults, which must not reach any table or parameter. At the second corner the stage-delay
+  // job failed as well.
+  TempDir folder("study_report_failed_");
+  bench::StudyResult study;
+  study.header.input_threshold_pct_rise = 50;
+  bench::CornerStudy corner;
+  corner.corner = {"tt_025C_1v80", "tt", 1.8, 25};
+  corner.ring = {3.8305, 71.7e-12, 71.7e-12, 87.5e-12, {}};
+  corner.cells.push_back(saff());
+  auto msff = saff();
+  msff.cell = {"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
+  msff.outputs = {"q"};
+  msff.captured = false;
+  msff.figures = {};
+  msff.failure = "the refine job of msff at tt_025C_1v80 failed (deck build/failed/1-refine-msff-tt_025C_1v80-7/deck.sp)";
+  corner.cells.push_back(msff);
+  study.corners.push_back(corner);
+  auto slow = corner;
+  slow.corner = {"ss_025C_1v80", "ss", 1.8, 25};
+  slow.ring_failure = "the delay job at ss_025C_1v80 failed (deck build/failed/1-delay--ss_025C_1v80-3/deck.sp)";
+  study.corners.push_back(slow);
+  study.run.failures = {"job 7 failed", "job 3 failed"};
+  Config config;
+  config.design = corner.corner;
+  report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
+
+  report::write_study_reports(study, config, info, folder.path);
+  const auto markdown = read(folder.path / "study_bench.md");
+  EXPECT_NE(markdown.find("2 of its jobs failed."), std::string::npos) << markdown;
+  EXPECT_NE(markdown.find("| node_settle__msff_1 | own  | rise |     failed |          failed |   failed |"), std::string::npos)
+      << markdown;
+  EXPECT_EQ(markdown.find("| node_settle__msff_1 | own  | rise |        0.0 |"), std::string::npos) << markdown;
+  EXPECT_NE(markdown.find("- node_settle__msff_1 (own): the refine job of msff at tt_025C_1v80 failed (deck "
+                          "build/failed/1-refine-msff-tt_025C_1v80-7/deck.sp)."),
+            std::string::npos)
+      << markdown;
+  EXPECT_NE(markdown.find("- The ring's figures: the delay job at ss_025C_1v80 failed"), std::string::npos) << markdown;
+  EXPECT_NE(markdown.find("| failed |      failed |      failed |           failed |"), std::string::npos) << markdown;
+
+  const auto csv = read(folder.path / "study_bench.csv");
+  EXPECT_NE(csv.find("tt_025C_1v80,node_settle__msff_1,msff,own,status,,failed,"), std::string::npos) << csv;
+  EXPECT_EQ(csv.find("node_settle__msff_1,msff,own,setup"), std::string::npos) << csv;
+  EXPECT_EQ(csv.find("node_settle__msff_1,msff,own,CLK_driver_gain"), std::string::npos) << csv;
+
+  report::write_reported_params(study, config, folder.path / "reported.spice");
+  const auto params = read(folder.path / "reported.spice");
+  EXPECT_EQ(params.find("msff_"), std::string::npos) << params;
+  EXPECT_NE(params.find(".param tt_025C_1v80_pn_ratio = "), std::string::npos) << params;
+  EXPECT_EQ(params.find("ss_025C_1v80_pn_ratio"), std::string::npos) << params;
+  EXPECT_NE(params.find(".csparam reported_corner_incomplete_2 = {corner_code == 31800298}"), std::string::npos) << params;
+  EXPECT_NE(params.find("Error: the reported figures at ss_025C_1v80 lack pn_ratio ring_trise ring_tfall ring_stage_delay, because"),
+            std::string::npos)
+      << params;
+  EXPECT_EQ(params.find("reported_corner_incomplete_1"), std::string::npos) << params;
+}
