@@ -237,6 +237,7 @@ struct Finished {
   JobResult result;
   std::string log;
   std::string failure;
+  std::string kept_deck;
   double start = 0, end = 0;
 };
 
@@ -268,6 +269,7 @@ Finished run_one(const Task& task, const Job& job, const Prepared& deck, std::si
   std::string kept = "(run folder not kept)";
   try {
     kept = (keep_failed_run(run_dir, options.failed_root, failed_name(job, index)) / "deck.sp").string();
+    finished.kept_deck = kept;
   } catch (const std::exception& error) {
     kept = (run_dir / "deck.sp").string() + " (copy failed: " + error.what() + ")";
   }
@@ -401,11 +403,15 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
   std::size_t outstanding = 0;
   Workers workers;
 
-  std::vector<std::pair<std::size_t, std::string>> failures;
-  auto fail = [&](std::size_t index, std::string message) {
+  struct Failure {
+    std::size_t index;
+    std::string message, deck;
+  };
+  std::vector<Failure> failures;
+  auto fail = [&](std::size_t index, std::string message, std::string deck = {}) {
     state[index] = State::failed;
     ++stats(index).failed;
-    failures.emplace_back(index, std::move(message));
+    failures.push_back({index, std::move(message), std::move(deck)});
     progress.done(false, true);
   };
   auto finish = [&](std::size_t index, bool cache_hit) {
@@ -459,6 +465,7 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
           state[index] = State::not_run;
           ++stats(index).not_run;
           run.not_run.push_back(identity);
+          run.not_run_tasks.push_back(index);
           progress.skip();
           moved = true;
           continue;
@@ -551,9 +558,11 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
       bool taken = item.failure.empty();
       for (auto index : served) {
         if (!item.failure.empty()) {
-          fail(index, index == item.index ? item.failure
-                                          : task_identity(tasks[index], index) + " has the deck of " +
-                                                task_identity(tasks[item.index], item.index) + ", which failed");
+          fail(index,
+               index == item.index ? item.failure
+                                   : task_identity(tasks[index], index) + " has the deck of " +
+                                         task_identity(tasks[item.index], item.index) + ", which failed",
+               item.kept_deck);
           continue;
         }
         const auto refusal = take(index, item.result);
@@ -565,13 +574,14 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
         // The records parsed but cannot be used, so the run counts as failed and is not stored.
         taken = false;
         const auto name = failed_name(jobs[index], index);
-        std::string kept;
+        std::string kept, kept_deck;
         try {
           kept = keep_refused_run(options.failed_root, name, prepared[index].deck, item.log).string();
+          kept_deck = kept;
         } catch (const std::exception& error) {
           kept = "(not kept: " + std::string(error.what()) + ")";
         }
-        fail(index, task_identity(tasks[index], index) + ": " + refusal + "\n  deck: " + kept);
+        fail(index, task_identity(tasks[index], index) + ": " + refusal + "\n  deck: " + kept, kept_deck);
       }
 
       if (taken) {
@@ -589,8 +599,12 @@ GraphRun run_graph(const std::vector<Task>& tasks, const PoolOptions& options) {
     throw;
   }
   progress.finish();
-  std::sort(failures.begin(), failures.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
-  for (auto& [index, message] : failures) run.failures.push_back(std::move(message));
+  std::sort(failures.begin(), failures.end(), [](const auto& a, const auto& b) { return a.index < b.index; });
+  for (auto& failure : failures) {
+    run.failures.push_back(std::move(failure.message));
+    run.failed_tasks.push_back(failure.index);
+    run.failed_decks.push_back(std::move(failure.deck));
+  }
   run.wall_seconds = seconds_since(start);
   run.child_cpu_seconds = child_cpu_seconds() - cpu_before;
   return run;
