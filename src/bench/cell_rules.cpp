@@ -11,6 +11,7 @@
 
 #include "bench/sizing.hpp"
 #include "fit/printed.hpp"
+#include "spice/statements.hpp"
 
 namespace ns::bench {
 
@@ -39,19 +40,6 @@ const Rule rules[] = {
 
 const char* const required_parameters[] = {"w", "l", "ad", "as", "pd", "ps"};
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
-
-std::vector<std::string> split_words(const std::string& text) {
-  std::istringstream words(text);
-  std::vector<std::string> result;
-  for (std::string word; words >> word;) result.push_back(word);
-  return result;
-}
-
 std::optional<double> plain_number(const std::string& text) {
   try {
     std::size_t used = 0;
@@ -72,37 +60,14 @@ Device read_device(const std::vector<std::string>& words) {
     if (equals == std::string::npos)
       positional.push_back(words[i]);
     else
-      device.parameters[lower(words[i].substr(0, equals))] = words[i].substr(equals + 1);
+      device.parameters[spice::lower_case(words[i].substr(0, equals))] = words[i].substr(equals + 1);
   }
   if (!positional.empty()) {
-    device.model = lower(positional.back());
+    device.model = spice::lower_case(positional.back());
     device.nodes = static_cast<int>(positional.size()) - 1;
   }
-  if (positional.size() >= 5) device.body = lower(positional[3]);
+  if (positional.size() >= 5) device.body = spice::lower_case(positional[3]);
   return device;
-}
-
-// a statement with its continuation lines, numbered by its first line
-struct LogicalLine {
-  int number = 0;
-  std::string text;
-};
-
-std::vector<LogicalLine> logical_lines(std::istream& in) {
-  std::vector<LogicalLine> lines;
-  int number = 0;
-  for (std::string line; std::getline(in, line);) {
-    ++number;
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    const auto first = line.find_first_not_of(" \t");
-    if (first == std::string::npos || line[first] == '*') continue;
-    if (line[first] == '+' && !lines.empty()) {
-      lines.back().text += ' ' + line.substr(first + 1);
-      continue;
-    }
-    lines.push_back({number, line.substr(first)});
-  }
-  return lines;
 }
 
 }  // namespace
@@ -110,27 +75,33 @@ std::vector<LogicalLine> logical_lines(std::istream& in) {
 // DEVICE CHECKS
 
 std::vector<RuleViolation> check_cell_rules(const std::filesystem::path& netlist) {
-  std::vector<RuleViolation> violations;
-  std::ifstream in(netlist);
-  if (!in) {
-    violations.push_back({netlist, 0, "", "cannot read the netlist"});
-    return violations;
+  std::ifstream in(netlist, std::ios::binary);
+  if (!in) return {{netlist, 0, "", "cannot read the netlist"}};
+  std::ostringstream text;
+  text << in.rdbuf();
+  try {
+    return check_cell_rules(spice::expand_includes(text.str(), netlist, true), netlist);
+  } catch (const spice::IncludeError& error) {
+    return {{netlist, 0, "", error.what()}};
   }
+}
 
+std::vector<RuleViolation> check_cell_rules(const spice::MappedText& lines, const std::filesystem::path& netlist) {
+  std::vector<RuleViolation> violations;
   bool inside = false;
   int devices = 0;
-  int open_line = 0;
-  for (const auto& line : logical_lines(in)) {
-    const auto words = split_words(line.text);
-    const auto keyword = lower(words.front());
+  spice::LineOrigin opened;
+  for (const auto& statement : spice::statements_of(lines)) {
+    const auto words = spice::statement_words(statement.text);
+    const auto keyword = spice::lower_case(words.front());
     auto fail = [&](const std::string& device, const std::string& message) {
-      violations.push_back({netlist, line.number, device, message});
+      violations.push_back({statement.origin.file, statement.origin.line, device, message});
     };
 
     if (keyword == ".subckt") {
       if (inside) fail("", "nested .subckt");
       inside = true;
-      open_line = line.number;
+      opened = statement.origin;
       continue;
     }
     if (keyword == ".ends") {
@@ -197,7 +168,7 @@ std::vector<RuleViolation> check_cell_rules(const std::filesystem::path& netlist
     expect("ps", perimeter);
   }
 
-  if (inside) violations.push_back({netlist, open_line, "", ".subckt without .ends"});
+  if (inside) violations.push_back({opened.file, opened.line, "", ".subckt without .ends"});
   if (devices == 0) violations.push_back({netlist, 0, "", "holds no device"});
   return violations;
 }

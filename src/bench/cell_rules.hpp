@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "spice/inline.hpp"
+
 namespace ns::bench {
 
 constexpr double cell_length_um = 0.15;
@@ -17,9 +19,11 @@ struct RuleViolation {
   std::string message;
 };
 
-// Checks every device of every subcircuit in an own cell's netlist against the rules of
-// cells/README.md. A file that cannot be read, or holds no device, is one violation.
+// Checks every device of every subcircuit in an own cell's netlist, and in the files its .include
+// and .lib lines name, against the rules of cells/README.md. A file that cannot be read, or holds
+// no device, is one violation.
 std::vector<RuleViolation> check_cell_rules(const std::filesystem::path& netlist);
+std::vector<RuleViolation> check_cell_rules(const spice::MappedText& lines, const std::filesystem::path& netlist);
 
 std::string describe(const RuleViolation& violation);
 

@@ -29,16 +29,23 @@ bool defines(const std::string& text, const std::string& name) {
   return false;
 }
 
-std::string expanded_netlist(const std::filesystem::path& netlist) {
+// The netlist as the decks hold it: a comment naming it, then its text with relative includes
+// written in.
+spice::MappedText deck_text(const Config& config, const CellEntry& cell) {
+  const auto netlist = config.root / cell.netlist;
   std::ifstream in(netlist);
   if (!in) throw ConfigError("netlist " + netlist.string() + " not found");
   std::stringstream text;
   text << in.rdbuf();
+  spice::MappedText expanded;
   try {
-    return spice::inline_relative_includes(text.str(), netlist);
+    expanded = spice::expand_includes(text.str(), netlist, false);
   } catch (const spice::IncludeError& error) {
     throw ConfigError(error.what());
   }
+  expanded.text = "* " + cell.netlist.string() + "\n" + expanded.text;
+  expanded.origins.insert(expanded.origins.begin(), spice::LineOrigin{netlist, 0});
+  return expanded;
 }
 
 }  // namespace
@@ -84,15 +91,14 @@ std::vector<std::string> outputs_of_ports(const std::vector<std::string>& ports)
 }
 
 CellNetlist read_cell_netlist(const Config& config, const CellEntry& cell) {
-  const auto netlist = config.root / cell.netlist;
-  const auto expanded = expanded_netlist(netlist);
   CellNetlist read;
+  read.source = deck_text(config, cell);
   try {
-    read.outputs = outputs_of_ports(subckt_ports(expanded, cell.name));
+    read.outputs = outputs_of_ports(subckt_ports(read.source.text, cell.name));
   } catch (const ConfigError& error) {
-    throw ConfigError("netlist " + netlist.string() + ", subcircuit " + cell.name + ": " + error.what());
+    throw ConfigError("netlist " + (config.root / cell.netlist).string() + ", subcircuit " + cell.name + ": " + error.what());
   }
-  read.text = "* " + cell.netlist.string() + "\n" + expanded;
+  read.text = read.source.text;
   return read;
 }
 
@@ -101,11 +107,10 @@ std::vector<std::string> cell_outputs(const Config& config, const CellEntry& cel
 }
 
 std::string cell_netlist_text(const Config& config, const CellEntry& cell) {
-  const auto netlist = config.root / cell.netlist;
-  const auto expanded = expanded_netlist(netlist);
-  if (!defines(expanded, cell.name))
-    throw ConfigError("netlist " + netlist.string() + " has no subcircuit " + cell.name);
-  return "* " + cell.netlist.string() + "\n" + expanded;
+  auto source = deck_text(config, cell);
+  if (!defines(source.text, cell.name))
+    throw ConfigError("netlist " + (config.root / cell.netlist).string() + " has no subcircuit " + cell.name);
+  return source.text;
 }
 
 std::string corner_models(const Config& config, const Corner& corner) {

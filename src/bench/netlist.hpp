@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "config.hpp"
+#include "spice/inline.hpp"
 
 namespace ns::bench {
 
@@ -22,6 +23,7 @@ std::string corner_models(const Config& config, const Corner& corner);
 struct CellNetlist {
   std::string text;
   std::vector<std::string> outputs;
+  spice::MappedText source;   // the text with the origin of each line, for ngspice's errors
 };
 CellNetlist read_cell_netlist(const Config& config, const CellEntry& cell);
 

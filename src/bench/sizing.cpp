@@ -57,6 +57,7 @@ engine::Job plan_input_cap(const Config& config, const Corner& corner, const Cel
   job.corner = corner.name;
   job.template_path = config.root / "decks" / "input_cap.sp";
   job.transients = input_cap_transients(config);
+  job.inlined = {netlist.source};
   job.values = {
       {"models", corner_models(config, corner)},
       {"cells", netlist.text},

@@ -400,6 +400,7 @@ engine::Job plan_sweep(const Config& config, const Corner& corner, const CellEnt
   job.template_path = config.root / "decks" / "study_sweep.sp";
   job.transients = sweep_transients(config);
   job.values = bench_values(config, corner, cell, header, ratio, clk, d);
+  job.inlined = {read_cell_netlist(config, cell).source};
   job.values["sweep_first_ps"] = spice::format_number(bench.sweep_first_ps);
   job.values["sweep_last_ps"] = spice::format_number(bench.sweep_last_ps);
   job.values["sweep_points"] = std::to_string(bench.sweep_points);
@@ -471,6 +472,7 @@ engine::Job plan_refine(const Config& config, const Corner& corner, const CellEn
   job.template_path = config.root / "decks" / "study_refine.sp";
   job.transients = refine_transients(config);
   job.values = bench_values(config, corner, cell, header, ratio, clk, d);
+  job.inlined = {read_cell_netlist(config, cell).source};
 
   for (const auto& [edge, bracket] : {std::pair{std::string("r"), rise}, std::pair{std::string("f"), fall}}) {
     const double low = printed(bracket.low_s);

@@ -2,9 +2,11 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <stdexcept>
 
 #include "bench/netlist.hpp"
+#include "bench/netlist_check.hpp"
 #include "fit/min_dq.hpp"
 
 namespace ns::bench {
@@ -217,6 +219,24 @@ void check_plan(const Config& config, const liberty::KitHeader& header) {
       check_bench("sweep", corner, cell, [&] { return plan_sweep(config, corner, cell, header, ratio, driver, driver); });
       check_bench("refine", corner, cell,
                   [&] { return plan_refine(config, corner, cell, header, ratio, driver, driver, bracket, bracket); });
+    }
+  }
+
+  // NETLISTS
+  // An own cell's netlist reads the same at every corner. A kit cell's instances are checked
+  // against each process's models, and a model file that several processes share is read once.
+  ModelReader reader;
+  std::map<std::string, DeclaredParameters> models;
+  for (const auto& corner : config.corners) {
+    for (const auto& cell : config.cells) {
+      const bool own = cell.view == "own";
+      if (own && &corner != &config.corners.front()) continue;
+      within("netlist", corner, cell.tag, [&] {
+        if (!own && !models.count(corner.process))
+          models[corner.process] = reader.subcircuits(corner_models(config, corner), config.model_lib());
+        check_cell_netlist(config, cell, own ? DeclaredParameters{} : models.at(corner.process));
+        return 0;
+      });
     }
   }
 }

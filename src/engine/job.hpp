@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "spice/inline.hpp"
 #include "spice/parser.hpp"
 #include "spice/template.hpp"
 
@@ -19,6 +20,7 @@ struct Job {
   std::filesystem::path template_path;     // a file in decks/
   spice::ValueMap values;
   int transients = 0;                      // fixed by the template and configuration
+  std::vector<spice::MappedText> inlined;  // values written into the deck whose lines ngspice's errors can name
 };
 
 struct JobResult {

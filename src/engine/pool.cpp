@@ -23,6 +23,7 @@
 
 #include "engine/cache.hpp"
 #include "engine/progress.hpp"
+#include "spice/error_lines.hpp"
 #include "spice/inline.hpp"
 #include "spice/ngspice.hpp"
 
@@ -260,8 +261,9 @@ Finished run_one(const Task& task, const Job& job, const Prepared& deck, std::si
   } catch (const std::exception& error) {
     kept = (run_dir / "deck.sp").string() + " (copy failed: " + error.what() + ")";
   }
-  finished.failure = identity + " failed: " + reason + "\n  deck: " + kept + "\n  last " +
-                     std::to_string(log_tail_lines) + " lines of the log:\n" + tail(output.log, log_tail_lines);
+  finished.failure = identity + " failed: " + reason + "\n  deck: " + kept;
+  for (const auto& line : spice::inlined_lines_named(output.log, deck.deck, job.inlined)) finished.failure += "\n  " + line;
+  finished.failure += "\n  last " + std::to_string(log_tail_lines) + " lines of the log:\n" + tail(output.log, log_tail_lines);
   return finished;
 }
 

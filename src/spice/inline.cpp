@@ -4,6 +4,8 @@
 #include <cctype>
 #include <fstream>
 #include <sstream>
+#include <tuple>
+#include <utility>
 #include <vector>
 
 namespace ns::spice {
@@ -85,29 +87,32 @@ std::string read_text(const fs::path& file, const std::string& where) {
   return text.str();
 }
 
-// The lines between ".lib SECTION" and its ".endl".
-std::string section_of(const std::string& text, const std::string& section, const fs::path& file,
-                       const std::string& where) {
+// The lines between ".lib SECTION" and its ".endl", and the number of the first of them.
+std::pair<std::string, int> section_of(const std::string& text, const std::string& section, const fs::path& file,
+                                       const std::string& where) {
   std::istringstream lines(text);
   std::string out;
   bool inside = false;
+  int number = 0, first = 0;
   for (std::string line; std::getline(lines, line);) {
+    ++number;
     const auto read = read_include_line(line);
     if (!inside) {
       inside = read && read->kind == IncludeLine::Kind::section_start && read->section == section;
+      first = number + 1;
       continue;
     }
-    if (read && read->kind == IncludeLine::Kind::section_end) return out;
+    if (read && read->kind == IncludeLine::Kind::section_end) return {out, first};
     out += line + '\n';
   }
   throw IncludeError(where + ": " + file.string() + (inside ? " has no .endl for section " : " has no section ") +
                      section);
 }
 
-std::string expand(const std::string& text, const fs::path& source, std::vector<fs::path>& open_files) {
+void expand(const std::string& text, const fs::path& source, int first_line, bool absolute_too,
+            std::vector<fs::path>& open_files, MappedText& out) {
   std::istringstream lines(text);
-  std::string out;
-  int number = 0;
+  int number = first_line - 1;
   for (std::string line; std::getline(lines, line);) {
     ++number;
     const auto where = source.string() + " line " + std::to_string(number);
@@ -118,8 +123,9 @@ std::string expand(const std::string& text, const fs::path& source, std::vector<
       throw IncludeError(where + ": " + error.what());
     }
     const bool pulls = read && (read->kind == IncludeLine::Kind::include || read->kind == IncludeLine::Kind::library);
-    if (!pulls || fs::path(read->path).is_absolute()) {
-      out += line + '\n';
+    if (!pulls || (fs::path(read->path).is_absolute() && !absolute_too)) {
+      out.text += line + '\n';
+      out.origins.push_back({source, number});
       continue;
     }
 
@@ -129,20 +135,27 @@ std::string expand(const std::string& text, const fs::path& source, std::vector<
       throw IncludeError(where + " includes " + target.string() + ", which is already being included");
 
     auto body = read_text(target, where);
-    if (library) body = section_of(body, read->section, target, where);
+    int first_line = 1;
+    if (library) std::tie(body, first_line) = section_of(body, read->section, target, where);
     open_files.push_back(target);
-    out += "* " + line + '\n' + expand(body, target, open_files);
-    if (!out.empty() && out.back() != '\n') out += '\n';
+    out.text += "* " + line + '\n';
+    out.origins.push_back({source, number});
+    expand(body, target, first_line, absolute_too, open_files, out);
     open_files.pop_back();
   }
-  return out;
 }
 
 }  // namespace
 
-std::string inline_relative_includes(const std::string& text, const fs::path& source) {
+MappedText expand_includes(const std::string& text, const fs::path& source, bool absolute_too) {
   std::vector<fs::path> open_files{source.lexically_normal()};
-  return expand(text, source, open_files);
+  MappedText out;
+  expand(text, source, 1, absolute_too, open_files, out);
+  return out;
+}
+
+std::string inline_relative_includes(const std::string& text, const fs::path& source) {
+  return expand_includes(text, source, false).text;
 }
 
 }  // namespace ns::spice

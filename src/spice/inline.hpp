@@ -4,6 +4,7 @@
 #include <optional>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 namespace ns::spice {
 
@@ -33,5 +34,23 @@ std::optional<IncludeLine> read_include_line(const std::string& line);
 // missing file, a missing section or an include cycle throws IncludeError
 // naming the file and line.
 std::string inline_relative_includes(const std::string& text, const std::filesystem::path& source);
+
+// The file and line that a line of expanded text comes from. A line that an
+// include was replaced by becomes a comment and keeps the include's origin.
+struct LineOrigin {
+  std::filesystem::path file;
+  int line = 0;
+};
+
+// Text with the origin of each of its lines, in order.
+struct MappedText {
+  std::string text;
+  std::vector<LineOrigin> origins;
+};
+
+// inline_relative_includes with the origin of every line. With
+// absolute_too, absolute paths are replaced by their text as well, so the
+// result holds every line that ngspice would read for the text.
+MappedText expand_includes(const std::string& text, const std::filesystem::path& source, bool absolute_too);
 
 }  // namespace ns::spice

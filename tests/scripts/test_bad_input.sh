@@ -88,6 +88,20 @@ config=$(variant netlist 's|^netlist = "cells/node_settle__msff_1.spice"|netlist
 plan_fails "$config" 'corner tt_025C_1v80, cell msff: netlist .*node_settle__absent_1.spice not found' \
   "a missing netlist with its cell and corner"
 
+# A cell netlist that would change the bench, or a device parameter that ngspice would ignore,
+# stops the plan and the run before the first job, naming the file, line, device and cell.
+for fault in 'msff_ww.spice line 8: Xclk_inv_p has parameter ww' 'msff_foo.spice line 39: Xout_n has parameter foo' \
+             'msff_options.spice line 1: .options outside any .subckt'; do
+  file=${fault%% line*}
+  config=$(variant "${file%.spice}" "s|^netlist = \"cells/node_settle__msff_1.spice\"|netlist = \"tests/cases/$file\"|")
+  plan_fails "$config" "corner tt_025C_1v80, cell msff: .*$fault" "$file"
+done
+run_stops "$config" 'cell msff: .*msff_options.spice line 1: .options outside any .subckt' "an .options line in a netlist"
+
+config=$(variant kit_foo '')
+printf '\n[[cell]]\nname = "sky130_fd_sc_hd__dfxtp_1"\ntag = "dfxtp_plain"\nnetlist = "tests/cases/kit_dfxtp_foo.spice"\nview = "plain"\n' >> "$config"
+plan_fails "$config" 'cell dfxtp_plain: .*kit_dfxtp_foo.spice line 21: X19 has parameter foo' "foo=3 on a kit device"
+
 begin
 config=$(variant hot '')
 printf '\n[[corner]]\nname = "tt_150C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 150\n' >> "$config"

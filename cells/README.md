@@ -39,8 +39,8 @@ No credit is taken for diffusion shared between neighbouring devices. The extrac
 about 0.26 um on its unshared terminals and about half that on shared ones, so our junction
 capacitance sits somewhat above that of a compact layout. Wiring capacitance is not modelled.
 
-The unit tests `CellRules.*` check every device of every file here against these rules
-(`src/bench/cell_rules.cpp`).
+`plan` and `run` check every device of each cell of view `own` against these rules before the
+first job, and the unit tests `CellRules.*` check every file here (`src/bench/cell_rules.cpp`).
 
 ## node_settle__msff_1
 

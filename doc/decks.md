@@ -32,6 +32,31 @@ A relative `.include` or `.lib FILE SECTION` in a cell netlist or a template is 
 text it names, resolved against the folder of the file that holds the line, because the deck runs
 in a run folder of its own. Absolute paths, such as the kit's model files, stay.
 
+ngspice numbers the lines of a deck as they stand in it. When a failed run's log names a line
+that came from a cell netlist, the failure message adds the netlist's file and line beside the
+kept deck. The rendered deck is not changed for this, so the cache keys stay as they were.
+
+## Cell netlists
+
+A cell netlist is written into every bench deck, so before the first job `plan` and `run` read
+it as ngspice would, with the text of every file its `.include` and `.lib` lines name, and stop
+on anything that could change the bench. Every error names the cell, the corner, the file and
+line, and the device where one is at fault.
+
+- Outside a `.subckt` block a netlist may hold only comments and `.include` or `.lib` lines.
+  A device there would join the bench's own circuit, and `.model`, `.param` and `.func` there
+  would reach the bench's devices.
+- Inside a block it may hold devices, `.param`, `.model` and `.func`, which ngspice keeps to the
+  subcircuit. Every other dot line is refused, because ngspice applies `.options`, `.temp` and
+  `.global` to the whole run even from inside a subcircuit, and it reads any dot line that
+  starts with `.opt` as `.options`.
+- An own cell (view `own`) must meet the device rules of `cells/README.md`.
+- In a kit netlist (views `plain` and `extracted`) every subcircuit instance must name a
+  subcircuit that the netlist or the corner's model files define, and may give only the
+  parameters that subcircuit declares on its `.subckt` line or in the `.param` lines of its
+  body, or `m`, ngspice's own multiplier. ngspice ignores any other parameter on an instance
+  without a word, so `ww=0.64` would leave a device at the model's default width.
+
 The cache key is the SHA-256 of the simulator set-up, the rendered deck and every file it
 includes, so a changed model file, template, spinit or ngspice version reruns the jobs that use
 it.
