@@ -13,7 +13,8 @@ Row T1 is the design review's fault of the input digest, and rows F1 to F16 come
 of the plan for the ff and ss corners, the release run, the input digest and the job graph,
 found with short ngspice runs of the bench decks at ff and ss and with inputs to the planned
 checks; each says whether its case was run or is reasoning only. Row F17 is a fault of the
-search method that the release sign-off found after the corners were built.
+search method that the release sign-off found after the corners were built. Row G6 comes from
+runs of the tool on a flip-flop from outside the project, as a new user would run it.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A fault whose part is not built yet names that part, and the part stays on
 ``signoff/pending``.
@@ -549,3 +550,29 @@ run that covers it. A fault whose part is not built yet names that part, and the
        15.5 ps from the golden-section best, on both sides),
        ``Parabola.ReplayOfRoundThatDoesNotFitTakesItsLeastPoint``; the release run and its
        sign-off (``reports/release/study_bench.md`` names the run).
+   * - G6
+     - Run: the case cell ``tests/cases/heavy_clock.spice`` (the MSFF with its clock driving the
+       true phase of every transmission gate, CLK pin 11.74 fF or 5.8 times dfxtp_1's 2.035 fF)
+       measured a CLK driver gain of 4.324 in the refine deck at commit 5c6ac50, and the run exited
+       3 after writing every figure. Sizing takes the pin's charge with D held under an ideal ramp
+       (11.35 fF with D low, 12.12 fF with D high), while the bench measures the clock edge at
+       which the cell captures a 1 over a stored 0, where the pin took 12.71 fF. Nothing
+       corrected the driver.
+     - high
+     - A gain stage at the design point runs each cell's drivers through the bench's own circuit
+       and the refine deck's first power run (``decks/driver_gain.sp``), one transient a round,
+       before any sweep. A pin more than 5 % off 4 is sized again for the load its measured gain
+       implies (gain x scale x Cmin, less the dummies), a pin within keeps its driver, and a cell
+       still off after ``bench.gain_rounds`` measurements (3 unless set) fails naming cell, pin
+       and gain, while the other cells go on. The case cell's CLK driver went from scale 1.249
+       (4.331) to 1.352 (4.006) in round 2, and the refine deck then measured 4.003. The project's
+       cells meet the gain in round 1 and keep their decks and figures. The stage's D gains equal
+       the refine deck's to six digits and its CLK gains lie within 0.16 % of them, because the
+       refine deck's data source keeps breakpoints at the evaluated offsets through its power runs.
+     - ``GainStage.HeavyClockCellReachesTheGainInTheSecondRound``,
+       ``GainStage.ACellPastItsRoundsFailsNamingCellPinAndGain`` (one round allowed),
+       ``GainStage.AMissInTheLastRoundNamesEachPinAndItsGain``,
+       ``GainRound.MeasuredLoadAgainstHandCalculation``,
+       ``GainRound.PinJustOutsideIsSizedAgainAndPinJustInsideKeepsItsDriver`` (CLK and D in both
+       orders), ``DriverGain.DeckHoldsTheRefineDecksCircuitAndMeasures``,
+       ``Config.GainRoundsDefaultsToThreeAndTakesAnIntegerOfAtLeastOne``; the CI run's gain stage.

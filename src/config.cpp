@@ -246,8 +246,8 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
   // BENCH
   const auto& bench = table_at(doc, "bench", where);
   const std::string bench_where = where + " [bench]";
-  check_keys(bench, {"period_ns", "source_slew_ps", "load_copies", "gain", "gain_tolerance", "sweep_first_ps",
-                     "sweep_last_ps", "sweep_points", "golden_steps", "power_cycles"}, bench_where);
+  check_keys(bench, {"period_ns", "source_slew_ps", "load_copies", "gain", "gain_tolerance", "gain_rounds",
+                     "sweep_first_ps", "sweep_last_ps", "sweep_points", "golden_steps", "power_cycles"}, bench_where);
   config.bench.period_ns = number_at(bench, "period_ns", bench_where);
   config.bench.source_slew_ps = number_at(bench, "source_slew_ps", bench_where);
   config.bench.load_copies = integer_at(bench, "load_copies", bench_where);
@@ -258,10 +258,12 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
   config.bench.sweep_points = integer_at(bench, "sweep_points", bench_where);
   config.bench.golden_steps = integer_at(bench, "golden_steps", bench_where);
   config.bench.power_cycles = integer_at(bench, "power_cycles", bench_where);
+  if (bench.contains("gain_rounds")) config.bench.gain_rounds = integer_at(bench, "gain_rounds", bench_where);
   if (config.bench.sweep_points < 3) throw ConfigError(bench_where + ": sweep_points must be at least 3");
   if (!(config.bench.gain > 0)) throw ConfigError(bench_where + ": gain must be positive");
   if (!(config.bench.gain_tolerance > 0 && config.bench.gain_tolerance < 1))
     throw ConfigError(bench_where + ": gain_tolerance must lie between 0 and 1");
+  if (config.bench.gain_rounds < 1) throw ConfigError(bench_where + ": gain_rounds must be at least 1");
 
   // REPORT: reports/ unless the file names another folder, as the release configuration does.
   config.report_folder = "reports";

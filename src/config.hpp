@@ -40,6 +40,7 @@ struct BenchConfig {
   int load_copies = 4;
   double gain = 4.0;
   double gain_tolerance = 0.05;
+  int gain_rounds = 3;            // gain measurements at the design point, at most
   double sweep_first_ps = 400;
   double sweep_last_ps = -60;
   int sweep_points = 24;

@@ -87,14 +87,17 @@ int main(int argc, char** argv) {
         return 2;
       }
       int jobs = 0, loads = 0, transients = 0;
+      bool at_most = false;
       std::printf("%-10s %6s %12s %11s\n", "stage", "jobs", "model loads", "transients");
       for (const auto& stage : ns::bench::count_stages(config)) {
-        std::printf("%-10s %6d %12d %11d\n", stage.stage.c_str(), stage.jobs, stage.model_loads, stage.transients);
+        std::printf("%-10s %6d %12d %11d%s\n", stage.stage.c_str(), stage.jobs, stage.model_loads, stage.transients,
+                    stage.at_most ? "  at most" : "");
         jobs += stage.jobs;
         loads += stage.model_loads;
         transients += stage.transients;
+        at_most = at_most || stage.at_most;
       }
-      std::printf("%-10s %6d %12d %11d\n", "total", jobs, loads, transients);
+      std::printf("%-10s %6d %12d %11d%s\n", "total", jobs, loads, transients, at_most ? "  at most" : "");
       return 0;
     }
 

@@ -2,8 +2,10 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 
 #include "bench/netlist.hpp"
 #include "fit/printed.hpp"
@@ -129,6 +131,55 @@ DriverSize size_driver(double pin_cap_f, double min_inverter_cap_f, double gain)
   size.gain = size.load_f / (size.scale * min_inverter_cap_f);
   size.dummy_share = dummies * min_inverter_cap_f / size.load_f;
   return size;
+}
+
+// GAIN ROUNDS
+
+namespace {
+
+std::string gain_text(double gain) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.3f", gain);
+  return text;
+}
+
+}  // namespace
+
+bool gain_met(double measured_gain, double gain, double tolerance) {
+  return std::isfinite(measured_gain) && std::abs(measured_gain - gain) <= tolerance * gain;
+}
+
+double measured_pin_cap(double measured_gain, const DriverSize& driver, double min_inverter_cap_f) {
+  if (!std::isfinite(measured_gain) || measured_gain <= 0)
+    throw std::invalid_argument("measured gain " + fit::message_number(measured_gain) + " is not positive");
+  if (!std::isfinite(min_inverter_cap_f) || min_inverter_cap_f <= 0)
+    throw std::invalid_argument("minimum inverter capacitance " + fit::message_number(min_inverter_cap_f) +
+                                " F is not positive");
+  const double pin = (measured_gain * driver.scale - driver.dummies) * min_inverter_cap_f;
+  if (!(pin > 0)) {
+    throw std::runtime_error("a measured gain of " + fit::message_number(measured_gain) + " on a driver of scale " +
+                             fit::message_number(driver.scale) + " with " + std::to_string(driver.dummies) +
+                             " dummies leaves no load for the pin");
+  }
+  return pin;
+}
+
+GainRound next_gain_round(const DriverSize& clk, const DriverSize& d, double gain_clk, double gain_d,
+                          double min_inverter_cap_f, double gain, double tolerance) {
+  GainRound round;
+  round.clk = clk;
+  round.d = d;
+  for (auto [pin, measured, size] : {std::tuple{"CLK", gain_clk, &round.clk}, std::tuple{"D", gain_d, &round.d}}) {
+    if (gain_met(measured, gain, tolerance)) continue;
+    round.misses.push_back(std::string(pin) + " measured " + gain_text(measured));
+    try {
+      *size = size_driver(measured_pin_cap(measured, *size, min_inverter_cap_f), min_inverter_cap_f, gain);
+    } catch (const std::exception& error) {
+      throw std::runtime_error(std::string(pin) + " driver: " + error.what());
+    }
+  }
+  round.met = round.misses.empty();
+  return round;
 }
 
 double counted_driver_power(double driver_power_w, double pin_cap_f, double dummy_cap_f) {

@@ -1,5 +1,8 @@
 #pragma once
 
+#include <string>
+#include <vector>
+
 #include "config.hpp"
 #include "engine/job.hpp"
 #include "liberty/kit_header.hpp"
@@ -43,6 +46,25 @@ struct DriverSize {
 // that then makes the gain exact. A pin of at least gain x Cmin needs no
 // dummies and scales the driver to pin / gain.
 DriverSize size_driver(double pin_cap_f, double min_inverter_cap_f, double gain);
+
+// GAIN ROUNDS
+// A measured gain within tolerance x gain of gain meets it.
+bool gain_met(double measured_gain, double gain, double tolerance);
+
+// The pin's load as the bench measured it: the measured gain times the driver's input
+// capacitance, less its dummies. Throws std::runtime_error when that leaves no positive load.
+double measured_pin_cap(double measured_gain, const DriverSize& driver, double min_inverter_cap_f);
+
+// One measurement of both drivers in the bench. A pin that meets the gain keeps its driver, and
+// one that misses is sized again by size_driver for its measured load. A pin that cannot be sized
+// again throws std::runtime_error naming it.
+struct GainRound {
+  bool met = false;                    // both pins
+  DriverSize clk, d;                   // for the next round
+  std::vector<std::string> misses;     // "CLK measured 4.341"
+};
+GainRound next_gain_round(const DriverSize& clk, const DriverSize& d, double gain_clk, double gain_d,
+                          double min_inverter_cap_f, double gain, double tolerance);
 
 // The driver's supply power that is counted for the unit: its share of the
 // driver's load.

@@ -453,6 +453,31 @@ std::string no_capture_text(const std::vector<fit::SweepPoint>& points, bool ris
   return text.str();
 }
 
+// DRIVER GAINS
+engine::Job plan_driver_gain(const Config& config, const Corner& corner, const CellEntry& cell,
+                             const liberty::KitHeader& header, double ratio, const DriverSize& clk,
+                             const DriverSize& d) {
+  if (config.bench.gain_rounds < 1) throw ConfigError("bench: gain_rounds must be at least 1");
+
+  engine::Job job;
+  job.stage = "gain";
+  job.cell = cell.tag;
+  job.corner = corner.name;
+  job.template_path = config.root / "decks" / "driver_gain.sp";
+  job.transients = driver_gain_transients(config);
+  job.values = bench_values(config, corner, cell, header, ratio, clk, d);
+  return job;
+}
+
+DriverGains read_driver_gain(const engine::JobResult& result) {
+  if (result.records.size() != 1)
+    throw BenchError("driver gain: expected 1 record, found " + std::to_string(result.records.size()));
+  const auto& record = result.records.front();
+  return {positive(record, "gain_clk"), positive(record, "gain_d")};
+}
+
+int driver_gain_transients(const Config&) { return 1; }
+
 // REFINE
 engine::Job plan_refine(const Config& config, const Corner& corner, const CellEntry& cell,
                         const liberty::KitHeader& header, double ratio, const DriverSize& clk,

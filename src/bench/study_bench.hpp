@@ -84,6 +84,18 @@ engine::Job plan_refine(const Config& config, const Corner& corner, const CellEn
 BenchFigures read_refine(const engine::JobResult& result, const Config& config, const PinCaps& caps,
                          const DriverSize& clk, const DriverSize& d, bool has_qn = false);
 
+// DRIVER GAINS
+// The bench's circuit with the refine deck's first power run alone: toggling data and both
+// gains, measured as that run measures them.
+engine::Job plan_driver_gain(const Config& config, const Corner& corner, const CellEntry& cell,
+                             const liberty::KitHeader& header, double ratio, const DriverSize& clk,
+                             const DriverSize& d);
+struct DriverGains {
+  double clk = 0, d = 0;
+};
+DriverGains read_driver_gain(const engine::JobResult& result);
+int driver_gain_transients(const Config& config);
+
 int sweep_transients(const Config& config);
 int refine_transients(const Config& config);
 int refine_records(const Config& config);

@@ -6,6 +6,7 @@
 
 #include "bench/netlist.hpp"
 #include "fit/min_dq.hpp"
+#include "fit/printed.hpp"
 
 namespace ns::bench {
 
@@ -80,7 +81,14 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
   auto ratio = [&result] { return result.design_ring.ratio; };
 
   // DRIVER SIZES AT THE DESIGN POINT
-  std::vector<std::size_t> sizing_tasks;
+  auto share_drivers = [&result, design_index](std::size_t i) {
+    const auto& own = result.corners[design_index].cells[i];
+    for (auto& study : result.corners) {
+      study.cells[i].clk_driver = own.clk_driver;
+      study.cells[i].d_driver = own.d_driver;
+    }
+  };
+  std::vector<std::size_t> driver_tasks;
   for (std::size_t i = 0; i < cell_count; ++i) {
     const auto& entry = config.cells[i];
     auto sizing = task_of("sizing", design, entry.tag, input_cap_transients(config), {ring_task});
@@ -93,12 +101,28 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
         own.d_driver = size_driver(own.caps.d_f, own.caps.min_inverter_f, config.bench.gain);
         return 0;
       });
-      for (auto& study : result.corners) {
-        study.cells[i].clk_driver = own.clk_driver;
-        study.cells[i].d_driver = own.d_driver;
-      }
+      share_drivers(i);
     };
-    sizing_tasks.push_back(add(sizing));
+    auto last = add(sizing);
+
+    // GAIN ROUNDS
+    // Each round measures the drivers in the bench. A round that meets the gain on both pins ends
+    // the cell's rounds, so the later ones plan nothing, and a miss in the last round fails the cell.
+    for (int round = 1; round <= config.bench.gain_rounds; ++round) {
+      auto gain = task_of("gain", design, entry.tag, driver_gain_transients(config), {ring_task, last});
+      gain.plan = [&, i]() -> std::optional<engine::Job> {
+        const auto& own = result.corners[design_index].cells[i];
+        if (gain_rounds_met(own, config.bench)) return std::nullopt;
+        return plan_driver_gain(config, design, own.cell, header, ratio(), own.clk_driver, own.d_driver);
+      };
+      gain.take = [&, i, round](const engine::JobResult& job) {
+        auto& own = result.corners[design_index].cells[i];
+        within("gain", design, own.cell.tag, [&] { return take_gain_round(own, read_driver_gain(job), round, config.bench); });
+        share_drivers(i);
+      };
+      last = add(gain);
+    }
+    driver_tasks.push_back(last);
   }
 
   for (std::size_t c = 0; c < config.corners.size(); ++c) {
@@ -132,7 +156,7 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       const auto& tag = config.cells[i].tag;
 
       // COARSE SWEEP
-      auto sweep = task_of("sweep", corner, tag, sweep_transients(config), {ring_task, sizing_tasks[i]});
+      auto sweep = task_of("sweep", corner, tag, sweep_transients(config), {ring_task, driver_tasks[i]});
       sweep.plan = [&, c, i] {
         const auto& cell = result.corners[c].cells[i];
         return std::optional(plan_sweep(config, config.corners[c], cell.cell, header, ratio(), cell.clk_driver, cell.d_driver));
@@ -214,11 +238,35 @@ void check_plan(const Config& config, const liberty::KitHeader& header) {
     check("delay", corner, "", [&] { return plan_stage_delay(config, corner, header, ratio); });
     for (const auto& cell : config.cells) {
       check("sizing", corner, cell.tag, [&] { return plan_input_cap(config, corner, cell, header, ratio); });
+      if (is_design(config, corner))
+        check_bench("gain", corner, cell, [&] { return plan_driver_gain(config, corner, cell, header, ratio, driver, driver); });
       check_bench("sweep", corner, cell, [&] { return plan_sweep(config, corner, cell, header, ratio, driver, driver); });
       check_bench("refine", corner, cell,
                   [&] { return plan_refine(config, corner, cell, header, ratio, driver, driver, bracket, bracket); });
     }
   }
+}
+
+bool gain_rounds_met(const CellStudy& cell, const BenchConfig& bench) {
+  if (cell.gain_rounds.empty()) return false;
+  const auto& last = cell.gain_rounds.back();
+  return gain_met(last.clk, bench.gain, bench.gain_tolerance) && gain_met(last.d, bench.gain, bench.gain_tolerance);
+}
+
+bool take_gain_round(CellStudy& cell, const DriverGains& measured, int round, const BenchConfig& bench) {
+  cell.gain_rounds.push_back(measured);
+  const auto next = next_gain_round(cell.clk_driver, cell.d_driver, measured.clk, measured.d, cell.caps.min_inverter_f,
+                                    bench.gain, bench.gain_tolerance);
+  if (!next.met && round >= bench.gain_rounds) {
+    std::string misses;
+    for (const auto& miss : next.misses) misses += (misses.empty() ? "" : " and ") + miss;
+    throw BenchError("driver gain still off " + fit::message_number(bench.gain) + " by more than " +
+                     fit::message_number(100 * bench.gain_tolerance) + " % after " + std::to_string(round) +
+                     " round(s), the limit of bench.gain_rounds: " + misses);
+  }
+  cell.clk_driver = next.clk;
+  cell.d_driver = next.d;
+  return next.met;
 }
 
 std::vector<std::string> gain_misses(const StudyResult& study, const Corner& design, double gain, double tolerance) {
@@ -247,6 +295,8 @@ std::vector<StageCount> count_stages(const Config& config) {
   std::vector<StageCount> counts;
   counts.push_back({"ring", 1, ring_model_loads(config), ring_transients(config)});
   counts.push_back({"sizing", cells, cells, cells * input_cap_transients(config)});
+  const int rounds = config.bench.gain_rounds * cells;
+  counts.push_back({"gain", rounds, rounds, rounds * driver_gain_transients(config), true});
   counts.push_back({"delay", others, others * stage_delay_model_loads(config), others * stage_delay_transients(config)});
   counts.push_back({"caps", others * cells, others * cells, others * cells * input_cap_transients(config)});
   counts.push_back({"sweep", corners * cells, corners * cells, corners * cells * sweep_transients(config)});

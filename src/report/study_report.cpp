@@ -335,6 +335,23 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
        << " Pin capacitances are this corner's.\n\n"
        << drivers.markdown() << "\n";
 
+    // Only cells sized again get a line, so the section of cells that met the gain at their
+    // first measurement reads as before.
+    std::string resized;
+    for (const auto& cell : corner.cells) {
+      if (cell.gain_rounds.size() < 2) continue;
+      resized += resized.empty() ? "" : "; ";
+      resized += cell.cell.name + " (" + cell.cell.view + ")";
+      for (std::size_t k = 0; k < cell.gain_rounds.size(); ++k) {
+        resized += std::string(k ? ", then" : "") + " CLK " + format_fixed(cell.gain_rounds[k].clk, 3) + " and D " +
+                   format_fixed(cell.gain_rounds[k].d, 3);
+      }
+    }
+    if (!resized.empty()) {
+      md << "Before the sweep, the gain stage measured the drivers in the bench, and a pin off the gain was sized "
+         << "again for the load its measured gain implies. Gains by round: " << resized << ".\n\n";
+    }
+
     // TIMING
     md << "### Setup and clock-to-Q\n\n";
     Table timing({{"cell"}, {"view"}, {"data"}, {"setup (ps)", Align::right}, {"clock-to-Q (ps)", Align::right},

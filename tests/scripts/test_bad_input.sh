@@ -78,6 +78,9 @@ plan_fails "$config" 'period_ns must be positive' "period_ns = -3"
 
 run_stops "$config" 'period_ns must be positive' "period_ns = -3"
 
+config=$(variant rounds 's/^gain_tolerance = 0.05/&\ngain_rounds = 0/')
+plan_fails "$config" 'node-settle: .*\[bench\]: gain_rounds must be at least 1' "gain_rounds = 0"
+
 # A corner whose section the kit lacks stops the run before its first job.
 config=$(variant nokit '')
 printf '\n[[corner]]\nname = "nokit_025C_1v80"\nprocess = "nokit"\nvdd = 1.8\ntemp = 25\n' >> "$config"

@@ -158,6 +158,27 @@ TEST(Config, SettingsOutOfRangeFail) {
   }
 }
 
+// The gain stage's round count may be left out, and is then 3.
+TEST(Config, GainRoundsDefaultsToThreeAndTakesAnIntegerOfAtLeastOne) {
+  EXPECT_EQ(ns::load_config(write_variant("rounds_default", kConfig), ".").bench.gain_rounds, 3);
+  auto with_rounds = [](const std::string& value) {
+    return write_variant("rounds", std::regex_replace(kConfig, std::regex("gain_tolerance = 0.05"),
+                                                      "gain_tolerance = 0.05\ngain_rounds = " + value));
+  };
+  EXPECT_EQ(ns::load_config(with_rounds("1"), ".").bench.gain_rounds, 1);
+  EXPECT_EQ(ns::load_config(with_rounds("5"), ".").bench.gain_rounds, 5);
+  for (const std::string value : {"0", "-2", "2.5", "\"3\""}) {
+    try {
+      ns::load_config(with_rounds(value), ".");
+      ADD_FAILURE() << "gain_rounds = " << value << " was accepted";
+    } catch (const ns::ConfigError& error) {
+      EXPECT_NE(std::string(error.what()).find("[bench]"), std::string::npos) << error.what();
+      EXPECT_NE(std::string(error.what()).find("gain_rounds"), std::string::npos) << error.what();
+      EXPECT_EQ(std::string(error.what()).find("unknown key"), std::string::npos) << error.what();
+    }
+  }
+}
+
 // TEMPERATURE
 
 namespace {

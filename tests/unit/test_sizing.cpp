@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <tuple>
 
 #include "bench/sizing.hpp"
 
@@ -75,6 +76,80 @@ TEST(SizeDriver, BadInputsFail) {
   EXPECT_THROW(bench::size_driver(1 * fF, -1 * fF, 4), std::invalid_argument);
   EXPECT_THROW(bench::size_driver(1 * fF, 1 * fF, 0), std::invalid_argument);
   EXPECT_THROW(bench::size_driver(std::nan(""), 1 * fF, 4), std::invalid_argument);
+}
+
+// GAIN ROUNDS
+
+// A CLK gain of 4.4 on a driver of scale 1.25 with one dummy, Cmin 2 fF: the pin took
+// (4.4 x 1.25 - 1) x 2 fF = 9 fF, which needs no dummies and a driver of 9 / (4 x 2) = 1.125.
+TEST(GainRound, MeasuredLoadAgainstHandCalculation) {
+  const bench::DriverSize clk{1.25, 1, 0, 4.0, 0};
+  const bench::DriverSize d{1.1, 2, 0, 4.0, 0};
+  EXPECT_NEAR(bench::measured_pin_cap(4.4, clk, 2 * fF), 9 * fF, 1e-27);
+
+  const auto round = bench::next_gain_round(clk, d, 4.4, 4.0, 2 * fF, 4, 0.05);
+  EXPECT_FALSE(round.met);
+  EXPECT_EQ(round.clk.dummies, 0);
+  EXPECT_NEAR(round.clk.scale, 1.125, 1e-12);
+  EXPECT_NEAR(round.clk.load_f, 9 * fF, 1e-27);
+  EXPECT_DOUBLE_EQ(round.d.scale, 1.1);
+  EXPECT_EQ(round.d.dummies, 2);
+  EXPECT_EQ(round.misses, std::vector<std::string>{"CLK measured 4.400"});
+}
+
+// 5 % of 4 is 0.2: 4.19 and 3.81 meet it, 4.21 and 3.79 miss, whichever pin it is.
+TEST(GainRound, PinJustOutsideIsSizedAgainAndPinJustInsideKeepsItsDriver) {
+  const bench::DriverSize clk{1.2, 4, 0, 4.0, 0};
+  const bench::DriverSize d{1.1, 3, 0, 4.0, 0};
+  for (const auto& [inside, outside] : {std::pair{4.19, 4.21}, std::pair{3.81, 3.79}}) {
+    auto round = bench::next_gain_round(clk, d, inside, outside, 2 * fF, 4, 0.05);
+    EXPECT_FALSE(round.met);
+    EXPECT_DOUBLE_EQ(round.clk.scale, clk.scale);
+    EXPECT_EQ(round.clk.dummies, clk.dummies);
+    EXPECT_NE(round.d.scale, d.scale);
+    ASSERT_EQ(round.misses.size(), 1u);
+    EXPECT_EQ(round.misses[0].substr(0, 2), "D ");
+
+    round = bench::next_gain_round(clk, d, outside, inside, 2 * fF, 4, 0.05);
+    EXPECT_FALSE(round.met);
+    EXPECT_NE(round.clk.scale, clk.scale);
+    EXPECT_DOUBLE_EQ(round.d.scale, d.scale);
+    EXPECT_EQ(round.d.dummies, d.dummies);
+    ASSERT_EQ(round.misses.size(), 1u);
+    EXPECT_EQ(round.misses[0].substr(0, 4), "CLK ");
+
+    round = bench::next_gain_round(clk, d, inside, inside, 2 * fF, 4, 0.05);
+    EXPECT_TRUE(round.met);
+    EXPECT_TRUE(round.misses.empty());
+  }
+}
+
+// The resized driver meets the gain on the load it was sized for.
+TEST(GainRound, ResizedDriverHasTheGainOnItsMeasuredLoad) {
+  const bench::DriverSize clk{1.0, 2, 0, 4.0, 0};
+  for (double measured : {3.5, 4.5}) {
+    const auto round = bench::next_gain_round(clk, clk, measured, 4.0, 2 * fF, 4, 0.05);
+    const double load = bench::measured_pin_cap(measured, clk, 2 * fF) + round.clk.dummies * 2 * fF;
+    EXPECT_NEAR(load / (round.clk.scale * 2 * fF), 4, 1e-12) << measured;
+  }
+}
+
+TEST(GainRound, BadMeasurementsFail) {
+  const bench::DriverSize three{1.0, 3, 0, 4.0, 0};
+  // 0.5 x 1 - 3 dummies leaves nothing for the pin.
+  EXPECT_THROW(bench::measured_pin_cap(0.5, three, 2 * fF), std::runtime_error);
+  EXPECT_THROW(bench::measured_pin_cap(0, three, 2 * fF), std::invalid_argument);
+  EXPECT_THROW(bench::measured_pin_cap(std::nan(""), three, 2 * fF), std::invalid_argument);
+  EXPECT_THROW(bench::measured_pin_cap(4.4, three, 0), std::invalid_argument);
+  EXPECT_FALSE(bench::gain_met(std::nan(""), 4, 0.05));
+  for (const auto& [clk, d, pin] : {std::tuple{std::nan(""), 4.0, "CLK driver: "}, std::tuple{4.0, 0.5, "D driver: "}}) {
+    try {
+      bench::next_gain_round(three, three, clk, d, 2 * fF, 4, 0.05);
+      ADD_FAILURE() << "CLK " << clk << " and D " << d << " were sized again";
+    } catch (const std::runtime_error& error) {
+      EXPECT_EQ(std::string(error.what()).rfind(pin, 0), 0u) << error.what();
+    }
+  }
 }
 
 // POWER SPLIT

@@ -2,6 +2,7 @@
 
 #include "support.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -501,6 +502,120 @@ TEST(StudyBench, TemplatesRenderWithTheirRecordCounts) {
   const fit::SweepBracket collapsed{80.0000001 * ps, 80.0000002 * ps, 100 * ps, true};
   EXPECT_THROW(bench::plan_refine(config, corner, cell, header, 2.0, three_dummies, three_dummies, collapsed, fine),
                bench::BenchError);
+}
+
+// DRIVER GAIN DECK
+
+namespace {
+
+std::string stripped(const std::string& line) {
+  const auto first = line.find_first_not_of(" \t");
+  return first == std::string::npos ? "" : line.substr(first);
+}
+
+// The lines of a rendered deck before .control that describe the circuit: no comments, no blank
+// lines, no .param or .csparam, and none of the listed sources.
+std::vector<std::string> circuit_lines(const std::string& deck, const std::vector<std::string>& sources_left_out) {
+  std::vector<std::string> lines;
+  std::istringstream text(deck);
+  for (std::string line; std::getline(text, line);) {
+    line = stripped(line);
+    if (line.starts_with(".control")) break;
+    if (line.empty() || line[0] == '*' || line.starts_with(".param") || line.starts_with(".csparam")) continue;
+    bool left_out = false;
+    for (const auto& source : sources_left_out) left_out = left_out || line.starts_with(source + " ");
+    if (!left_out) lines.push_back(line);
+  }
+  return lines;
+}
+
+std::string line_starting(const std::string& deck, const std::string& start) {
+  std::istringstream text(deck);
+  for (std::string line; std::getline(text, line);)
+    if (stripped(line).starts_with(start)) return stripped(line);
+  return "";
+}
+
+}  // namespace
+
+// The gain deck is the refine deck's circuit, with the toggling data of its first power run set
+// on the source line, and measures the gains with the refine deck's windows, step settings and
+// formulas.
+TEST(DriverGain, DeckHoldsTheRefineDecksCircuitAndMeasures) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  Config config = bench_config();
+  const CellEntry cell{"node_settle__saff_1", "saff", "cells/node_settle__saff_1.spice", "own"};
+  const bench::DriverSize d{1.2, 4, 0, 4.0, 0};
+  const fit::SweepBracket bracket{60 * ps, 80 * ps, 100 * ps, true};
+  const auto refine = engine::render_deck(
+      bench::plan_refine(config, tt_corner, cell, half_thresholds(), 3.8305, three_dummies, d, bracket, bracket));
+  const auto gain =
+      engine::render_deck(bench::plan_driver_gain(config, tt_corner, cell, half_thresholds(), 3.8305, three_dummies, d));
+
+  const auto circuit = circuit_lines(gain, {"vdata", "vtoggle"});
+  EXPECT_EQ(circuit, circuit_lines(refine, {"vdata", "vtoggle"}));
+  EXPECT_GT(circuit.size(), 40u);
+  EXPECT_NE(std::find(circuit.begin(), circuit.end(), "xqn_load4 clk_load qn 0 0 vpwr_load vpwr_load qn_load4_q "
+                                                      "qn_load4_qn node_settle__saff_1"),
+            circuit.end());
+  EXPECT_EQ(line_starting(gain, "vdata "), "vdata d_src d_toggle DC 0");
+  auto toggle = line_starting(refine, "vtoggle ");
+  ASSERT_NE(toggle.find("PULSE(0 0 "), std::string::npos) << toggle;
+  toggle.replace(toggle.find("PULSE(0 0 "), 10, "PULSE({vdd} 0 ");
+  EXPECT_EQ(line_starting(gain, "vtoggle "), toggle);
+  // the power run's toggle vector, as the refine deck sets it
+  for (const auto* entry : {"let toggle[0] = vdd_v", "let toggle[1] = 0", "let toggle[2] = t2_v - period_v/4 - slew_v/2",
+                            "let toggle[5] = period_v - slew_v", "let toggle[6] = 2*period_v"})
+    EXPECT_NE(refine.find(entry), std::string::npos) << entry;
+
+  int measures = 0;
+  std::istringstream lines(gain);
+  for (std::string line; std::getline(lines, line);) {
+    line = stripped(line);
+    if (!(line.starts_with("meas ") || line.starts_with("let gain_") || line.starts_with("let d_gain") ||
+          line.starts_with("let clk_gain")))
+      continue;
+    ++measures;
+    EXPECT_NE(refine.find(line), std::string::npos) << line;
+  }
+  EXPECT_EQ(measures, 10);
+  EXPECT_EQ(line_starting(gain, "tran "), "tran 2p $&stop 0 5p");
+  EXPECT_NE(refine.find("tran 2p $&power_stop 0 5p"), std::string::npos);
+}
+
+TEST(DriverGain, PlansTheJob) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  Config config = bench_config();
+  const CellEntry cell{"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
+  const bench::DriverSize clk{1.35, 0, 0, 4.0, 0};
+  const auto job = bench::plan_driver_gain(config, tt_corner, cell, half_thresholds(), 3.8305, clk, three_dummies);
+  EXPECT_EQ(job.stage, "gain");
+  EXPECT_EQ(job.transients, 1);
+  EXPECT_EQ(job.template_path.filename(), "driver_gain.sp");
+  EXPECT_EQ(job.values.at("clk_scale"), "1.3500000000000001");
+  EXPECT_EQ(job.values.at("clk_dummy_lines"), "* no clk dummies");
+  EXPECT_EQ(spice::read_directives(engine::render_job(job)).records, 1);
+
+  config.bench.gain_rounds = 0;
+  EXPECT_THROW(bench::plan_driver_gain(config, tt_corner, cell, half_thresholds(), 3.8305, clk, three_dummies),
+               ConfigError);
+}
+
+TEST(DriverGain, ReadsBothGains) {
+  const auto gains = bench::read_driver_gain(records(
+      "NS q_clk_in=-5.28338E-15 q_clk_load=2.28812E-14 q_d_in=-5.07289E-15 q_d_load=2.02731E-14 gain_clk=4.33078 "
+      "gain_d=3.99635"));
+  EXPECT_DOUBLE_EQ(gains.clk, 4.33078);
+  EXPECT_DOUBLE_EQ(gains.d, 3.99635);
+}
+
+TEST(DriverGain, BadRecordsFail) {
+  EXPECT_THROW(bench::read_driver_gain(records("NS gain_clk=4.3")), spice::ParseError);
+  EXPECT_THROW(bench::read_driver_gain(records("NS gain_clk=4.3 gain_d=")), spice::ParseError);
+  EXPECT_THROW(bench::read_driver_gain(records("NS gain_clk=-4.3 gain_d=4")), bench::BenchError);
+  EXPECT_THROW(bench::read_driver_gain(records("NS gain_clk=4.3 gain_d=0")), bench::BenchError);
+  EXPECT_THROW(bench::read_driver_gain(records("NS gain_clk=4 gain_d=4\nNS gain_clk=4 gain_d=4")), bench::BenchError);
+  EXPECT_THROW(bench::read_driver_gain(engine::JobResult{}), bench::BenchError);
 }
 
 // THE SDFF'S WINDOW

@@ -5,6 +5,7 @@
 #include <regex>
 
 #include "support.hpp"
+#include "bench/cell_rules.hpp"
 #include "bench/study_flow.hpp"
 
 namespace fs = std::filesystem;
@@ -99,6 +100,153 @@ TEST(GainCheck, OnlyAtTheDesignPoint) {
   EXPECT_EQ(ns::bench::gain_misses(both, design, 4.0, 0.05).size(), 1u);
 }
 
+// GAIN ROUNDS
+
+namespace {
+
+constexpr double fF = 1e-15;
+
+// A cell at the design point with Cmin 2 fF, a CLK driver of scale 1.25 with one dummy and a D
+// driver of scale 1.1 with two.
+ns::bench::CellStudy sized_cell() {
+  ns::bench::CellStudy cell;
+  cell.cell.tag = "msff";
+  cell.caps.min_inverter_f = 2 * fF;
+  cell.clk_driver = {1.25, 1, 0, 4.0, 0};
+  cell.d_driver = {1.1, 2, 0, 4.0, 0};
+  return cell;
+}
+
+std::string last_round_failure(const ns::bench::DriverGains& measured, int round, const ns::BenchConfig& bench) {
+  auto cell = sized_cell();
+  try {
+    ns::bench::take_gain_round(cell, measured, round, bench);
+  } catch (const ns::bench::BenchError& error) {
+    EXPECT_EQ(cell.gain_rounds.size(), 1u);
+    return error.what();
+  }
+  return "passed";
+}
+
+}  // namespace
+
+// Round 1 measures CLK at 4.4: its load was (4.4 x 1.25 - 1) x 2 fF = 9 fF, so round 2 runs a
+// driver of 1.125 without dummies, and D keeps its driver. Round 2 meets the gain and ends them.
+TEST(GainStage, ARoundResizesThePinThatMissedUntilBothMeet) {
+  const ns::BenchConfig bench;
+  auto cell = sized_cell();
+  EXPECT_FALSE(ns::bench::gain_rounds_met(cell, bench));
+  EXPECT_FALSE(ns::bench::take_gain_round(cell, {4.4, 4.0}, 1, bench));
+  EXPECT_FALSE(ns::bench::gain_rounds_met(cell, bench));
+  EXPECT_NEAR(cell.clk_driver.scale, 1.125, 1e-12);
+  EXPECT_EQ(cell.clk_driver.dummies, 0);
+  EXPECT_DOUBLE_EQ(cell.d_driver.scale, 1.1);
+  EXPECT_EQ(cell.d_driver.dummies, 2);
+
+  EXPECT_TRUE(ns::bench::take_gain_round(cell, {4.01, 3.99}, 2, bench));
+  EXPECT_TRUE(ns::bench::gain_rounds_met(cell, bench));
+  EXPECT_NEAR(cell.clk_driver.scale, 1.125, 1e-12);
+  ASSERT_EQ(cell.gain_rounds.size(), 2u);
+  EXPECT_DOUBLE_EQ(cell.gain_rounds[0].clk, 4.4);
+  EXPECT_DOUBLE_EQ(cell.gain_rounds[1].d, 3.99);
+}
+
+TEST(GainStage, AMissInTheLastRoundNamesEachPinAndItsGain) {
+  ns::BenchConfig bench;
+  bench.gain_rounds = 1;
+  auto message = last_round_failure({4.4, 4.0}, 1, bench);
+  EXPECT_NE(message.find("after 1 round(s)"), std::string::npos) << message;
+  EXPECT_NE(message.find("CLK measured 4.400"), std::string::npos) << message;
+  EXPECT_EQ(message.find("D measured"), std::string::npos) << message;
+
+  message = last_round_failure({4.0, 3.7}, 1, bench);
+  EXPECT_NE(message.find("D measured 3.700"), std::string::npos) << message;
+  EXPECT_EQ(message.find("CLK measured"), std::string::npos) << message;
+
+  message = last_round_failure({4.4, 3.7}, 1, bench);
+  EXPECT_NE(message.find("CLK measured 4.400 and D measured 3.700"), std::string::npos) << message;
+
+  // One round short of the limit sizes again, and a round that meets the gain never fails.
+  bench.gain_rounds = 2;
+  EXPECT_EQ(last_round_failure({4.4, 3.7}, 1, bench), "passed");
+  EXPECT_NE(last_round_failure({4.4, 3.7}, 2, bench).find("after 2 round(s)"), std::string::npos);
+  EXPECT_EQ(last_round_failure({4.19, 3.81}, 2, bench), "passed");
+}
+
+// The heavy-clock case cell at the design point's ratio through the sizing deck and the gain
+// rounds: its CLK pin takes about six times dfxtp_1's, as the sizing deck measured it, and the
+// bench measures its CLK driver more than 5 % off 4 until the second round. Three transients.
+TEST(GainStage, HeavyClockCellReachesTheGainInTheSecondRound) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  TempDir temp("node_settle_heavy_");
+  const auto options = pool_options(temp.path);
+  const auto config = ns::load_config(fs::path(NODE_SETTLE_SOURCE_DIR) / "tests/cases/heavy_clock.toml",
+                                      NODE_SETTLE_SOURCE_DIR);
+  const auto header = ns::liberty::read_kit_header_file(config.header_lib());
+  ASSERT_EQ(config.bench.gain_rounds, 3);
+  ns::bench::CellStudy cell;
+  cell.cell = config.cells.front();
+  for (const auto& violation : ns::bench::check_cell_rules(config.root / cell.cell.netlist))
+    ADD_FAILURE() << ns::bench::describe(violation);
+  const double ratio = 3.8305;
+
+  const auto sizing = ns::engine::run_jobs({ns::bench::plan_input_cap(config, design, cell.cell, header, ratio)}, options);
+  cell.caps = ns::bench::read_input_cap(sizing.front());
+  const auto dfxtp = ns::bench::read_input_cap(read_records_case("input_cap_dfxtp_tt_025C_1v80.txt"));
+  EXPECT_NEAR(cell.caps.clk_f / dfxtp.clk_f, 6, 0.5);
+  cell.clk_driver = ns::bench::size_driver(cell.caps.clk_f, cell.caps.min_inverter_f, config.bench.gain);
+  cell.d_driver = ns::bench::size_driver(cell.caps.d_f, cell.caps.min_inverter_f, config.bench.gain);
+
+  int round = 0;
+  while (!ns::bench::gain_rounds_met(cell, config.bench)) {
+    ++round;
+    const auto job = ns::bench::plan_driver_gain(config, design, cell.cell, header, ratio, cell.clk_driver, cell.d_driver);
+    ns::bench::take_gain_round(cell, ns::bench::read_driver_gain(ns::engine::run_jobs({job}, options).front()), round,
+                               config.bench);
+  }
+  ASSERT_EQ(cell.gain_rounds.size(), 2u);
+  EXPECT_GT(cell.gain_rounds[0].clk, 4.2);
+  EXPECT_NEAR(cell.gain_rounds[0].d, 4, 0.2);
+  EXPECT_NEAR(cell.gain_rounds[1].clk, 4, 0.2);
+  EXPECT_NEAR(cell.gain_rounds[1].d, 4, 0.2);
+  EXPECT_GT(cell.clk_driver.scale, 1.05 * ns::bench::size_driver(cell.caps.clk_f, cell.caps.min_inverter_f, 4).scale);
+}
+
+// With one round allowed, the heavy-clock cell fails in the gain stage naming cell, pin and gain,
+// and its sweep and refine do not run. The ring is cut to one step around the design ratio, so
+// the test runs seven transients.
+TEST(GainStage, ACellPastItsRoundsFailsNamingCellPinAndGain) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  TempDir temp("node_settle_rounds_");
+  auto text = read_text(fs::path(NODE_SETTLE_SOURCE_DIR) / "tests/cases/heavy_clock.toml");
+  for (const auto& [pattern, replacement] : std::vector<std::pair<std::string, std::string>>{
+           {"ratio_low = 1.0", "ratio_low = 3.80"},
+           {"ratio_high = 4.5", "ratio_high = 3.86"},
+           {"steps = 12", "steps = 1"},
+           {"gain_tolerance = 0.05", "gain_tolerance = 0.05\ngain_rounds = 1"}}) {
+    const auto changed = std::regex_replace(text, std::regex(pattern), replacement);
+    EXPECT_NE(changed, text) << pattern;
+    text = changed;
+  }
+  write_file(temp.path / "heavy_clock.toml", text);
+  const auto config = ns::load_config(temp.path / "heavy_clock.toml", NODE_SETTLE_SOURCE_DIR);
+  ASSERT_EQ(config.bench.gain_rounds, 1);
+
+  std::string failures;
+  try {
+    const auto study = ns::bench::run_study(config, pool_options(temp.path / "pool", 2));
+    for (const auto& failure : study.run.failures) failures += failure + "\n";
+    for (const auto& item : study.run.not_run) failures += "not run: " + item + "\n";
+  } catch (const ns::bench::StudyError& error) {
+    failures = error.what();
+  }
+  EXPECT_TRUE(std::regex_search(failures, std::regex("gain at corner tt_025C_1v80, cell heavy_clock: .*after 1 round\\(s\\)"
+                                                     ".*: CLK measured 4\\.3[0-9]{2}(\n|$)")))
+      << failures;
+  EXPECT_NE(failures.find("stage sweep, cell heavy_clock"), std::string::npos) << failures;
+  EXPECT_NE(failures.find("stage refine, cell heavy_clock"), std::string::npos) << failures;
+}
+
 // CHECKS BEFORE THE FIRST JOB
 
 TEST(CheckPlan, TheProjectConfigurationPasses) {
@@ -186,6 +334,33 @@ TEST(CountStages, OtherCornerRunsTheRingAtTheRatio) {
   EXPECT_EQ(delay_loads, 4);
   EXPECT_EQ(caps_jobs, 3);
   EXPECT_EQ(sweep_jobs, 6);
+}
+
+TEST(CountStages, GainStageCountsAtMostEveryRoundOfEveryCell) {
+  auto config = own_cells_only();
+  for (const int rounds : {1, 3}) {
+    config.bench.gain_rounds = rounds;
+    int gain_jobs = -1, gain_transients = -1;
+    bool at_most = false;
+    for (const auto& stage : ns::bench::count_stages(config)) {
+      EXPECT_EQ(stage.at_most, stage.stage == "gain") << stage.stage;
+      if (stage.stage != "gain") continue;
+      gain_jobs = stage.jobs;
+      gain_transients = stage.transients;
+      at_most = stage.at_most;
+    }
+    EXPECT_EQ(gain_jobs, 3 * rounds);
+    EXPECT_EQ(gain_transients, 3 * rounds);
+    EXPECT_TRUE(at_most);
+  }
+}
+
+TEST(CheckPlan, NoGainRoundFailsBeforeAnyJob) {
+  auto config = own_cells_only();
+  config.bench.gain_rounds = 0;
+  const auto message = plan_failure(config);
+  EXPECT_NE(message.find("gain at corner tt_025C_1v80"), std::string::npos) << message;
+  EXPECT_NE(message.find("gain_rounds must be at least 1"), std::string::npos) << message;
 }
 
 // Every reset reloads the circuit with its models, so a template counted as one load a job may

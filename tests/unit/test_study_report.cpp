@@ -90,6 +90,44 @@ TEST(StudyReport, QnFiguresOfTheSaffAreReported) {
   EXPECT_EQ(read(folder.path / "reported.spice").find("tcqn"), std::string::npos);
 }
 
+// A cell that took one gain round leaves the drivers section as it was, and one that took more
+// gets its gains by round.
+TEST(StudyReport, GainRoundsOfACellSizedAgainAreReported) {
+  TempDir folder("study_report_rounds_");
+  Config config;
+  config.design = {"tt_025C_1v80", "tt", 1.8, 25};
+  report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
+  auto drivers_section = [&](const std::vector<std::vector<bench::DriverGains>>& rounds) {
+    bench::StudyResult study;
+    bench::CornerStudy corner;
+    corner.corner = config.design;
+    corner.ring = {3.8305, 71.7e-12, 71.7e-12, 87.5e-12, {}};
+    for (const auto& cell_rounds : rounds) {
+      auto cell = saff();
+      cell.cell.tag += std::to_string(corner.cells.size());
+      cell.gain_rounds = cell_rounds;
+      corner.cells.push_back(cell);
+    }
+    study.corners.push_back(corner);
+    report::write_study_reports(study, config, info, folder.path);
+    const auto markdown = read(folder.path / "study_bench.md");
+    const auto from = markdown.find("### Drivers");
+    return markdown.substr(from, markdown.find("### Setup") - from);
+  };
+
+  const auto one = drivers_section({{{3.996, 3.992}}});
+  EXPECT_EQ(drivers_section({{}}), one);
+  EXPECT_EQ(one.find("round"), std::string::npos) << one;
+  EXPECT_EQ(one.substr(one.size() - 3), "|\n\n") << one;
+
+  const auto two = drivers_section({{{3.996, 3.992}}, {{4.331, 3.996}, {4.006, 3.996}}});
+  EXPECT_NE(two.find("Gains by round: node_settle__saff_1 (own) CLK 4.331 and D 3.996, then CLK 4.006 and D "
+                     "3.996.\n\n"),
+            std::string::npos)
+      << two;
+  EXPECT_EQ(two.find("CLK 3.996 and D 3.992"), std::string::npos) << two;
+}
+
 TEST(StudyReport, HeldGlitchPastHalfTheSupplyIsAFinding) {
   TempDir folder("study_report_held_");
   Config config;

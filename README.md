@@ -42,6 +42,12 @@ The CI sample is the four cells at `tt_025C_1v80` (`config/node-settle.toml`). E
 soon as the results its deck holds exist, so one cell's refine runs beside another's sweep, and
 a failed job stops only the jobs that need it; every failure is listed with its kept deck.
 
+Before the sweeps, each cell's drivers are measured at the design point in the bench's own circuit
+(`decks/driver_gain.sp`). A driver more than 5 % off gain 4 is sized again for the load that its
+measurement gives, and a cell whose drivers still miss after `bench.gain_rounds` measurements (3
+unless set) fails, naming the pin and its gain. `plan --count` counts every round, so its gain
+figures are upper bounds.
+
 ## Release
 
 `make release` characterises every cell at the kit's `tt`, `ff` and `ss` sections at 1.8 V and
