@@ -17,6 +17,7 @@ struct CellStudy {
   std::vector<std::string> outputs;   // deck nodes: q, or q and qn
   PinCaps caps;
   DriverSize clk_driver, d_driver;
+  std::vector<DriverGains> gain_rounds;   // the gain stage's measurements, in order
   bool captured = false;          // true once the refine's figures are read
   std::string finding;            // the cell captured at no offset of its sweep: the edge and Q's levels
   std::string failure;            // a job this cell's figures need failed or did not run: which, and its kept deck
@@ -59,6 +60,20 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options);
 // output) fails before the first job runs. The stand-in jobs are never run.
 void check_plan(const Config& config, const liberty::KitHeader& header);
 
+// GAIN ROUNDS
+// At the design point, after sizing and before any sweep, the gain stage measures each cell's
+// drivers in the bench and sizes a pin that misses its gain again, for at most
+// bench.gain_rounds measurements. The sweeps at every corner run with the drivers it leaves.
+
+// True when the cell's last gain round put both pins within half the tolerance, the rounds' aim.
+bool gain_rounds_met(const CellStudy& cell, const BenchConfig& bench);
+
+// Records one round's measurement. A pin outside half the tolerance is sized again for its
+// measured load (next_gain_round) for the next round. Returns true when both pins met the aim, or
+// in the last round when both lie within the tolerance itself. Otherwise the last round, number
+// bench.gain_rounds, throws BenchError naming each pin that missed and its gain.
+bool take_gain_round(CellStudy& cell, const DriverGains& measured, int round, const BenchConfig& bench);
+
 // Each driver's measured gain against the target (design review R1), at the
 // design point only, where the drivers are sized. Returns one line per miss.
 std::vector<std::string> gain_misses(const StudyResult& study, const Corner& design, double gain, double tolerance);
@@ -68,9 +83,11 @@ struct StageCount {
   int jobs = 0;
   int model_loads = 0;
   int transients = 0;
+  bool at_most = false;
 };
 
-// Counted from the configuration and the templates' fixed step counts, without running.
+// Counted from the configuration and the templates' fixed step counts, without running. The gain
+// stage's counts are at most: a cell whose drivers meet the gain ends its rounds there.
 std::vector<StageCount> count_stages(const Config& config);
 
 }  // namespace ns::bench
