@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -49,7 +50,11 @@ double number_at(const toml::table& table, const std::string& key, const std::st
 int integer_at(const toml::table& table, const std::string& key, const std::string& where) {
   const auto* node = table.get_as<int64_t>(key);
   if (!node) throw ConfigError(where + ": missing or non-integer key '" + key + "'");
-  return static_cast<int>(node->get());
+  // A value past int's range would wrap to another setting, 4294967297 to 1.
+  const int64_t value = node->get();
+  if (value < std::numeric_limits<int>::min() || value > std::numeric_limits<int>::max())
+    throw ConfigError(where + ": key '" + key + "' is " + std::to_string(value) + ", out of range");
+  return static_cast<int>(value);
 }
 
 Corner read_corner(const toml::table& table, const std::string& where) {
@@ -124,7 +129,9 @@ std::string kit_corner_name(const std::string& process, double temp, double vdd)
 long corner_code(const Corner& corner) {
   static const std::map<std::string, long> digits{{"tt", 1}, {"ff", 2}, {"ss", 3}, {"sf", 4}, {"fs", 5}};
   const auto digit = digits.find(corner.process);
-  if (digit == digits.end()) throw ConfigError("corner " + corner.name + ": process " + corner.process + " has no corner code");
+  if (digit == digits.end())
+    throw ConfigError("corner " + corner.name + ": process " + corner.process +
+                      " has no corner code (tt, ff, ss, sf and fs have one)");
   const long millivolts = std::lround(corner.vdd * 1000);
   const long kelvin = std::lround(corner.temp + 273.15);
   if (millivolts < 0 || millivolts > 9999 || kelvin < 0 || kelvin > 999)
@@ -145,6 +152,11 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
   const std::string where = file.filename().string();
   config.files.push_back(file);
 
+  // The file that sets each table, and how many corners the included file names first, so a
+  // message about them names the file that holds them.
+  std::map<std::string, std::filesystem::path> set_in;
+  std::size_t base_corner_count = 0;
+
   // A file may include one base file, whose keys it adds to: its corners follow the base's, and
   // a key that both set is an error, so no file can quietly override another.
   if (doc.contains("include")) {
@@ -156,6 +168,8 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
     if (base.contains("include"))
       throw ConfigError(base_file.string() + ": an included file may not include another (from " + where + ")");
     doc.erase("include");
+    for (const auto& [key, value] : base) set_in[std::string(key.str())] = base_file;
+    if (const auto* corners = base.get_as<toml::array>("corner")) base_corner_count = corners->size();
     for (auto& [key, value] : doc) {
       const std::string name(key.str());
       if (name == "corner" && base.contains("corner")) {
@@ -168,11 +182,16 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
       if (base.contains(name))
         throw ConfigError(where + ": '" + name + "' is set both here and in the included " + base_file.string());
       base.insert(name, value);
+      set_in[name] = file;
     }
     doc = std::move(base);
     config.files.insert(config.files.begin(), base_file);
   }
   check_keys(doc, {"kit", "corner", "cell", "ring", "bench", "report"}, where);
+  auto file_of = [&](const std::string& key) {
+    const auto found = set_in.find(key);
+    return found == set_in.end() ? file : found->second;
+  };
   const char* pdk_root = std::getenv("PDK_ROOT");
   if (!pdk_root || !*pdk_root) throw ConfigError("PDK_ROOT is not set");
   config.pdk_root = pdk_root;
@@ -192,9 +211,11 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
   std::set<std::string> corner_names;
   bool design_found = false;
   for (const auto& node : *corners) {
+    const auto corner_file = config.corners.size() < base_corner_count ? set_in.at("corner") : file;
+    const auto corner_where = corner_file.filename().string();
     const auto* table = node.as_table();
-    if (!table) throw ConfigError(where + ": [[corner]] is not a table");
-    auto corner = read_corner(*table, where + " [[corner]]");
+    if (!table) throw ConfigError(corner_where + ": [[corner]] is not a table");
+    auto corner = read_corner(*table, corner_where + " [[corner]]");
     if (!corner_names.insert(corner.name).second)
       throw ConfigError(where + ": corner '" + corner.name + "' is named twice");
     for (const auto& earlier : config.corners)
@@ -206,6 +227,7 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
     }
     if (auto warning = temperature_warning(corner); !warning.empty()) config.warnings.push_back(warning);
     config.corners.push_back(corner);
+    config.corner_files.push_back(corner_file);
   }
   if (!design_found)
     throw ConfigError(where + ": no [[corner]] is the design point (tt, 1.8 V, 25 C), where the P/N ratio and the "
@@ -245,7 +267,7 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
 
   // BENCH
   const auto& bench = table_at(doc, "bench", where);
-  const std::string bench_where = where + " [bench]";
+  const std::string bench_where = file_of("bench").filename().string() + " [bench]";
   check_keys(bench, {"period_ns", "source_slew_ps", "load_copies", "gain", "gain_tolerance", "sweep_first_ps",
                      "sweep_last_ps", "sweep_points", "golden_steps", "power_cycles"}, bench_where);
   config.bench.period_ns = number_at(bench, "period_ns", bench_where);
@@ -258,6 +280,8 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
   config.bench.sweep_points = integer_at(bench, "sweep_points", bench_where);
   config.bench.golden_steps = integer_at(bench, "golden_steps", bench_where);
   config.bench.power_cycles = integer_at(bench, "power_cycles", bench_where);
+  if (config.bench.load_copies < 1)
+    throw ConfigError(bench_where + ": load_copies must be at least 1, not " + std::to_string(config.bench.load_copies));
   if (config.bench.sweep_points < 3) throw ConfigError(bench_where + ": sweep_points must be at least 3");
   if (!(config.bench.gain > 0)) throw ConfigError(bench_where + ": gain must be positive");
   if (!(config.bench.gain_tolerance > 0 && config.bench.gain_tolerance < 1))

@@ -58,6 +58,7 @@ struct Config {
   std::string header;                // the kit's Liberty whose header we read
   Corner design;                     // the corner at the design point
   std::vector<Corner> corners;
+  std::vector<std::filesystem::path> corner_files;   // the TOML file that names each corner
   std::vector<CellEntry> cells;
   RingConfig ring;
   BenchConfig bench;

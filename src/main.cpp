@@ -132,9 +132,7 @@ int main(int argc, char** argv) {
     info.digest = digest_after;
     const auto reports = out_folder.empty() ? root / config.report_folder : std::filesystem::path(out_folder);
     const auto reported = out_folder.empty() ? std::filesystem::path("build/study_bench") : std::filesystem::path(out_folder);
-    ns::report::write_study_reports(study, config, info, reports);
-    ns::report::write_reported_params(study, config, reported / "reported.spice");
-    ns::report::write_text_file(reported / "config", config_file + "\n");
+    ns::report::write_run_outputs(study, config, info, {reports, reported, config_file});
 
     // A driver off its gain means the bench is not the study's, so the run fails after reporting.
     auto misses = ns::bench::gain_misses(study, config.design, config.bench.gain, config.bench.gain_tolerance);

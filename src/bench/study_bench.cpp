@@ -32,7 +32,7 @@ void check_bench(const BenchConfig& bench) {
   if (!(bench.period_ns > 0)) throw ConfigError("bench: period_ns must be positive");
   if (!(bench.source_slew_ps > 0 && bench.source_slew_ps * 1e-3 < bench.period_ns / 2))
     throw ConfigError("bench: source_slew_ps must be positive and below half the period");
-  if (bench.load_copies < 0) throw ConfigError("bench: load_copies must not be negative");
+  if (bench.load_copies < 1) throw ConfigError("bench: load_copies must be at least 1");
 }
 
 void check_drivers(double ratio, const DriverSize& clk, const DriverSize& d) {

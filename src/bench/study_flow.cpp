@@ -219,6 +219,18 @@ void check_plan(const Config& config, const liberty::KitHeader& header) {
                   [&] { return plan_refine(config, corner, cell, header, ratio, driver, driver, bracket, bracket); });
     }
   }
+
+  // CORNER CODES
+  // reported.spice selects each corner's figures by its code, so without one the run would
+  // fail only after its last job, when the reports are written.
+  for (std::size_t c = 0; c < config.corners.size(); ++c) {
+    try {
+      corner_code(config.corners[c]);
+    } catch (const ConfigError& error) {
+      const auto file = c < config.corner_files.size() ? config.corner_files[c].string() : std::string("the configuration");
+      throw ConfigError(file + ": " + error.what() + ", and reported.spice selects every corner's figures by its code");
+    }
+  }
 }
 
 std::vector<std::string> gain_misses(const StudyResult& study, const Corner& design, double gain, double tolerance) {

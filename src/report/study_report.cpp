@@ -1,9 +1,18 @@
 #include "report/study_report.hpp"
 
+#include <fcntl.h>
+#include <unistd.h>
+
 #include <algorithm>
 #include <array>
+#include <atomic>
+#include <cctype>
+#include <cerrno>
+#include <charconv>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <cstring>
 #include <ctime>
 #include <fstream>
 #include <map>
@@ -39,18 +48,157 @@ std::string ps(double seconds) { return format_fixed(seconds_to_ps(seconds), 1);
 std::string uw(double watts) { return format_fixed(watts_to_uw(watts), 2); }
 std::string ff(double farads) { return format_fixed(farads * 1e15, 3); }
 
+// A setting at `digits` decimals, or with every digit it has where those would show another value.
+std::string setting(double value, int digits) {
+  const auto fixed = format_fixed(value, digits);
+  if (std::abs(std::strtod(fixed.c_str(), nullptr) - value) <= 1e-9 * std::abs(value)) return fixed;
+  char text[32];
+  const auto end = std::to_chars(text, text + sizeof text, value).ptr;
+  return std::string(text, end);
+}
+
+// Counts up to ten as words, as the ring's sentence has always read.
+std::string count_word(int count) {
+  static const std::array<const char*, 11> words{"zero", "one", "two",   "three", "four", "five",
+                                                 "six",  "seven", "eight", "nine",  "ten"};
+  return count >= 0 && count <= 10 ? words[static_cast<std::size_t>(count)] : std::to_string(count);
+}
+
+// THE STUDY'S SETTINGS
+// Sections 3 and 4 of the study: gain-4 drivers, four load copies, a 3 ns clock at 1.8 V and 1.0 V,
+// and a five-stage ring with four inverters on each stage.
+constexpr double study_gain = 4;
+constexpr int study_load_copies = 4;
+constexpr double study_period_ns = 3;
+constexpr int study_ring_stages = 5;
+constexpr int study_ring_fanout = 4;
+
+std::string joined(const std::vector<std::string>& items) {
+  std::string text;
+  for (std::size_t k = 0; k < items.size(); ++k)
+    text += (k == 0 ? "" : k + 1 == items.size() ? " and " : ", ") + items[k];
+  return text;
+}
+
+// The settings of `config` that differ from the study's, each with both values.
+std::vector<std::string> method_departures(const Config& config) {
+  std::vector<std::string> departures;
+  const auto& bench = config.bench;
+  if (bench.gain != study_gain)
+    departures.push_back("its drivers' electrical gain (" + setting(bench.gain, 0) + ", the study's " +
+                         setting(study_gain, 0) + ")");
+  if (bench.load_copies != study_load_copies)
+    departures.push_back("its load copies (" + std::to_string(bench.load_copies) + " on each output, the study's " +
+                         std::to_string(study_load_copies) + ")");
+  if (bench.period_ns != study_period_ns)
+    departures.push_back("its clock period (" + setting(bench.period_ns, 1) + " ns, the study's " +
+                         setting(study_period_ns, 0) + " ns)");
+  if (config.ring.stages != study_ring_stages)
+    departures.push_back("its ring's stages (" + std::to_string(config.ring.stages) + ", the study's " +
+                         std::to_string(study_ring_stages) + ")");
+  if (config.ring.fanout != study_ring_fanout)
+    departures.push_back("the inverters loading each stage of its ring (" + std::to_string(config.ring.fanout) +
+                         ", the study's " + std::to_string(study_ring_fanout) + ")");
+  return departures;
+}
+
+}  // namespace
+
+std::string method_text(const Config& config) {
+  const auto& bench = config.bench;
+  const auto departures = method_departures(config);
+  std::ostringstream text;
+  if (departures.empty())
+    text << "The method is the study's (sections 3 and 4): drivers";
+  else
+    text << "The method departs from the study's (sections 3 and 4) in " << joined(departures)
+         << ". The bench has drivers";
+  text << " at the ring's P/N ratio sized for an electrical gain of " << setting(bench.gain, 0)
+       << " by measured input capacitance, " << bench.load_copies << " load "
+       << (bench.load_copies == 1 ? "copy" : "copies") << " on each output (Q, and QN where the cell has it), a "
+       << setting(bench.period_ns, 1) << " ns clock and 100 % data activity.";
+  return text.str();
+}
+
+std::filesystem::path temporary_path(const std::filesystem::path& path) {
+  static std::atomic<unsigned long> serial{0};
+  char host[256] = "host";
+  ::gethostname(host, sizeof host - 1);
+  auto temporary = path;
+  temporary += ".tmp." + std::string(host) + "." + std::to_string(::getpid()) + "." + std::to_string(serial++);
+  return temporary;
+}
+
+namespace {
+
+// Writes `text` to a new file at `temporary`. O_EXCL keeps it from taking over a file that
+// another writer left or is writing.
+void write_new_file(const std::filesystem::path& temporary, const std::string& text) {
+  const int file = ::open(temporary.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0666);
+  if (file < 0) throw std::runtime_error("cannot create " + temporary.string() + ": " + std::strerror(errno));
+  std::size_t written = 0;
+  int code = 0;
+  while (written < text.size()) {
+    const auto count = ::write(file, text.data() + written, text.size() - written);
+    if (count < 0 && errno == EINTR) continue;
+    if (count <= 0) {
+      code = count < 0 ? errno : EIO;
+      break;
+    }
+    written += static_cast<std::size_t>(count);
+  }
+  if (::close(file) != 0 && code == 0) code = errno;
+  if (code != 0) {
+    std::error_code ignored;
+    std::filesystem::remove(temporary, ignored);
+    throw std::runtime_error("cannot write " + temporary.string() + ": " + std::strerror(code));
+  }
+}
+
 }  // namespace
 
 void write_text_file(const std::filesystem::path& path, const std::string& text) {
-  std::filesystem::create_directories(path.parent_path());
-  auto temporary = path;
-  temporary += ".tmp";
-  {
-    std::ofstream out(temporary);
-    out << text;
-    if (!out) throw std::runtime_error("cannot write " + temporary.string());
+  write_text_files({{path, text}});
+}
+
+// A failure before the first rename removes every temporary and leaves each old file as it was.
+// The renames themselves are one at a time: each file is replaced whole, but a rename that fails
+// after others succeeded leaves the set mixed, and the error says which files are new.
+void write_text_files(const std::vector<OutputFile>& files) {
+  std::vector<std::filesystem::path> temporaries;
+  auto remove_temporaries = [&temporaries] {
+    std::error_code ignored;
+    for (const auto& temporary : temporaries) std::filesystem::remove(temporary, ignored);
+  };
+
+  // TEMPORARIES
+  try {
+    for (const auto& file : files) {
+      if (!file.path.parent_path().empty()) std::filesystem::create_directories(file.path.parent_path());
+      auto temporary = temporary_path(file.path);
+      write_new_file(temporary, file.text);
+      temporaries.push_back(std::move(temporary));
+    }
+  } catch (const std::exception& error) {
+    remove_temporaries();
+    throw std::runtime_error(std::string(error.what()) + "; no file of the set was replaced");
   }
-  std::filesystem::rename(temporary, path);
+
+  // RENAMES
+  for (std::size_t k = 0; k < files.size(); ++k) {
+    std::error_code error;
+    std::filesystem::rename(temporaries[k], files[k].path, error);
+    if (!error) continue;
+    const auto failed = temporaries[k];
+    temporaries.erase(temporaries.begin(), temporaries.begin() + static_cast<std::ptrdiff_t>(k));
+    remove_temporaries();
+    std::string replaced;
+    for (std::size_t done = 0; done < k; ++done) replaced += (done ? ", " : "") + files[done].path.string();
+    throw std::runtime_error("cannot rename " + failed.string() + " to " + files[k].path.string() + ": " +
+                             error.message() + "; " +
+                             (replaced.empty() ? "no file of the set was replaced"
+                                               : "the set is mixed, because these were already replaced: " + replaced));
+  }
 }
 
 namespace {
@@ -239,8 +387,8 @@ RunInfo describe_run(int argc, char** argv, int workers) {
   return info;
 }
 
-void write_study_reports(const bench::StudyResult& study, const Config& config, const RunInfo& info,
-                         const std::filesystem::path& folder) {
+std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, const Config& config, const RunInfo& info,
+                                             const std::filesystem::path& folder) {
   std::ostringstream md;
   const auto origin = config.files.empty() ? std::string("its configuration") : config.files.back().generic_string();
   md << "# Study bench\n\n";
@@ -266,10 +414,7 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
        << "CI recomputes it from the tree and fails when it differs.\n\n"
        << "Input digest (node-settle plan --digest): `" << info.digest << "`\n\n";
   }
-  md << "The method is the study's (sections 3 and 4): drivers at the ring's P/N ratio sized for an electrical "
-     << "gain of " << format_fixed(config.bench.gain, 0) << " by measured input capacitance, "
-     << config.bench.load_copies << " load copies on each output (Q, and QN where the cell has it), a " << format_fixed(config.bench.period_ns, 1)
-     << " ns clock and 100 % data activity. Setup is the D to CLK offset at the pins at minimum D-Q delay, found by "
+  md << method_text(config) << " Setup is the D to CLK offset at the pins at minimum D-Q delay, found by "
      << "a coarse sweep, a golden-section search, then " << search_rounds_text() << ". "
      << "Times are at the kit header's thresholds (" << format_fixed(study.header.input_threshold_pct_rise, 0)
      << " % of the supply). Power is the unit's supply plus the share of each driver's supply that its pin "
@@ -292,7 +437,10 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
                 {"stage delay (ps)", Align::right}});
     ring.add_row({format_fixed(corner.ring.ratio, 4), ps(corner.ring.trise_s), ps(corner.ring.tfall_s),
                   ps(corner.ring.stage_delay_s)});
-    md << "Five-stage ring, each stage loaded by four inverters, Wp + Wn = "
+    auto stages = count_word(config.ring.stages);
+    stages.front() = static_cast<char>(std::toupper(static_cast<unsigned char>(stages.front())));
+    md << stages << "-stage ring, each stage loaded by " << count_word(config.ring.fanout)
+       << (config.ring.fanout == 1 ? " inverter" : " inverters") << ", Wp + Wn = "
        << format_fixed(config.ring.total_width_um, 2) << " um";
     if (same_point(corner.corner, config.design)) {
       md << ", bisected " << config.ring.steps << " times on the sign of t_rise - t_fall ("
@@ -328,7 +476,7 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
        << "charge into the driver's load over the charge into its input, in the bench. "
        << (same_point(corner.corner, config.design)
                ? "Here, where the drivers are sized, it must lie within " +
-                     format_fixed(config.bench.gain_tolerance * 100, 0) + " % of " + format_fixed(config.bench.gain, 0) +
+                     setting(config.bench.gain_tolerance * 100, 0) + " % of " + setting(config.bench.gain, 0) +
                      ", or the run fails."
                : "The sizes are the design point's, and the gain here is measured and reported without a limit, "
                  "since each pin's charge moves with the corner.")
@@ -456,12 +604,16 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
      << "the kit's plain dfxtp_1 netlist are reported beside the extracted ones and are not re-run. PDP, EDP and "
      << "the ranking are checked against hand calculations in the unit tests.\n";
 
-  write_text_file(folder / "study_bench.md", md.str());
-  write_text_file(folder / "study_bench.csv",
-             "# Generated by node-settle run; " + info.commit + ", " + info.date + "\n" + csv.csv());
+  return {{folder / "study_bench.md", md.str()},
+          {folder / "study_bench.csv", "# Generated by node-settle run; " + info.commit + ", " + info.date + "\n" + csv.csv()}};
 }
 
-void write_reported_params(const bench::StudyResult& study, const Config& config, const std::filesystem::path& file) {
+void write_study_reports(const bench::StudyResult& study, const Config& config, const RunInfo& info,
+                         const std::filesystem::path& folder) {
+  write_text_files(render_study_reports(study, config, info, folder));
+}
+
+std::string render_reported_params(const bench::StudyResult& study, const Config& config) {
   // Each corner's values under its own name; the plain names are chosen below.
   std::vector<std::string> keys;
   std::map<std::string, std::map<std::string, double>> values;   // key -> corner -> value
@@ -564,7 +716,19 @@ void write_reported_params(const bench::StudyResult& study, const Config& config
       << "  quit 1\n"
       << "end\n"
       << ".endc\n";
-  write_text_file(file, out.str());
+  return out.str();
+}
+
+void write_reported_params(const bench::StudyResult& study, const Config& config, const std::filesystem::path& file) {
+  write_text_file(file, render_reported_params(study, config));
+}
+
+void write_run_outputs(const bench::StudyResult& study, const Config& config, const RunInfo& info,
+                       const RunOutputs& outputs) {
+  auto files = render_study_reports(study, config, info, outputs.report_folder);
+  files.push_back({outputs.reported_folder / "reported.spice", render_reported_params(study, config)});
+  files.push_back({outputs.reported_folder / "config", outputs.config_file + "\n"});
+  write_text_files(files);
 }
 
 }  // namespace ns::report

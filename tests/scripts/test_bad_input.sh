@@ -84,6 +84,30 @@ printf '\n[[corner]]\nname = "nokit_025C_1v80"\nprocess = "nokit"\nvdd = 1.8\nte
 plan_fails "$config" 'corner nokit_025C_1v80.*no section nokit' "a corner whose kit section is missing"
 run_stops "$config" 'corner nokit_025C_1v80.*no section nokit' "a corner whose kit section is missing"
 
+# A process that the kit has but the corner code lacks stops plan and run before any job, and
+# leaves the reports and the reported values as they were.
+outputs() {
+  local file
+  for file in reports/study_bench.md reports/study_bench.csv build/study_bench/reported.spice build/study_bench/config; do
+    if [ -e "$file" ]; then sha256sum "$file"; else echo "absent $file"; fi
+  done
+}
+config=$(variant ll '')
+printf '\n[[corner]]\nname = "ll_025C_1v80"\nprocess = "ll"\nvdd = 1.8\ntemp = 25\n' >> "$config"
+plan_fails "$config" 'll.toml: corner ll_025C_1v80: process ll has no corner code' "a corner whose process has no code"
+outputs_before=$(outputs)
+run_stops "$config" 'll.toml: corner ll_025C_1v80: process ll has no corner code' "a corner whose process has no code"
+begin
+[ "$(outputs)" = "$outputs_before" ] || fail "a run with a process that has no code changed the reports or reported.spice"
+
+# Load copies below one fail with the file and key, and one copy is accepted.
+config=$(variant copies0 's/^load_copies = 4$/load_copies = 0/')
+plan_fails "$config" 'copies0.toml \[bench\]: load_copies must be at least 1, not 0' "load_copies = 0"
+begin
+config=$(variant copies1 's/^load_copies = 4$/load_copies = 1/')
+grep -q '^load_copies = 1$' "$config" || fail "the variant did not set load_copies = 1"
+"$bin" --config "$config" plan --count > "$work/out" 2>&1 || fail "plan refused load_copies = 1: $(cat "$work/out")"
+
 config=$(variant netlist 's|^netlist = "cells/node_settle__msff_1.spice"|netlist = "cells/node_settle__absent_1.spice"|')
 plan_fails "$config" 'corner tt_025C_1v80, cell msff: netlist .*node_settle__absent_1.spice not found' \
   "a missing netlist with its cell and corner"

@@ -218,3 +218,65 @@ TEST(Config, HeaderAndModelsComeFromTheNamedKit) {
   EXPECT_GT(includes, 0);
   std::filesystem::remove_all(root);
 }
+
+// LOAD COPIES
+
+namespace {
+
+// The loader's message for the project configuration with load_copies set to `value`, or "passed".
+std::string load_copies_failure(const std::string& value) {
+  auto path = write_variant("copies", std::regex_replace(kConfig, std::regex("load_copies = 4"), "load_copies = " + value));
+  try {
+    const auto config = ns::load_config(path, ".");
+    return "passed with " + std::to_string(config.bench.load_copies);
+  } catch (const ns::ConfigError& error) {
+    return error.what();
+  }
+}
+
+}  // namespace
+
+TEST(Config, LoadCopiesBelowOneFail) {
+  for (const std::string value : {"0", "-1"}) {
+    const auto message = load_copies_failure(value);
+    EXPECT_NE(message.find("node_settle_config_copies.toml [bench]: load_copies must be at least 1, not " + value),
+              std::string::npos)
+        << message;
+  }
+  EXPECT_EQ(load_copies_failure("1"), "passed with 1");
+}
+
+// A value past int's range once wrapped: 4294967296 became 0 and 4294967297 became 1.
+TEST(Config, GarbledLoadCopiesFail) {
+  for (const std::string value : {"\"four\"", "4.0", "4294967296", "4294967297", "-4294967295"}) {
+    const auto message = load_copies_failure(value);
+    EXPECT_NE(message.find("node_settle_config_copies.toml [bench]"), std::string::npos) << value << ": " << message;
+    EXPECT_NE(message.find("load_copies"), std::string::npos) << value << ": " << message;
+  }
+}
+
+// A setting of the included file is named with that file, not with the one that includes it.
+TEST(Config, BenchSettingOfAnIncludedFileNamesThatFile) {
+  const auto base =
+      write_variant("included_base", std::regex_replace(kConfig, std::regex("load_copies = 4"), "load_copies = 0"));
+  const auto top = write_variant("including", "include = \"" + base.string() + "\"\n\n[report]\nfolder = \"elsewhere\"\n");
+  try {
+    ns::load_config(top, ".");
+    ADD_FAILURE() << "load_copies = 0 in an included file passed";
+  } catch (const ns::ConfigError& error) {
+    EXPECT_NE(std::string(error.what()).find("node_settle_config_included_base.toml [bench]: load_copies"),
+              std::string::npos)
+        << error.what();
+  }
+}
+
+TEST(Config, EachCornerKeepsTheFileThatNamesIt) {
+  const auto base = write_variant("corner_base", kConfig);
+  const auto top = write_variant(
+      "corner_top", "include = \"" + base.string() + "\"\n\n[[corner]]\nname = \"ff_025C_1v80\"\nprocess = \"ff\"\n"
+                    "vdd = 1.8\ntemp = 25\n");
+  const auto config = ns::load_config(top, ".");
+  ASSERT_EQ(config.corner_files.size(), 2u);
+  EXPECT_EQ(config.corner_files[0], base);
+  EXPECT_EQ(config.corner_files[1], top);
+}

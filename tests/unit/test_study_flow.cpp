@@ -206,3 +206,35 @@ TEST(CountStages, OnlyTheRingTemplateResets) {
   }
   EXPECT_EQ(resetting, std::vector<std::string>{"ring_oscillator.sp"});
 }
+
+// The kit has an ll section, so every deck renders, but reported.spice has no code for it.
+TEST(CheckPlan, ProcessWithoutACornerCodeFailsBeforeAnyJob) {
+  const auto config = own_cells_only("\\[ring\\]", "[[corner]]\nname = \"ll_025C_1v80\"\nprocess = \"ll\"\n"
+                                                   "vdd = 1.8\ntemp = 25\n\n[ring]");
+  const auto message = plan_failure(config);
+  ASSERT_NE(message.find("corner ll_025C_1v80: process ll has no corner code"), std::string::npos) << message;
+  EXPECT_NE(message.find("node_settle_flow_" + std::to_string(::getpid()) + ".toml"), std::string::npos) << message;
+
+  TempDir temp("node_settle_flow_");
+  const auto options = pool_options(temp.path);
+  EXPECT_THROW(ns::bench::run_study(config, options), std::exception);
+  EXPECT_FALSE(fs::exists(options.work_root));
+  EXPECT_FALSE(fs::exists(options.cache_dir));
+}
+
+// A corner of an included file is named with that file.
+TEST(CheckPlan, CornerWithoutACodeNamesTheFileThatHoldsIt) {
+  const auto text = read_text(fs::path(NODE_SETTLE_SOURCE_DIR) / "config/node-settle.toml") +
+                    "\n[[corner]]\nname = \"ll_025C_1v80\"\nprocess = \"ll\"\nvdd = 1.8\ntemp = 25\n";
+  TempDir temp("node_settle_flow_include_");
+  const auto base = temp.path / "base.toml";
+  const auto top = temp.path / "top.toml";
+  std::ofstream(base) << text;
+  std::ofstream(top) << "include = \"" << base.string() << "\"\n\n[[corner]]\nname = \"ff_025C_1v80\"\n"
+                     << "process = \"ff\"\nvdd = 1.8\ntemp = 25\n";
+  auto config = ns::load_config(top, NODE_SETTLE_SOURCE_DIR);
+  std::erase_if(config.cells, [](const ns::CellEntry& cell) { return cell.view != "own"; });
+  const auto message = plan_failure(config);
+  ASSERT_NE(message.find("process ll has no corner code"), std::string::npos) << message;
+  EXPECT_NE(message.find(base.string()), std::string::npos) << message;
+}

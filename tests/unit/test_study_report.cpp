@@ -8,8 +8,10 @@
 #include "report/study_report.hpp"
 #include "spice/ngspice.hpp"
 
+#include <atomic>
 #include <map>
 #include <regex>
+#include <thread>
 
 using namespace ns;
 
@@ -258,4 +260,242 @@ TEST(StudyReport, CornerCodesOfTheReleaseSignOffMatchTheConfiguration) {
   for (auto at = signoff.find("[[corner]]"); at != std::string::npos; at = signoff.find("[[corner]]", at + 1)) ++tables;
   EXPECT_EQ(tables, listed.size()) << "a [[corner]] of signoff/node-settle-release.toml has no corner_code";
   EXPECT_EQ(corner_code(release.design), 11800298);
+}
+
+// THE METHOD AND THE STUDY'S SETTINGS
+
+namespace {
+
+report::RunInfo made_up_run() {
+  report::RunInfo info;
+  info.command = "node-settle run";
+  info.commit = "abc1234";
+  info.date = "2026-12-20 00:00 UTC";
+  info.cores = 8;
+  info.workers = 4;
+  return info;
+}
+
+// The report of one SAFF at the design point under `config`.
+std::string report_under(Config config, const std::string& folder_name) {
+  TempDir folder(folder_name);
+  bench::StudyResult study;
+  bench::CornerStudy corner;
+  corner.corner = {"tt_025C_1v80", "tt", 1.8, 25};
+  corner.ring = {3.8305, 71.7e-12, 71.7e-12, 87.5e-12, {}};
+  corner.cells.push_back(saff());
+  study.corners.push_back(corner);
+  config.design = corner.corner;
+  const auto info = made_up_run();
+  report::write_study_reports(study, config, info, folder.path);
+  return read(folder.path / "study_bench.md");
+}
+
+}  // namespace
+
+TEST(StudyReport, MethodWithTheStudysSettingsIsTheStudys) {
+  const auto markdown = report_under(Config{}, "study_report_method_");
+  EXPECT_NE(markdown.find("The method is the study's (sections 3 and 4): drivers at the ring's P/N ratio sized for an "
+                          "electrical gain of 4 by measured input capacitance, 4 load copies on each output (Q, and QN "
+                          "where the cell has it), a 3.0 ns clock and 100 % data activity. Setup is"),
+            std::string::npos)
+      << markdown;
+  EXPECT_NE(markdown.find("Five-stage ring, each stage loaded by four inverters, Wp + Wn = "), std::string::npos);
+  EXPECT_NE(markdown.find("it must lie within 5 % of 4, or the run fails."), std::string::npos);
+  EXPECT_EQ(markdown.find("departs"), std::string::npos);
+}
+
+// Each setting of the study changed alone, on both sides of the study's value where it has two,
+// and two at once.
+TEST(StudyReport, MethodNamesEachDepartureFromTheStudysSettings) {
+  struct Case {
+    std::string name;
+    void (*change)(Config&);
+    std::vector<std::string> expected;
+  };
+  const std::vector<Case> cases{
+      {"gain above", [](Config& c) { c.bench.gain = 4.4; },
+       {"in its drivers' electrical gain (4.4, the study's 4). The bench has drivers at the ring's P/N ratio sized for "
+        "an electrical gain of 4.4 by",
+        "it must lie within 5 % of 4.4, or the run fails."}},
+      {"gain below", [](Config& c) { c.bench.gain = 3.96; }, {"in its drivers' electrical gain (3.96, the study's 4)."}},
+      {"one load copy", [](Config& c) { c.bench.load_copies = 1; },
+       {"in its load copies (1 on each output, the study's 4). The bench has drivers",
+        "capacitance, 1 load copy on each output (Q, and QN"}},
+      {"five load copies", [](Config& c) { c.bench.load_copies = 5; },
+       {"in its load copies (5 on each output, the study's 4).", "capacitance, 5 load copies on each output"}},
+      {"shorter period", [](Config& c) { c.bench.period_ns = 2.5; },
+       {"in its clock period (2.5 ns, the study's 3 ns).", "a 2.5 ns clock and 100 % data activity."}},
+      {"period off the printed digit", [](Config& c) { c.bench.period_ns = 3.04; },
+       {"in its clock period (3.04 ns, the study's 3 ns).", "a 3.04 ns clock"}},
+      {"ring stages", [](Config& c) { c.ring.stages = 7; },
+       {"in its ring's stages (7, the study's 5).", "Seven-stage ring, each stage loaded by four inverters"}},
+      {"ring fanout", [](Config& c) { c.ring.fanout = 3; },
+       {"in the inverters loading each stage of its ring (3, the study's 4).",
+        "Five-stage ring, each stage loaded by three inverters"}},
+      {"two at once",
+       [](Config& c) {
+         c.bench.load_copies = 2;
+         c.bench.period_ns = 2.5;
+       },
+       {"in its load copies (2 on each output, the study's 4) and its clock period (2.5 ns, the study's 3 ns). The "
+        "bench has drivers"}},
+  };
+  for (const auto& test : cases) {
+    Config config;
+    test.change(config);
+    const auto markdown = report_under(config, "study_report_departure_");
+    EXPECT_NE(markdown.find("The method departs from the study's (sections 3 and 4) in "), std::string::npos)
+        << test.name << "\n" << markdown.substr(0, 2000);
+    EXPECT_EQ(markdown.find("The method is the study's"), std::string::npos) << test.name;
+    for (const auto& text : test.expected)
+      EXPECT_NE(markdown.find(text), std::string::npos) << test.name << ": " << text << "\n" << markdown.substr(0, 2000);
+  }
+}
+
+// WRITING THE REPORTS, REPORTED.SPICE AND CONFIG AS ONE SET
+
+namespace {
+
+struct OldSet {
+  std::filesystem::path reports, reported;
+  std::vector<std::filesystem::path> files;
+  explicit OldSet(const std::filesystem::path& folder) : reports(folder / "reports"), reported(folder / "study_bench") {
+    files = {reports / "study_bench.md", reports / "study_bench.csv", reported / "reported.spice", reported / "config"};
+    for (const auto& file : files) write_file(file, "old " + file.filename().string() + "\n");
+  }
+  void expect_unchanged() const {
+    for (const auto& file : files) EXPECT_EQ(read(file), "old " + file.filename().string() + "\n") << file;
+    EXPECT_EQ(count_files(reports), 2u) << "a temporary is left in " << reports;
+    EXPECT_EQ(count_files(reported), 2u) << "a temporary is left in " << reported;
+  }
+};
+
+}  // namespace
+
+// A corner whose process has no code cannot be written into reported.spice, the last text of the
+// set that can fail, so nothing of the set may change.
+TEST(StudyReport, SetWriteLeavesEveryOldFileWhenTheLastTextFailsToRender) {
+  TempDir folder("study_report_set_");
+  const OldSet old(folder.path);
+  auto study = three_corners();
+  study.corners.resize(1);
+  study.corners.front().corner = {"ll_025C_1v80", "ll", 1.8, 25};
+  Config config;
+  config.design = study.corners.front().corner;
+  const auto info = made_up_run();
+
+  EXPECT_THROW(report::write_run_outputs(study, config, info, {old.reports, old.reported, "config/ll.toml"}),
+               std::exception);
+  old.expect_unchanged();
+}
+
+// The folder of reported.spice is a file, so its temporary cannot be made after the reports'
+// temporaries were written.
+TEST(StudyReport, SetWriteLeavesEveryOldFileWhenATemporaryCannotBeMade) {
+  TempDir folder("study_report_set_folder_");
+  OldSet old(folder.path);
+  const auto blocked = folder.path / "blocked";
+  write_file(blocked, "a file where a folder should be\n");
+  old.files.resize(2);
+  auto study = three_corners();
+  Config config;
+  config.design = study.corners.front().corner;
+  const auto info = made_up_run();
+
+  EXPECT_THROW(report::write_run_outputs(study, config, info, {old.reports, blocked, "config/node-settle.toml"}),
+               std::exception);
+  for (const auto& file : old.files) EXPECT_EQ(read(file), "old " + file.filename().string() + "\n") << file;
+  EXPECT_EQ(count_files(old.reports), 2u);
+  EXPECT_EQ(read(blocked), "a file where a folder should be\n");
+}
+
+// With the folder in place the same set is written whole.
+TEST(StudyReport, SetWriteReplacesEveryFile) {
+  TempDir folder("study_report_set_whole_");
+  const OldSet old(folder.path);
+  auto study = three_corners();
+  Config config;
+  config.design = study.corners.front().corner;
+  const auto info = made_up_run();
+  report::write_run_outputs(study, config, info, {old.reports, old.reported, "config/node-settle.toml"});
+  EXPECT_EQ(read(old.reported / "config"), "config/node-settle.toml\n");
+  EXPECT_NE(read(old.reported / "reported.spice").find(".param corner_code = 11800298"), std::string::npos);
+  EXPECT_NE(read(old.reports / "study_bench.md").find("# Study bench"), std::string::npos);
+  EXPECT_NE(read(old.reports / "study_bench.csv").find("# Generated by node-settle run; abc1234"), std::string::npos);
+  EXPECT_EQ(count_files(old.reports), 2u);
+  EXPECT_EQ(count_files(old.reported), 2u);
+}
+
+// A rename that fails after another succeeded cannot be undone, so the error lists what changed.
+TEST(StudyReport, SetWriteNamesTheFilesReplacedBeforeAFailedRename) {
+  TempDir folder("study_report_set_rename_");
+  const auto first = folder.path / "first.txt";
+  const auto second = folder.path / "second";
+  write_file(first, "old\n");
+  std::filesystem::create_directories(second / "inside");
+  try {
+    report::write_text_files({{first, "new\n"}, {second, "new\n"}});
+    ADD_FAILURE() << "a rename onto a folder passed";
+  } catch (const std::exception& error) {
+    const std::string message = error.what();
+    EXPECT_NE(message.find("the set is mixed"), std::string::npos) << message;
+    EXPECT_NE(message.find(first.string()), std::string::npos) << message;
+  }
+  EXPECT_EQ(read(first), "new\n");
+  EXPECT_EQ(count_files(folder.path), 2u) << "a temporary is left behind";
+}
+
+// TEMPORARY NAMES
+
+TEST(StudyReport, WritersOfOnePathGetTheirOwnTemporaries) {
+  TempDir folder("study_report_temporary_");
+  const auto path = folder.path / "study_bench.md";
+  const auto first = report::temporary_path(path);
+  const auto second = report::temporary_path(path);
+  EXPECT_NE(first, second);
+  EXPECT_EQ(first.parent_path(), folder.path);
+  EXPECT_NE(first.filename().string().find(std::to_string(::getpid())), std::string::npos) << first;
+
+  // Another writer's temporary, under the one name every writer used to take, is left alone.
+  auto other = path;
+  other += ".tmp";
+  write_file(other, "another run's half-written report\n");
+  report::write_text_file(path, "this run's report\n");
+  EXPECT_EQ(read(path), "this run's report\n");
+  ASSERT_TRUE(std::filesystem::exists(other));
+  EXPECT_EQ(read(other), "another run's half-written report\n");
+}
+
+TEST(StudyReport, FailedWriteRemovesItsTemporary) {
+  TempDir folder("study_report_temporary_failed_");
+  const auto path = folder.path / "study_bench.md";
+  std::filesystem::create_directories(path / "inside");
+  EXPECT_THROW(report::write_text_file(path, "text\n"), std::exception);
+  EXPECT_EQ(count_files(folder.path), 1u) << "a temporary is left behind";
+}
+
+// Two writers of one file at once: each rename brings a whole text, never one writer's
+// temporary taken over by the other.
+TEST(StudyReport, TwoWritersOfOneFileEachWriteAWholeText) {
+  TempDir folder("study_report_temporary_threads_");
+  const auto path = folder.path / "study_bench.md";
+  const std::string first_text(20000, 'a'), second_text(30000, 'b');
+  std::atomic<int> failures{0};
+  auto writer = [&](const std::string& text) {
+    for (int k = 0; k < 300; ++k) {
+      try {
+        report::write_text_file(path, text);
+      } catch (const std::exception&) {
+        ++failures;
+      }
+    }
+  };
+  std::thread first(writer, first_text), second(writer, second_text);
+  first.join();
+  second.join();
+  EXPECT_EQ(failures.load(), 0);
+  const auto text = read(path);
+  EXPECT_TRUE(text == first_text || text == second_text) << text.size() << " characters";
+  EXPECT_EQ(count_files(folder.path), 1u);
 }

@@ -42,6 +42,13 @@ The CI sample is the four cells at `tt_025C_1v80` (`config/node-settle.toml`). E
 soon as the results its deck holds exist, so one cell's refine runs beside another's sweep, and
 a failed job stops only the jobs that need it; every failure is listed with its kept deck.
 
+The reports, `build/study_bench/reported.spice` and `build/study_bench/config` are written as one
+set. Each is rendered and then written under a temporary name of its own before the first is
+renamed, so a run that fails leaves the previous set as it was. A setting that differs from the
+study's (the drivers' gain, the load copies, the clock period, the ring's stages or the inverters
+loading each stage) is named in the report's method sentence, which then no longer calls the
+method the study's.
+
 ## Release
 
 `make release` characterises every cell at the kit's `tt`, `ff` and `ss` sections at 1.8 V and
@@ -51,7 +58,8 @@ ngspice processes (`JOBS=N` overrides), resuming from the cache after a stop, wr
 whole. The P/N ratio and the drivers are found at tt 1.8 V and kept at every corner; a corner is
 named the kit's way from its process, temperature and supply, and its figures carry that name.
 The direct runs read each corner's reported figures by `corner_code`, which the release sign-off
-sets for every corner but the design point.
+sets for every corner but the design point. Only tt, ff, ss, sf and fs have a code, so a corner
+at another of the kit's sections is refused before the first job.
 
 The release report records the digest of its inputs: the configuration, the templates and
 sources that git tracks, the cell netlists, the kit header and the model files the decks reach,

@@ -26,7 +26,8 @@ with the kit's `CLK D VGND VNB VPB VPWR` and end in `Q`, or in `Q QN`:
 | `{{has_qn}}` | 1 when the cell has QN, so the control section reads it too |
 
 Before the first job, every rendered bench deck must load each output of the unit with
-`load_copies` copies of the cell, or the run stops naming the output.
+`load_copies` copies of the cell, or the run stops naming the output. A `load_copies` below 1
+is refused when the configuration is read.
 
 A relative `.include` or `.lib FILE SECTION` in a cell netlist or a template is replaced by the
 text it names, resolved against the folder of the file that holds the line, because the deck runs
