@@ -299,6 +299,18 @@ void check_plan(const Config& config, const liberty::KitHeader& header) {
       });
     }
   }
+
+  // CORNER CODES
+  // reported.spice selects each corner's figures by its code, so without one the run would
+  // fail only after its last job, when the reports are written.
+  for (std::size_t c = 0; c < config.corners.size(); ++c) {
+    try {
+      corner_code(config.corners[c]);
+    } catch (const ConfigError& error) {
+      const auto file = c < config.corner_files.size() ? config.corner_files[c].string() : std::string("the configuration");
+      throw ConfigError(file + ": " + error.what() + ", and reported.spice selects every corner's figures by its code");
+    }
+  }
 }
 
 // Rounds aim at half the tolerance. The refine deck measures the same drivers up to 0.16 % apart
