@@ -13,7 +13,11 @@ Row T1 is the design review's fault of the input digest, and rows F1 to F16 come
 of the plan for the ff and ss corners, the release run, the input digest and the job graph,
 found with short ngspice runs of the bench decks at ff and ss and with inputs to the planned
 checks; each says whether its case was run or is reasoning only. Row F17 is a fault of the
-search method that the release sign-off found after the corners were built.
+search method that the release sign-off found after the corners were built. Rows P1 to P9 are the
+repairs of faults that probes of the tool, run as a new user would, found with runs of the tool on
+bad input; the rows give the failing case of each probe. Rows V1 to V9 come from the review of the
+repair plan for the faults that change the design (P4, P6 and P7), made before it was built, with
+short ngspice runs of the low-supply corners and of the gain run where a case needed a number.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A fault whose part is not built yet names that part, and the part stays on
 ``signoff/pending``.
@@ -320,10 +324,11 @@ run that covers it. A fault whose part is not built yet names that part, and the
    * - E10
      - After inlining, ngspice names the deck's line instead of the included file's.
      - low
-     - None. The inlined text is preceded by a comment holding the original include line, and a
-       failed run keeps its whole deck under ``build/failed``. Absolute paths would tie decks and
-       keys to the checkout's place.
-     - ``Netlist.RelativeIncludesAreWrittenIn``.
+     - At first none: the inlined text is preceded by a comment holding the original include
+       line, and a failed run keeps its whole deck under ``build/failed``. Absolute paths would
+       tie decks and keys to the checkout's place. The message now also names the netlist's file
+       and line (P8).
+     - ``Netlist.RelativeIncludesAreWrittenIn``; P8's tests.
    * - E11
      - The key joined its parts without framing or a scheme version, so a change in what a record
        means kept old entries.
@@ -549,7 +554,120 @@ run that covers it. A fault whose part is not built yet names that part, and the
        15.5 ps from the golden-section best, on both sides),
        ``Parabola.ReplayOfRoundThatDoesNotFitTakesItsLeastPoint``; the release run and its
        sign-off (``reports/release/study_bench.md`` names the run).
-   * - G7
+   * - P1
+     - Run: in a copy of the MSFF netlist, ``w=0.64`` on the clock inverter's PMOS written
+       ``ww=0.64`` ran with exit 0. ngspice ignores an undeclared parameter on a subcircuit
+       instance without a warning, so the device took the model's default width, the CLK pin moved
+       from 1.329 fF to 1.706 fF and every figure moved. ``foo=3`` on a device line was accepted as
+       well. The cell rules that catch both ran only in the unit tests.
+     - high
+     - ``plan`` and ``run`` apply the cell rules to every netlist of view ``own``, its included
+       text too, before the first job, naming file, line, device, cell and corner. In a kit
+       netlist (views ``plain`` and ``extracted``) every instance must name a subcircuit that the
+       netlist or the corner's model files define and give only the parameters declared on that
+       subcircuit's ``.subckt`` line or in its body's ``.param`` lines, or ``m``, which ngspice
+       applies undeclared. The check adds about 40 ms to ``plan --count``.
+     - ``NetlistPlan.MistypedWidthOnAnOwnCellFails``,
+       ``NetlistPlan.UnknownParameterOnAnOwnCellFails``,
+       ``NetlistPlan.UnknownParameterOnAKitCellFails``,
+       ``NetlistPlan.IncludedPartOfAnOwnCellFollowsTheRules``, ``InstanceParameters.*``, and the
+       ``ww``, ``foo`` and kit cases of ``bad_input`` (``tests/cases/msff_ww.spice``,
+       ``msff_foo.spice``, ``kit_dfxtp_foo.spice``).
+   * - P2
+     - Run: a line ``.options reltol=0.05`` above the ``.subckt`` of a cell netlist reached every
+       bench deck, and 25 of 26 figures changed with exit 0. Short ngspice runs showed that
+       ``.options``, ``.temp`` and ``.global`` inside a subcircuit also act on the whole run, and
+       that any line starting ``.opt`` is read as ``.options``.
+     - high
+     - A cell netlist and all the text it includes may hold, outside its blocks, only comments and
+       ``.include`` or ``.lib`` lines, and inside a block only devices, ``.param``, ``.model`` and
+       ``.func``, which stay local to the subcircuit. Any other line fails before the first job
+       with file and line, in every view, and keywords must match exactly.
+     - ``NetlistPlan.OptionsAboveTheSubcktFails``, ``NetlistStatements.*``, and the ``.options``
+       case of ``bad_input`` for ``plan`` and ``run`` (``tests/cases/msff_options.spice``).
+   * - P3
+     - Run: a corner ``ll_025C_1v80`` (the kit has ``ll``) passed ``plan --count``, simulated
+       for 80 s, rewrote ``reports/study_bench.md`` and ``.csv``, and only then failed on "process
+       ll has no corner code", leaving ``reported.spice`` and ``config`` of the previous run
+       beside reports of the new one.
+     - high
+     - ``check_plan`` checks every corner's code before any job and names the corner and the file
+       that holds it; ``ll`` keeps no code. The reports, ``reported.spice`` and ``config`` are
+       rendered first, then every temporary is written before the first rename, so a failure
+       before the renames changes none of them. Renames are not atomic as a group, so a failed
+       rename names the files already replaced.
+     - ``CheckPlan.ProcessWithoutACornerCodeFailsBeforeAnyJob``,
+       ``CheckPlan.CornerWithoutACodeNamesTheFileThatHoldsIt``,
+       ``StudyReport.SetWriteLeavesEveryOldFileWhenTheLastTextFailsToRender``,
+       ``StudyReport.SetWriteLeavesEveryOldFileWhenATemporaryCannotBeMade``,
+       ``StudyReport.SetWriteNamesTheFilesReplacedBeforeAFailedRename``, and the ``ll`` cases of
+       ``bad_input`` (refused by ``plan`` and by ``run`` before ngspice, outputs unchanged).
+   * - P4
+     - Run: a corner at tt and 0.5 V beside the design point, with the MSFF alone, failed two
+       jobs, the sweep on measures ``td_r`` and ``tc_r`` ("failed and may not fail") and the
+       corner's pin capacitance ("the charge window did not settle"), so no report was written
+       and the design point's figures were lost.
+     - high
+     - The sweep times the D and CLK pins only where both cross their thresholds inside the
+       window and echoes whether they did, so an undriven point reads as not captured. A cell
+       that captures at no offset of its sweep is decided when the sweep is read and is a finding
+       (corner, cell, data edge, Q's levels) that runs nothing more at that corner, its pin
+       capacitance included. A failed job no longer stops the report: every figure it withholds,
+       its own and those of every job that needs it, is marked failed with the failed job and its
+       kept deck named, and the run exits 1 after writing. A run whose only misses are findings
+       exits 0.
+     - ``partial_report`` (``tests/scripts/test_partial_report.sh``: the MSFF at 0.5 V exits 0
+       with its finding beside the design point's figures; a plain-view cell whose device lacks a
+       node, ``tests/cases/broken_device_cell.spice``, fails its sizing, and the run exits 1 with
+       the MSFF reported and the kept deck named),
+       ``StudyReport.FiguresOfAFailedJobAreMarkedAndNeverWritten``,
+       ``StudyBench.SweepWithMissingKeyFails``; the sweep fixtures recorded again at tt hold every
+       earlier value unchanged.
+   * - P5
+     - Run: ``load_copies = 0`` was accepted, and the report said "0 load copies on each output"
+       inside the sentence "The method is the study's". Input: ``load_copies = 4294967297`` loaded
+       as 1 and 4294967296 as 0.
+     - medium
+     - ``load_copies`` below 1 fails when the configuration is read, naming the file and
+       ``[bench]``, and an integer setting outside the range of ``int`` is refused. The method
+       sentence names each departure from the study's settings with both values (drivers' gain
+       other than 4, load copies other than 4, a period other than 3 ns, a ring other than five
+       stages each loaded by four inverters), and the ring sentence prints the configured counts.
+       With the study's settings the text is unchanged.
+     - ``Config.LoadCopiesBelowOneFail`` (0 and -1 refused, 1 accepted),
+       ``Config.GarbledLoadCopiesFail``,
+       ``StudyReport.MethodNamesEachDepartureFromTheStudysSettings``,
+       ``StudyReport.MethodWithTheStudysSettingsIsTheStudys``, and the ``load_copies`` cases of
+       ``bad_input``.
+   * - P6
+     - Run: the case cell ``tests/cases/heavy_clock.spice`` (the MSFF with its clock driving the
+       true phase of every transmission gate, CLK pin 11.74 fF or 5.8 times dfxtp_1's 2.035 fF)
+       measured a CLK driver gain of 4.324 in the refine deck at commit 5c6ac50, and the run exited
+       3 after writing every figure. Sizing takes the pin's charge with D held under an ideal ramp
+       (11.35 fF with D low, 12.12 fF with D high), while the bench measures the clock edge at
+       which the cell captures a 1 over a stored 0, where the pin took 12.71 fF. Nothing
+       corrected the driver.
+     - high
+     - A gain stage at the design point runs each cell's drivers through the bench's own circuit
+       and the refine deck's first power run (``decks/driver_gain.sp``), one transient a round,
+       before any sweep. A pin more than half the tolerance (2.5 %) off 4 is sized again for the
+       load its measured gain implies (gain x scale x Cmin, less the dummies), a pin within keeps
+       its driver, and a cell whose last round, ``bench.gain_rounds`` (3 unless set), leaves a pin
+       outside the tolerance itself fails naming cell, pin and gain, while the other cells go on.
+       The case cell's CLK driver went from scale 1.249 (4.331) to 1.352 (4.006) in round 2, and
+       the refine deck then measured 4.003. The project's cells meet the gain in round 1 and keep
+       their decks and figures. The stage's D gains equal the refine deck's to six digits and its
+       CLK gains lie within 0.16 % of them, because the refine deck's data source keeps
+       breakpoints at the evaluated offsets through its power runs (see V6).
+     - ``GainStage.HeavyClockCellReachesTheGainInTheSecondRound``,
+       ``GainStage.ACellPastItsRoundsFailsNamingCellPinAndGain`` (one round allowed),
+       ``GainStage.AMissInTheLastRoundNamesEachPinAndItsGain``,
+       ``GainStage.RoundsAimAtHalfTheToleranceAndTheLastRoundHoldsTheLimit``,
+       ``GainRound.MeasuredLoadAgainstHandCalculation``,
+       ``GainRound.PinJustOutsideIsSizedAgainAndPinJustInsideKeepsItsDriver`` (CLK and D in both
+       orders), ``DriverGain.DeckHoldsTheRefineDecksCircuitAndMeasures``,
+       ``Config.GainRoundsDefaultsToThreeAndTakesAnIntegerOfAtLeastOne``; the CI run's gain stage.
+   * - P7
      - Run: a cache entry of the sizing job of ``node_settle__msff_1`` at tt_025C_1v80, with one
        CLK fall charge edited from 1.32967 fF to 1.62967 fF and its digest recomputed, passed the
        cache's checks, and every later run of the CI sample failed with "the charge window did not
@@ -570,29 +688,117 @@ run that covers it. A fault whose part is not built yet names that part, and the
        ``Graph.AFailureStopsOnlyTheTasksThatNeedIt``; the CI sample run from a copy of a full
        cache with the edited entry, which ran that one job again and wrote back the entry's
        original bytes.
-   * - G6
-     - Run: the case cell ``tests/cases/heavy_clock.spice`` (the MSFF with its clock driving the
-       true phase of every transmission gate, CLK pin 11.74 fF or 5.8 times dfxtp_1's 2.035 fF)
-       measured a CLK driver gain of 4.324 in the refine deck at commit 5c6ac50, and the run exited
-       3 after writing every figure. Sizing takes the pin's charge with D held under an ideal ramp
-       (11.35 fF with D low, 12.12 fF with D high), while the bench measures the clock edge at
-       which the cell captures a 1 over a stored 0, where the pin took 12.71 fF. Nothing
-       corrected the driver.
+   * - P8
+     - Run: a missing node on a device line of a cell netlist made ngspice report "line no. 36
+       from file (null)", a line of the rendered deck (E10). ngspice counts the deck's physical
+       lines, names a statement by its first line, and prints two more forms that name no file
+       ("Error on line N or its substitute:", which printed 1 for a card of an included file, and
+       "Netlist line no. N:", which printed a line of a model file).
+     - low
+     - Each job carries the file and line of every line of the netlist text it writes into the
+       deck. When a failed run's log names a deck line that came from a netlist, the message adds
+       "deck line N is FILE line M: TEXT". The two forms that name no file are mapped only when
+       the deck line holds the device or undefined name that ngspice prints below them. The
+       rendered deck is unchanged, so no cache key moved.
+     - ``NetlistErrors.MissingNodeNamesTheNetlistLine``,
+       ``NetlistErrors.MissingNodeOnAKitCellNamesTheNetlistLine``, ``ErrorLines.*``,
+       ``Statements.OriginsFollowIncludesAndSections``.
+   * - P9
+     - Reasoning, confirmed by a test: every report writer used the temporary name ``path.tmp``
+       with no lock, so two runs writing one folder could take over each other's temporary, and
+       a failed rename left the temporary behind.
+     - medium
+     - Each temporary is named by host, process and a serial, created with ``O_EXCL`` and removed
+       on failure. No lock is taken, so two runs that finish at once still leave whole files that
+       may come from different runs.
+     - ``StudyReport.WritersOfOnePathGetTheirOwnTemporaries``,
+       ``StudyReport.FailedWriteRemovesItsTemporary``,
+       ``StudyReport.TwoWritersOfOneFileEachWriteAWholeText``.
+   * - V1
+     - Run: at 0.5 V and at 0.7 V the corner's pin-capacitance job of the MSFF failed ("the
+       charge window did not settle"; at 0.7 V CLK read 0.826 and 0.777 fF rising and falling),
+       so under the plan the issue's own case would still exit non-zero. With a 30 ns period the
+       same deck settles within 0.25 %, so the cause is the 3 ns window, not leakage.
      - high
-     - A gain stage at the design point runs each cell's drivers through the bench's own circuit
-       and the refine deck's first power run (``decks/driver_gain.sp``), one transient a round,
-       before any sweep. A pin more than 5 % off 4 is sized again for the load its measured gain
-       implies (gain x scale x Cmin, less the dummies), a pin within keeps its driver, and a cell
-       still off after ``bench.gain_rounds`` measurements (3 unless set) fails naming cell, pin
-       and gain, while the other cells go on. The case cell's CLK driver went from scale 1.249
-       (4.331) to 1.352 (4.006) in round 2, and the refine deck then measured 4.003. The project's
-       cells meet the gain in round 1 and keep their decks and figures. The stage's D gains equal
-       the refine deck's to six digits and its CLK gains lie within 0.16 % of them, because the
-       refine deck's data source keeps breakpoints at the evaluated offsets through its power runs.
-     - ``GainStage.HeavyClockCellReachesTheGainInTheSecondRound``,
-       ``GainStage.ACellPastItsRoundsFailsNamingCellPinAndGain`` (one round allowed),
-       ``GainStage.AMissInTheLastRoundNamesEachPinAndItsGain``,
-       ``GainRound.MeasuredLoadAgainstHandCalculation``,
-       ``GainRound.PinJustOutsideIsSizedAgainAndPinJustInsideKeepsItsDriver`` (CLK and D in both
-       orders), ``DriverGain.DeckHoldsTheRefineDecksCircuitAndMeasures``,
-       ``Config.GainRoundsDefaultsToThreeAndTakesAnIntegerOfAtLeastOne``; the CI run's gain stage.
+     - The corner's pin-capacitance job waits for the sweep and runs only where the cell
+       captured, because the refine is its only reader.
+     - ``partial_report`` (the 0.5 V case exits 0).
+   * - V2
+     - Run: at 0.5 V the bench's drivers never switched the pins (CLK at most 1.2 mV, D at most
+       4.5 mV against 250 mV), at 0.7 V CLK reached 30 mV against 350 mV, and at 0.9 V CLK
+       reached 0.187 V inside the window against 0.45 V. The planned finding would have said that
+       the MSFF "kept the stored 0", blaming the cell for a bench that never clocked it.
+     - high
+     - Each sweep point echoes CLK's highest level and D's level furthest towards its new value.
+       A sweep with no point whose pins crossed says that the bench did not drive the cell at
+       this supply and period, with both levels against their thresholds, and names no cell
+       behaviour. The lowest-supply search of the next issue must read it as a bench limit.
+     - ``StudyBench.NoCaptureWithUndrivenPinsBlamesTheBench`` (both orders of the points, and a
+       sweep with one driven point), ``partial_report``.
+   * - V3
+     - Run: ``reported.spice`` wrote each plain name as a conditional over every corner, and
+       ngspice evaluates both sides of every conditional. A corner that lacks a name (a cell that
+       did not capture, or a failed job) then stopped every direct run at every corner with
+       "Undefined parameter".
+     - high
+     - Each plain name is chosen only among the corners that hold it, and a corner that lacks any
+       name stops a direct run that selects it, naming what it lacks, so no other corner's figure
+       takes the place of a missing one. The codes are compared in the parameter expressions,
+       because a control-language copy of the code read back 2e-9 off. Every direct run at such a
+       corner stops, for every cell, because ``reported.spice`` does not know which names a deck
+       reads.
+     - ``partial_report`` (ngspice reads the design point's figure and stops at the 0.5 V code),
+       ``StudyReport.FiguresOfAFailedJobAreMarkedAndNeverWritten``.
+   * - V4
+     - Reasoning: every writer and ``gain_misses`` took ``captured`` to mean that the figures
+       are valid. Had capture been set when the sweep was read, a refine that then failed would
+       have printed its default figures (setup 0.0 ps) and written them to ``reported.spice``.
+     - medium
+     - ``captured`` is set only when the refine's figures are read. A finding and a failure are
+       held apart from it, and every table shows "failed" or "not run" where a figure is missing.
+     - ``StudyReport.FiguresOfAFailedJobAreMarkedAndNeverWritten``.
+   * - V5
+     - Reasoning: a job not run does not say which needed job failed, a planning failure keeps no
+       deck, and a reader's refusal kept none.
+     - medium
+     - Each missing figure follows the jobs it needs back to the job that failed and names that
+       job and its kept deck. A refused fresh result keeps its deck (P7). A planning failure has
+       no deck, and the report says that it failed before ngspice ran.
+     - ``partial_report`` (a sizing failure named from the sweep and refine it blocked).
+   * - V6
+     - Run: the same bench circuit with only the corners of a zero-valued data source moved gave
+       CLK gains of 3.99945, 3.99870 and 4.00128, and the gain stage's deck reads CLK up to 0.16 %
+       from the refine deck (P6). A pin that the rounds accepted at 4.199 could read 4.201 in the
+       refine and fail the run.
+     - low
+     - The rounds aim at half the tolerance, and only the last round accepts a pin between half
+       and the whole tolerance. The refine's gain is still judged against the whole tolerance.
+     - ``GainStage.RoundsAimAtHalfTheToleranceAndTheLastRoundHoldsTheLimit``.
+   * - V7
+     - Worked calculation: after a correction the driver's power share still uses the sizing
+       deck's pin capacitance. With Cmin 2.35 fF, a D pin of 1.0 fF in the sizing deck and 2.0 fF
+       in the bench, and 4 dummies, the share used is 9.6 % against 17.5 %, so the counted D
+       driver power is 45 % low, about 1.8 % of the total. The direct runs use the same formula.
+     - medium
+     - Not built yet: the share of a driver sized again is to come from the load the bench
+       measured, in the report and in the direct runs. No cell of the sample or the release is
+       sized again, so no reported power carries the error.
+     - ``part:corrected_driver_share`` on the pending list.
+   * - V8
+     - Reasoning, with the 0.7 V rerun of V1 (the same charges to six digits): some readers refuse
+       valid, repeatable records (an unsettled charge window, a last parabola vertex at the end of
+       its round, a gain still off after the last round). Under P7 such a job runs again on every
+       run and its entry is named as refused.
+     - low
+     - None. The job runs again and fails the same way, naming its deck, and no figure is read
+       from it. Splitting each reader into a check of the record's form and a verdict would spare
+       the reruns.
+     - ``Graph.FreshResultTheReaderRefusesKeepsItsDeckAndIsNotCached``.
+   * - V9
+     - Reasoning: a cell that stops capturing at the design point is a finding, so the run exits
+       0 there too, although the drivers are sized and the gain is held there.
+     - low
+     - None in the run, which follows the rule that a run whose misses are all findings exits 0.
+       The gain stage measures the drivers whether or not the cell captures, and the direct runs
+       at the design point stop on the names the cell lacks (V3), so sign-off fails.
+     - ``partial_report`` (the stop at a corner without figures).

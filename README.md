@@ -34,20 +34,27 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do everything:
 `build/cache` (or `$NODE_SETTLE_CACHE`), keyed by the rendered deck, every model file it
 includes, the ngspice version and our `config/ngspice/spinit`, so a second run only re-runs what
 changed. A damaged cache entry, or one whose records the reader refuses, is named and run again.
-ngspice runs in an environment of its own,
-so no `~/.spiceinit` or installed `spinit` reaches it. `build/cmake/node-settle plan --count`
-checks every setting and input file and prints the jobs, model loads and transients of each
-stage without running them; `run` makes the same checks before its first job.
+ngspice runs in an environment of its own, so no `~/.spiceinit` or installed `spinit` reaches it.
+`build/cmake/node-settle plan --count` checks every setting and input file and prints the jobs,
+model loads and transients of each stage without running them; `run` makes the same checks before
+its first job. Among them, every own cell must keep the device rules of `cells/README.md`, a kit
+cell's instances may carry only the parameters their models declare, and a cell netlist may hold
+nothing outside its `.subckt` blocks but comments and `.include` or `.lib` lines.
 
 The CI sample is the four cells at `tt_025C_1v80` (`config/node-settle.toml`). Each job runs as
 soon as the results its deck holds exist, so one cell's refine runs beside another's sweep, and
-a failed job stops only the jobs that need it; every failure is listed with its kept deck.
+a failed job stops only the jobs that need it. The reports are written all the same: each figure
+that a failed job withholds is marked failed, with the failed job and its kept deck named, and the
+run exits 1. A cell that captures at no offset of its sweep at a corner is a finding, listed with
+Q's levels (or with the pins' levels where the bench's drivers could not switch them within the
+period), and a run whose only misses are findings exits 0.
 
 Before the sweeps, each cell's drivers are measured at the design point in the bench's own circuit
-(`decks/driver_gain.sp`). A driver more than 2.5 % off gain 4 (half the tolerance, so the refine deck's own measurement
-stays inside 5 %) is sized again for the load that its measurement gives, and a cell whose drivers still miss after `bench.gain_rounds` measurements (3
-unless set) fails, naming the pin and its gain. `plan --count` counts every round, so its gain
-figures are upper bounds.
+(`decks/driver_gain.sp`). A driver more than 2.5 % off gain 4 (half the tolerance, so the refine
+deck's own measurement stays inside 5 %) is sized again for the load that its measurement gives,
+and a cell whose drivers still miss after `bench.gain_rounds` measurements (3 unless set) fails,
+naming the pin and its gain. `plan --count` counts every round, so its gain figures are upper
+bounds.
 
 The reports, `build/study_bench/reported.spice` and `build/study_bench/config` are written as one
 set. Each is rendered and then written under a temporary name of its own before the first is
