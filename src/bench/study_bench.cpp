@@ -80,6 +80,21 @@ spice::ValueMap bench_values(const Config& config, const Corner& corner, const C
   };
 }
 
+// A job of one of the bench decks, which share the bench's circuit and its values.
+engine::Job bench_job(const std::string& stage, const std::string& deck, int transients, const Config& config,
+                      const Corner& corner, const CellEntry& cell, const liberty::KitHeader& header, double ratio,
+                      const DriverSize& clk, const DriverSize& d) {
+  engine::Job job;
+  job.stage = stage;
+  job.cell = cell.tag;
+  job.corner = corner.name;
+  job.template_path = config.root / "decks" / deck;
+  job.transients = transients;
+  job.values = bench_values(config, corner, cell, header, ratio, clk, d);
+  job.inlined = {read_cell_netlist(config, cell).source};
+  return job;
+}
+
 double finite(const spice::Record& record, const std::string& key) {
   const double value = record.at(key);
   if (!std::isfinite(value)) throw BenchError(key + " is not a finite number");
@@ -393,14 +408,7 @@ engine::Job plan_sweep(const Config& config, const Corner& corner, const CellEnt
     throw ConfigError("bench: a sweep offset of " + fit::message_number(reach_ps) +
                       " ps leaves the quarter period around the clock edge");
 
-  engine::Job job;
-  job.stage = "sweep";
-  job.cell = cell.tag;
-  job.corner = corner.name;
-  job.template_path = config.root / "decks" / "study_sweep.sp";
-  job.transients = sweep_transients(config);
-  job.values = bench_values(config, corner, cell, header, ratio, clk, d);
-  job.inlined = {read_cell_netlist(config, cell).source};
+  auto job = bench_job("sweep", "study_sweep.sp", sweep_transients(config), config, corner, cell, header, ratio, clk, d);
   job.values["sweep_first_ps"] = spice::format_number(bench.sweep_first_ps);
   job.values["sweep_last_ps"] = spice::format_number(bench.sweep_last_ps);
   job.values["sweep_points"] = std::to_string(bench.sweep_points);
@@ -488,14 +496,7 @@ engine::Job plan_driver_gain(const Config& config, const Corner& corner, const C
                              const DriverSize& d) {
   if (config.bench.gain_rounds < 1) throw ConfigError("bench: gain_rounds must be at least 1");
 
-  engine::Job job;
-  job.stage = "gain";
-  job.cell = cell.tag;
-  job.corner = corner.name;
-  job.template_path = config.root / "decks" / "driver_gain.sp";
-  job.transients = driver_gain_transients(config);
-  job.values = bench_values(config, corner, cell, header, ratio, clk, d);
-  return job;
+  return bench_job("gain", "driver_gain.sp", driver_gain_transients(config), config, corner, cell, header, ratio, clk, d);
 }
 
 DriverGains read_driver_gain(const engine::JobResult& result) {
@@ -518,14 +519,7 @@ engine::Job plan_refine(const Config& config, const Corner& corner, const CellEn
   if (bench.power_cycles < 2 || bench.power_cycles % 2 != 0)
     throw ConfigError("bench: power_cycles must be even and at least 2");
 
-  engine::Job job;
-  job.stage = "refine";
-  job.cell = cell.tag;
-  job.corner = corner.name;
-  job.template_path = config.root / "decks" / "study_refine.sp";
-  job.transients = refine_transients(config);
-  job.values = bench_values(config, corner, cell, header, ratio, clk, d);
-  job.inlined = {read_cell_netlist(config, cell).source};
+  auto job = bench_job("refine", "study_refine.sp", refine_transients(config), config, corner, cell, header, ratio, clk, d);
 
   for (const auto& [edge, bracket] : {std::pair{std::string("r"), rise}, std::pair{std::string("f"), fall}}) {
     const double low = printed(bracket.low_s);

@@ -603,6 +603,10 @@ TEST(DriverGain, PlansTheJob) {
   EXPECT_EQ(job.values.at("clk_scale"), "1.3500000000000001");
   EXPECT_EQ(job.values.at("clk_dummy_lines"), "* no clk dummies");
   EXPECT_EQ(spice::read_directives(engine::render_job(job)).records, 1);
+  // ngspice's errors in the gain deck name the netlist's own lines, as in the other bench decks.
+  ASSERT_EQ(job.inlined.size(), 1u);
+  EXPECT_FALSE(job.inlined.front().origins.empty());
+  EXPECT_EQ(job.inlined.front().origins.front().file.filename(), "node_settle__msff_1.spice");
 
   config.bench.gain_rounds = 0;
   EXPECT_THROW(bench::plan_driver_gain(config, tt_corner, cell, half_thresholds(), 3.8305, clk, three_dummies),
