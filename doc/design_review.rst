@@ -763,7 +763,7 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - medium
      - Each missing figure follows the jobs it needs back to the job that failed and names that
        job and its kept deck. A refused fresh result keeps its deck (P7). A planning failure has
-       no deck, and the report says that it failed before ngspice ran.
+       no deck, and the report says that it kept none.
      - ``partial_report`` (a sizing failure named from the sweep and refine it blocked).
    * - V6
      - Run: the same bench circuit with only the corners of a zero-valued data source moved gave

@@ -236,7 +236,8 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
     if (!source.cell.empty()) text += " of " + source.cell;
     text += " at " + source.corner + " failed";
     const auto& deck = result.run.failed_decks[found->second];
-    return text + (deck.empty() ? std::string(" before ngspice ran") : " (deck " + deck + ")");
+    // A job that failed in its planning, or whose deck could not be copied, kept none.
+    return text + (deck.empty() ? std::string(", keeping no deck") : " (deck " + deck + ")");
   };
   auto withheld = [&](std::size_t task) { return failed.count(task) || not_run.count(task); };
   for (std::size_t c = 0; c < config.corners.size(); ++c) {
