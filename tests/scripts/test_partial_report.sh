@@ -24,20 +24,25 @@ variant() {
   echo "$work/$name.toml"
 }
 
+# Runs that configuration into $work/NAME, setting status and report.
+run_variant() {
+  local name=$1 config
+  config=$(variant "$name")
+  "$bin" --config "$config" run -j 2 --out "$work/$name" > "$work/$name.log" 2>&1
+  status=$?
+  report=$work/$name/study_bench.md
+}
+
 # LOW SUPPLY
 # At 0.5 V with the 1.8 V period the MSFF captures at no offset. That is a finding, and the design
 # point's figures stand beside it.
-config=$(variant low_supply <<'TOML'
+run_variant low <<'TOML'
 [[corner]]
 name = "tt_025C_0v50"
 process = "tt"
 vdd = 0.5
 temp = 25
 TOML
-)
-"$bin" --config "$config" run -j 2 --out "$work/low" > "$work/low.log" 2>&1
-status=$?
-report=$work/low/study_bench.md
 check "the low-supply run exits 0 (it exited $status)" '[ $status -eq 0 ]'
 check "the low-supply run writes its report" '[ -s "$report" ]'
 check "the report lists the finding at 0.5 V" \
@@ -67,17 +72,13 @@ check "a direct run at the corner without figures stops (exit $status)" \
 # A FAILED JOB
 # A plain-view cell whose device lacks a node fails in ngspice. The run fails, after reporting the
 # MSFF and naming the kept deck of the failed job.
-config=$(variant broken <<'TOML'
+run_variant broken <<'TOML'
 [[cell]]
 name = "broken_device_cell"
 tag = "broken"
 netlist = "tests/cases/broken_device_cell.spice"
 view = "plain"
 TOML
-)
-"$bin" --config "$config" run -j 2 --out "$work/broken" > "$work/broken.log" 2>&1
-status=$?
-report=$work/broken/study_bench.md
 check "the run with a failed job exits 1 (it exited $status)" '[ $status -eq 1 ]'
 check "the run with a failed job still writes its report" '[ -s "$report" ]'
 check "the MSFF's figures are reported" 'grep -Eq "^\| node_settle__msff_1 +\| own +\| rise +\| +[0-9.]+ \|" "$report"'

@@ -48,16 +48,22 @@ bench::CellStudy saff() {
   return cell;
 }
 
+// The design point with the ring of the tt run and the SAFF's figures.
+bench::CornerStudy saff_corner() {
+  bench::CornerStudy corner;
+  corner.corner = {"tt_025C_1v80", "tt", 1.8, 25};
+  corner.ring = {3.8305, 71.7e-12, 71.7e-12, 87.5e-12, {}};
+  corner.cells.push_back(saff());
+  return corner;
+}
+
 }  // namespace
 
 TEST(StudyReport, QnFiguresOfTheSaffAreReported) {
   TempDir folder("study_report_");
   bench::StudyResult study;
   study.header.input_threshold_pct_rise = 50;
-  bench::CornerStudy corner;
-  corner.corner = {"tt_025C_1v80", "tt", 1.8, 25};
-  corner.ring = {3.8305, 71.7e-12, 71.7e-12, 87.5e-12, {}};
-  corner.cells.push_back(saff());
+  auto corner = saff_corner();
   study.corners.push_back(corner);
   Config config;
   report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
@@ -307,10 +313,7 @@ TEST(StudyReport, FiguresOfAFailedJobAreMarkedAndNeverWritten) {
   TempDir folder("study_report_failed_");
   bench::StudyResult study;
   study.header.input_threshold_pct_rise = 50;
-  bench::CornerStudy corner;
-  corner.corner = {"tt_025C_1v80", "tt", 1.8, 25};
-  corner.ring = {3.8305, 71.7e-12, 71.7e-12, 87.5e-12, {}};
-  corner.cells.push_back(saff());
+  auto corner = saff_corner();
   auto msff = saff();
   msff.cell = {"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
   msff.outputs = {"q"};
@@ -376,10 +379,7 @@ report::RunInfo made_up_run() {
 std::string report_under(Config config, const std::string& folder_name) {
   TempDir folder(folder_name);
   bench::StudyResult study;
-  bench::CornerStudy corner;
-  corner.corner = {"tt_025C_1v80", "tt", 1.8, 25};
-  corner.ring = {3.8305, 71.7e-12, 71.7e-12, 87.5e-12, {}};
-  corner.cells.push_back(saff());
+  auto corner = saff_corner();
   study.corners.push_back(corner);
   config.design = corner.corner;
   const auto info = made_up_run();
