@@ -88,32 +88,34 @@ TEST(NetlistPlan, IncludedPartOfAnOwnCellFollowsTheRules) {
 
 // NGSPICE'S LINE NUMBERS
 
-// ngspice names the deck's line ("line no. N from file (null)"); the message names the netlist's.
-TEST(NetlistErrors, MissingNodeNamesTheNetlistLine) {
+namespace {
+
+// The failure message of the sizing job of `cell`, whose netlist must not run.
+std::string sizing_failure(const CellEntry& cell) {
   const auto config = msff_from("cells/node_settle__msff_1.spice");
-  const CellEntry cell{"node_settle__msff_1", "msff", "tests/cases/msff_missing_node.spice", "own"};
   const auto job = bench::plan_input_cap(config, config.design, cell, liberty::read_kit_header_file(config.header_lib()), 2.0);
   TempDir temp("node_settle_errors_");
   try {
     engine::run_jobs({job}, pool_options(temp.path));
-    ADD_FAILURE() << "a netlist with a missing node ran";
   } catch (const engine::JobError& error) {
-    expect_named(error.what(), {"from file (null)", (source_dir / "tests/cases/msff_missing_node.spice").string() +
-                                                        " line 8: Xclk_inv_p clkb CLK VPWR sky130_fd_pr__pfet_01v8_hvt"});
+    return error.what();
   }
+  ADD_FAILURE() << "a netlist with a missing node ran";
+  return "";
+}
+
+}  // namespace
+
+// ngspice names the deck's line ("line no. N from file (null)"); the message names the netlist's.
+TEST(NetlistErrors, MissingNodeNamesTheNetlistLine) {
+  const CellEntry cell{"node_settle__msff_1", "msff", "tests/cases/msff_missing_node.spice", "own"};
+  expect_named(sizing_failure(cell), {"from file (null)", (source_dir / "tests/cases/msff_missing_node.spice").string() +
+                                                              " line 8: Xclk_inv_p clkb CLK VPWR sky130_fd_pr__pfet_01v8_hvt"});
 }
 
 // The kit check does not count nodes, so a kit netlist's missing node is found by ngspice.
 TEST(NetlistErrors, MissingNodeOnAKitCellNamesTheNetlistLine) {
-  const auto config = msff_from("cells/node_settle__msff_1.spice");
   const CellEntry cell{"sky130_fd_sc_hd__dfxtp_1", "dfxtp_plain", "tests/cases/kit_dfxtp_missing_node.spice", "plain"};
-  const auto job = bench::plan_input_cap(config, config.design, cell, liberty::read_kit_header_file(config.header_lib()), 2.0);
-  TempDir temp("node_settle_errors_");
-  try {
-    engine::run_jobs({job}, pool_options(temp.path));
-    ADD_FAILURE() << "a netlist with a missing node ran";
-  } catch (const engine::JobError& error) {
-    expect_named(error.what(), {(source_dir / "tests/cases/kit_dfxtp_missing_node.spice").string() +
-                                " line 21: X19 a_27_47# CLK VPWR sky130_fd_pr__pfet_01v8_hvt"});
-  }
+  expect_named(sizing_failure(cell), {(source_dir / "tests/cases/kit_dfxtp_missing_node.spice").string() +
+                                      " line 21: X19 a_27_47# CLK VPWR sky130_fd_pr__pfet_01v8_hvt"});
 }
