@@ -245,8 +245,9 @@ TEST(Config, HeaderAndModelsComeFromTheNamedKit) {
 namespace {
 
 // The loader's message for the project configuration with load_copies set to `value`, or "passed".
-std::string load_copies_failure(const std::string& value) {
-  auto path = write_variant("copies", std::regex_replace(kConfig, std::regex("load_copies = 4"), "load_copies = " + value));
+// Each test names its own file, because ctest runs the tests of this file at once.
+std::string load_copies_failure(const std::string& name, const std::string& value) {
+  auto path = write_variant(name, std::regex_replace(kConfig, std::regex("load_copies = 4"), "load_copies = " + value));
   try {
     const auto config = ns::load_config(path, ".");
     return "passed with " + std::to_string(config.bench.load_copies);
@@ -259,19 +260,19 @@ std::string load_copies_failure(const std::string& value) {
 
 TEST(Config, LoadCopiesBelowOneFail) {
   for (const std::string value : {"0", "-1"}) {
-    const auto message = load_copies_failure(value);
-    EXPECT_NE(message.find("node_settle_config_copies.toml [bench]: load_copies must be at least 1, not " + value),
+    const auto message = load_copies_failure("copies_below_one", value);
+    EXPECT_NE(message.find("node_settle_config_copies_below_one.toml [bench]: load_copies must be at least 1, not " + value),
               std::string::npos)
         << message;
   }
-  EXPECT_EQ(load_copies_failure("1"), "passed with 1");
+  EXPECT_EQ(load_copies_failure("copies_below_one", "1"), "passed with 1");
 }
 
 // A value past int's range once wrapped: 4294967296 became 0 and 4294967297 became 1.
 TEST(Config, GarbledLoadCopiesFail) {
   for (const std::string value : {"\"four\"", "4.0", "4294967296", "4294967297", "-4294967295"}) {
-    const auto message = load_copies_failure(value);
-    EXPECT_NE(message.find("node_settle_config_copies.toml [bench]"), std::string::npos) << value << ": " << message;
+    const auto message = load_copies_failure("copies_garbled", value);
+    EXPECT_NE(message.find("node_settle_config_copies_garbled.toml [bench]"), std::string::npos) << value << ": " << message;
     EXPECT_NE(message.find("load_copies"), std::string::npos) << value << ": " << message;
   }
 }
