@@ -1,5 +1,6 @@
 #include "config.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -57,8 +58,23 @@ int integer_at(const toml::table& table, const std::string& key, const std::stri
   return static_cast<int>(value);
 }
 
+std::vector<std::string> strings_at(const toml::table& table, const std::string& key, const std::string& where) {
+  const auto* array = table.get_as<toml::array>(key);
+  if (!array) throw ConfigError(where + ": missing or non-array key '" + key + "'");
+  std::vector<std::string> out;
+  for (const auto& node : *array) {
+    const auto value = node.value<std::string>();
+    if (!value || value->empty()) throw ConfigError(where + ": '" + key + "' must hold non-empty strings");
+    if (std::find(out.begin(), out.end(), *value) != out.end())
+      throw ConfigError(where + ": '" + key + "' names '" + *value + "' twice");
+    out.push_back(*value);
+  }
+  if (out.empty()) throw ConfigError(where + ": '" + key + "' is empty");
+  return out;
+}
+
 Corner read_corner(const toml::table& table, const std::string& where) {
-  check_keys(table, {"name", "process", "vdd", "temp"}, where);
+  check_keys(table, {"name", "process", "vdd", "temp", "supply_of", "cells"}, where);
   Corner corner;
   corner.name = string_at(table, "name", where);
   corner.process = string_at(table, "process", where);
@@ -78,6 +94,11 @@ Corner read_corner(const toml::table& table, const std::string& where) {
   if (corner.name != expected)
     throw ConfigError(where + " " + corner.name + ": the name of process " + corner.process + " at " +
                       plain_number(corner.temp) + " C and " + plain_number(corner.vdd) + " V is " + expected);
+  if (table.contains("supply_of")) {
+    corner.supply_of = string_at(table, "supply_of", where + " " + corner.name);
+    if (corner.supply_of.empty()) throw ConfigError(where + " " + corner.name + ": supply_of is empty");
+  }
+  if (table.contains("cells")) corner.cells = strings_at(table, "cells", where + " " + corner.name);
   return corner;
 }
 
@@ -98,7 +119,101 @@ toml::table parse_table(const std::filesystem::path& file) {
   }
 }
 
+bool on_grid(double volts, int grid_mv) {
+  const double steps = volts * 1000 / grid_mv;
+  return std::abs(steps - std::round(steps)) < 1e-6;
+}
+
+// The search's grid, the cells searched at each process, and every corner whose supply the search
+// must confirm.
+void read_supply_search(const toml::table& doc, const std::filesystem::path& search_file,
+                        const std::filesystem::path& lowest_file, Config& config) {
+  const std::string where = search_file.filename().string() + " [supply_search]";
+  if (doc.contains("supply_search")) {
+    const auto& table = table_at(doc, "supply_search", search_file.filename().string());
+    check_keys(table, {"low_v", "high_v", "grid_mv", "steps", "confirm_mv", "capture_cycles"}, where);
+    auto& search = config.search;
+    search.low_v = number_at(table, "low_v", where);
+    search.high_v = number_at(table, "high_v", where);
+    search.grid_mv = integer_at(table, "grid_mv", where);
+    search.steps = integer_at(table, "steps", where);
+    search.confirm_mv = integer_at(table, "confirm_mv", where);
+    search.capture_cycles = integer_at(table, "capture_cycles", where);
+    config.has_search = true;
+    if (search.grid_mv < 1) throw ConfigError(where + ": grid_mv must be at least 1");
+    if (!(search.low_v > 0 && search.low_v < search.high_v))
+      throw ConfigError(where + ": low_v must be positive and below high_v");
+    if (!on_grid(search.low_v, search.grid_mv) || !on_grid(search.high_v, search.grid_mv))
+      throw ConfigError(where + ": low_v and high_v must lie on the " + std::to_string(search.grid_mv) + " mV grid");
+    const long intervals = std::lround((search.high_v - search.low_v) * 1000 / search.grid_mv);
+    if (search.steps < 1 || (1L << std::min(search.steps, 30)) < intervals)
+      throw ConfigError(where + ": " + std::to_string(search.steps) + " steps cannot narrow " + std::to_string(intervals) +
+                        " grid intervals to one");
+    if (search.confirm_mv < search.grid_mv || search.confirm_mv % search.grid_mv != 0)
+      throw ConfigError(where + ": confirm_mv must be a whole number of grid steps");
+    if (search.capture_cycles < 4 || search.capture_cycles % 4 != 0)
+      throw ConfigError(where + ": capture_cycles must be a multiple of 4, so each value is both taken and held alike");
+  }
+
+  std::set<std::string> tags;
+  for (const auto& cell : config.cells) tags.insert(cell.tag);
+  if (const auto* entries = doc.get_as<toml::array>("lowest")) {
+    const std::string lowest_where = lowest_file.filename().string() + " [[lowest]]";
+    if (!config.has_search) throw ConfigError(lowest_where + ": no [supply_search] gives the grid");
+    std::set<std::pair<std::string, std::string>> searched;
+    for (const auto& node : *entries) {
+      const auto* table = node.as_table();
+      if (!table) throw ConfigError(lowest_where + " is not a table");
+      check_keys(*table, {"process", "cells"}, lowest_where);
+      LowestEntry entry;
+      entry.process = string_at(*table, "process", lowest_where);
+      entry.cells = strings_at(*table, "cells", lowest_where + " " + entry.process);
+      try {
+        corner_code({"", entry.process, config.search.high_v, 25});
+      } catch (const ConfigError&) {
+        throw ConfigError(lowest_where + ": unknown process '" + entry.process + "'");
+      }
+      for (const auto& tag : entry.cells) {
+        if (!tags.count(tag)) throw ConfigError(lowest_where + " " + entry.process + ": no [[cell]] has tag '" + tag + "'");
+        if (!searched.insert({entry.process, tag}).second)
+          throw ConfigError(lowest_where + ": cell '" + tag + "' is searched twice at " + entry.process);
+      }
+      config.lowest.push_back(entry);
+    }
+  }
+
+  // Corners tied to a searched supply, and their cells
+  auto searched_at = [&](const std::string& process, const std::string& tag) {
+    for (const auto& entry : config.lowest)
+      if (entry.process == process && std::find(entry.cells.begin(), entry.cells.end(), tag) != entry.cells.end()) return true;
+    return false;
+  };
+  for (std::size_t c = 0; c < config.corners.size(); ++c) {
+    const auto& corner = config.corners[c];
+    const auto corner_where = config.corner_files[c].filename().string() + " [[corner]] " + corner.name;
+    for (const auto& tag : corner.cells)
+      if (!tags.count(tag)) throw ConfigError(corner_where + ": cells names no [[cell]] with tag '" + tag + "'");
+    if (corner.supply_of.empty()) continue;
+    if (same_point(corner, config.design))
+      throw ConfigError(corner_where + ": the design point's supply is fixed, so it takes no supply_of");
+    if (corner.supply_of == v_low_name) {
+      bool any = false;
+      for (const auto& entry : config.lowest) any = any || entry.process == "tt";
+      if (!any) throw ConfigError(corner_where + ": supply_of is v_low, but no [[lowest]] searches a cell at tt");
+    } else if (!tags.count(corner.supply_of)) {
+      throw ConfigError(corner_where + ": supply_of must be v_low or a cell's tag, not '" + corner.supply_of + "'");
+    } else if (!searched_at(corner.process, corner.supply_of)) {
+      throw ConfigError(corner_where + ": supply_of names " + corner.supply_of + ", whose lowest supply at " +
+                        corner.process + " no [[lowest]] searches");
+    }
+  }
+}
+
 }  // namespace
+
+bool Config::benches(const Corner& corner, const std::string& tag) const {
+  return corner.cells.empty() || std::find(corner.cells.begin(), corner.cells.end(), tag) != corner.cells.end();
+}
 
 std::filesystem::path Config::header_lib() const {
   auto family = header.substr(0, header.find("__"));
@@ -172,11 +287,11 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
     if (const auto* corners = base.get_as<toml::array>("corner")) base_corner_count = corners->size();
     for (auto& [key, value] : doc) {
       const std::string name(key.str());
-      if (name == "corner" && base.contains("corner")) {
-        auto* base_corners = base.get_as<toml::array>("corner");
+      if ((name == "corner" || name == "lowest") && base.contains(name)) {
+        auto* base_entries = base.get_as<toml::array>(name);
         const auto* own = value.as_array();
-        if (!base_corners || !own) throw ConfigError(where + ": [[corner]] must be an array of tables");
-        for (const auto& corner : *own) base_corners->push_back(corner);
+        if (!base_entries || !own) throw ConfigError(where + ": [[" + name + "]] must be an array of tables");
+        for (const auto& entry : *own) base_entries->push_back(entry);
         continue;
       }
       if (base.contains(name))
@@ -187,7 +302,7 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
     doc = std::move(base);
     config.files.insert(config.files.begin(), base_file);
   }
-  check_keys(doc, {"kit", "corner", "cell", "ring", "bench", "report"}, where);
+  check_keys(doc, {"kit", "corner", "cell", "ring", "bench", "supply_search", "lowest", "report"}, where);
   auto file_of = [&](const std::string& key) {
     const auto found = set_in.find(key);
     return found == set_in.end() ? file : found->second;
@@ -256,7 +371,7 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
   // RING
   const auto& ring = table_at(doc, "ring", where);
   const std::string ring_where = where + " [ring]";
-  check_keys(ring, {"stages", "fanout", "total_width_um", "ratio_low", "ratio_high", "steps"}, ring_where);
+  check_keys(ring, {"stages", "fanout", "total_width_um", "ratio_low", "ratio_high", "steps", "calibration_tries"}, ring_where);
   config.ring.stages = integer_at(ring, "stages", ring_where);
   config.ring.fanout = integer_at(ring, "fanout", ring_where);
   config.ring.total_width_um = number_at(ring, "total_width_um", ring_where);
@@ -264,6 +379,9 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
   config.ring.ratio_high = number_at(ring, "ratio_high", ring_where);
   config.ring.steps = integer_at(ring, "steps", ring_where);
   if (config.ring.ratio_low >= config.ring.ratio_high) throw ConfigError(ring_where + ": ratio_low must be below ratio_high");
+  if (ring.contains("calibration_tries")) config.ring.calibration_tries = integer_at(ring, "calibration_tries", ring_where);
+  if (config.ring.calibration_tries < 1 || config.ring.calibration_tries > 6)
+    throw ConfigError(ring_where + ": calibration_tries must lie between 1 and 6, not " + std::to_string(config.ring.calibration_tries));
 
   // BENCH
   const auto& bench = table_at(doc, "bench", where);
@@ -288,6 +406,9 @@ Config load_config(const std::filesystem::path& file, const std::filesystem::pat
   if (!(config.bench.gain_tolerance > 0 && config.bench.gain_tolerance < 1))
     throw ConfigError(bench_where + ": gain_tolerance must lie between 0 and 1");
   if (config.bench.gain_rounds < 1) throw ConfigError(bench_where + ": gain_rounds must be at least 1");
+
+  // LOWEST SUPPLIES
+  read_supply_search(doc, file_of("supply_search"), file_of("lowest"), config);
 
   // REPORT: reports/ unless the file names another folder, as the release configuration does.
   config.report_folder = "reports";

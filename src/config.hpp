@@ -16,6 +16,8 @@ struct Corner {
   std::string process;   // the kit's section: tt, ff, ss
   double vdd = 0;
   double temp = 0;
+  std::string supply_of{};          // "v_low" or a cell's tag: the search must find this supply
+  std::vector<std::string> cells{}; // tags benched here; empty for every cell
 };
 
 struct CellEntry {
@@ -32,6 +34,7 @@ struct RingConfig {
   double ratio_low = 1.0;
   double ratio_high = 4.0;
   int steps = 12;
+  int calibration_tries = 3;      // the calibration window grows tenfold after each try that finds no cycle
 };
 
 struct BenchConfig {
@@ -46,6 +49,21 @@ struct BenchConfig {
   int sweep_points = 24;
   int golden_steps = 8;
   int power_cycles = 4;
+};
+
+// Each searched cell's lowest supply at one process, on a grid between low_v and high_v.
+struct SupplySearch {
+  double low_v = 0.30;
+  double high_v = 1.80;
+  int grid_mv = 10;
+  int steps = 8;                  // bisection steps at most, after both ends
+  int confirm_mv = 100;           // confirmation runs above the found supply
+  int capture_cycles = 4;         // tested clock edges: data rises, holds 1, falls, holds 0, and again
+};
+
+struct LowestEntry {
+  std::string process;
+  std::vector<std::string> cells;   // tags
 };
 
 // The kit's models are characterised over this range; outside it figures are extrapolated.
@@ -63,6 +81,9 @@ struct Config {
   std::vector<CellEntry> cells;
   RingConfig ring;
   BenchConfig bench;
+  bool has_search = false;           // [supply_search] is set
+  SupplySearch search;
+  std::vector<LowestEntry> lowest;   // the cells whose lowest supply is searched, by process
   std::filesystem::path report_folder;   // relative to the project root
   std::vector<std::filesystem::path> files;   // the TOML files read, an included base first
   std::vector<std::string> warnings;   // printed before any job runs
@@ -70,6 +91,9 @@ struct Config {
   std::filesystem::path kit_dir() const { return pdk_root / pdk; }
   std::filesystem::path header_lib() const;   // the kit's Liberty file named by `header`
   std::filesystem::path model_lib() const;    // the same kit's combined sky130.lib.spice
+
+  // Whether the corner benches the cell: its cells list names the tag, or it has none.
+  bool benches(const Corner& corner, const std::string& tag) const;
 };
 
 // Reads the TOML file and the one base file it may include. A corner not named the
@@ -88,6 +112,9 @@ std::string kit_corner_name(const std::string& process, double temp, double vdd)
 // ff_025C_1v80. The direct runs' sign-off configuration names its corners by it. An unknown
 // process, or a supply or temperature outside the code's digits, throws ConfigError.
 long corner_code(const Corner& corner);
+
+// The value that supply_of names for V_low, the greatest lowest supply at tt of the searched cells.
+inline constexpr const char* v_low_name = "v_low";
 
 // The study's design point, where the P/N ratio and the drivers are found:
 // tt, 1.8 V and 25 C. The corners must include it.

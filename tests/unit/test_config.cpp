@@ -302,3 +302,84 @@ TEST(Config, EachCornerKeepsTheFileThatNamesIt) {
   EXPECT_EQ(config.corner_files[0], base);
   EXPECT_EQ(config.corner_files[1], top);
 }
+
+// SUPPLY SEARCH
+
+TEST(Config, ReadsTheSupplySearch) {
+  auto config = ns::load_config("config/node-settle.toml", ".");
+  ASSERT_TRUE(config.has_search);
+  EXPECT_DOUBLE_EQ(config.search.low_v, 0.30);
+  EXPECT_DOUBLE_EQ(config.search.high_v, 1.80);
+  EXPECT_EQ(config.search.steps, 8);
+  ASSERT_EQ(config.lowest.size(), 1u);
+  EXPECT_EQ(config.lowest[0].process, "tt");
+  EXPECT_EQ(config.lowest[0].cells, std::vector<std::string>{"msff"});
+  EXPECT_EQ(config.ring.calibration_tries, 3);
+}
+
+TEST(Config, SearchStepsMustNarrowTheGridToOneInterval) {
+  // 150 intervals of 10 mV need 8 halvings; 7 leave two intervals.
+  auto seven = write_variant("steps7", std::regex_replace(kConfig, std::regex("\nsteps = 8"), "\nsteps = 7"));
+  EXPECT_THROW(ns::load_config(seven, "."), ns::ConfigError);
+  auto nine = write_variant("steps9", std::regex_replace(kConfig, std::regex("\nsteps = 8"), "\nsteps = 9"));
+  EXPECT_EQ(ns::load_config(nine, ".").search.steps, 9);
+}
+
+TEST(Config, SearchSettingsOffTheGridFail) {
+  for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
+           {"low_v = 0.30", "low_v = 0.305"},
+           {"confirm_mv = 100", "confirm_mv = 105"},
+           {"capture_cycles = 4", "capture_cycles = 6"},
+           {"capture_cycles = 4", "capture_cycles = 0"},
+           {"high_v = 1.80", "high_v = 0.30"},
+           {"grid_mv = 10", "grid_mv = 0"}}) {
+    auto path = write_variant("search_bad", std::regex_replace(kConfig, std::regex(from), to));
+    EXPECT_THROW(ns::load_config(path, "."), ns::ConfigError) << to;
+  }
+}
+
+TEST(Config, LowestEntriesNameKnownCellsAndProcesses) {
+  auto unknown_tag = write_variant("lowest_tag", std::regex_replace(kConfig, std::regex("cells = \\[\"msff\"\\]"), "cells = [\"mssf\"]"));
+  EXPECT_THROW(ns::load_config(unknown_tag, "."), ns::ConfigError);
+  auto unknown_process = write_variant("lowest_process", std::regex_replace(kConfig, std::regex("\\[\\[lowest\\]\\]\nprocess = \"tt\""), "[[lowest]]\nprocess = \"xx\""));
+  EXPECT_THROW(ns::load_config(unknown_process, "."), ns::ConfigError);
+  auto twice = write_variant("lowest_twice", kConfig + "\n[[lowest]]\nprocess = \"tt\"\ncells = [\"msff\"]\n");
+  EXPECT_THROW(ns::load_config(twice, "."), ns::ConfigError);
+  auto no_grid = write_variant("lowest_no_grid", std::regex_replace(kConfig, std::regex("\\[supply_search\\][^\\[]*"), ""));
+  EXPECT_THROW(ns::load_config(no_grid, "."), ns::ConfigError);
+}
+
+TEST(Config, SupplyOfNeedsASearchAtItsProcess) {
+  const std::string corner = "\n[[corner]]\nname = \"ss_025C_0v90\"\nprocess = \"ss\"\nvdd = 0.9\ntemp = 25\n";
+  auto unsearched = write_variant("supply_of_ss", kConfig + corner + "supply_of = \"msff\"\n");
+  EXPECT_THROW(ns::load_config(unsearched, "."), ns::ConfigError);
+  auto v_low = write_variant("supply_of_vlow", kConfig + corner + "supply_of = \"v_low\"\n");
+  EXPECT_EQ(ns::load_config(v_low, ".").corners.back().supply_of, "v_low");
+  auto other = write_variant("supply_of_other", kConfig + corner + "supply_of = \"v_high\"\n");
+  EXPECT_THROW(ns::load_config(other, "."), ns::ConfigError);
+  auto no_tt = write_variant("supply_of_no_tt", std::regex_replace(kConfig + corner + "supply_of = \"v_low\"\n",
+                                                                  std::regex("\\[\\[lowest\\]\\]\nprocess = \"tt\""), "[[lowest]]\nprocess = \"ff\""));
+  EXPECT_THROW(ns::load_config(no_tt, "."), ns::ConfigError);
+}
+
+TEST(Config, CornerCellsNameKnownTags) {
+  const std::string corner = "\n[[corner]]\nname = \"tt_025C_0v90\"\nprocess = \"tt\"\nvdd = 0.9\ntemp = 25\n";
+  auto known = write_variant("corner_cells", kConfig + corner + "cells = [\"msff\"]\n");
+  const auto config = ns::load_config(known, ".");
+  EXPECT_TRUE(config.benches(config.corners.back(), "msff"));
+  EXPECT_FALSE(config.benches(config.corners.back(), "saff"));
+  EXPECT_TRUE(config.benches(config.corners.front(), "saff"));
+  auto unknown = write_variant("corner_cells_bad", kConfig + corner + "cells = [\"msf\"]\n");
+  EXPECT_THROW(ns::load_config(unknown, "."), ns::ConfigError);
+  auto empty = write_variant("corner_cells_empty", kConfig + corner + "cells = []\n");
+  EXPECT_THROW(ns::load_config(empty, "."), ns::ConfigError);
+}
+
+TEST(Config, CalibrationTriesStayInRange) {
+  auto zero = write_variant("tries0", std::regex_replace(kConfig, std::regex("steps = 12"), "steps = 12\ncalibration_tries = 0"));
+  EXPECT_THROW(ns::load_config(zero, "."), ns::ConfigError);
+  auto seven = write_variant("tries7", std::regex_replace(kConfig, std::regex("steps = 12"), "steps = 12\ncalibration_tries = 7"));
+  EXPECT_THROW(ns::load_config(seven, "."), ns::ConfigError);
+  auto six = write_variant("tries6", std::regex_replace(kConfig, std::regex("steps = 12"), "steps = 12\ncalibration_tries = 6"));
+  EXPECT_EQ(ns::load_config(six, ".").ring.calibration_tries, 6);
+}
