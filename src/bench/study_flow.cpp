@@ -139,6 +139,7 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       delay.take = [&, c](const engine::JobResult& job) {
         auto& study = result.corners[c];
         study.ring = within("delay", study.corner, "", [&] { return read_stage_delay(job, config, ratio()); });
+        if (!study.ring.oscillates) throw StudyError("delay at corner " + study.corner.name + ": " + no_oscillation_text(study.ring));
       };
       ring_tasks[c] = add(delay);
     }
@@ -374,11 +375,11 @@ std::vector<StageCount> count_stages(const Config& config) {
       std::count_if(config.corners.begin(), config.corners.end(), [&](const Corner& corner) { return !is_design(config, corner); }));
   const int cells = static_cast<int>(config.cells.size());
   std::vector<StageCount> counts;
-  counts.push_back({"ring", 1, ring_model_loads(config), ring_transients(config)});
+  counts.push_back({"ring", 1, ring_model_loads(config), ring_transients(config), true});
   counts.push_back({"sizing", cells, cells, cells * input_cap_transients(config)});
   const int rounds = config.bench.gain_rounds * cells;
   counts.push_back({"gain", rounds, rounds, rounds * driver_gain_transients(config), true});
-  counts.push_back({"delay", others, others * stage_delay_model_loads(config), others * stage_delay_transients(config)});
+  counts.push_back({"delay", others, others * stage_delay_model_loads(config), others * stage_delay_transients(config), true});
   counts.push_back({"caps", others * cells, others * cells, others * cells * input_cap_transients(config)});
   counts.push_back({"sweep", corners * cells, corners * cells, corners * cells * sweep_transients(config)});
   counts.push_back({"refine", corners * cells, corners * cells, corners * cells * refine_transients(config)});

@@ -87,7 +87,9 @@ struct StageCount {
 };
 
 // Counted from the configuration and the templates' fixed step counts, without running. The gain
-// stage's counts are at most: a cell whose drivers meet the gain ends its rounds there.
+// stage's counts are at most: a cell whose drivers meet the gain ends its rounds there. So are the
+// ring's and the stage delays' transients, since their calibration tries stop at the first that
+// finds the cycles.
 std::vector<StageCount> count_stages(const Config& config);
 
 }  // namespace ns::bench
