@@ -2,11 +2,13 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <map>
 #include <stdexcept>
 
 #include "bench/netlist.hpp"
 #include "bench/netlist_check.hpp"
+#include "bench/supply_capture.hpp"
 #include "fit/min_dq.hpp"
 #include "fit/printed.hpp"
 
@@ -39,7 +41,49 @@ engine::Task task_of(const std::string& stage, const Corner& corner, const std::
   return task;
 }
 
+std::string volts(double value) { return fit::message_number(std::round(value * 1000) / 1000); }
+
 }  // namespace
+
+Corner supply_corner(const Config& config, const std::string& process, double vdd) {
+  return {kit_corner_name(process, config.design.temp, vdd), process, vdd, config.design.temp};
+}
+
+void check_corner_supply(const Config& config, const std::vector<LowestStudy>& lowest, std::size_t c) {
+  const auto& corner = config.corners[c];
+  const auto& search = config.search;
+  const auto file = c < config.corner_files.size() ? config.corner_files[c].string() : std::string("the configuration");
+  const auto where = file + ": corner " + corner.name + " has supply_of = \"" + corner.supply_of + "\"";
+  int index = -1;
+  if (corner.supply_of == v_low_name) {
+    std::vector<std::pair<std::string, LowestResult>> cells;
+    for (const auto& study : lowest)
+      if (study.process == "tt") cells.push_back({study.cell.tag, conclude_search(search, study.slots)});
+    const auto found = v_low(search, cells);
+    if (!found.defined) throw StudyError(where + ", but V_low is undefined, since " + found.reason);
+    index = found.index;
+  } else {
+    for (const auto& study : lowest) {
+      if (study.process != corner.process || study.cell.tag != corner.supply_of) continue;
+      const auto found = conclude_search(search, study.slots);
+      if (found.found < 0)
+        throw StudyError(where + ", but " + study.cell.tag + " fails to capture at " + corner.process + " and the top of the grid, " +
+                         volts(search.high_v) + " V, so it has no lowest supply");
+      index = found.found;
+    }
+  }
+  if (index < 0) throw StudyError(where + ", which no search gives");
+  const double found_v = grid_volts(search, index);
+  if (std::lround(found_v * 1000) != std::lround(corner.vdd * 1000))
+    throw StudyError(where + " and vdd = " + volts(corner.vdd) + ", but the search found " + volts(found_v) +
+                     " V, so the corner should be " + kit_corner_name(corner.process, corner.temp, found_v) + " with vdd = " + volts(found_v));
+}
+
+const SupplyPoint* point_at(const LowestStudy& study, int index) {
+  for (const auto& point : study.points)
+    if (point && point->index == index) return &*point;
+  return nullptr;
+}
 
 StudyResult run_study(const Config& config, const engine::PoolOptions& options) {
   StudyResult result;
@@ -125,6 +169,135 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       last = add(gain);
     }
     driver_tasks.push_back(last);
+  }
+
+  // LOWEST SUPPLY
+  // Each searched cell runs a chain of slots at its process, each the ring's stage delay at one
+  // supply and then the capture check there with the design point's drivers. A slot plans from
+  // the points before it, so a step or confirmation the search does not need plans nothing. The
+  // confirmations need only the last step, so they run side by side.
+  const auto& search = config.search;
+  const int slot_count = config.lowest.empty() ? 0 : search_slots(search);
+  const int last_step = 1 + search.steps;
+  auto is_design_supply = [&](double vdd) { return std::lround(vdd * 1000) == std::lround(design.vdd * 1000); };
+  auto role_of = [last_step](int slot) {
+    return std::string(slot == 0 ? "top" : slot == 1 ? "floor" : slot <= last_step ? "step" : "confirmation");
+  };
+  for (const auto& entry : config.lowest) {
+    for (const auto& tag : entry.cells) {
+      LowestStudy study;
+      study.process = entry.process;
+      for (const auto& cell : config.cells)
+        if (cell.tag == tag) study.cell = cell;
+      study.slots.resize(static_cast<std::size_t>(slot_count));
+      study.points.resize(static_cast<std::size_t>(slot_count));
+      result.lowest.push_back(study);
+    }
+  }
+  struct ChainTask {
+    std::size_t task;
+    int slot;
+    bool ring;
+  };
+  std::vector<std::vector<ChainTask>> chains(result.lowest.size());
+  std::vector<std::vector<std::optional<int>>> planned(result.lowest.size(), std::vector<std::optional<int>>(static_cast<std::size_t>(slot_count)));
+  std::vector<std::vector<RingResult>> slot_rings(result.lowest.size(), std::vector<RingResult>(static_cast<std::size_t>(slot_count)));
+  auto supply_point = [&](std::size_t s, int slot) {
+    const auto& study = result.lowest[s];
+    SupplyPoint point;
+    point.index = *planned[s][static_cast<std::size_t>(slot)];
+    point.vdd = grid_volts(search, point.index);
+    point.corner = supply_corner(config, study.process, point.vdd).name;
+    point.role = role_of(slot);
+    return point;
+  };
+
+  for (std::size_t s = 0; s < result.lowest.size(); ++s) {
+    const auto& tag = result.lowest[s].cell.tag;
+    const auto i = static_cast<std::size_t>(
+        std::find_if(config.cells.begin(), config.cells.end(), [&](const CellEntry& cell) { return cell.tag == tag; }) - config.cells.begin());
+    const Corner label{result.lowest[s].process, result.lowest[s].process, 0, design.temp};
+    std::size_t previous = ring_task, last_step_task = ring_task;
+    for (int slot = 0; slot < slot_count; ++slot) {
+      const auto at = static_cast<std::size_t>(slot);
+
+      // STAGE DELAY AT THE SUPPLY
+      // At the design point's supply the time scale is 1 exactly, at every process, so no ring runs.
+      auto delay = task_of("lowest", label, tag, stage_delay_transients(config), {ring_task, slot > last_step ? last_step_task : previous});
+      delay.plan = [&, label, s, slot, at]() -> std::optional<engine::Job> {
+        auto& study = result.lowest[s];
+        planned[s][at] = within("lowest", label, study.cell.tag, [&] { return slot_point(search, study.slots, slot); });
+        if (!planned[s][at] || is_design_supply(grid_volts(search, *planned[s][at]))) return std::nullopt;
+        return plan_stage_delay(config, supply_corner(config, study.process, grid_volts(search, *planned[s][at])), header, ratio());
+      };
+      delay.take = [&, s, slot, at](const engine::JobResult& job) {
+        auto& study = result.lowest[s];
+        auto point = supply_point(s, slot);
+        slot_rings[s][at] = within("lowest", supply_corner(config, study.process, point.vdd), study.cell.tag,
+                                   [&] { return read_stage_delay(job, config, ratio()); });
+        study.slots[at].reset();
+        study.points[at].reset();
+        if (slot_rings[s][at].oscillates) return;
+        point.outcome = PointOutcome::no_clock;
+        point.time_scale = point.period_s = std::numeric_limits<double>::quiet_NaN();
+        point.detail = no_oscillation_text(slot_rings[s][at]);
+        study.slots[at] = SearchPoint{point.index, point.outcome};
+        study.points[at] = point;
+      };
+      const auto delay_task = add(delay);
+
+      // CAPTURE CHECK WITH THE SCALED PERIOD
+      auto capture = task_of("lowest", label, tag, capture_transients(config), {delay_task, driver_tasks[i]});
+      capture.plan = [&, s, i, slot, at]() -> std::optional<engine::Job> {
+        auto& study = result.lowest[s];
+        if (!planned[s][at] || study.slots[at]) return std::nullopt;
+        auto point = supply_point(s, slot);
+        point.time_scale = is_design_supply(point.vdd) ? 1.0 : slot_rings[s][at].stage_delay_s / result.design_ring.stage_delay_s;
+        point.period_s = config.bench.period_ns * 1e-9 * point.time_scale;
+        study.points[at] = point;
+        const auto corner = supply_corner(config, study.process, point.vdd);
+        const auto& own = result.corners[design_index].cells[i];
+        return within("lowest", corner, study.cell.tag,
+                      [&] { return plan_capture(config, corner, study.cell, ratio(), own.clk_driver, own.d_driver, point.time_scale); });
+      };
+      capture.take = [&, s, i, at](const engine::JobResult& job) {
+        auto& study = result.lowest[s];
+        auto& point = *study.points[at];
+        const bool has_qn = result.corners[design_index].cells[i].outputs.size() > 1;
+        const auto check = within("lowest", supply_corner(config, study.process, point.vdd), study.cell.tag,
+                                  [&] { return read_capture(job.records, search, point.vdd, has_qn); });
+        point.outcome = check.captured ? PointOutcome::captured : PointOutcome::failed;
+        point.detail = check.captured ? "" : capture_miss_text(check, point.vdd);
+        study.slots[at] = SearchPoint{point.index, point.outcome};
+      };
+      previous = add(capture);
+      if (slot == last_step) last_step_task = previous;
+      chains[s].push_back({delay_task, slot, true});
+      chains[s].push_back({previous, slot, false});
+    }
+  }
+
+  // CORNERS AT A SEARCHED SUPPLY
+  // A corner whose supply_of names a search waits for it, and its jobs fail unless its supply is
+  // the one found.
+  std::vector<std::optional<std::size_t>> supply_gates(config.corners.size());
+  for (std::size_t c = 0; c < config.corners.size(); ++c) {
+    const auto& corner = config.corners[c];
+    if (corner.supply_of.empty()) continue;
+    std::vector<std::size_t> needs;
+    for (std::size_t s = 0; s < result.lowest.size(); ++s) {
+      const auto& study = result.lowest[s];
+      const bool named = corner.supply_of == v_low_name ? study.process == "tt"
+                                                         : study.process == corner.process && study.cell.tag == corner.supply_of;
+      if (named)
+        for (const auto& item : chains[s]) needs.push_back(item.task);
+    }
+    auto gate = task_of("supply", corner, "", 0, needs);
+    gate.plan = [&, c]() -> std::optional<engine::Job> {
+      check_corner_supply(config, result.lowest, c);
+      return std::nullopt;
+    };
+    supply_gates[c] = add(gate);
   }
 
   std::vector<std::size_t> ring_tasks(config.corners.size(), ring_task);
@@ -214,6 +387,13 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
     }
   }
 
+  // Every job at a corner tied to a search waits for it
+  for (std::size_t c = 0; c < config.corners.size(); ++c) {
+    if (!supply_gates[c]) continue;
+    for (std::size_t k = *supply_gates[c] + 1; k < tasks.size(); ++k)
+      if (tasks[k].corner == config.corners[c].name) tasks[k].needs.push_back(*supply_gates[c]);
+  }
+
   result.run = engine::run_graph(tasks, options);
 
   // FAILURES
@@ -249,6 +429,44 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       if (withheld(task)) study.cells[i].failure = reason(task);
     }
   }
+
+  // LOWEST SUPPLIES AND V_LOW
+  // A search with a failed or unrun job names the first one in its chain, with the supply it ran.
+  for (std::size_t s = 0; s < result.lowest.size(); ++s) {
+    auto& study = result.lowest[s];
+    for (const auto& item : chains[s]) {
+      if (!withheld(item.task)) continue;
+      const auto found = failed.find(item.task);
+      const auto& index = planned[s][static_cast<std::size_t>(item.slot)];
+      if (found == failed.end() || !index) {
+        study.failure = reason(item.task);
+      } else {
+        const auto& deck = result.run.failed_decks[found->second];
+        study.failure = std::string("the ") + (item.ring ? "stage-delay" : "capture") + " job of " + study.cell.tag + " at " +
+                        supply_corner(config, study.process, grid_volts(search, *index)).name + " failed" +
+                        (deck.empty() ? std::string(", keeping no deck") : " (deck " + deck + ")");
+      }
+      break;
+    }
+    if (!study.failure.empty()) continue;
+    try {
+      study.result = conclude_search(search, study.slots);
+      study.concluded = true;
+    } catch (const SearchError& error) {
+      study.failure = "the search of " + study.cell.tag + " at " + study.process + " could not conclude: " + error.what();
+    }
+  }
+  std::vector<std::pair<std::string, LowestResult>> tt_cells;
+  for (const auto& study : result.lowest) {
+    if (study.process != "tt") continue;
+    if (!study.concluded) {
+      result.v_low.reason = "the search of " + study.cell.tag + " at tt did not finish: " + study.failure;
+      tt_cells.clear();
+      break;
+    }
+    tt_cells.push_back({study.cell.tag, study.result});
+  }
+  if (!tt_cells.empty()) result.v_low = v_low(search, tt_cells);
   return result;
 }
 
@@ -281,6 +499,20 @@ void check_plan(const Config& config, const liberty::KitHeader& header) {
       check_bench("sweep", corner, cell, [&] { return plan_sweep(config, corner, cell, header, ratio, driver, driver); });
       check_bench("refine", corner, cell,
                   [&] { return plan_refine(config, corner, cell, header, ratio, driver, driver, bracket, bracket); });
+    }
+  }
+
+  // LOWEST SUPPLY
+  // Each search's decks at both ends of its grid
+  for (const auto& entry : config.lowest) {
+    for (const auto& cell : config.cells) {
+      if (std::find(entry.cells.begin(), entry.cells.end(), cell.tag) == entry.cells.end()) continue;
+      for (const double vdd : {config.search.low_v, config.search.high_v}) {
+        const auto corner = within("lowest", {entry.process, entry.process, vdd, config.design.temp}, cell.tag,
+                                   [&] { return supply_corner(config, entry.process, vdd); });
+        check("lowest", corner, cell.tag, [&] { return plan_stage_delay(config, corner, header, ratio); });
+        check_bench("lowest", corner, cell, [&] { return plan_capture(config, corner, cell, ratio, driver, driver, 1); });
+      }
     }
   }
 
@@ -379,6 +611,19 @@ std::vector<StageCount> count_stages(const Config& config) {
   counts.push_back({"sizing", cells, cells, cells * input_cap_transients(config)});
   const int rounds = config.bench.gain_rounds * cells;
   counts.push_back({"gain", rounds, rounds, rounds * driver_gain_transients(config), true});
+
+  // A search runs at most every slot, each a stage delay and a capture check, and no stage delay
+  // at the design point's supply.
+  if (!config.lowest.empty()) {
+    int searches = 0;
+    for (const auto& entry : config.lowest) searches += static_cast<int>(entry.cells.size());
+    const int slots = search_slots(config.search);
+    const bool top_at_design = std::lround(config.search.high_v * 1000) == std::lround(config.design.vdd * 1000);
+    const int rings = searches * (slots - (top_at_design ? 1 : 0));
+    const int captures = searches * slots;
+    counts.push_back({"lowest", rings + captures, rings * stage_delay_model_loads(config) + captures,
+                      rings * stage_delay_transients(config) + captures * capture_transients(config), true});
+  }
   counts.push_back({"delay", others, others * stage_delay_model_loads(config), others * stage_delay_transients(config), true});
   counts.push_back({"caps", others * cells, others * cells, others * cells * input_cap_transients(config)});
   counts.push_back({"sweep", corners * cells, corners * cells, corners * cells * sweep_transients(config)});

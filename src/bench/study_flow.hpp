@@ -6,6 +6,7 @@
 #include "bench/ring.hpp"
 #include "bench/sizing.hpp"
 #include "bench/study_bench.hpp"
+#include "bench/supply_search.hpp"
 #include "config.hpp"
 #include "engine/pool.hpp"
 #include "liberty/kit_header.hpp"
@@ -36,12 +37,51 @@ struct StudyError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// LOWEST SUPPLY
+// One grid point of a cell's search: the ring's stage delay there, then the capture check with
+// the period scaled by it. Where the ring does not oscillate the point has no clock and no period.
+struct SupplyPoint {
+  int index = 0;
+  double vdd = 0;
+  std::string corner;             // the kit's name for the process, supply and design temperature
+  std::string role;               // top, floor, step or confirmation
+  PointOutcome outcome = PointOutcome::failed;
+  double time_scale = 0;          // stage delay over the design point's, exactly 1 at its supply
+  double period_s = 0;
+  std::string detail;             // the first wrong edge, or why the ring gave no clock
+};
+
+struct LowestStudy {
+  std::string process;
+  CellEntry cell;
+  std::vector<std::optional<SearchPoint>> slots;       // as supply_search runs them
+  std::vector<std::optional<SupplyPoint>> points;      // by slot
+  bool concluded = false;
+  LowestResult result;
+  std::string failure;            // a job of the search failed or did not run, with its kept deck
+};
+
 struct StudyResult {
   liberty::KitHeader header;
   RingResult design_ring;         // the bisection at the design point
   std::vector<CornerStudy> corners;
   engine::GraphRun run;            // the statistics of the run, stage by stage
+  std::vector<LowestStudy> lowest;   // each [[lowest]] cell at its process, in the configuration's order
+  VLow v_low;                        // from the searches at tt, where any ran
 };
+
+// The corner of a searched supply: the process at that supply and the design point's temperature,
+// named the kit's way.
+Corner supply_corner(const Config& config, const std::string& process, double vdd);
+
+// The point a search ran at a grid index, or null.
+const SupplyPoint* point_at(const LowestStudy& study, int index);
+
+// For corner c with supply_of, once the searches it names have run: throws StudyError naming the
+// configuration file, the corner, the supply found and the name the corner would carry there,
+// where its vdd is not that supply, or where the supply is undefined (V_low, or a cell that fails
+// at the top).
+void check_corner_supply(const Config& config, const std::vector<LowestStudy>& lowest, std::size_t c);
 
 // The study's method. The P/N ratio and the driver sizes are found once at the
 // design point. Every corner runs the ring at that ratio for its stage delay,
@@ -52,6 +92,12 @@ struct StudyResult {
 // is a finding and runs nothing more at that corner. When a job fails, every
 // runnable job still runs and is cached, and each cell and corner whose figures
 // it withholds carries the failure with its kept deck; result.run lists them all.
+//
+// Each [[lowest]] cell's lowest supply is searched at its process once the cell's gain rounds
+// end, by a chain of stage-delay and capture jobs that supply_search plans slot by slot. A job
+// that fails in a chain fails that search alone. V_low follows from the searches at tt, and a
+// corner with supply_of runs its bench jobs only after the searches it names, which fail them
+// when its supply is not the one found.
 StudyResult run_study(const Config& config, const engine::PoolOptions& options);
 
 // Plans every stage once with stand-in ratio, drivers and brackets and renders

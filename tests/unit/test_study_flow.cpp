@@ -373,7 +373,8 @@ TEST(CountStages, GainStageCountsAtMostEveryRoundOfEveryCell) {
     int gain_jobs = -1, gain_transients = -1;
     bool at_most = false;
     for (const auto& stage : ns::bench::count_stages(config)) {
-      EXPECT_EQ(stage.at_most, stage.stage == "gain" || stage.stage == "ring" || stage.stage == "delay") << stage.stage;
+      EXPECT_EQ(stage.at_most, stage.stage == "gain" || stage.stage == "ring" || stage.stage == "delay" || stage.stage == "lowest")
+          << stage.stage;
       if (stage.stage != "gain") continue;
       gain_jobs = stage.jobs;
       gain_transients = stage.transients;
