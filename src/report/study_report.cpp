@@ -657,6 +657,7 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
   }
 
   md << corner_ranking_section(study, config.design);
+  md << lowest_supply_section(study, config);
 
   md << "## Checks\n\n"
      << "`signoff run signoff/node-settle.toml` (and `signoff/node-settle-release.toml` at every corner of the release, "
@@ -755,6 +756,8 @@ std::string render_reported_params(const bench::StudyResult& study, const Config
     }
   }
 
+  out << lowest_supply_params(study);
+
   // SELECTED CORNER
   // ngspice evaluates both sides of a conditional, so each plain name is chosen only among the
   // corners that hold it. A corner that lacks a name (a cell that did not capture there, or a failed
@@ -801,6 +804,158 @@ std::string render_reported_params(const bench::StudyResult& study, const Config
       << "  quit 1\n"
       << "end\n"
       << checks << ".endc\n";
+  return out.str();
+}
+
+// LOWEST SUPPLY
+
+namespace {
+
+// A period from nanoseconds at 1.8 V to milliseconds near the grid's floor, at three digits.
+std::string period_text(double seconds) {
+  if (!std::isfinite(seconds)) return "no clock";
+  const std::array<std::pair<double, const char*>, 4> units{{{1, "s"}, {1e-3, "ms"}, {1e-6, "us"}, {1e-9, "ns"}}};
+  for (const auto& [scale, unit] : units) {
+    if (seconds >= scale || scale == 1e-9) {
+      char text[32];
+      std::snprintf(text, sizeof text, "%.3g %s", seconds / scale, unit);
+      return text;
+    }
+  }
+  return {};
+}
+
+std::string supply_text(double volts) { return format_fixed(volts, 2); }
+
+std::string outcome_text(bench::PointOutcome outcome) {
+  switch (outcome) {
+    case bench::PointOutcome::captured: return "captured";
+    case bench::PointOutcome::failed: return "failed";
+    case bench::PointOutcome::no_clock: return "no clock";
+  }
+  return "unknown";
+}
+
+}  // namespace
+
+std::string lowest_supply_section(const bench::StudyResult& study, const Config& config) {
+  if (study.lowest.empty()) return {};
+  const auto& search = config.search;
+  std::ostringstream md;
+  md << "## Lowest supply\n\n"
+     << "Each searched cell's lowest supply lies on the " << search.grid_mv << " mV grid from " << supply_text(search.low_v)
+     << " V to " << supply_text(search.high_v) << " V. The search runs the top, then the floor, then bisects for at most "
+     << search.steps << " steps, keeping capture above and failure or a stopped ring below, then runs a confirmation every "
+     << search.confirm_mv << " mV above the supply found. At each supply the clock period is "
+     << setting(config.bench.period_ns, 1) << " ns times the ring's stage delay there over its delay at "
+     << config.design.name << " (1 exactly at " << supply_text(config.design.vdd)
+     << " V), and the source slew and step limits scale with it. A supply counts when the cell takes in and holds both "
+     << "values over " << search.capture_cycles << " edges, with data a quarter period before each edge, every output "
+     << "on the right side of half the supply from a quarter period after each clock transition to the next.\n\n";
+
+  Table table({{"process"}, {"cell"}, {"view"}, {"lowest (V)", Align::right}, {"period", Align::right},
+               {"below (V)", Align::right}, {"period below", Align::right}, {"outcome"}, {"points", Align::right}});
+  std::vector<std::string> findings, failures, runs;
+  for (const auto& item : study.lowest) {
+    const auto name = item.cell.tag + " at " + item.process;
+    if (!item.concluded) {
+      table.add_row({item.process, item.cell.name, item.cell.view, "failed", "failed", "", "", "failed", ""});
+      failures.push_back(name + ": " + item.failure + ".");
+      continue;
+    }
+    const auto& result = item.result;
+    std::size_t run = 0;
+    std::string listed;
+    for (const auto& point : item.points) {
+      if (!point) continue;
+      ++run;
+      listed += (listed.empty() ? "" : ", ") + supply_text(point->vdd) + " V (" + point->role + ", ";
+      listed += point->outcome == bench::PointOutcome::no_clock ? "no clock)" : period_text(point->period_s) + ", " + outcome_text(point->outcome) + ")";
+    }
+    runs.push_back(name + ": " + listed + ".");
+
+    const auto* found = result.found >= 0 ? bench::point_at(item, result.found) : nullptr;
+    const auto* below = result.below >= 0 ? bench::point_at(item, result.below) : nullptr;
+    table.add_row({item.process, item.cell.name, item.cell.view, found ? supply_text(found->vdd) : "",
+                   found ? period_text(found->period_s) : "", below ? supply_text(below->vdd) : "",
+                   below ? period_text(below->period_s) : "", bench::kind_text(result.kind), std::to_string(run)});
+
+    const auto* top = bench::point_at(item, bench::grid_top(search));
+    switch (result.kind) {
+      case bench::LowestKind::at_floor:
+        findings.push_back(name + " captures at the grid's floor, so its lowest supply is at or below " + supply_text(search.low_v) + " V.");
+        break;
+      case bench::LowestKind::ring_bound:
+        findings.push_back(name + " captures at " + supply_text(found->vdd) + " V, and the ring stops at " + supply_text(below->vdd) +
+                           " V (" + below->detail + "), so its lowest supply is at or below " + supply_text(found->vdd) + " V.");
+        break;
+      case bench::LowestKind::not_clean: {
+        std::string misses;
+        for (const auto index : result.failed_confirmations) {
+          const auto* miss = bench::point_at(item, index);
+          misses += (misses.empty() ? "" : "; ") + supply_text(miss->vdd) + " V, " + miss->detail;
+        }
+        findings.push_back(name + " captures at " + supply_text(found->vdd) + " V but fails above it at " + misses +
+                           ", so " + supply_text(found->vdd) + " V is not a clean minimum.");
+        break;
+      }
+      case bench::LowestKind::fails_top:
+        findings.push_back(name + " fails to capture at the top of the grid, " + supply_text(search.high_v) + " V" +
+                           (top && !top->detail.empty() ? ": " + top->detail : "") + ".");
+        break;
+      case bench::LowestKind::clean:
+        break;
+    }
+  }
+  md << table.markdown() << "\n";
+
+  bool any_tt = false;
+  for (const auto& item : study.lowest) any_tt = any_tt || item.process == "tt";
+  if (any_tt) {
+    if (study.v_low.defined)
+      md << "V_low, the greatest lowest supply at tt, is " << supply_text(bench::grid_volts(search, study.v_low.index)) << " V, set by "
+         << study.v_low.tag << ".\n\n";
+    else
+      md << "V_low is undefined, since " << study.v_low.reason << ".\n\n";
+  }
+  if (!findings.empty()) {
+    md << "### Findings\n\n";
+    for (const auto& line : findings) md << "- " << line << "\n";
+    md << "\n";
+  }
+  md << "### Points run\n\n";
+  for (const auto& line : runs) md << "- " << line << "\n";
+  md << "\n";
+  if (!failures.empty()) {
+    md << "### Failed searches\n\n"
+       << "These searches have no outcome, because a job they need failed or did not run. The failed job's deck is "
+       << "kept where named.\n\n";
+    for (const auto& line : failures) md << "- " << line << "\n";
+    md << "\n";
+  }
+  return md.str();
+}
+
+std::string lowest_supply_params(const bench::StudyResult& study) {
+  if (study.lowest.empty()) return {};
+  std::ostringstream out;
+  out << "\n* LOWEST SUPPLIES\n"
+      << "* Kinds: 1 clean minimum, 2 at or below the grid's floor, 3 bounded by the ring, 4 not clean, 5 fails at the top.\n"
+      << "* A failed search has no names here.\n";
+  for (const auto& item : study.lowest) {
+    if (!item.concluded) continue;
+    const auto prefix = item.process + "_" + item.cell.tag + "_";
+    const auto& result = item.result;
+    out << ".param " << prefix << "lowest_kind = " << static_cast<int>(result.kind) << "\n";
+    if (const auto* found = result.found >= 0 ? bench::point_at(item, result.found) : nullptr) {
+      out << ".param " << prefix << "lowest_v = " << spice::format_number(found->vdd) << "\n"
+          << ".param " << prefix << "lowest_period = " << spice::format_number(found->period_s) << "\n";
+    }
+    if (const auto* below = result.below >= 0 ? bench::point_at(item, result.below) : nullptr) {
+      out << ".param " << prefix << "below_v = " << spice::format_number(below->vdd) << "\n";
+      if (std::isfinite(below->period_s)) out << ".param " << prefix << "below_period = " << spice::format_number(below->period_s) << "\n";
+    }
+  }
   return out.str();
 }
 

@@ -24,6 +24,14 @@ RunInfo describe_run(int argc, char** argv, int workers);
 // whose order or tie differs from the design point's. Empty with fewer than two corners.
 std::string corner_ranking_section(const bench::StudyResult& study, const Corner& design);
 
+// Each searched cell's lowest supply at its process with its scaled period, outcome, findings and
+// the points run, then V_low, as Markdown. Empty without [[lowest]].
+std::string lowest_supply_section(const bench::StudyResult& study, const Config& config);
+
+// The searches' names for reported.spice ({process}_{tag}_lowest_v and the rest), one .param line
+// each. A failed search has none, and a point below without a clock has no period.
+std::string lowest_supply_params(const bench::StudyResult& study);
+
 // The ranking of one corner's cells by setup, clock-to-Q, power, PDP and EDP, as Markdown.
 std::string ranking_section(const bench::CornerStudy& corner);
 
