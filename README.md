@@ -56,6 +56,21 @@ and a cell whose drivers still miss after `bench.gain_rounds` measurements (3 un
 naming the pin and its gain. `plan --count` counts every round, so its gain figures are upper
 bounds.
 
+Each cell that a `[[lowest]]` entry names has its lowest supply searched at that process on the
+`[supply_search]` grid (10 mV steps from 0.30 V to 1.80 V). The search runs the top of the grid,
+then its floor, then bisects for at most `steps` steps, keeping capture above and failure below,
+and then runs a confirmation every `confirm_mv` above the supply it found. At each supply the ring
+runs at the design point's ratio for its stage delay, and `decks/supply_capture.sp` runs the
+bench's circuit with the design point's drivers and with the period, source slew and step limits
+scaled by that stage delay over the design point's (exactly 1 at 1.8 V). A supply counts when the
+cell takes in and holds both values over `capture_cycles` edges with data a quarter period ahead.
+The ring's calibration window grows tenfold for at most `ring.calibration_tries` tries, and a
+supply where no try finds the ring's cycles has no clock and bounds the search from below. A
+search ends with a clean minimum, a supply at or below the floor, one bounded by the ring's stop,
+one that is not clean (a confirmation failed) or a failure at the top, each reported as a finding.
+V_low is the greatest lowest supply at tt, and a corner with `supply_of` waits for the searches
+it names and fails its jobs, naming the supply found, where its `vdd` is another.
+
 The reports, `build/study_bench/reported.spice` and `build/study_bench/config` are written as one
 set. Each is rendered and then written under a temporary name of its own before the first is
 renamed, so a run that fails leaves the previous set as it was. A setting that differs from the
