@@ -41,49 +41,7 @@ engine::Task task_of(const std::string& stage, const Corner& corner, const std::
   return task;
 }
 
-std::string volts(double value) { return fit::message_number(std::round(value * 1000) / 1000); }
-
 }  // namespace
-
-Corner supply_corner(const Config& config, const std::string& process, double vdd) {
-  return {kit_corner_name(process, config.design.temp, vdd), process, vdd, config.design.temp};
-}
-
-void check_corner_supply(const Config& config, const std::vector<LowestStudy>& lowest, std::size_t c) {
-  const auto& corner = config.corners[c];
-  const auto& search = config.search;
-  const auto file = c < config.corner_files.size() ? config.corner_files[c].string() : std::string("the configuration");
-  const auto where = file + ": corner " + corner.name + " has supply_of = \"" + corner.supply_of + "\"";
-  int index = -1;
-  if (corner.supply_of == v_low_name) {
-    std::vector<std::pair<std::string, LowestResult>> cells;
-    for (const auto& study : lowest)
-      if (study.process == "tt") cells.push_back({study.cell.tag, conclude_search(search, study.slots)});
-    const auto found = v_low(search, cells);
-    if (!found.defined) throw StudyError(where + ", but V_low is undefined, since " + found.reason);
-    index = found.index;
-  } else {
-    for (const auto& study : lowest) {
-      if (study.process != corner.process || study.cell.tag != corner.supply_of) continue;
-      const auto found = conclude_search(search, study.slots);
-      if (found.found < 0)
-        throw StudyError(where + ", but " + study.cell.tag + " fails to capture at " + corner.process + " and the top of the grid, " +
-                         volts(search.high_v) + " V, so it has no lowest supply");
-      index = found.found;
-    }
-  }
-  if (index < 0) throw StudyError(where + ", which no search gives");
-  const double found_v = grid_volts(search, index);
-  if (std::lround(found_v * 1000) != std::lround(corner.vdd * 1000))
-    throw StudyError(where + " and vdd = " + volts(corner.vdd) + ", but the search found " + volts(found_v) +
-                     " V, so the corner should be " + kit_corner_name(corner.process, corner.temp, found_v) + " with vdd = " + volts(found_v));
-}
-
-const SupplyPoint* point_at(const LowestStudy& study, int index) {
-  for (const auto& point : study.points)
-    if (point && point->index == index) return &*point;
-  return nullptr;
-}
 
 StudyResult run_study(const Config& config, const engine::PoolOptions& options) {
   StudyResult result;
@@ -312,7 +270,6 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       delay.take = [&, c](const engine::JobResult& job) {
         auto& study = result.corners[c];
         study.ring = within("delay", study.corner, "", [&] { return read_stage_delay(job, config, ratio()); });
-        if (!study.ring.oscillates) throw StudyError("delay at corner " + study.corner.name + ": " + no_oscillation_text(study.ring));
       };
       ring_tasks[c] = add(delay);
     }
@@ -429,6 +386,10 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       if (withheld(task)) study.cells[i].failure = reason(task);
     }
   }
+
+  // A corner whose ring does not oscillate has no ring figures.
+  for (auto& study : result.corners)
+    if (study.ring_failure.empty() && !study.ring.oscillates) study.ring_failure = no_oscillation_text(study.ring) + " at " + study.corner.name;
 
   // LOWEST SUPPLIES AND V_LOW
   // A search with a failed or unrun job names the first one in its chain, with the supply it ran.
@@ -607,10 +568,18 @@ std::vector<StageCount> count_stages(const Config& config) {
       std::count_if(config.corners.begin(), config.corners.end(), [&](const Corner& corner) { return !is_design(config, corner); }));
   const int cells = static_cast<int>(config.cells.size());
   std::vector<StageCount> counts;
-  counts.push_back({"ring", 1, ring_model_loads(config), ring_transients(config), true});
+  counts.push_back({"ring", 1, ring_model_loads(config), ring_transients(config)});
   counts.push_back({"sizing", cells, cells, cells * input_cap_transients(config)});
   const int rounds = config.bench.gain_rounds * cells;
   counts.push_back({"gain", rounds, rounds, rounds * driver_gain_transients(config), true});
+  counts.push_back({"delay", others, others * stage_delay_model_loads(config), others * stage_delay_transients(config)});
+  counts.push_back({"caps", others * cells, others * cells, others * cells * input_cap_transients(config)});
+  counts.push_back({"sweep", corners * cells, corners * cells, corners * cells * sweep_transients(config)});
+  counts.push_back({"refine", corners * cells, corners * cells, corners * cells * refine_transients(config)});
+
+  // The ring's calibration tries stop at the first that finds its cycles.
+  for (auto& count : counts)
+    if (count.stage == "ring" || count.stage == "delay") count.at_most = true;
 
   // A search runs at most every slot, each a stage delay and a capture check, and no stage delay
   // at the design point's supply.
@@ -624,11 +593,55 @@ std::vector<StageCount> count_stages(const Config& config) {
     counts.push_back({"lowest", rings + captures, rings * stage_delay_model_loads(config) + captures,
                       rings * stage_delay_transients(config) + captures * capture_transients(config), true});
   }
-  counts.push_back({"delay", others, others * stage_delay_model_loads(config), others * stage_delay_transients(config), true});
-  counts.push_back({"caps", others * cells, others * cells, others * cells * input_cap_transients(config)});
-  counts.push_back({"sweep", corners * cells, corners * cells, corners * cells * sweep_transients(config)});
-  counts.push_back({"refine", corners * cells, corners * cells, corners * cells * refine_transients(config)});
   return counts;
+}
+
+// LOWEST SUPPLY
+
+namespace {
+
+std::string volts(double value) { return fit::message_number(std::round(value * 1000) / 1000); }
+
+}  // namespace
+
+Corner supply_corner(const Config& config, const std::string& process, double vdd) {
+  return {kit_corner_name(process, config.design.temp, vdd), process, vdd, config.design.temp};
+}
+
+void check_corner_supply(const Config& config, const std::vector<LowestStudy>& lowest, std::size_t c) {
+  const auto& corner = config.corners[c];
+  const auto& search = config.search;
+  const auto file = c < config.corner_files.size() ? config.corner_files[c].string() : std::string("the configuration");
+  const auto where = file + ": corner " + corner.name + " has supply_of = \"" + corner.supply_of + "\"";
+  int index = -1;
+  if (corner.supply_of == v_low_name) {
+    std::vector<std::pair<std::string, LowestResult>> cells;
+    for (const auto& study : lowest)
+      if (study.process == "tt") cells.push_back({study.cell.tag, conclude_search(search, study.slots)});
+    const auto found = v_low(search, cells);
+    if (!found.defined) throw StudyError(where + ", but V_low is undefined, since " + found.reason);
+    index = found.index;
+  } else {
+    for (const auto& study : lowest) {
+      if (study.process != corner.process || study.cell.tag != corner.supply_of) continue;
+      const auto found = conclude_search(search, study.slots);
+      if (found.found < 0)
+        throw StudyError(where + ", but " + study.cell.tag + " fails to capture at " + corner.process + " and the top of the grid, " +
+                         volts(search.high_v) + " V, so it has no lowest supply");
+      index = found.found;
+    }
+  }
+  if (index < 0) throw StudyError(where + ", which no search gives");
+  const double found_v = grid_volts(search, index);
+  if (std::lround(found_v * 1000) != std::lround(corner.vdd * 1000))
+    throw StudyError(where + " and vdd = " + volts(corner.vdd) + ", but the search found " + volts(found_v) +
+                     " V, so the corner should be " + kit_corner_name(corner.process, corner.temp, found_v) + " with vdd = " + volts(found_v));
+}
+
+const SupplyPoint* point_at(const LowestStudy& study, int index) {
+  for (const auto& point : study.points)
+    if (point && point->index == index) return &*point;
+  return nullptr;
 }
 
 }  // namespace ns::bench
