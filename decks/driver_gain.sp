@@ -71,11 +71,11 @@ let d_gain_from = t4_v - 3*period_v/8
 let d_gain_to = t4_v - period_v/8
 let clk_gain_from = t4_v - period_v/8
 let clk_gain_to = t4_v + period_v/4
-let stop = clk_gain_to + 20e-12
+let stop = clk_gain_to + {{stop_margin}}
 
 * The refine deck's step settings. Its run goes on to the end of the power
 * window, which leaves the time points up to this stop the same.
-tran 2p $&stop 0 5p
+tran {{print_step}} $&stop 0 {{fine_step}}
 
 * DRIVER GAINS
 * Net charge out of each driver into its pin and dummies over the net charge

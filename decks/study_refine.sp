@@ -92,7 +92,7 @@ let sample_r = t2_v + late_v
 let open_f = t4_v - period_v/4
 let close_f = t4_v + period_v/4
 let sample_f = t4_v + late_v
-let stop = sample_f + 20e-12
+let stop = sample_f + {{stop_margin}}
 
 * Driver gains come from the toggling run, where the D pin changes a quarter
 * period before every rising clock edge. Each is the net charge out of the
@@ -107,7 +107,7 @@ let clk_gain_to = t4_v + period_v/4
 * Whole cycles from a quiet point, after a data edge and before a clock edge
 let power_from = t2_v - period_v/8
 let power_to = power_from + {{power_cycles}}*period_v
-let power_stop = power_to + 20e-12
+let power_stop = power_to + {{stop_margin}}
 
 * DATA WAVE
 let wave = vector(10)
@@ -252,7 +252,7 @@ while step le {{golden_steps}}
 
   * A 20 ps step limit puts D-Q within about 1 ps of a 2 ps limit at a
   * eighth of the run time.
-  tran 2p $&stop 0 20p
+  tran {{print_step}} $&stop 0 {{coarse_step}}
 
   meas tran q_before_r find v(q) at=$&open_r
   meas tran q_after_r find v(q) at=$&sample_r
@@ -341,12 +341,12 @@ while round le 2
     let count = {{round1_points}}
     let spacing = {{round1_spacing_ps}}*1e-12
     let fits = {{round1_fits}}
-    let step_limit = 10e-12
+    let step_limit = {{round1_step}}
   else
     let count = {{round2_points}}
     let spacing = {{round2_spacing_ps}}*1e-12
     let fits = {{round2_fits}}
-    let step_limit = 5e-12
+    let step_limit = {{round2_step}}
   end
   let n_r = 0
   let su_r = 0
@@ -375,7 +375,7 @@ while round le 2
     let wave[6] = t4_v - best_off_f - shift_f - slew_v/2
     let wave[8] = t4_v - best_off_f - shift_f + slew_v/2
     alter @vdata[pwl] = wave
-    tran 2p $&stop 0 $&step_limit
+    tran {{print_step}} $&stop 0 $&step_limit
 
     meas tran q_before_r find v(q) at=$&open_r
     meas tran q_after_r find v(q) at=$&sample_r
@@ -514,7 +514,7 @@ let wave[4] = t2_v - off_eval_r + slew_v/2
 let wave[6] = t4_v - off_eval_f - slew_v/2
 let wave[8] = t4_v - off_eval_f + slew_v/2
 alter @vdata[pwl] = wave
-tran 2p $&stop 0 5p
+tran {{print_step}} $&stop 0 {{fine_step}}
 
 meas tran q_before_r find v(q) at=$&open_r
 meas tran q_after_r find v(q) at=$&sample_r
@@ -613,7 +613,7 @@ let held[19] = 0
 let held[20] = t4_v - off_eval_f + slew_v/2
 let held[21] = vdd_v
 alter @vdata[pwl] = held
-tran 2p $&stop 0 5p
+tran {{print_step}} $&stop 0 {{fine_step}}
 
 meas tran q_low_r min v(q) from=$&open_r to=$&sample_r
 meas tran q_high_f max v(q) from=$&open_f to=$&sample_f
@@ -659,7 +659,7 @@ while run lt 3
   alter @vhold[dc] = held
   * A 20 ps step limit read the driver gains 2 % low against a 2 ps limit,
   * and 5 ps reads them within 0.1 %.
-  tran 2p $&power_stop 0 5p
+  tran {{print_step}} $&power_stop 0 {{fine_step}}
 
   meas tran i_unit avg i(vdut) from=$&power_from to=$&power_to
   meas tran i_clk avg i(vdrv_clk) from=$&power_from to=$&power_to

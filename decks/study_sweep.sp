@@ -88,7 +88,7 @@ let sample_r = t2_v + late_v
 let open_f = t4_v - period_v/4
 let close_f = t4_v + period_v/4
 let sample_f = t4_v + late_v
-let stop = sample_f + 20e-12
+let stop = sample_f + {{stop_margin}}
 
 * DATA WAVE
 let wave = vector(10)
@@ -111,7 +111,7 @@ while point lt {{sweep_points}}
 
   * A 20 ps step limit puts D-Q within about 1 ps of a 2 ps limit at a
   * eighth of the run time.
-  tran 2p $&stop 0 20p
+  tran {{print_step}} $&stop 0 {{coarse_step}}
 
   * Q, and QN where the cell has it, must switch in the cycle under test to
   * count as captured

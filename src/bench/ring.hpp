@@ -16,6 +16,7 @@ struct RingResult {
   double tfall_s = 0;
   double stage_delay_s = 0;            // period / (2 x stages)
   std::vector<spice::Record> steps;    // both bracket ends, every step and the final point
+  bool oscillates = true;              // false where the ring settles, so no clock follows it
 };
 
 engine::Job plan_ring(const Config& config, const Corner& corner, const liberty::KitHeader& header);

@@ -45,25 +45,49 @@ void check_drivers(double ratio, const DriverSize& clk, const DriverSize& d) {
   }
 }
 
+void check_time_scale(double time_scale) {
+  if (!(std::isfinite(time_scale) && time_scale > 0))
+    throw BenchError("time scale " + fit::message_number(time_scale) + " is not positive");
+}
+
+// TIME AXES
+// The bench decks' fixed times besides the period and the source slew, as the decks wrote them
+// when they held them as text. At a time scale of exactly 1 each keeps that text, so the decks at
+// the design point's supply render as they always have.
+struct DeckTime {
+  const char* name;
+  const char* text;
+  double seconds;
+};
+constexpr DeckTime deck_times[] = {
+    {"print_step", "2p", 2e-12},       // every transient's print step
+    {"coarse_step", "20p", 20e-12},    // step limit of the sweep and the golden section
+    {"fine_step", "5p", 5e-12},        // the evaluation, held data, power and gain runs
+    {"round1_step", "10e-12", 10e-12},
+    {"round2_step", "5e-12", 5e-12},
+    {"stop_margin", "20e-12", 20e-12}, // run past the last sample
+};
+
 spice::ValueMap bench_values(const Config& config, const Corner& corner, const CellEntry& cell,
                              const liberty::KitHeader& header, double ratio, const DriverSize& clk,
-                             const DriverSize& d) {
+                             const DriverSize& d, double time_scale) {
   check_bench(config.bench);
   check_drivers(ratio, clk, d);
+  check_time_scale(time_scale);
 
   const auto& bench = config.bench;
   const auto netlist = read_cell_netlist(config, cell);
   const auto& outputs = netlist.outputs;
   std::string output_nodes;
   for (const auto& output : outputs) output_nodes += (output_nodes.empty() ? "" : " ") + output;
-  return {
+  spice::ValueMap values{
       {"models", corner_models(config, corner)},
       {"cells", netlist.text},
       {"cell", cell.name},
       {"temp", spice::format_number(corner.temp)},
       {"vdd", spice::format_number(corner.vdd)},
-      {"period_ns", spice::format_number(bench.period_ns)},
-      {"slew_ps", spice::format_number(bench.source_slew_ps)},
+      {"period_ns", spice::format_number(bench.period_ns * time_scale)},
+      {"slew_ps", spice::format_number(bench.source_slew_ps * time_scale)},
       {"ratio", spice::format_number(ratio)},
       {"clk_scale", spice::format_number(clk.scale)},
       {"d_scale", spice::format_number(d.scale)},
@@ -78,19 +102,22 @@ spice::ValueMap bench_values(const Config& config, const Corner& corner, const C
       {"out_rise_pct", spice::format_number(header.output_threshold_pct_rise)},
       {"out_fall_pct", spice::format_number(header.output_threshold_pct_fall)},
   };
+  for (const auto& time : deck_times)
+    values[time.name] = time_scale == 1 ? std::string(time.text) : spice::format_number(time.seconds * time_scale);
+  return values;
 }
 
 // A job of one of the bench decks, which share the bench's circuit and its values.
 engine::Job bench_job(const std::string& stage, const std::string& deck, int transients, const Config& config,
                       const Corner& corner, const CellEntry& cell, const liberty::KitHeader& header, double ratio,
-                      const DriverSize& clk, const DriverSize& d) {
+                      const DriverSize& clk, const DriverSize& d, double time_scale) {
   engine::Job job;
   job.stage = stage;
   job.cell = cell.tag;
   job.corner = corner.name;
   job.template_path = config.root / "decks" / deck;
   job.transients = transients;
-  job.values = bench_values(config, corner, cell, header, ratio, clk, d);
+  job.values = bench_values(config, corner, cell, header, ratio, clk, d, time_scale);
   job.inlined = {read_cell_netlist(config, cell).source};
   return job;
 }
@@ -168,6 +195,12 @@ std::vector<fit::ParabolaRound> read_rounds(const std::vector<spice::Record>& re
   return rounds;
 }
 
+std::vector<fit::RoundShape> scaled_rounds(double time_scale) {
+  std::vector<fit::RoundShape> shapes(parabola_rounds.begin(), parabola_rounds.end());
+  for (auto& shape : shapes) shape.spacing *= time_scale;
+  return shapes;
+}
+
 std::size_t round_records() {
   std::size_t count = 0;
   for (const auto& shape : parabola_rounds) count += static_cast<std::size_t>(shape.points) + 1;
@@ -182,7 +215,8 @@ bool agrees(double echoed, double exact, double scale) {
 }
 
 EdgeFigures evaluate_edge(const std::vector<spice::Record>& records, const spice::Record& final_record,
-                          const fit::GoldenResult& replay, int steps, const std::string& edge, bool has_qn) {
+                          const fit::GoldenResult& replay, int steps, const std::string& edge, bool has_qn,
+                          double time_scale) {
   const std::string name = edge == "r" ? "rising data" : "falling data";
 
   // The deck's own best step, which may differ from the replay's only by a tie.
@@ -199,7 +233,7 @@ EdgeFigures evaluate_edge(const std::vector<spice::Record>& records, const spice
   // ROUNDS FROM THE BEST STEP
   const auto rounds = read_rounds(records, static_cast<std::size_t>(steps), edge);
   try {
-    fit::replay_rounds(0, std::vector<fit::RoundShape>(parabola_rounds.begin(), parabola_rounds.end()), rounds);
+    fit::replay_rounds(0, scaled_rounds(time_scale), rounds);
   } catch (const fit::ParabolaError& error) {
     throw BenchError(name + ": " + error.what());
   }
@@ -210,7 +244,8 @@ EdgeFigures evaluate_edge(const std::vector<spice::Record>& records, const spice
   // or beyond: the offset would be a bound, not the setup, and no figure is given.
   const auto& last = rounds.back();
   for (const auto* end : {&last.points.front(), &last.points.back()})
-    if (end->captured && std::abs(last.vertex - end->x) <= fit::printed_rounding * (std::abs(last.vertex) + std::abs(end->x)) + 1e-18)
+    if (end->captured &&
+        std::abs(last.vertex - end->x) <= fit::printed_rounding * (std::abs(last.vertex) + std::abs(end->x)) + 1e-18 * time_scale)
       throw BenchError(name + ": the last parabola round ends at its outermost point " + fit::message_number(end->x) +
                        " s from the best step, so the least D-Q delay may lie beyond the rounds' reach");
 
@@ -395,7 +430,7 @@ double edp(double power_w, double tdq_s) { return power_w * tdq_s * tdq_s; }
 // SWEEP
 engine::Job plan_sweep(const Config& config, const Corner& corner, const CellEntry& cell,
                        const liberty::KitHeader& header, double ratio, const DriverSize& clk,
-                       const DriverSize& d) {
+                       const DriverSize& d, double time_scale) {
   const auto& bench = config.bench;
   check_bench(bench);
   if (bench.sweep_points < 3) throw ConfigError("bench: sweep_points must be at least 3");
@@ -404,15 +439,30 @@ engine::Job plan_sweep(const Config& config, const Corner& corner, const CellEnt
   // Data edges must stay within a quarter period of their clock edge, where
   // the deck's windows look for them.
   const double reach_ps = std::max(std::abs(bench.sweep_first_ps), std::abs(bench.sweep_last_ps));
-  if (reach_ps + bench.source_slew_ps > bench.period_ns * 1e3 / 4)
+  const double window_ps = bench.period_ns * 1e3 / 4 - bench.source_slew_ps;
+  if (reach_ps > window_ps)
     throw ConfigError("bench: a sweep offset of " + fit::message_number(reach_ps) +
                       " ps leaves the quarter period around the clock edge");
 
-  auto job = bench_job("sweep", "study_sweep.sp", sweep_transients(config), config, corner, cell, header, ratio, clk, d);
-  job.values["sweep_first_ps"] = spice::format_number(bench.sweep_first_ps);
-  job.values["sweep_last_ps"] = spice::format_number(bench.sweep_last_ps);
+  // A scaled bench starts its sweep as early as the window allows. Setup there can near the
+  // quarter period by which the capture check leads the clock, and the configured first offset
+  // would then leave every point uncaptured.
+  const auto [first_ps, last_ps] = sweep_ends(bench, time_scale);
+
+  auto job = bench_job("sweep", "study_sweep.sp", sweep_transients(config), config, corner, cell, header, ratio, clk, d,
+                       time_scale);
+  job.values["sweep_first_ps"] = spice::format_number(first_ps);
+  job.values["sweep_last_ps"] = spice::format_number(last_ps);
   job.values["sweep_points"] = std::to_string(bench.sweep_points);
   return job;
+}
+
+std::pair<double, double> sweep_ends(const BenchConfig& bench, double time_scale) {
+  check_time_scale(time_scale);
+  if (time_scale == 1) return {bench.sweep_first_ps, bench.sweep_last_ps};
+  const double window_ps = bench.period_ns * 1e3 / 4 - bench.source_slew_ps;
+  if (bench.sweep_first_ps > bench.sweep_last_ps) return {window_ps * time_scale, bench.sweep_last_ps * time_scale};
+  return {bench.sweep_first_ps * time_scale, window_ps * time_scale};
 }
 
 SweepResult read_sweep(const engine::JobResult& result) {
@@ -493,10 +543,11 @@ std::string no_capture_text(const std::vector<fit::SweepPoint>& points, bool ris
 // DRIVER GAINS
 engine::Job plan_driver_gain(const Config& config, const Corner& corner, const CellEntry& cell,
                              const liberty::KitHeader& header, double ratio, const DriverSize& clk,
-                             const DriverSize& d) {
+                             const DriverSize& d, double time_scale) {
   if (config.bench.gain_rounds < 1) throw ConfigError("bench: gain_rounds must be at least 1");
 
-  return bench_job("gain", "driver_gain.sp", driver_gain_transients(config), config, corner, cell, header, ratio, clk, d);
+  return bench_job("gain", "driver_gain.sp", driver_gain_transients(config), config, corner, cell, header, ratio, clk, d,
+                   time_scale);
 }
 
 DriverGains read_driver_gain(const engine::JobResult& result) {
@@ -511,7 +562,8 @@ int driver_gain_transients(const Config&) { return 1; }
 // REFINE
 engine::Job plan_refine(const Config& config, const Corner& corner, const CellEntry& cell,
                         const liberty::KitHeader& header, double ratio, const DriverSize& clk,
-                        const DriverSize& d, const fit::SweepBracket& rise, const fit::SweepBracket& fall) {
+                        const DriverSize& d, const fit::SweepBracket& rise, const fit::SweepBracket& fall,
+                        double time_scale) {
   const auto& bench = config.bench;
   if (bench.golden_steps < 2) throw ConfigError("bench: golden_steps must be at least 2");
 
@@ -519,7 +571,8 @@ engine::Job plan_refine(const Config& config, const Corner& corner, const CellEn
   if (bench.power_cycles < 2 || bench.power_cycles % 2 != 0)
     throw ConfigError("bench: power_cycles must be even and at least 2");
 
-  auto job = bench_job("refine", "study_refine.sp", refine_transients(config), config, corner, cell, header, ratio, clk, d);
+  auto job = bench_job("refine", "study_refine.sp", refine_transients(config), config, corner, cell, header, ratio, clk, d,
+                       time_scale);
 
   for (const auto& [edge, bracket] : {std::pair{std::string("r"), rise}, std::pair{std::string("f"), fall}}) {
     const double low = printed(bracket.low_s);
@@ -538,14 +591,15 @@ engine::Job plan_refine(const Config& config, const Corner& corner, const CellEn
   for (std::size_t k = 0; k < parabola_rounds.size(); ++k) {
     const auto round = "round" + std::to_string(k + 1);
     job.values[round + "_points"] = std::to_string(parabola_rounds[k].points);
-    job.values[round + "_spacing_ps"] = spice::format_number(parabola_rounds[k].spacing * 1e12);
+    job.values[round + "_spacing_ps"] = spice::format_number(parabola_rounds[k].spacing * 1e12 * time_scale);
     job.values[round + "_fits"] = parabola_rounds[k].fits ? "1" : "0";
   }
   return job;
 }
 
 BenchFigures read_refine(const engine::JobResult& result, const Config& config, const PinCaps& caps,
-                         const DriverSize& clk, const DriverSize& d, bool has_qn) {
+                         const DriverSize& clk, const DriverSize& d, bool has_qn, double time_scale) {
+  check_time_scale(time_scale);
   const int steps = config.bench.golden_steps;
   const auto& records = result.records;
   const auto expected = static_cast<std::size_t>(refine_records(config));
@@ -561,8 +615,8 @@ BenchFigures read_refine(const engine::JobResult& result, const Config& config, 
   require_key(final_record, "final", 1, "evaluation record");
 
   BenchFigures figures;
-  figures.rise = evaluate_edge(records, final_record, rise, steps, "r", has_qn);
-  figures.fall = evaluate_edge(records, final_record, fall, steps, "f", has_qn);
+  figures.rise = evaluate_edge(records, final_record, rise, steps, "r", has_qn, time_scale);
+  figures.fall = evaluate_edge(records, final_record, fall, steps, "f", has_qn, time_scale);
   figures.has_qn = has_qn;
 
   // HELD DATA

@@ -3,6 +3,7 @@
 #include <array>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "bench/sizing.hpp"
@@ -65,9 +66,18 @@ struct SweepResult {
   std::vector<spice::Record> points;
 };
 
+// TIME SCALE
+// Each planner and read_refine take the corner's time scale: every time axis of the bench decks
+// (period, source slew, sweep offsets, parabola spacings, step limits and margins) is multiplied
+// by it. At exactly 1 the decks render as the design point's bench always has.
+
 engine::Job plan_sweep(const Config& config, const Corner& corner, const CellEntry& cell,
                        const liberty::KitHeader& header, double ratio, const DriverSize& clk,
-                       const DriverSize& d);
+                       const DriverSize& d, double time_scale = 1);
+
+// The sweep's first and last offsets in ps. At a time scale other than 1 the earlier end moves to
+// the farthest the deck's window allows, a quarter period less the source slew, and both are scaled.
+std::pair<double, double> sweep_ends(const BenchConfig& bench, double time_scale);
 SweepResult read_sweep(const engine::JobResult& result);
 
 // What Q did at one data edge of a sweep in which the cell captured at no offset, for the
@@ -80,18 +90,19 @@ std::string no_capture_text(const std::vector<fit::SweepPoint>& points, bool ris
 // so the deck echoes them back exactly and read_refine can replay the search.
 engine::Job plan_refine(const Config& config, const Corner& corner, const CellEntry& cell,
                         const liberty::KitHeader& header, double ratio, const DriverSize& clk,
-                        const DriverSize& d, const fit::SweepBracket& rise, const fit::SweepBracket& fall);
+                        const DriverSize& d, const fit::SweepBracket& rise, const fit::SweepBracket& fall,
+                        double time_scale = 1);
 // With has_qn the evaluation record must give QN's delays for both data edges, and without it
 // must give none.
 BenchFigures read_refine(const engine::JobResult& result, const Config& config, const PinCaps& caps,
-                         const DriverSize& clk, const DriverSize& d, bool has_qn = false);
+                         const DriverSize& clk, const DriverSize& d, bool has_qn = false, double time_scale = 1);
 
 // DRIVER GAINS
 // The bench's circuit with the refine deck's first power run alone: toggling data and both
 // gains, measured as that run measures them.
 engine::Job plan_driver_gain(const Config& config, const Corner& corner, const CellEntry& cell,
                              const liberty::KitHeader& header, double ratio, const DriverSize& clk,
-                             const DriverSize& d);
+                             const DriverSize& d, double time_scale = 1);
 struct DriverGains {
   double clk = 0, d = 0;
 };

@@ -28,6 +28,9 @@ auto within(const std::string& stage, const Corner& corner, const std::string& c
 
 bool is_design(const Config& config, const Corner& corner) { return same_point(corner, config.design); }
 
+// The bench runs at the 1.8 V bench's times only at the design point's supply.
+bool is_scaled(const Config& config, const Corner& corner) { return corner.vdd != config.design.vdd; }
+
 engine::Task task_of(const std::string& stage, const Corner& corner, const std::string& cell, int weight,
                      std::vector<std::size_t> needs) {
   engine::Task task;
@@ -40,6 +43,18 @@ engine::Task task_of(const std::string& stage, const Corner& corner, const std::
 }
 
 }  // namespace
+
+double bench_time_scale(const Config& config, const Corner& corner, const RingResult& design_ring,
+                        const RingResult& corner_ring) {
+  if (!is_scaled(config, corner)) return 1;
+  if (!corner_ring.oscillates)
+    throw BenchError("the ring does not oscillate at " + corner.name + ", so no clock period follows it");
+  const double design = design_ring.stage_delay_s, own = corner_ring.stage_delay_s;
+  if (!(std::isfinite(design) && design > 0 && std::isfinite(own) && own > 0))
+    throw BenchError("stage delays of " + fit::message_number(own) + " s at " + corner.name + " and " +
+                     fit::message_number(design) + " s at the design point give no time scale");
+  return own / design;
+}
 
 StudyResult run_study(const Config& config, const engine::PoolOptions& options) {
   StudyResult result;
@@ -55,6 +70,7 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
     CornerStudy study;
     study.corner = config.corners[c];
     if (is_design(config, study.corner)) design_index = c;
+    if (!is_scaled(config, study.corner)) study.time_scale = 1.0;
     for (const auto& entry : config.cells) {
       CellStudy cell;
       cell.cell = entry;
@@ -139,9 +155,26 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       delay.take = [&, c](const engine::JobResult& job) {
         auto& study = result.corners[c];
         study.ring = within("delay", study.corner, "", [&] { return read_stage_delay(job, config, ratio()); });
+        if (study.ring.oscillates)
+          study.time_scale = bench_time_scale(config, study.corner, result.design_ring, study.ring);
       };
       ring_tasks[c] = add(delay);
     }
+
+    // TIME SCALE
+    // A corner away from the design point's supply waits for its own stage delay. Where its ring
+    // does not oscillate, each bench job fails in its planning, naming the corner.
+    std::vector<std::size_t> scale_needs;
+    if (is_scaled(config, corner)) scale_needs.push_back(ring_tasks[c]);
+    auto scale_of = [&, c](const std::string& stage, const std::string& tag) {
+      return within(stage, config.corners[c], tag, [&] {
+        return bench_time_scale(config, config.corners[c], result.design_ring, result.corners[c].ring);
+      });
+    };
+    auto needing = [&scale_needs](std::vector<std::size_t> needs) {
+      needs.insert(needs.end(), scale_needs.begin(), scale_needs.end());
+      return needs;
+    };
 
     for (std::size_t i = 0; i < cell_count; ++i) {
       const auto slot = c * cell_count + i;
@@ -149,10 +182,12 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
 
       // COARSE SWEEP
       // A cell that captures at no offset of the sweep is a finding and has nothing more to run here.
-      auto sweep = task_of("sweep", corner, tag, sweep_transients(config), {ring_task, driver_tasks[i]});
-      sweep.plan = [&, c, i] {
+      auto sweep = task_of("sweep", corner, tag, sweep_transients(config), needing({ring_task, driver_tasks[i]}));
+      sweep.plan = [&, c, i, scale_of] {
         const auto& cell = result.corners[c].cells[i];
-        return std::optional(plan_sweep(config, config.corners[c], cell.cell, header, ratio(), cell.clk_driver, cell.d_driver));
+        const double scale = scale_of("sweep", cell.cell.tag);
+        return std::optional(
+            plan_sweep(config, config.corners[c], cell.cell, header, ratio(), cell.clk_driver, cell.d_driver, scale));
       };
       sweep.take = [&, c, i, slot](const engine::JobResult& job) {
         auto& cell = result.corners[c].cells[i];
@@ -180,10 +215,11 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       // that cannot capture may not settle inside the charge windows either.
       auto caps_task = driver_tasks[i];
       if (!is_design(config, corner)) {
-        auto caps = task_of("caps", corner, tag, input_cap_transients(config), {ring_task, sweep_task});
-        caps.plan = [&, c, i]() -> std::optional<engine::Job> {
+        auto caps = task_of("caps", corner, tag, input_cap_transients(config), needing({ring_task, sweep_task}));
+        caps.plan = [&, c, i, scale_of]() -> std::optional<engine::Job> {
           if (!result.corners[c].cells[i].finding.empty()) return std::nullopt;
-          return plan_input_cap(config, config.corners[c], config.cells[i], header, ratio());
+          const double scale = scale_of("caps", config.cells[i].tag);
+          return plan_input_cap(config, config.corners[c], config.cells[i], header, ratio(), scale);
         };
         caps.take = [&, c, i](const engine::JobResult& job) {
           auto& cell = result.corners[c].cells[i];
@@ -193,19 +229,21 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       }
 
       // GOLDEN SECTION AND PARABOLA ROUNDS, CLOCK-TO-Q, HELD DATA AND POWER
-      auto refine = task_of("refine", corner, tag, refine_transients(config), {sweep_task, caps_task});
-      refine.plan = [&, c, i, slot]() -> std::optional<engine::Job> {
+      auto refine = task_of("refine", corner, tag, refine_transients(config), needing({sweep_task, caps_task}));
+      refine.plan = [&, c, i, slot, scale_of]() -> std::optional<engine::Job> {
         const auto& cell = result.corners[c].cells[i];
         const auto& corner = config.corners[c];
         if (!cell.finding.empty()) return std::nullopt;
+        const double scale = scale_of("refine", cell.cell.tag);
         const auto rise = within("sweep", corner, cell.cell.tag, [&] { return fit::choose_bracket(sweeps[slot].rise); });
         const auto fall = within("sweep", corner, cell.cell.tag, [&] { return fit::choose_bracket(sweeps[slot].fall); });
-        return plan_refine(config, corner, cell.cell, header, ratio(), cell.clk_driver, cell.d_driver, rise, fall);
+        return plan_refine(config, corner, cell.cell, header, ratio(), cell.clk_driver, cell.d_driver, rise, fall, scale);
       };
-      refine.take = [&, c, i](const engine::JobResult& job) {
+      refine.take = [&, c, i, scale_of](const engine::JobResult& job) {
         auto& cell = result.corners[c].cells[i];
+        const double scale = scale_of("refine", cell.cell.tag);
         cell.figures = within("refine", config.corners[c], cell.cell.tag, [&] {
-          return read_refine(job, config, cell.caps, cell.clk_driver, cell.d_driver, cell.outputs.size() > 1);
+          return read_refine(job, config, cell.caps, cell.clk_driver, cell.d_driver, cell.outputs.size() > 1, scale);
         });
         cell.captured = true;
       };
@@ -243,9 +281,13 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
   for (std::size_t c = 0; c < config.corners.size(); ++c) {
     auto& study = result.corners[c];
     if (withheld(ring_tasks[c])) study.ring_failure = reason(ring_tasks[c]);
+    const bool stopped = is_scaled(config, study.corner) && !withheld(ring_tasks[c]) && !study.ring.oscillates;
     for (std::size_t i = 0; i < cell_count; ++i) {
       const auto task = refine_tasks[c * cell_count + i];
-      if (withheld(task)) study.cells[i].failure = reason(task);
+      if (!withheld(task)) continue;
+      study.cells[i].failure = stopped ? "the ring does not oscillate at " + study.corner.name +
+                                             ", so no clock period follows it and the bench did not run"
+                                       : reason(task);
     }
   }
   return result;
@@ -272,14 +314,17 @@ void check_plan(const Config& config, const liberty::KitHeader& header) {
   };
   check("ring", config.design, "", [&] { return plan_ring(config, config.design, header); });
   for (const auto& corner : config.corners) {
+    // A stand-in scale away from the design point's supply, so the scaled sweep is planned too
+    const double scale = is_scaled(config, corner) ? 2 : 1;
     check("delay", corner, "", [&] { return plan_stage_delay(config, corner, header, ratio); });
     for (const auto& cell : config.cells) {
-      check("sizing", corner, cell.tag, [&] { return plan_input_cap(config, corner, cell, header, ratio); });
+      check("sizing", corner, cell.tag, [&] { return plan_input_cap(config, corner, cell, header, ratio, scale); });
       if (is_design(config, corner))
         check_bench("gain", corner, cell, [&] { return plan_driver_gain(config, corner, cell, header, ratio, driver, driver); });
-      check_bench("sweep", corner, cell, [&] { return plan_sweep(config, corner, cell, header, ratio, driver, driver); });
-      check_bench("refine", corner, cell,
-                  [&] { return plan_refine(config, corner, cell, header, ratio, driver, driver, bracket, bracket); });
+      check_bench("sweep", corner, cell, [&] { return plan_sweep(config, corner, cell, header, ratio, driver, driver, scale); });
+      check_bench("refine", corner, cell, [&] {
+        return plan_refine(config, corner, cell, header, ratio, driver, driver, bracket, bracket, scale);
+      });
     }
   }
 

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -28,8 +29,16 @@ struct CornerStudy {
   Corner corner;
   RingResult ring;                // at the design point's ratio
   std::string ring_failure;       // the ring or stage-delay job failed or did not run
+  std::optional<double> time_scale;   // on the bench's time axes, once the ring gives it
   std::vector<CellStudy> cells;
 };
+
+// The factor on every time axis of a corner's bench decks. It is exactly 1 at the design point's
+// supply, at any process and temperature, and elsewhere the corner's stage delay over the design
+// point's, both from the ring at the design point's ratio. A corner whose ring does not oscillate
+// has no clock period to follow, so this throws BenchError naming the corner.
+double bench_time_scale(const Config& config, const Corner& corner, const RingResult& design_ring,
+                        const RingResult& corner_ring);
 
 // An error while reading a stage's results, with the stage, corner and cell.
 struct StudyError : std::runtime_error {

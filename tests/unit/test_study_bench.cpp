@@ -14,6 +14,7 @@
 
 #include "bench/netlist.hpp"
 #include "bench/study_bench.hpp"
+#include "bench/study_flow.hpp"
 #include "engine/pool.hpp"
 #include "fit/golden.hpp"
 #include "fit/parabola.hpp"
@@ -64,12 +65,12 @@ struct Rounds {
   std::vector<fit::ParabolaFit> fits;
 };
 
-Rounds run_rounds(const std::function<double(double)>& f, const fit::GoldenStep& best) {
+Rounds run_rounds(const std::function<double(double)>& f, const fit::GoldenStep& best, double time_scale = 1) {
   Rounds rounds;
   double centre = 0;
   for (const auto& shape : bench::parabola_rounds) {
     std::vector<fit::ParabolaPoint> points;
-    for (const double shift : fit::stencil(centre, shape.points, shape.spacing)) {
+    for (const double shift : fit::stencil(centre, shape.points, shape.spacing * time_scale)) {
       const double value = f(best.probe + shift);
       points.push_back({shift, !std::isinf(value), std::isinf(value) ? 0 : value - best.score});
     }
@@ -96,7 +97,7 @@ Rounds run_rounds(const std::function<double(double)>& f, const fit::GoldenStep&
 // than its rounds do.
 std::string refine_text(int steps, const std::function<double(double)>& rise,
                         const std::function<double(double)>& fall,
-                        const std::function<double(double)>& golden_fall = {}) {
+                        const std::function<double(double)>& golden_fall = {}, double time_scale = 1) {
   const auto r = fit::golden_minimize(rise, 60 * ps, 100 * ps, steps);
   const auto f = fit::golden_minimize(golden_fall ? golden_fall : fall, 60 * ps, 100 * ps, steps);
   auto score = [](double value) { return std::isinf(value) ? std::string() : printed(value); };
@@ -114,8 +115,8 @@ std::string refine_text(int steps, const std::function<double(double)>& rise,
 
   const auto& best_r = r.steps[r.best];
   const auto& best_f = f.steps[f.best];
-  const auto rounds_r = run_rounds(rise, best_r);
-  const auto rounds_f = run_rounds(fall, best_f);
+  const auto rounds_r = run_rounds(rise, best_r, time_scale);
+  const auto rounds_f = run_rounds(fall, best_f, time_scale);
   auto excess = [](const fit::ParabolaPoint& p) { return p.captured ? printed(p.y) : std::string(); };
   for (std::size_t k = 0; k < bench::parabola_rounds.size(); ++k) {
     const auto round = std::to_string(k + 1);
@@ -856,4 +857,196 @@ TEST(StudyBench, NoCaptureJustPastHalfIsNotAKeptValue) {
   EXPECT_EQ(text.find("kept the stored"), std::string::npos) << text;
   EXPECT_NE(text.find("another condition of capture"), std::string::npos) << text;
   EXPECT_THROW(bench::no_capture_text({}, true, 1.8, 0.9, 0.9), bench::BenchError);
+}
+
+// TIME SCALE
+
+namespace {
+
+double number(const engine::Job& job, const std::string& key) { return std::stod(job.values.at(key)); }
+
+// The numbers on a line of a rendered deck after `start`, on the first line that starts with it
+// or on a later one.
+std::vector<double> numbers_after(const std::string& deck, const std::string& start, int later = 0) {
+  std::istringstream lines(deck);
+  for (std::string line; std::getline(lines, line);) {
+    const auto first = line.find_first_not_of(' ');
+    if (first == std::string::npos || line.compare(first, start.size(), start) != 0) continue;
+    if (later-- > 0) continue;
+    std::istringstream words(line.substr(first + start.size()));
+    std::vector<double> values;
+    for (std::string word; words >> word;)
+      if (word[0] != '$') values.push_back(std::stod(word));
+    return values;
+  }
+  ADD_FAILURE() << "no line starts with " << start;
+  return {};
+}
+
+bench::RingResult ring_with_delay(double stage_delay_s) {
+  bench::RingResult ring;
+  ring.ratio = 3.8305;
+  ring.stage_delay_s = stage_delay_s;
+  return ring;
+}
+
+}  // namespace
+
+// The ring's stage delay is 87.5 ps at the design point and 20.8 ns at tt 0.74 V, so every time
+// axis of the 0.74 V bench is 20.8 ns / 87.5 ps = 237.714 times the design point's: a clock of
+// 3 ns x 237.714 = 713.143 ns, a source slew of 23.771 ns, a sweep from (750 - 100) ps x 237.714
+// = 154.514 ns to -150 ps x 237.714 = -35.657 ns, parabola spacings of 1188.57 and 594.286 ps,
+// and step limits of 4.7543 ns (20 ps), 1.1886 ns (5 ps) and 2.3771 ns (10 ps).
+TEST(TimeScale, ScaledDecksAgainstAHandCalculation) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  Config config = bench_config();
+  config.design = design_point();
+  config.bench.sweep_last_ps = -150;
+  const Corner low{"tt_025C_0v74", "tt", 0.74, 25};
+  const double scale = bench::bench_time_scale(config, low, ring_with_delay(87.5 * ps), ring_with_delay(20.8e-9));
+  EXPECT_NEAR(scale, 237.714286, 1e-6);
+
+  const CellEntry cell{"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
+  const auto header = half_thresholds();
+  const auto sweep = bench::plan_sweep(config, low, cell, header, 3.8305, three_dummies, three_dummies, scale);
+  EXPECT_NEAR(number(sweep, "period_ns"), 713.142857, 1e-6);
+  EXPECT_NEAR(number(sweep, "slew_ps"), 23771.4286, 1e-4);
+  EXPECT_NEAR(number(sweep, "sweep_first_ps"), 154514.286, 1e-3);
+  EXPECT_NEAR(number(sweep, "sweep_last_ps"), -35657.1429, 1e-4);
+  const auto sweep_deck = engine::render_deck(sweep);
+  const auto sweep_steps = numbers_after(sweep_deck, "tran ");
+  ASSERT_EQ(sweep_steps.size(), 3u);
+  EXPECT_NEAR(sweep_steps[0], 0.475428571e-9, 1e-18);
+  EXPECT_NEAR(sweep_steps[2], 4.75428571e-9, 1e-17);
+  EXPECT_NEAR(numbers_after(sweep_deck, "let stop = sample_f + ").at(0), 4.75428571e-9, 1e-17);
+
+  const fit::SweepBracket bracket{10e-9, 20e-9, 30e-9, true};
+  const auto refine = bench::plan_refine(config, low, cell, header, 3.8305, three_dummies, three_dummies, bracket,
+                                         bracket, scale);
+  EXPECT_NEAR(number(refine, "round1_spacing_ps"), 1188.57143, 1e-5);
+  EXPECT_NEAR(number(refine, "round2_spacing_ps"), 594.285714, 1e-6);
+  const auto refine_deck = engine::render_deck(refine);
+  EXPECT_EQ(numbers_after(refine_deck, "let step_limit = ").at(0), 0);
+  EXPECT_NEAR(numbers_after(refine_deck, "let step_limit = ", 1).at(0), 2.37714286e-9, 1e-17);
+  EXPECT_NEAR(numbers_after(refine_deck, "let step_limit = ", 2).at(0), 1.18857143e-9, 1e-17);
+  EXPECT_NEAR(numbers_after(refine_deck, "tran ").at(2), 4.75428571e-9, 1e-17);
+  const auto gain = engine::render_deck(
+      bench::plan_driver_gain(config, low, cell, header, 3.8305, three_dummies, three_dummies, scale));
+  EXPECT_NEAR(numbers_after(gain, "tran ").at(2), 1.18857143e-9, 1e-17);
+
+  const auto caps = bench::plan_input_cap(config, low, cell, header, 3.8305, scale);
+  EXPECT_NEAR(number(caps, "period_ns"), 713.142857, 1e-6);
+  EXPECT_NEAR(number(caps, "slew_ps"), 23771.4286, 1e-4);
+}
+
+// At the design point's supply the scale is exactly 1 at any process, whatever the two stage
+// delays, and every fixed time of the decks keeps the text it has always had.
+TEST(TimeScale, DesignSupplyKeepsTheDecksText) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  Config config = bench_config();
+  config.design = design_point();
+  config.bench.sweep_last_ps = -150;
+  const Corner ff{"ff_025C_1v80", "ff", 1.8, 25};
+  EXPECT_EQ(bench::bench_time_scale(config, ff, ring_with_delay(87.5 * ps), ring_with_delay(61.3 * ps)), 1.0);
+  auto stopped = ring_with_delay(0);
+  stopped.oscillates = false;
+  EXPECT_EQ(bench::bench_time_scale(config, ff, ring_with_delay(87.5 * ps), stopped), 1.0);
+
+  const CellEntry cell{"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
+  const fit::SweepBracket bracket{60 * ps, 80 * ps, 100 * ps, true};
+  const auto sweep = engine::render_deck(bench::plan_sweep(config, ff, cell, half_thresholds(), 3.8305, three_dummies,
+                                                           three_dummies, 1.0));
+  const auto refine = engine::render_deck(bench::plan_refine(config, ff, cell, half_thresholds(), 3.8305, three_dummies,
+                                                             three_dummies, bracket, bracket, 1.0));
+  const auto gain = engine::render_deck(bench::plan_driver_gain(config, ff, cell, half_thresholds(), 3.8305,
+                                                                three_dummies, three_dummies, 1.0));
+  for (const auto* line : {"  tran 2p $&stop 0 20p\n", "let stop = sample_f + 20e-12\n", ".param period = 3n\n",
+                           ".param slew = 100p\n"})
+    EXPECT_NE(sweep.find(line), std::string::npos) << line;
+  EXPECT_NE(sweep.find("let offset = (400 + point*(-150 - 400)/(24 - 1))*1e-12"), std::string::npos);
+  for (const auto* line : {"    let step_limit = 10e-12\n", "    let step_limit = 5e-12\n", "tran 2p $&stop 0 5p\n",
+                           "  tran 2p $&power_stop 0 5p\n", "let power_stop = power_to + 20e-12\n",
+                           "    let spacing = 5*1e-12\n", "    let spacing = 2.5*1e-12\n"})
+    EXPECT_NE(refine.find(line), std::string::npos) << line;
+  EXPECT_NE(gain.find("\ntran 2p $&stop 0 5p\n"), std::string::npos);
+}
+
+TEST(TimeScale, ACornerWhoseRingDoesNotOscillateHasNoScale) {
+  Config config = bench_config();
+  config.design = design_point();
+  const Corner low{"ss_025C_0v30", "ss", 0.30, 25};
+  auto stopped = ring_with_delay(0);
+  stopped.oscillates = false;
+  try {
+    bench::bench_time_scale(config, low, ring_with_delay(87.5 * ps), stopped);
+    ADD_FAILURE() << "a ring that does not oscillate gave a time scale";
+  } catch (const bench::BenchError& error) {
+    EXPECT_EQ(std::string(error.what()), "the ring does not oscillate at ss_025C_0v30, so no clock period follows it");
+  }
+
+  // Stage delays that give no ratio fail, on either side.
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+  for (const auto& [design, own] : std::vector<std::pair<double, double>>{{87.5 * ps, 0}, {0, 1e-9}, {87.5 * ps, nan}})
+    EXPECT_THROW(bench::bench_time_scale(config, low, ring_with_delay(design), ring_with_delay(own)), bench::BenchError);
+  EXPECT_THROW(bench::plan_input_cap(config, low, {"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"},
+                                     {}, 3.8305, -1),
+               std::invalid_argument);
+}
+
+// A refine log whose rounds ran at twice the spacings reads back at a scale of 2, and its points
+// lie off the stencil of the unscaled rounds.
+TEST(TimeScale, RefineReplaysTheScaledRounds) {
+  Config config = bench_config();
+  const auto text = refine_text(config.bench.golden_steps, delay(460, 80, 65), delay(500, 82, 60), {}, 2.0);
+  const auto figures = bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies, false, 2.0);
+  EXPECT_NEAR(figures.fall.src_offset_s, 82 * ps, 0.2 * ps);
+  EXPECT_THROW(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies, false, 1.0),
+               bench::BenchError);
+  EXPECT_THROW(bench::read_refine(records(text), config, unit_caps, three_dummies, three_dummies, false, 0),
+               bench::BenchError);
+}
+
+// SWEEP REACH
+
+// Away from the design point's supply the sweep starts a quarter period less the source slew
+// before the clock edge: (3000 / 4 - 100) ps x 2 = 1300 ps at a scale of 2, to -150 ps x 2.
+TEST(SweepReach, ScaledSweepStartsAtTheWindowsEdge) {
+  BenchConfig bench;
+  bench.sweep_first_ps = 400;
+  bench.sweep_last_ps = -150;
+  EXPECT_EQ(bench::sweep_ends(bench, 1.0), std::make_pair(400.0, -150.0));
+  const auto [first, last] = bench::sweep_ends(bench, 2.0);
+  EXPECT_DOUBLE_EQ(first, 1300);
+  EXPECT_DOUBLE_EQ(last, -300);
+  bench.sweep_first_ps = -150;
+  bench.sweep_last_ps = 400;
+  EXPECT_EQ(bench::sweep_ends(bench, 2.0), std::make_pair(-300.0, 1300.0));
+  EXPECT_THROW(bench::sweep_ends(bench, 0), bench::BenchError);
+}
+
+// An ideal flop whose data passes 350 ps of RC captures only with data about 450 ps ahead of the
+// clock. The 1.8 V bench's sweep, which starts 400 ps ahead, finds no capture, while the same sweep
+// at a scale just off 1 starts 650 ps ahead and captures there.
+TEST(SweepReach, LateDataCapturesInTheScaledSweep) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  TempDir folder("sweep_reach_");
+  Config config = bench_config();
+  config.bench.sweep_points = 6;
+  const CellEntry late{"node_settle__late_data_1", "late", "tests/cases/late_data_ff.spice", "own"};
+  const auto header = half_thresholds();
+  const bench::DriverSize driver{1.0, 3, 0, 4.0, 0};
+  const auto results = engine::run_jobs({bench::plan_sweep(config, tt_corner, late, header, 3.8305, driver, driver, 1.0),
+                                         bench::plan_sweep(config, tt_corner, late, header, 3.8305, driver, driver, 1.001)},
+                                        pool_options(folder.path, 2));
+  const auto plain = bench::read_sweep(results[0]);
+  const auto scaled = bench::read_sweep(results[1]);
+  for (const auto* points : {&plain.rise, &plain.fall})
+    EXPECT_TRUE(std::none_of(points->begin(), points->end(), [](const auto& point) { return point.captured; }));
+  EXPECT_NEAR(plain.rise.front().offset_s, 400 * ps, 1e-18);
+  EXPECT_NEAR(scaled.rise.front().offset_s, 650.65 * ps, 1e-18);
+  for (const auto* points : {&scaled.rise, &scaled.fall}) {
+    EXPECT_TRUE(points->front().captured);
+    EXPECT_FALSE(points->back().captured);
+    EXPECT_NO_THROW(fit::choose_bracket(*points));
+  }
 }
