@@ -152,8 +152,7 @@ int main(int argc, char** argv) {
     // A driver off its gain means the bench is not the study's, so the run fails after reporting.
     auto misses = ns::bench::gain_misses(study, config.design, config.bench.gain, config.bench.gain_tolerance);
     for (const auto& miss : misses) std::cerr << "node-settle: " << miss << "\n";
-    if (!failures.empty()) return 1;
-    return misses.empty() ? 0 : 3;
+    return ns::bench::run_status(study, config);
   } catch (const std::exception& error) {
     std::cerr << "node-settle: " << error.what() << "\n";
     return 1;

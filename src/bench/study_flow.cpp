@@ -413,6 +413,11 @@ std::vector<std::string> gain_misses(const StudyResult& study, const Corner& des
   return misses;
 }
 
+int run_status(const StudyResult& study, const Config& config) {
+  if (!study.run.failures.empty()) return 1;
+  return gain_misses(study, config.design, config.bench.gain, config.bench.gain_tolerance).empty() ? 0 : 3;
+}
+
 std::vector<StageCount> count_stages(const Config& config) {
   const int corners = static_cast<int>(config.corners.size());
   const int others = static_cast<int>(

@@ -87,6 +87,10 @@ bool take_gain_round(CellStudy& cell, const DriverGains& measured, int round, co
 // design point only, where the drivers are sized. Returns one line per miss.
 std::vector<std::string> gain_misses(const StudyResult& study, const Corner& design, double gain, double tolerance);
 
+// The run's exit status: 1 when a job failed, else 3 when gain_misses names a driver, else 0. A
+// finding and a gain away from the design point never fail the run.
+int run_status(const StudyResult& study, const Config& config);
+
 struct StageCount {
   std::string stage;
   int jobs = 0;

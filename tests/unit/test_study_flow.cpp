@@ -100,6 +100,29 @@ TEST(GainCheck, OnlyAtTheDesignPoint) {
   EXPECT_EQ(ns::bench::gain_misses(both, design, 4.0, 0.05).size(), 1u);
 }
 
+// A gain just past 5 % fails the run at tt 1.8 V, and the same gain at another supply or process is
+// reported and passes; a failed job fails the run first.
+TEST(GainCheck, JustPastTheToleranceFailsOnlyAtTheDesignPoint) {
+  ns::Config config;
+  config.design = design;
+  const ns::Corner ff{"ff_025C_1v80", "ff", 1.8, 25};
+  const ns::Corner v_low{"tt_025C_0v74", "tt", 0.74, 25};
+  for (const double gain : {4.2001, 3.7999}) {
+    EXPECT_EQ(ns::bench::run_status(study_with_gains(gain, 4.0), config), 3) << gain;
+    EXPECT_EQ(ns::bench::run_status(study_with_gains(4.0, gain), config), 3) << gain;
+    for (const auto* corner : {&ff, &v_low}) {
+      EXPECT_EQ(ns::bench::run_status(study_with_gains(gain, gain, *corner), config), 0) << corner->name;
+      EXPECT_TRUE(ns::bench::gain_misses(study_with_gains(gain, gain, *corner), design, 4.0, 0.05).empty());
+    }
+  }
+  EXPECT_EQ(ns::bench::run_status(study_with_gains(4.19, 3.81), config), 0);
+  auto failed = study_with_gains(4.0, 4.0, v_low);
+  failed.run.failures.push_back("job 3 failed");
+  EXPECT_EQ(ns::bench::run_status(failed, config), 1);
+  failed.corners.push_back(study_with_gains(4.3, 4.0).corners.front());
+  EXPECT_EQ(ns::bench::run_status(failed, config), 1);
+}
+
 // GAIN ROUNDS
 
 namespace {

@@ -136,6 +136,38 @@ TEST(StudyReport, GainRoundsOfACellSizedAgainAreReported) {
   EXPECT_EQ(two.find("CLK 3.996 and D 3.992"), std::string::npos) << two;
 }
 
+// A gain 5 % and a little off 4 is held to its limit at the design point only. At another supply
+// the report gives it and says it has no limit there, and lists no finding or failure for it.
+TEST(StudyReport, GainAwayFromTheDesignPointIsReportedWithoutALimit) {
+  TempDir folder("study_report_gain_");
+  Config config;
+  config.design = {"tt_025C_1v80", "tt", 1.8, 25};
+  report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
+  auto drivers_section = [&](const Corner& where) {
+    bench::StudyResult study;
+    auto corner = saff_corner();
+    corner.corner = where;
+    corner.cells.front().figures.gain_clk = 4.2001;
+    corner.cells.front().figures.gain_d = 3.7999;
+    auto& figures = corner.cells.front().figures;
+    figures.rise.held_q_v = figures.fall.held_qn_v = where.vdd;
+    study.corners.push_back(corner);
+    report::write_study_reports(study, config, info, folder.path);
+    const auto markdown = read(folder.path / "study_bench.md");
+    EXPECT_EQ(markdown.find("### Findings"), std::string::npos) << markdown;
+    EXPECT_EQ(markdown.find("failed"), std::string::npos) << markdown;
+    const auto from = markdown.find("### Drivers");
+    return markdown.substr(from, markdown.find("### Setup") - from);
+  };
+  const auto design = drivers_section(config.design);
+  EXPECT_NE(design.find("it must lie within 5 % of 4, or the run fails."), std::string::npos) << design;
+  const auto low = drivers_section({"tt_025C_0v74", "tt", 0.74, 25});
+  EXPECT_NE(low.find("the gain here is measured and reported without a limit"), std::string::npos) << low;
+  EXPECT_EQ(low.find("or the run fails"), std::string::npos) << low;
+  EXPECT_NE(low.find("|          4.200 |"), std::string::npos) << low;
+  EXPECT_NE(low.find("|          3.800 |"), std::string::npos) << low;
+}
+
 TEST(StudyReport, HeldGlitchPastHalfTheSupplyIsAFinding) {
   TempDir folder("study_report_held_");
   Config config;
