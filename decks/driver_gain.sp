@@ -16,6 +16,7 @@
 .param t3 = {t2 + period}
 .param t4 = {t3 + period}
 .csparam period_v = {period}
+.csparam slew_v = {slew}
 .csparam t4_v = {t4}
 
 * DRIVER INVERTER
@@ -67,10 +68,12 @@ save vsense_clk_in#branch vsense_clk_out#branch vsense_d_in#branch vsense_d_out#
 * WINDOWS
 * The refine deck's gain windows: the D pin's rise before edge 4 with CLK low
 * throughout, then edge 4 itself, where the unit captures a 1 over a stored 0.
-let d_gain_from = t4_v - 3*period_v/8
-let d_gain_to = t4_v - period_v/8
-let clk_gain_from = t4_v - period_v/8
+let d_gain_from = t4_v - period_v/4 - slew_v/2
+let d_gain_to = t4_v - slew_v/2
+let clk_gain_from = t4_v - slew_v/2
 let clk_gain_to = t4_v + period_v/4
+let d_gain_settled = d_gain_to - (d_gain_to - d_gain_from)/4
+let clk_gain_settled = clk_gain_to - (clk_gain_to - clk_gain_from)/4
 let stop = clk_gain_to + {{stop_margin}}
 
 * The refine deck's step settings. Its run goes on to the end of the power
@@ -79,14 +82,19 @@ tran {{print_step}} $&stop 0 {{fine_step}}
 
 * DRIVER GAINS
 * Net charge out of each driver into its pin and dummies over the net charge
-* the source drives into it.
+* the source drives into it, each net of the static current of the state the
+* window ends in, read over its last quarter as the refine deck reads it.
 meas tran q_clk_in integ i(vsense_clk_in) from=$&clk_gain_from to=$&clk_gain_to
 meas tran q_clk_load integ i(vsense_clk_out) from=$&clk_gain_from to=$&clk_gain_to
 meas tran q_d_in integ i(vsense_d_in) from=$&d_gain_from to=$&d_gain_to
 meas tran q_d_load integ i(vsense_d_out) from=$&d_gain_from to=$&d_gain_to
-let gain_clk = -q_clk_load/q_clk_in
-let gain_d = -q_d_load/q_d_in
-echo "NS q_clk_in=$&q_clk_in q_clk_load=$&q_clk_load q_d_in=$&q_d_in q_d_load=$&q_d_load gain_clk=$&gain_clk gain_d=$&gain_d"
+meas tran i_clk_in_static avg i(vsense_clk_in) from=$&clk_gain_settled to=$&clk_gain_to
+meas tran i_clk_load_static avg i(vsense_clk_out) from=$&clk_gain_settled to=$&clk_gain_to
+meas tran i_d_in_static avg i(vsense_d_in) from=$&d_gain_settled to=$&d_gain_to
+meas tran i_d_load_static avg i(vsense_d_out) from=$&d_gain_settled to=$&d_gain_to
+let gain_clk = -(q_clk_load - i_clk_load_static*(clk_gain_to - clk_gain_from))/(q_clk_in - i_clk_in_static*(clk_gain_to - clk_gain_from))
+let gain_d = -(q_d_load - i_d_load_static*(d_gain_to - d_gain_from))/(q_d_in - i_d_in_static*(d_gain_to - d_gain_from))
+echo "NS q_clk_in=$&q_clk_in q_clk_load=$&q_clk_load q_d_in=$&q_d_in q_d_load=$&q_d_load i_clk_in_static=$&i_clk_in_static i_clk_load_static=$&i_clk_load_static i_d_in_static=$&i_d_in_static i_d_load_static=$&i_d_load_static gain_clk=$&gain_clk gain_d=$&gain_d"
 .endc
 
 .end

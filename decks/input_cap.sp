@@ -1,5 +1,5 @@
 * input capacitance of CLK, D and the minimum inverter, charge over swing
-*@ records 1
+*@ records 2
 
 {{models}}
 {{cells}}
@@ -53,13 +53,17 @@ set num_threads=1
 
 * WINDOWS
 * Each window runs from the start of a ramp to the start of the next one, so
-* it holds the whole ramp and the settling after it.
+* it holds the whole ramp and the settling after it. The last quarter of a
+* window gives the static current of the state it holds.
 let vdd_v = {{vdd}}
 let period_v = {{period_ns}}e-9
 let slew_v = {{slew_ps}}e-12
 let rise_from = 1.5*period_v - slew_v/2
 let rise_to = 2*period_v - slew_v/2
 let fall_to = 2.5*period_v - slew_v/2
+let window = rise_to - rise_from
+let high_from = rise_to - window/4
+let low_from = fall_to - window/4
 let step_max = slew_v/50
 tran $&step_max $&fall_to
 
@@ -75,6 +79,30 @@ meas tran q_d1_fall integ i(vclk_d1) from=$&rise_to to=$&fall_to
 meas tran q_inv_rise integ i(vinv_in) from=$&rise_from to=$&rise_to
 meas tran q_inv_fall integ i(vinv_in) from=$&rise_to to=$&fall_to
 
+* STATIC CURRENT
+* A pin's leakage flows all through its window, and at low supply it is as
+* large as the charge of the edge, so each charge is taken net of the static
+* current of the state the window holds.
+meas tran i_d_high avg i(vd_pin) from=$&high_from to=$&rise_to
+meas tran i_d_low avg i(vd_pin) from=$&low_from to=$&fall_to
+meas tran i_d0_high avg i(vclk_d0) from=$&high_from to=$&rise_to
+meas tran i_d0_low avg i(vclk_d0) from=$&low_from to=$&fall_to
+meas tran i_d1_high avg i(vclk_d1) from=$&high_from to=$&rise_to
+meas tran i_d1_low avg i(vclk_d1) from=$&low_from to=$&fall_to
+meas tran i_inv_high avg i(vinv_in) from=$&high_from to=$&rise_to
+meas tran i_inv_low avg i(vinv_in) from=$&low_from to=$&fall_to
+
+let d_rise = -(q_d_rise - i_d_high*window)/vdd_v
+let d_fall = (q_d_fall - i_d_low*window)/vdd_v
+let clk_d0_rise = -(q_d0_rise - i_d0_high*window)/vdd_v
+let clk_d0_fall = (q_d0_fall - i_d0_low*window)/vdd_v
+let clk_d1_rise = -(q_d1_rise - i_d1_high*window)/vdd_v
+let clk_d1_fall = (q_d1_fall - i_d1_low*window)/vdd_v
+let inv_rise = -(q_inv_rise - i_inv_high*window)/vdd_v
+let inv_fall = (q_inv_fall - i_inv_low*window)/vdd_v
+echo "NS d_rise=$&d_rise d_fall=$&d_fall clk_d0_rise=$&clk_d0_rise clk_d0_fall=$&clk_d0_fall clk_d1_rise=$&clk_d1_rise clk_d1_fall=$&clk_d1_fall inv_rise=$&inv_rise inv_fall=$&inv_fall"
+
+* The same charges before the static current is taken out
 let d_rise = -q_d_rise/vdd_v
 let d_fall = q_d_fall/vdd_v
 let clk_d0_rise = -q_d0_rise/vdd_v
@@ -83,7 +111,7 @@ let clk_d1_rise = -q_d1_rise/vdd_v
 let clk_d1_fall = q_d1_fall/vdd_v
 let inv_rise = -q_inv_rise/vdd_v
 let inv_fall = q_inv_fall/vdd_v
-echo "NS d_rise=$&d_rise d_fall=$&d_fall clk_d0_rise=$&clk_d0_rise clk_d0_fall=$&clk_d0_fall clk_d1_rise=$&clk_d1_rise clk_d1_fall=$&clk_d1_fall inv_rise=$&inv_rise inv_fall=$&inv_fall"
+echo "NS raw=1 d_rise=$&d_rise d_fall=$&d_fall clk_d0_rise=$&clk_d0_rise clk_d0_fall=$&clk_d0_fall clk_d1_rise=$&clk_d1_rise clk_d1_fall=$&clk_d1_fall inv_rise=$&inv_rise inv_fall=$&inv_fall"
 .endc
 
 .end

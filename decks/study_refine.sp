@@ -95,14 +95,20 @@ let sample_f = t4_v + late_v
 let stop = sample_f + {{stop_margin}}
 
 * Driver gains come from the toggling run, where the D pin changes a quarter
-* period before every rising clock edge. Each is the net charge out of the
-* driver into its pin and dummies over the net charge the source drives into
-* it, in a window that holds one rising pin edge and starts and ends settled:
-* the D pin's rise before edge 4 with CLK low throughout, then edge 4 itself.
-let d_gain_from = t4_v - 3*period_v/8
-let d_gain_to = t4_v - period_v/8
-let clk_gain_from = t4_v - period_v/8
+* period before every rising clock edge. Each is the charge out of the driver
+* into its pin and dummies over the charge the source drives into it, in a
+* window that starts with the source's ramp and ends settled before anything
+* else moves the pin: the D pin's rise before edge 4 with CLK low throughout,
+* then edge 4 itself. A window thus holds one state after its edge, and each
+* charge is taken net of that state's static current over the whole window,
+* read over the window's last quarter, since at low supply leakage over the
+* window rivals the charge of the edge.
+let d_gain_from = t4_v - period_v/4 - slew_v/2
+let d_gain_to = t4_v - slew_v/2
+let clk_gain_from = t4_v - slew_v/2
 let clk_gain_to = t4_v + period_v/4
+let d_gain_settled = d_gain_to - (d_gain_to - d_gain_from)/4
+let clk_gain_settled = clk_gain_to - (clk_gain_to - clk_gain_from)/4
 
 * Whole cycles from a quiet point, after a data edge and before a clock edge
 let power_from = t2_v - period_v/8
@@ -679,9 +685,13 @@ while run lt 3
     meas tran q_clk_load integ i(vsense_clk_out) from=$&clk_gain_from to=$&clk_gain_to
     meas tran q_d_in integ i(vsense_d_in) from=$&d_gain_from to=$&d_gain_to
     meas tran q_d_load integ i(vsense_d_out) from=$&d_gain_from to=$&d_gain_to
-    let gain_clk = -q_clk_load/q_clk_in
-    let gain_d = -q_d_load/q_d_in
-    set gain_fields = "q_clk_in=$&q_clk_in q_clk_load=$&q_clk_load q_d_in=$&q_d_in q_d_load=$&q_d_load gain_clk=$&gain_clk gain_d=$&gain_d"
+    meas tran i_clk_in_static avg i(vsense_clk_in) from=$&clk_gain_settled to=$&clk_gain_to
+    meas tran i_clk_load_static avg i(vsense_clk_out) from=$&clk_gain_settled to=$&clk_gain_to
+    meas tran i_d_in_static avg i(vsense_d_in) from=$&d_gain_settled to=$&d_gain_to
+    meas tran i_d_load_static avg i(vsense_d_out) from=$&d_gain_settled to=$&d_gain_to
+    let gain_clk = -(q_clk_load - i_clk_load_static*(clk_gain_to - clk_gain_from))/(q_clk_in - i_clk_in_static*(clk_gain_to - clk_gain_from))
+    let gain_d = -(q_d_load - i_d_load_static*(d_gain_to - d_gain_from))/(q_d_in - i_d_in_static*(d_gain_to - d_gain_from))
+    set gain_fields = "q_clk_in=$&q_clk_in q_clk_load=$&q_clk_load q_d_in=$&q_d_in q_d_load=$&q_d_load i_clk_in_static=$&i_clk_in_static i_clk_load_static=$&i_clk_load_static i_d_in_static=$&i_d_in_static i_d_load_static=$&i_d_load_static gain_clk=$&gain_clk gain_d=$&gain_d"
   end
 
   echo "NS power=$&run $held_fields p_unit=$&p_unit p_clk=$&p_clk p_d=$&p_d p_load=$&p_load p_dummy=$&p_dummy $gain_fields"

@@ -79,11 +79,14 @@ engine::Job plan_input_cap(const Config& config, const Corner& corner, const Cel
 }
 
 PinCaps read_input_cap(const engine::JobResult& result) {
-  if (result.records.size() != 1) {
-    throw std::runtime_error("input capacitance: expected 1 record, found " +
+  if (result.records.size() != 2) {
+    throw std::runtime_error("input capacitance: expected 2 records, found " +
                              std::to_string(result.records.size()));
   }
   const auto& record = result.records.front();
+  const auto& gross = result.records.back();
+  if (record.values.count("raw") || gross.at("raw") != 1)
+    throw std::runtime_error("input capacitance: the net record must come first and the gross one (raw=1) second");
 
   PinCaps caps;
   caps.d_rise_f = positive(record, "d_rise");
@@ -105,6 +108,17 @@ PinCaps read_input_cap(const engine::JobResult& result) {
   caps.clk_f = 0.5 * (caps.clk_rise_f + caps.clk_fall_f);
   caps.d_f = 0.5 * (caps.d_rise_f + caps.d_fall_f);
   caps.min_inverter_f = 0.5 * (caps.min_inverter_rise_f + caps.min_inverter_fall_f);
+
+  // GROSS FIGURES
+  // Leakage may take these anywhere at low supply, so they need only be finite.
+  auto finite = [&gross](const std::string& key) {
+    const double value = gross.at(key);
+    if (!std::isfinite(value)) throw std::runtime_error("input capacitance " + key + " with the static current left in is not finite");
+    return value;
+  };
+  caps.clk_gross_f = 0.25 * (finite("clk_d0_rise") + finite("clk_d0_fall") + finite("clk_d1_rise") + finite("clk_d1_fall"));
+  caps.d_gross_f = 0.5 * (finite("d_rise") + finite("d_fall"));
+  caps.min_inverter_gross_f = 0.5 * (finite("inv_rise") + finite("inv_fall"));
   return caps;
 }
 

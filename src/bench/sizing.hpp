@@ -11,8 +11,8 @@ namespace ns::bench {
 
 constexpr double min_width_um = 0.42;   // the kit's narrowest nfet_01v8 and pfet_01v8_hvt
 
-// Input capacitance by charge over swing, F. The plain figures are the mean of
-// rise and fall.
+// Input capacitance by charge over swing, F, each charge net of the static current of the state
+// its window holds. The plain figures are the mean of rise and fall.
 struct PinCaps {
   double clk_f = 0;                 // over D low and D high
   double d_f = 0;                   // CLK low
@@ -23,12 +23,16 @@ struct PinCaps {
   double d_fall_f = 0;
   double min_inverter_rise_f = 0;
   double min_inverter_fall_f = 0;
+  double clk_gross_f = 0;           // the plain figures with the static current left in
+  double d_gross_f = 0;
+  double min_inverter_gross_f = 0;
 };
 
 // time_scale stretches the bench's period and source slew, for a supply whose
 // stage delay is that many times the one at the design point.
 engine::Job plan_input_cap(const Config& config, const Corner& corner, const CellEntry& cell,
                            const liberty::KitHeader& header, double ratio, double time_scale = 1);
+// Two records: the net figures, then the gross ones (raw=1).
 PinCaps read_input_cap(const engine::JobResult& result);
 int input_cap_transients(const Config& config);
 

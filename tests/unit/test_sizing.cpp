@@ -18,10 +18,13 @@ namespace {
 constexpr double fF = 1e-15;
 
 
+// The net record, then the gross one with 0.1 fF more on every pin.
 engine::JobResult caps_record(const std::string& d_rise, const std::string& d_fall) {
   return {spice::read_records("NS d_rise=" + d_rise + " d_fall=" + d_fall +
                               " clk_d0_rise=2E-15 clk_d0_fall=2E-15 clk_d1_rise=2.2E-15 clk_d1_fall=2.2E-15"
-                              " inv_rise=2.5E-15 inv_fall=2.5E-15"),
+                              " inv_rise=2.5E-15 inv_fall=2.5E-15\n"
+                              "NS raw=1 d_rise=1.1E-15 d_fall=1.1E-15 clk_d0_rise=2.1E-15 clk_d0_fall=2.1E-15"
+                              " clk_d1_rise=2.3E-15 clk_d1_fall=2.3E-15 inv_rise=2.6E-15 inv_fall=2.6E-15"),
           false};
 }
 
@@ -164,12 +167,15 @@ TEST(CountedDriverPower, HandCalculation) {
 
 // INPUT CAPACITANCE
 
+// At 1.8 V the static current moves dfxtp_1's pins by at most 0.03 aF.
 TEST(InputCap, ReadsTheDfxtpRun) {
   const auto caps = bench::read_input_cap(read_records_case("input_cap_dfxtp_tt_025C_1v80.txt"));
-  EXPECT_DOUBLE_EQ(caps.d_f, 0.5 * (1.82699e-15 + 1.82688e-15));
-  EXPECT_DOUBLE_EQ(caps.clk_rise_f, 0.5 * (2.03488e-15 + 2.0349e-15));
-  EXPECT_DOUBLE_EQ(caps.clk_f, 0.25 * (2.03488e-15 + 2.03463e-15 + 2.0349e-15 + 2.03463e-15));
-  EXPECT_DOUBLE_EQ(caps.min_inverter_f, 0.5 * (2.34956e-15 + 2.35118e-15));
+  EXPECT_DOUBLE_EQ(caps.d_f, 0.5 * (1.82699e-15 + 1.82685e-15));
+  EXPECT_DOUBLE_EQ(caps.clk_rise_f, 0.5 * (2.03489e-15 + 2.0349e-15));
+  EXPECT_DOUBLE_EQ(caps.clk_f, 0.25 * (2.03489e-15 + 2.03463e-15 + 2.0349e-15 + 2.03463e-15));
+  EXPECT_DOUBLE_EQ(caps.min_inverter_f, 0.5 * (2.34926e-15 + 2.35088e-15));
+  EXPECT_DOUBLE_EQ(caps.d_gross_f, 0.5 * (1.82699e-15 + 1.82688e-15));
+  EXPECT_NEAR(caps.d_gross_f - caps.d_f, 0.015e-18, 1e-24);
 }
 
 TEST(InputCap, RiseAndFallMustAgree) {
@@ -183,9 +189,59 @@ TEST(InputCap, BadRecordsFail) {
   auto missing = caps_record("1.0E-15", "1.0E-15");
   missing.records.front().values.erase("inv_fall");
   EXPECT_THROW(bench::read_input_cap(missing), spice::ParseError);
-  auto two = caps_record("1.0E-15", "1.0E-15");
-  two.records.push_back(two.records.front());
-  EXPECT_THROW(bench::read_input_cap(two), std::runtime_error);
+  auto three = caps_record("1.0E-15", "1.0E-15");
+  three.records.push_back(three.records.front());
+  EXPECT_THROW(bench::read_input_cap(three), std::runtime_error);
+
+  // The gross record must follow the net one, whole and finite.
+  const auto good = caps_record("1.0E-15", "1.0E-15");
+  const auto caps = bench::read_input_cap(good);
+  EXPECT_DOUBLE_EQ(caps.d_f, 1.0e-15);
+  EXPECT_DOUBLE_EQ(caps.d_gross_f, 1.1e-15);
+  EXPECT_DOUBLE_EQ(caps.clk_gross_f, 2.2e-15);
+  EXPECT_DOUBLE_EQ(caps.min_inverter_gross_f, 2.6e-15);
+  auto swapped = good;
+  std::swap(swapped.records.front(), swapped.records.back());
+  EXPECT_THROW(bench::read_input_cap(swapped), std::runtime_error);
+  auto net_only = good;
+  net_only.records.pop_back();
+  EXPECT_THROW(bench::read_input_cap(net_only), std::runtime_error);
+  auto no_flag = good;
+  no_flag.records.back().values.erase("raw");
+  EXPECT_THROW(bench::read_input_cap(no_flag), std::exception);
+  auto gross_missing = good;
+  gross_missing.records.back().values.erase("clk_d1_fall");
+  EXPECT_THROW(bench::read_input_cap(gross_missing), spice::ParseError);
+}
+
+// Each pin is a known capacitor with a resistor to half the supply, whose current flips sign with
+// the pin's state. Over a 1.5 ns window 0.9 V on 5 Mohm adds 0.9 V / 5 Mohm x 1.4 ns / 1.8 V =
+// 0.14 fF to the charge over swing (the ramp's own 100 ps cancels), 7 % of CLK's 2 fF and 4.7 %
+// of D's 3 fF. Taken net of the current at the end of each window, a pin reads 100 ps x 0.9 V /
+// 5 Mohm / 1.8 V = 0.01 fF low, within 1 %.
+TEST(InputCap, ChargeNetOfStaticCurrentIsTheCapacitor) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  TempDir folder("input_cap_leaky_");
+  Config config;
+  config.root = NODE_SETTLE_SOURCE_DIR;
+  config.pdk_root = std::getenv("PDK_ROOT");
+  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const CellEntry leaky{"node_settle__leaky_pins_1", "leaky", "tests/cases/leaky_pins.spice", "own"};
+  const auto results = engine::run_jobs({bench::plan_input_cap(config, corner, leaky, {}, 3.8305)}, pool_options(folder.path));
+  const auto caps = bench::read_input_cap(results.front());
+  EXPECT_NEAR(caps.clk_f, 1.99 * fF, 0.01 * fF);
+  EXPECT_NEAR(caps.d_f, 2.99 * fF, 0.01 * fF);
+  EXPECT_LT(std::abs(caps.clk_f / (2 * fF) - 1), 0.01);
+  EXPECT_LT(std::abs(caps.d_f / (3 * fF) - 1), 0.01);
+  for (const auto value : {caps.clk_rise_f, caps.clk_fall_f})
+    EXPECT_LT(std::abs(value / (2 * fF) - 1), 0.01);
+  for (const auto value : {caps.d_rise_f, caps.d_fall_f})
+    EXPECT_LT(std::abs(value / (3 * fF) - 1), 0.01);
+
+  EXPECT_NEAR(caps.clk_gross_f, 2.14 * fF, 0.01 * fF);
+  EXPECT_NEAR(caps.d_gross_f, 3.14 * fF, 0.01 * fF);
+  EXPECT_GT(std::abs(caps.clk_gross_f / (2 * fF) - 1), 0.01);
+  EXPECT_GT(std::abs(caps.d_gross_f / (3 * fF) - 1), 0.01);
 }
 
 TEST(InputCap, PlansTheJob) {

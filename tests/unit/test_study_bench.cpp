@@ -587,7 +587,8 @@ TEST(DriverGain, DeckHoldsTheRefineDecksCircuitAndMeasures) {
     ++measures;
     EXPECT_NE(refine.find(line), std::string::npos) << line;
   }
-  EXPECT_EQ(measures, 10);
+  // four charges and their four static currents, two windows, their settled stretches and two gains
+  EXPECT_EQ(measures, 16);
   EXPECT_EQ(line_starting(gain, "tran "), "tran 2p $&stop 0 5p");
   EXPECT_NE(refine.find("tran 2p $&power_stop 0 5p"), std::string::npos);
 }
@@ -612,6 +613,39 @@ TEST(DriverGain, PlansTheJob) {
   config.bench.gain_rounds = 0;
   EXPECT_THROW(bench::plan_driver_gain(config, tt_corner, cell, half_thresholds(), 3.8305, clk, three_dummies),
                ConfigError);
+}
+
+// Pins of 2 fF (CLK) and 3 fF (D) with 5 Mohm to half the supply draw 0.9 V / 5 Mohm = 0.18 uA in
+// the state each gain window ends in, and left in over the windows (0.8 and 0.75 ns) that current
+// adds 3.8 % to CLK's load charge and 2.5 % to D's. Taken out, the gains are those of the same pins
+// without the resistors within 1.5 %: a pin lags its source by its driver's delay, about 100 ps,
+// in which the other state's current still flows, 2 x 0.18 uA x 100 ps of CLK's 3.6 fC.
+TEST(DriverGain, StaticCurrentIsTakenOutOfEachCharge) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
+  TempDir folder("driver_gain_leaky_");
+  Config config = bench_config();
+  const CellEntry leaky{"node_settle__leaky_pins_1", "leaky", "tests/cases/leaky_pins.spice", "own"};
+  const CellEntry tight{"node_settle__tight_pins_1", "tight", "tests/cases/leaky_pins.spice", "own"};
+  const bench::DriverSize driver{1.0, 0, 0, 4.0, 0};
+  const auto header = half_thresholds();
+  const auto results = engine::run_jobs({bench::plan_driver_gain(config, tt_corner, leaky, header, 3.8305, driver, driver),
+                                         bench::plan_driver_gain(config, tt_corner, tight, header, 3.8305, driver, driver)},
+                                        pool_options(folder.path, 2));
+  const auto& record = results[0].records.front();
+  EXPECT_NEAR(record.at("i_clk_load_static"), 0.18e-6, 0.0002e-6);
+  EXPECT_NEAR(record.at("i_d_load_static"), 0.18e-6, 0.0002e-6);
+
+  const auto with_leak = bench::read_driver_gain(results[0]);
+  const auto without = bench::read_driver_gain(results[1]);
+  EXPECT_NEAR(with_leak.clk / without.clk, 1, 0.015);
+  EXPECT_NEAR(with_leak.d / without.d, 1, 0.015);
+
+  const double gross_clk = -record.at("q_clk_load") / record.at("q_clk_in");
+  const double gross_d = -record.at("q_d_load") / record.at("q_d_in");
+  EXPECT_NEAR(gross_clk / without.clk, 1.038, 0.01);
+  EXPECT_NEAR(gross_d / without.d, 1.025, 0.01);
+  EXPECT_GT(gross_clk / without.clk, 1.015);
+  EXPECT_GT(gross_d / without.d, 1.015);
 }
 
 TEST(DriverGain, ReadsBothGains) {
