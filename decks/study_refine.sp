@@ -698,6 +698,40 @@ while run lt 3
   destroy all
   let run = run + 1
 end
+
+* LEAKAGE
+* Both clocks give edge 1 alone, which stores the held 0, and then stay low
+* with D held at 0. After a period and a half of settling, the supplies are
+* averaged over one period.
+let leak_from = t3_v
+let leak_to = t4_v
+let leak_stop = leak_to + {{stop_margin}}
+let clock = vector(7)
+let clock[0] = vdd_v
+let clock[1] = 0
+let clock[2] = t1_v - slew_v/2
+let clock[3] = slew_v
+let clock[4] = slew_v
+let clock[5] = period_v/2 - slew_v
+let clock[6] = 4*leak_stop
+alter @vclk[pulse] = clock
+let clock[0] = 0
+let clock[1] = vdd_v
+alter @vclk_load[pulse] = clock
+alter @vhold[dc] = vdd_v
+tran {{print_step}} $&leak_stop 0 {{coarse_step}}
+
+meas tran i_unit avg i(vdut) from=$&leak_from to=$&leak_to
+meas tran i_clk avg i(vdrv_clk) from=$&leak_from to=$&leak_to
+meas tran i_d avg i(vdrv_d) from=$&leak_from to=$&leak_to
+meas tran i_load avg i(vload) from=$&leak_from to=$&leak_to
+meas tran i_dummy avg i(vdummy) from=$&leak_from to=$&leak_to
+let p_unit = -vdd_v*i_unit
+let p_clk = -vdd_v*i_clk
+let p_d = -vdd_v*i_d
+let p_load = -vdd_v*i_load
+let p_dummy = -vdd_v*i_dummy
+echo "NS leak=1 p_unit=$&p_unit p_clk=$&p_clk p_d=$&p_d p_load=$&p_load p_dummy=$&p_dummy"
 .endc
 
 .end

@@ -394,16 +394,17 @@ void check_output_loads(const std::string& deck, const std::string& cell, const 
 // COUNTS
 int sweep_transients(const Config& config) { return config.bench.sweep_points; }
 
-// Golden-section steps, parabola points, the evaluation, the held-data run and three power runs.
+// Golden-section steps, parabola points, the evaluation, the held-data run, three power runs and
+// the leakage run.
 int refine_transients(const Config& config) {
   int points = 0;
   for (const auto& shape : parabola_rounds) points += shape.points;
-  return config.bench.golden_steps + points + 5;
+  return config.bench.golden_steps + points + 6;
 }
 
 // Each parabola round adds its result to its points' records.
 int refine_records(const Config& config) {
-  return config.bench.golden_steps + static_cast<int>(round_records()) + 5;
+  return config.bench.golden_steps + static_cast<int>(round_records()) + 6;
 }
 
 double worst_delay(const BenchFigures& figures) {
@@ -656,6 +657,13 @@ BenchFigures read_refine(const engine::JobResult& result, const Config& config, 
   figures.power_stable_d0_w = total_power(read_power(held_low), caps, clk, d);
   figures.power_stable_d1_w = total_power(read_power(held_high), caps, clk, d);
   figures.power_stable_w = 0.5 * (figures.power_stable_d0_w + figures.power_stable_d1_w);
+
+  // LEAKAGE
+  const auto& static_run = records[evaluation + 5];
+  require_key(static_run, "leak", 1, "leakage record");
+  const auto leak = read_power(static_run);
+  figures.power_leak_unit_w = leak.unit;
+  figures.power_leak_w = total_power(leak, caps, clk, d);
 
   const double worse = worst_delay(figures);
   figures.pdp_j = pdp(figures.power_w, worse);

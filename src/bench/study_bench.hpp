@@ -50,6 +50,8 @@ struct BenchFigures {
   double power_stable_w = 0;                // the same with stable data (mean of D=0 and D=1)
   double power_stable_d0_w = 0;
   double power_stable_d1_w = 0;
+  double power_leak_w = 0;                  // the same with both clocks stopped low after storing D = 0
+  double power_leak_unit_w = 0;             // the unit's part of it
   double pdp_j = 0, edp_js = 0;             // power_w x worst_delay, x worst_delay again
   std::vector<spice::Record> steps;
 };

@@ -46,6 +46,7 @@ constexpr double held_glitch_limit = 0.5;
 
 std::string ps(double seconds) { return format_fixed(seconds_to_ps(seconds), 1); }
 std::string uw(double watts) { return format_fixed(watts_to_uw(watts), 2); }
+std::string pw(double watts) { return format_fixed(watts * 1e12, 1); }
 std::string ff(double farads) { return format_fixed(farads * 1e15, 3); }
 
 // A setting at `digits` decimals, or with every digit it has where those would show another value.
@@ -470,22 +471,25 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
       // cell did not capture, never a number.
       const std::string missing = cell.failure.empty() ? "not run" : "failed";
       const bool measured_caps = cell.caps.min_inverter_f > 0;
-      auto add = [&](const std::string& pin, double pin_f, const bench::DriverSize& size, double measured) {
+      auto add = [&](const std::string& pin, double pin_f, double gross_f, const bench::DriverSize& size, double measured) {
         const bool sized = size.load_f > 0;
         drivers.add_row({cell.cell.name, cell.cell.view, pin, measured_caps ? ff(pin_f) : missing,
                          measured_caps ? ff(cell.caps.min_inverter_f) : missing,
                          sized ? format_fixed(size.scale, 3) : missing, sized ? std::to_string(size.dummies) : missing,
                          sized ? format_fixed(size.dummy_share, 3) : missing,
                          cell.captured ? format_fixed(measured, 3) : missing});
-        if (measured_caps) csv_row(name, cell, pin + "_pin_cap", "", pin_f, "F");
+        if (measured_caps) {
+          csv_row(name, cell, pin + "_pin_cap", "", pin_f, "F");
+          csv_row(name, cell, pin + "_pin_cap_gross", "", gross_f, "F");
+        }
         if (sized) {
           csv_row(name, cell, pin + "_driver_scale", "", size.scale, "");
           csv_row(name, cell, pin + "_driver_dummies", "", size.dummies, "");
         }
         if (cell.captured) csv_row(name, cell, pin + "_driver_gain", "", measured, "");
       };
-      add("CLK", cell.caps.clk_f, cell.clk_driver, cell.figures.gain_clk);
-      add("D", cell.caps.d_f, cell.d_driver, cell.figures.gain_d);
+      add("CLK", cell.caps.clk_f, cell.caps.clk_gross_f, cell.clk_driver, cell.figures.gain_clk);
+      add("D", cell.caps.d_f, cell.caps.d_gross_f, cell.d_driver, cell.figures.gain_d);
     }
     md << "Scale multiplies the minimum legal inverter (Wn 0.42 um, Wp " << format_fixed(corner.ring.ratio, 3)
        << " x 0.42 um). Dummies are minimum inverters on the driver's output. The measured gain is the "
@@ -496,7 +500,9 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
                      ", or the run fails."
                : "The sizes are the design point's, and the gain here is measured and reported without a limit, "
                  "since each pin's charge moves with the corner.")
-       << " Pin capacitances are this corner's.\n\n"
+       << " Pin capacitances are this corner's. Each charge, here and in the gains, is taken net of the pin's "
+       << "static current over its window, read at the window's settled end (the CSV keeps the gross pin figures "
+       << "too).\n\n"
        << drivers.markdown() << "\n";
 
     // Only cells sized again get a line, so the section of cells that met the gain at their
@@ -591,12 +597,12 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
     md << "### Power, PDP and EDP\n\n";
     Table power({{"cell"}, {"view"}, {"unit (uW)", Align::right}, {"CLK driver (uW)", Align::right},
                  {"counted", Align::right}, {"D driver (uW)", Align::right}, {"counted", Align::right},
-                 {"total (uW)", Align::right}, {"stable data (uW)", Align::right}, {"PDP (fJ)", Align::right},
-                 {"EDP (fJ.ns)", Align::right}});
+                 {"total (uW)", Align::right}, {"stable data (uW)", Align::right}, {"leakage (pW)", Align::right},
+                 {"PDP (fJ)", Align::right}, {"EDP (fJ.ns)", Align::right}});
     for (const auto& cell : corner.cells) {
       if (!cell.failure.empty()) {
         std::vector<std::string> row{cell.cell.name, cell.cell.view};
-        row.resize(11, "failed");
+        row.resize(12, "failed");
         power.add_row(row);
       }
       if (!cell.captured) continue;
@@ -606,19 +612,21 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
       const double d_counted = bench::counted_driver_power(f.power_d_driver_w, cell.caps.d_f,
                                                            cell.d_driver.dummies * cell.caps.min_inverter_f);
       power.add_row({cell.cell.name, cell.cell.view, uw(f.power_unit_w), uw(f.power_clk_driver_w), uw(clk_counted),
-                     uw(f.power_d_driver_w), uw(d_counted), uw(f.power_w), uw(f.power_stable_w),
+                     uw(f.power_d_driver_w), uw(d_counted), uw(f.power_w), uw(f.power_stable_w), pw(f.power_leak_w),
                      format_fixed(joules_to_fj(f.pdp_j), 2), format_fixed(joule_seconds_to_fj_ns(f.edp_js), 3)});
       csv_row(name, cell, "power_unit", "", f.power_unit_w, "W");
       csv_row(name, cell, "power_clk_driver", "", f.power_clk_driver_w, "W");
       csv_row(name, cell, "power_d_driver", "", f.power_d_driver_w, "W");
       csv_row(name, cell, "power", "", f.power_w, "W");
       csv_row(name, cell, "power_stable", "", f.power_stable_w, "W");
+      csv_row(name, cell, "power_leak", "", f.power_leak_w, "W");
       csv_row(name, cell, "pdp", "", f.pdp_j, "J");
       csv_row(name, cell, "edp", "", f.edp_js, "J*s");
     }
     md << "Driver columns give each driver's whole supply power and the share counted for the unit, which is the "
        << "pin's share of the driver's load. Power is at 100 % data activity except in the stable-data column "
-       << "(the mean of D held at 0 and at 1). PDP is total power times the worst D-to-output delay over both data edges (and over Q and QN, "
+       << "(the mean of D held at 0 and at 1). Leakage is the same sum with both clocks stopped low after an edge "
+       << "that stores D = 0, averaged over one period after a period and a half of settling. PDP is total power times the worst D-to-output delay over both data edges (and over Q and QN, "
        << "where the cell has both), and EDP is "
        << "PDP times that delay again.\n\n"
        << power.markdown() << "\n";
@@ -730,6 +738,7 @@ std::string render_reported_params(const bench::StudyResult& study, const Config
       }
       param("power", f.power_w);
       param("power_stable", f.power_stable_w);
+      param("power_leak", f.power_leak_w);
     }
   }
 

@@ -147,6 +147,7 @@ std::string refine_text(int steps, const std::function<double(double)>& rise,
           " q_clk_load=1.2E-14 q_d_in=-2.9E-15 q_d_load=1.16E-14 gain_clk=4 gain_d=4\n";
   text += "NS power=1 activity=0 d_held=0 p_unit=1.4E-05 p_clk=8E-06 p_d=2E-12 p_load=5E-05 p_dummy=3E-06\n";
   text += "NS power=2 activity=0 d_held=1 p_unit=1.5E-05 p_clk=8E-06 p_d=-2E-12 p_load=6E-05 p_dummy=3E-06\n";
+  text += "NS leak=1 p_unit=2E-10 p_clk=4E-11 p_d=8E-11 p_load=8E-10 p_dummy=1E-11\n";
   return text;
 }
 
@@ -217,7 +218,11 @@ TEST(StudyBench, RefineReadsSearchEvaluationAndPower) {
   EXPECT_NEAR(figures.power_stable_w, 16.5 * uW, 1e-12);
   EXPECT_NEAR(figures.power_clk_driver_w, 8 * uW, 1e-12);
   EXPECT_NEAR(figures.power_load_w, 100 * uW, 1e-12);
-  EXPECT_EQ(figures.steps.size(), static_cast<std::size_t>(config.bench.golden_steps + 17));
+  EXPECT_EQ(figures.steps.size(), static_cast<std::size_t>(config.bench.golden_steps + 18));
+
+  // Leakage splits as power does: 200 pW + 40 pW / 4 + 80 pW / 4.
+  EXPECT_NEAR(figures.power_leak_w, 230e-12, 1e-20);
+  EXPECT_NEAR(figures.power_leak_unit_w, 200e-12, 1e-20);
 }
 
 TEST(StudyBench, WorseEdgeInBothOrders) {
@@ -235,7 +240,7 @@ TEST(StudyBench, WorseEdgeInBothOrders) {
 TEST(StudyBench, RefineWithMissingKeyFails) {
   Config config = bench_config();
   const auto text = refine_text(config.bench.golden_steps, delay(460, 80, 65), delay(500, 82, 70));
-  for (const std::string token : {" p_load=1E-04", " gain_d=4", " best_step_f=", " d_held=1"}) {
+  for (const std::string token : {" p_load=1E-04", " gain_d=4", " best_step_f=", " d_held=1", " leak=1", " p_unit=2E-10"}) {
     EXPECT_ANY_THROW(
         bench::read_refine(records(without(text, token)), config, unit_caps, three_dummies, three_dummies))
         << token;
@@ -394,7 +399,13 @@ TEST(StudyBench, RefineFromRealRun) {
   const bench::DriverSize d{1.1363, 3, 0, 4.0, 0.660};
   const fit::SweepBracket bracket{0, 25 * ps, 50 * ps, true};
   const auto job = bench::plan_refine(config, tt_corner, msff, half_thresholds(), 3.8305, clk, d, bracket, bracket);
-  const auto results = engine::run_jobs({job}, pool_options(folder.path));
+  // The same unit and loads at their operating point, for its leakage
+  const auto op = case_job("leak_op.sp", {{"models", bench::corner_models(config, tt_corner)},
+                                          {"cells", bench::cell_netlist_text(config, msff)},
+                                          {"cell", msff.name},
+                                          {"temp", "25"},
+                                          {"vdd", "1.8"}});
+  const auto results = engine::run_jobs({job, op}, pool_options(folder.path, 2));
   const auto figures = bench::read_refine(results.front(), config, caps, clk, d);
 
   for (const auto* edge : {&figures.rise, &figures.fall}) {
@@ -411,6 +422,16 @@ TEST(StudyBench, RefineFromRealRun) {
   EXPECT_LT(bench::held_glitch(figures.fall, false, false, 1.8), 0.1);
   EXPECT_GT(figures.rise.held_q_v, 1.6);
   EXPECT_LT(figures.fall.held_q_v, 0.2);
+
+  // The static run's unit leakage is the operating point's within 1 %, and the total adds the
+  // drivers' counted shares.
+  const auto& point = results.back().records.front();
+  EXPECT_LT(point.at("q"), 0.01);
+  EXPECT_GT(figures.power_leak_unit_w, 0);
+  EXPECT_NEAR(figures.power_leak_unit_w / point.at("p_unit"), 1, 0.01)
+      << figures.power_leak_unit_w << " W against " << point.at("p_unit") << " W";
+  EXPECT_GT(figures.power_leak_w, figures.power_leak_unit_w);
+  EXPECT_LT(figures.power_leak_w, 1e-3 * figures.power_w);
 }
 
 // SWEEP
@@ -497,8 +518,8 @@ TEST(StudyBench, TemplatesRenderWithTheirRecordCounts) {
   const auto refine = bench::plan_refine(config, corner, cell, header, 2.0, three_dummies, three_dummies, bracket,
                                          bracket);
   const auto refine_deck = engine::render_job(refine);
-  EXPECT_EQ(spice::read_directives(refine_deck).records, config.bench.golden_steps + 17);
-  EXPECT_EQ(refine.transients, config.bench.golden_steps + 15);
+  EXPECT_EQ(spice::read_directives(refine_deck).records, config.bench.golden_steps + 18);
+  EXPECT_EQ(refine.transients, config.bench.golden_steps + 16);
   EXPECT_EQ(refine.values.at("round1_points"), "5");
   EXPECT_EQ(refine.values.at("round1_spacing_ps"), "5");
   EXPECT_EQ(refine.values.at("round2_spacing_ps"), "2.5");

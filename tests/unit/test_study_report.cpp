@@ -43,6 +43,7 @@ bench::CellStudy saff() {
   f.gain_d = 3.992;
   f.power_w = 31.92e-6;
   f.power_stable_w = 16.22e-6;
+  f.power_leak_w = 215.34e-12;
   f.pdp_j = f.power_w * 225.5e-12;
   f.edp_js = f.pdp_j * 225.5e-12;
   return cell;
@@ -58,6 +59,24 @@ bench::CornerStudy saff_corner() {
 }
 
 }  // namespace
+
+TEST(StudyReport, LeakageIsReportedBesideThePower) {
+  TempDir folder("study_report_leak_");
+  bench::StudyResult study;
+  study.corners.push_back(saff_corner());
+  Config config;
+  config.design = study.corners.front().corner;
+  report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
+  report::write_study_reports(study, config, info, folder.path);
+  const auto markdown = read(folder.path / "study_bench.md");
+  EXPECT_NE(markdown.find("| stable data (uW) | leakage (pW) | PDP (fJ) |"), std::string::npos) << markdown;
+  EXPECT_NE(markdown.find("|            16.22 |        215.3 |"), std::string::npos) << markdown;
+  EXPECT_NE(read(folder.path / "study_bench.csv").find("tt_025C_1v80,node_settle__saff_1,saff,own,power_leak,,2.1534e-10,W"),
+            std::string::npos);
+  report::write_reported_params(study, config, folder.path / "reported.spice");
+  EXPECT_NE(read(folder.path / "reported.spice").find(".param tt_025C_1v80_saff_power_leak = 2.1534e-10\n"),
+            std::string::npos);
+}
 
 TEST(StudyReport, QnFiguresOfTheSaffAreReported) {
   TempDir folder("study_report_");
@@ -231,6 +250,7 @@ bench::StudyResult three_corners() {
     cell.figures.gain_d *= factor;
     cell.figures.power_w *= factor;
     cell.figures.power_stable_w *= factor;
+    cell.figures.power_leak_w *= factor;
     corner.cells.push_back(cell);
     study.corners.push_back(corner);
   }
