@@ -74,6 +74,7 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
     for (const auto& entry : config.cells) {
       CellStudy cell;
       cell.cell = entry;
+      cell.benched = config.benches(study.corner, entry.tag);
       cell.outputs = within("sizing", study.corner, entry.tag, [&] { return cell_outputs(config, entry); });
       study.cells.push_back(cell);
     }
@@ -144,7 +145,8 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
   }
 
   std::vector<std::size_t> ring_tasks(config.corners.size(), ring_task);
-  std::vector<std::size_t> refine_tasks(config.corners.size() * cell_count);
+  constexpr auto no_task = static_cast<std::size_t>(-1);
+  std::vector<std::size_t> refine_tasks(config.corners.size() * cell_count, no_task);
   for (std::size_t c = 0; c < config.corners.size(); ++c) {
     const auto& corner = config.corners[c];
 
@@ -179,6 +181,8 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
     for (std::size_t i = 0; i < cell_count; ++i) {
       const auto slot = c * cell_count + i;
       const auto& tag = config.cells[i].tag;
+      // A cell left out of the corner's cells list has no job here.
+      if (!config.benches(corner, tag)) continue;
 
       // COARSE SWEEP
       // A cell that captures at no offset of the sweep is a finding and has nothing more to run here.
@@ -284,7 +288,7 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
     const bool stopped = is_scaled(config, study.corner) && !withheld(ring_tasks[c]) && !study.ring.oscillates;
     for (std::size_t i = 0; i < cell_count; ++i) {
       const auto task = refine_tasks[c * cell_count + i];
-      if (!withheld(task)) continue;
+      if (task == no_task || !withheld(task)) continue;
       study.cells[i].failure = stopped ? "the ring does not oscillate at " + study.corner.name +
                                              ", so no clock period follows it and the bench did not run"
                                        : reason(task);
@@ -419,19 +423,28 @@ int run_status(const StudyResult& study, const Config& config) {
 }
 
 std::vector<StageCount> count_stages(const Config& config) {
-  const int corners = static_cast<int>(config.corners.size());
   const int others = static_cast<int>(
       std::count_if(config.corners.begin(), config.corners.end(), [&](const Corner& corner) { return !is_design(config, corner); }));
   const int cells = static_cast<int>(config.cells.size());
+
+  // Cell and corner pairs that the bench runs, and those of them away from the design point
+  int benched = 0, benched_others = 0;
+  for (const auto& corner : config.corners)
+    for (const auto& cell : config.cells)
+      if (config.benches(corner, cell.tag)) {
+        ++benched;
+        if (!is_design(config, corner)) ++benched_others;
+      }
+
   std::vector<StageCount> counts;
   counts.push_back({"ring", 1, ring_model_loads(config), ring_transients(config)});
   counts.push_back({"sizing", cells, cells, cells * input_cap_transients(config)});
   const int rounds = config.bench.gain_rounds * cells;
   counts.push_back({"gain", rounds, rounds, rounds * driver_gain_transients(config), true});
   counts.push_back({"delay", others, others * stage_delay_model_loads(config), others * stage_delay_transients(config)});
-  counts.push_back({"caps", others * cells, others * cells, others * cells * input_cap_transients(config)});
-  counts.push_back({"sweep", corners * cells, corners * cells, corners * cells * sweep_transients(config)});
-  counts.push_back({"refine", corners * cells, corners * cells, corners * cells * refine_transients(config)});
+  counts.push_back({"caps", benched_others, benched_others, benched_others * input_cap_transients(config)});
+  counts.push_back({"sweep", benched, benched, benched * sweep_transients(config)});
+  counts.push_back({"refine", benched, benched, benched * refine_transients(config)});
   return counts;
 }
 

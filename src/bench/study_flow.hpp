@@ -19,6 +19,7 @@ struct CellStudy {
   PinCaps caps;
   DriverSize clk_driver, d_driver;
   std::vector<DriverGains> gain_rounds;   // the gain stage's measurements, in order
+  bool benched = true;            // false where the corner's cells list leaves the cell out
   bool captured = false;          // true once the refine's figures are read
   std::string finding;            // the cell captured at no offset of its sweep: the edge and Q's levels
   std::string failure;            // a job this cell's figures need failed or did not run: which, and its kept deck

@@ -2,6 +2,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <map>
 #include <regex>
 
 #include "support.hpp"
@@ -387,6 +388,29 @@ TEST(CountStages, OtherCornerRunsTheRingAtTheRatio) {
   EXPECT_EQ(delay_loads, 4);
   EXPECT_EQ(caps_jobs, 3);
   EXPECT_EQ(sweep_jobs, 6);
+}
+
+// A corner's cells list limits the bench there: the low-supply corner runs the MSFF alone, while
+// sizing and gain rounds at the design point serve every cell.
+TEST(CountStages, ACornersCellsListLimitsItsJobs) {
+  auto config = own_cells_only();
+  auto low = low_supply;
+  low.cells = {"msff"};
+  config.corners.push_back(low);
+  std::map<std::string, int> jobs;
+  for (const auto& stage : ns::bench::count_stages(config)) jobs[stage.stage] = stage.jobs;
+  EXPECT_EQ(jobs["sizing"], 3);
+  EXPECT_EQ(jobs["delay"], 1);
+  EXPECT_EQ(jobs["caps"], 1);
+  EXPECT_EQ(jobs["sweep"], 4);
+  EXPECT_EQ(jobs["refine"], 4);
+
+  config.corners.front().cells = {"saff", "sdff"};
+  jobs.clear();
+  for (const auto& stage : ns::bench::count_stages(config)) jobs[stage.stage] = stage.jobs;
+  EXPECT_EQ(jobs["sizing"], 3);
+  EXPECT_EQ(jobs["caps"], 1);
+  EXPECT_EQ(jobs["sweep"], 3);
 }
 
 TEST(CountStages, GainStageCountsAtMostEveryRoundOfEveryCell) {
