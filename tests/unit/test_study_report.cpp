@@ -222,15 +222,15 @@ TEST(StudyReport, HeldGlitchPastHalfTheSupplyIsAFinding) {
 
 namespace {
 
-// Three corners whose every figure differs: corner k's values are k times the SAFF's.
-bench::StudyResult three_corners() {
+// Corners whose every figure differs: corner k's values are k times the SAFF's, and its time
+// scale is 1 at 1.8 V and 100 + k elsewhere.
+bench::StudyResult study_at(const std::vector<Corner>& corners) {
   bench::StudyResult study;
-  const std::vector<Corner> corners{{"tt_025C_1v80", "tt", 1.8, 25}, {"ff_025C_1v80", "ff", 1.8, 25},
-                                    {"ss_025C_1v80", "ss", 1.8, 25}};
   for (std::size_t k = 0; k < corners.size(); ++k) {
     const double factor = static_cast<double>(k + 1);
     bench::CornerStudy corner;
     corner.corner = corners[k];
+    corner.time_scale = corners[k].vdd == 1.8 ? 1.0 : 100.0 + factor;
     corner.ring = {3.8305 + 0.1 * k, 71.7e-12 * factor, 71.8e-12 * factor, 87.5e-12 * factor, {}};   // the ratio too, for this test
     auto cell = saff();
     cell.caps.clk_f *= factor;
@@ -257,20 +257,29 @@ bench::StudyResult three_corners() {
   return study;
 }
 
-// Reads every plain name of `params` in ngspice with corner_code set after the deck, as signoff
-// sets a corner's params, and returns the values by name, or the log when the run fails.
+bench::StudyResult three_corners() {
+  return study_at({{"tt_025C_1v80", "tt", 1.8, 25}, {"ff_025C_1v80", "ff", 1.8, 25}, {"ss_025C_1v80", "ss", 1.8, 25}});
+}
+
+// Reads every plain name of `params` in ngspice with the deck's vdd and with corner_code set after
+// the deck, as signoff sets a corner's params, and returns the values by name, or the log when the
+// run fails. The deck sets vdd after the include, or before it where `vdd_first` is set.
 std::map<std::string, double> read_plain_names(const std::filesystem::path& params, const std::string& code,
-                                               const std::filesystem::path& folder, std::string& log) {
+                                               const std::filesystem::path& folder, std::string& log,
+                                               const std::string& vdd = "1.8", bool vdd_first = false) {
   const auto text = read(params);
   std::vector<std::string> names;
   const std::regex plain(R"(^\.param ([a-z_]+) = \{)");
   std::istringstream lines(text);
   for (std::string line; std::getline(lines, line);) {
     std::smatch match;
-    if (std::regex_search(line, match, plain)) names.push_back(match[1]);
+    if (std::regex_search(line, match, plain) && match[1] != "reported_code") names.push_back(match[1]);
   }
   std::ostringstream deck;
-  deck << "reading the reported values\n.include " << params.string() << "\n";
+  deck << "reading the reported values\n";
+  if (vdd_first) deck << ".param vdd = " << vdd << "\n";
+  deck << ".include " << params.string() << "\n";
+  if (!vdd_first) deck << ".param vdd = " << vdd << "\n";
   for (const auto& name : names) deck << ".csparam read_" << name << " = {" << name << "}\n";
   deck << "v1 n 0 1\nr1 n 0 1\n.control\nop\n";
   for (const auto& name : names) deck << "echo \"VALUE " << name << " $&read_" << name << "\"\n";
@@ -318,7 +327,9 @@ TEST(StudyReport, EachCornerCodeReadsItsOwnCornersValues) {
     for (const auto& [key, value] : written[name]) {
       ASSERT_TRUE(values.count(key)) << key;
       EXPECT_NEAR(values.at(key), value, 1e-5 * std::abs(value)) << name << " " << key;
-      // Every other corner's value differs, so a name read from another corner fails here.
+      // Every other corner's value differs, so a name read from another corner fails here. The
+      // time scale is 1 at every 1.8 V corner, and the period with it.
+      if (key == "time_scale" || key == "bench_period") continue;
       for (const auto& [other, other_values] : written)
         if (other != name) EXPECT_NE(other_values.at(key), value) << other << " " << key;
     }
@@ -328,7 +339,122 @@ TEST(StudyReport, EachCornerCodeReadsItsOwnCornersValues) {
   std::string log;
   const auto values = read_plain_names(file, "21800233", folder.path, log);
   EXPECT_TRUE(values.empty()) << log;
-  EXPECT_NE(log.find("Error: this run's corner_code names no corner"), std::string::npos) << log;
+  EXPECT_NE(log.find("Error: no reported corner holds this run's supply of 1.8 V at the process and temperature of "
+                     "its corner_code; the reported figures hold tt_025C_1v80 (11800298), ff_025C_1v80 (21800298), "
+                     "ss_025C_1v80 (31800298)"),
+            std::string::npos)
+      << log;
+}
+
+// The plain names take the corner of corner_code's process and temperature at the deck's own vdd,
+// wherever the deck sets it, so a run at 0.74 V with the design point's code reads tt_025C_0v74,
+// and one at 0.75 V, which no corner holds, stops naming its supply.
+TEST(StudyReport, TheDecksSupplyPicksTheCorner) {
+  TempDir folder("study_report_supply_");
+  const std::vector<Corner> corners{{"tt_025C_1v80", "tt", 1.8, 25}, {"tt_025C_0v74", "tt", 0.74, 25},
+                                    {"ff_025C_0v74", "ff", 0.74, 25}};
+  auto study = study_at(corners);
+  Config config;
+  config.design = corners.front();
+  const auto file = folder.path / "reported.spice";
+  report::write_reported_params(study, config, file);
+  const auto text = read(file);
+  EXPECT_NE(text.find(".param tt_025C_1v80_time_scale = 1\n"), std::string::npos) << text;
+  EXPECT_NE(text.find(".param tt_025C_1v80_bench_period = 3.0000000000000004e-09\n"), std::string::npos) << text;
+  EXPECT_NE(text.find(".param tt_025C_0v74_time_scale = 102\n"), std::string::npos) << text;
+
+  struct Case {
+    std::string code, vdd;
+    bool vdd_first;
+    std::size_t corner;
+  };
+  for (const auto& run : std::vector<Case>{{"", "1.8", false, 0},
+                                           {"", "0.74", false, 1},
+                                           {"", "0.74", true, 1},
+                                           {"11800298", "0.74", false, 1},
+                                           {"20740298", "0.74", false, 2},
+                                           {"21800298", "0.74", true, 2}}) {
+    SCOPED_TRACE("corner_code " + run.code + ", vdd " + run.vdd);
+    std::string log;
+    const auto values = read_plain_names(file, run.code, folder.path, log, run.vdd, run.vdd_first);
+    ASSERT_FALSE(values.empty()) << log;
+    const double factor = static_cast<double>(run.corner + 1);
+    EXPECT_NEAR(values.at("saff_power"), 31.92e-6 * factor, 1e-12);
+    EXPECT_NEAR(values.at("pn_ratio"), 3.8305 + 0.1 * static_cast<double>(run.corner), 1e-9);
+    const double scale = run.corner == 0 ? 1 : 100 + factor;
+    EXPECT_NEAR(values.at("time_scale"), scale, 1e-9);
+    EXPECT_NEAR(values.at("bench_period"), 3e-9 * scale, 1e-18);
+  }
+
+  for (const auto& [code, vdd] : std::vector<std::pair<std::string, std::string>>{
+           {"", "0.75"}, {"20740298", "1.8"}, {"30740298", "0.74"}, {"11800233", "0.74"}}) {
+    std::string log;
+    const auto values = read_plain_names(file, code, folder.path, log, vdd);
+    EXPECT_TRUE(values.empty()) << code << " " << vdd;
+    EXPECT_NE(log.find("Error: no reported corner holds this run's supply of " + vdd + " V at the process and "
+                       "temperature of its corner_code; the reported figures hold tt_025C_1v80 (11800298), "
+                       "tt_025C_0v74 (10740298), ff_025C_0v74 (20740298)"),
+              std::string::npos)
+        << log;
+  }
+}
+
+// A cell that a corner's cells list leaves out is said to be left out there, never failed or a
+// finding, and a direct run at that corner stops saying so.
+TEST(StudyReport, ACellACornerDoesNotBenchIsSaidSo) {
+  TempDir folder("study_report_not_benched_");
+  const std::vector<Corner> corners{{"tt_025C_1v80", "tt", 1.8, 25}, {"tt_025C_0v74", "tt", 0.74, 25}};
+  auto study = study_at(corners);
+  for (auto& corner : study.corners) {
+    auto msff = corner.cells.front();
+    msff.cell = {"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
+    msff.outputs = {"q"};
+    msff.figures.has_qn = false;
+    corner.cells.push_back(msff);
+    for (auto& cell : corner.cells) {
+      cell.figures.rise.held_q_v = cell.figures.fall.held_qn_v = corner.corner.vdd;
+      cell.figures.rise.held_qn_v = cell.figures.fall.held_q_v = 0;
+    }
+  }
+  auto& left_out = study.corners.back().cells.back();
+  left_out.benched = false;
+  left_out.captured = false;
+  left_out.figures = {};
+  left_out.caps = {};
+  Config config;
+  config.design = corners.front();
+  report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
+  report::write_study_reports(study, config, info, folder.path);
+  const auto markdown = read(folder.path / "study_bench.md");
+  const auto low = markdown.substr(markdown.find("## tt_025C_0v74"));
+  EXPECT_NE(low.find("The configuration's cells list for this corner leaves out node_settle__msff_1 (own), so the "
+                     "bench does not run it here and no figure of it is reported at this corner."),
+            std::string::npos)
+      << low;
+  EXPECT_EQ(low.find("| node_settle__msff_1"), std::string::npos) << low;
+  EXPECT_EQ(low.find("failed"), std::string::npos) << low;
+  EXPECT_EQ(low.find("did not capture"), std::string::npos) << low;
+  EXPECT_EQ(low.find("Findings"), std::string::npos) << low;
+  EXPECT_NE(markdown.find("| node_settle__msff_1"), std::string::npos);
+  const auto csv = read(folder.path / "study_bench.csv");
+  EXPECT_NE(csv.find("tt_025C_0v74,node_settle__msff_1,msff,own,status,,not benched,"), std::string::npos) << csv;
+  EXPECT_EQ(csv.find("tt_025C_0v74,node_settle__msff_1,msff,own,setup"), std::string::npos) << csv;
+
+  const auto file = folder.path / "reported.spice";
+  report::write_reported_params(study, config, file);
+  const auto params = read(file);
+  EXPECT_NE(params.find("* tt_025C_0v74 does not bench msff, which the configuration's cells list for it leaves out\n"),
+            std::string::npos)
+      << params;
+  EXPECT_EQ(params.find("tt_025C_0v74_msff_"), std::string::npos) << params;
+  std::string log;
+  EXPECT_NEAR(read_plain_names(file, "", folder.path, log, "1.8").at("msff_power"), 31.92e-6, 1e-12) << log;
+  EXPECT_TRUE(read_plain_names(file, "", folder.path, log, "0.74").empty()) << log;
+  EXPECT_NE(log.find("Error: tt_025C_0v74 does not bench msff, which its cells list leaves out, so their figures "
+                     "there do not exist"),
+            std::string::npos)
+      << log;
+  EXPECT_EQ(log.find("did not capture"), std::string::npos) << log;
 }
 
 TEST(StudyReport, CornerCodesOfTheReleaseSignOffMatchTheConfiguration) {
@@ -406,7 +532,7 @@ TEST(StudyReport, FiguresOfAFailedJobAreMarkedAndNeverWritten) {
   EXPECT_EQ(params.find("msff_"), std::string::npos) << params;
   EXPECT_NE(params.find(".param tt_025C_1v80_pn_ratio = "), std::string::npos) << params;
   EXPECT_EQ(params.find("ss_025C_1v80_pn_ratio"), std::string::npos) << params;
-  EXPECT_NE(params.find(".csparam reported_corner_incomplete_2 = {corner_code == 31800298}"), std::string::npos) << params;
+  EXPECT_NE(params.find(".csparam reported_corner_incomplete_2 = {reported_code == 31800298}"), std::string::npos) << params;
   EXPECT_NE(params.find("Error: the reported figures at ss_025C_1v80 lack pn_ratio ring_trise ring_tfall ring_stage_delay, because"),
             std::string::npos)
       << params;
