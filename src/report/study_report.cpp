@@ -473,6 +473,20 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
     }
     md << ring.markdown() << "\n";
 
+    // TIME SCALE
+    if (corner.corner.vdd != config.design.vdd) {
+      const double design_delay = study.design_ring.stage_delay_s;
+      if (corner.time_scale)
+        md << "Every time of the bench here follows the ring. The stage delay here over the design point's ("
+           << ps(corner.ring.stage_delay_s) << " ps over " << ps(design_delay) << " ps) gives a time scale of "
+           << format_fixed(*corner.time_scale, 3) << ", so the clock period is " << setting(config.bench.period_ns, 1)
+           << " ns x " << format_fixed(*corner.time_scale, 3) << " = "
+           << format_fixed(config.bench.period_ns * *corner.time_scale, 3) << " ns, and the source slew, the sweep, "
+           << "the search's spacings and every step limit are scaled alike.\n\n";
+      else
+        md << "The ring gives this corner no time scale, so the bench has no clock period here and did not run.\n\n";
+    }
+
     // DRIVERS
     md << "### Drivers\n\n";
     Table drivers({{"cell"}, {"view"}, {"pin"}, {"pin (fF)", Align::right}, {"min. inverter (fF)", Align::right},

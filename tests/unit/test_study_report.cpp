@@ -421,6 +421,7 @@ TEST(StudyReport, ACellACornerDoesNotBenchIsSaidSo) {
   left_out.captured = false;
   left_out.figures = {};
   left_out.caps = {};
+  study.design_ring = study.corners.front().ring;
   Config config;
   config.design = corners.front();
   report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
@@ -436,6 +437,11 @@ TEST(StudyReport, ACellACornerDoesNotBenchIsSaidSo) {
   EXPECT_EQ(low.find("did not capture"), std::string::npos) << low;
   EXPECT_EQ(low.find("Findings"), std::string::npos) << low;
   EXPECT_NE(markdown.find("| node_settle__msff_1"), std::string::npos);
+  EXPECT_NE(low.find("The stage delay here over the design point's (175.0 ps over 87.5 ps) gives a time scale of "
+                     "102.000, so the clock period is 3.0 ns x 102.000 = 306.000 ns"),
+            std::string::npos)
+      << low;
+  EXPECT_EQ(markdown.find("time scale"), markdown.find("time scale", markdown.find("## tt_025C_0v74"))) << markdown;
   const auto csv = read(folder.path / "study_bench.csv");
   EXPECT_NE(csv.find("tt_025C_0v74,node_settle__msff_1,msff,own,status,,not benched,"), std::string::npos) << csv;
   EXPECT_EQ(csv.find("tt_025C_0v74,node_settle__msff_1,msff,own,setup"), std::string::npos) << csv;
