@@ -17,6 +17,8 @@
 .param t4 = {t3 + period}
 .csparam period_v = {period}
 .csparam slew_v = {slew}
+.csparam t1_v = {t1}
+.csparam t2_v = {t2}
 .csparam t4_v = {t4}
 
 * DRIVER INVERTER
@@ -63,38 +65,152 @@ vclk_load clk_load 0 PULSE(0 {vdd} {t1 - slew/2} {slew} {slew} {period/2 - slew}
 
 .control
 set num_threads=1
-save vsense_clk_in#branch vsense_clk_out#branch vsense_d_in#branch vsense_d_out#branch
+save vsense_clk_in#branch vsense_clk_out#branch vsense_d_in#branch vsense_d_out#branch v(q)
 
 * WINDOWS
 * The refine deck's gain windows: the D pin's rise before edge 4 with CLK low
 * throughout, then edge 4 itself, where the unit captures a 1 over a stored 0.
-let d_gain_from = t4_v - period_v/4 - slew_v/2
-let d_gain_to = t4_v - slew_v/2
-let clk_gain_from = t4_v - slew_v/2
+let d_gain_from = t4_v - 3*period_v/8
+let d_gain_edge = t4_v - period_v/4
+let d_gain_to = t4_v - period_v/8
+let clk_gain_from = t4_v - period_v/8
+let clk_gain_edge = t4_v
 let clk_gain_to = t4_v + period_v/4
-let d_gain_settled = d_gain_to - (d_gain_to - d_gain_from)/4
-let clk_gain_settled = clk_gain_to - (clk_gain_to - clk_gain_from)/4
 let stop = clk_gain_to + {{stop_margin}}
+let vdd_v = {{vdd}}
+
+* GAIN STATE
+let gross_clk_in = 0
+let gross_clk_load = 0
+let gross_d_in = 0
+let gross_d_load = 0
+let d_in_before = 0
+let d_load_before = 0
+let d_in_after = 0
+let d_load_after = 0
+let clk_in_before = 0
+let clk_load_before = 0
+let clk_in_after = 0
+let clk_load_after = 0
 
 * The refine deck's step settings. Its run goes on to the end of the power
 * window, which leaves the time points up to this stop the same.
 tran {{print_step}} $&stop 0 {{fine_step}}
 
-* DRIVER GAINS
-* Net charge out of each driver into its pin and dummies over the net charge
-* the source drives into it, each net of the static current of the state the
-* window ends in, read over its last quarter as the refine deck reads it.
+* DRIVER GAIN CHARGES
 meas tran q_clk_in integ i(vsense_clk_in) from=$&clk_gain_from to=$&clk_gain_to
 meas tran q_clk_load integ i(vsense_clk_out) from=$&clk_gain_from to=$&clk_gain_to
 meas tran q_d_in integ i(vsense_d_in) from=$&d_gain_from to=$&d_gain_to
 meas tran q_d_load integ i(vsense_d_out) from=$&d_gain_from to=$&d_gain_to
-meas tran i_clk_in_static avg i(vsense_clk_in) from=$&clk_gain_settled to=$&clk_gain_to
-meas tran i_clk_load_static avg i(vsense_clk_out) from=$&clk_gain_settled to=$&clk_gain_to
-meas tran i_d_in_static avg i(vsense_d_in) from=$&d_gain_settled to=$&d_gain_to
-meas tran i_d_load_static avg i(vsense_d_out) from=$&d_gain_settled to=$&d_gain_to
-let gain_clk = -(q_clk_load - i_clk_load_static*(clk_gain_to - clk_gain_from))/(q_clk_in - i_clk_in_static*(clk_gain_to - clk_gain_from))
-let gain_d = -(q_d_load - i_d_load_static*(d_gain_to - d_gain_from))/(q_d_in - i_d_in_static*(d_gain_to - d_gain_from))
-echo "NS q_clk_in=$&q_clk_in q_clk_load=$&q_clk_load q_d_in=$&q_d_in q_d_load=$&q_d_load i_clk_in_static=$&i_clk_in_static i_clk_load_static=$&i_clk_load_static i_d_in_static=$&i_d_in_static i_d_load_static=$&i_d_load_static gain_clk=$&gain_clk gain_d=$&gain_d"
+let gross_clk_in = q_clk_in
+let gross_clk_load = q_clk_load
+let gross_d_in = q_d_in
+let gross_d_load = q_d_load
+destroy all
+
+* STATIC CURRENTS
+* The refine deck's runs for the states around the windows' edges, each held
+* for eight periods: D and Q at 0 with CLK low after edge 1 alone, D at 1 with
+* CLK low after edges 1 to 3, and D and Q at 1 with CLK held high from edge 4.
+let clock = vector(8)
+let toggle = vector(7)
+let static_stop = 0
+let static_from = 0
+
+* D AND Q AT 0, CLK LOW
+let clock[0] = vdd_v
+let clock[1] = 0
+let clock[2] = t1_v - slew_v/2
+let clock[3] = slew_v
+let clock[4] = slew_v
+let clock[5] = period_v/2 - slew_v
+let clock[6] = period_v
+let clock[7] = 1
+alter @vclk[pulse] = clock
+let clock[0] = 0
+let clock[1] = vdd_v
+alter @vclk_load[pulse] = clock
+let toggle[0] = 0
+let toggle[1] = 0
+let toggle[2] = t2_v - period_v/4 - slew_v/2
+let toggle[3] = slew_v
+let toggle[4] = slew_v
+let toggle[5] = period_v - slew_v
+let toggle[6] = 2*period_v
+alter @vtoggle[pulse] = toggle
+alter @vhold[dc] = vdd_v
+let static_stop = t1_v + period_v/2 + 8*period_v
+let static_from = static_stop - period_v/4
+tran {{print_step}} $&static_stop 0 {{coarse_step}}
+
+meas tran i_d_in avg i(vsense_d_in) from=$&static_from to=$&static_stop
+meas tran i_d_load avg i(vsense_d_out) from=$&static_from to=$&static_stop
+let d_in_before = i_d_in
+let d_load_before = i_d_load
+destroy all
+
+* D AT 1, CLK LOW
+* D's pin rises a quarter period before edge 4 and stays there.
+let clock[0] = vdd_v
+let clock[1] = 0
+let clock[7] = 3
+alter @vclk[pulse] = clock
+let clock[0] = 0
+let clock[1] = vdd_v
+alter @vclk_load[pulse] = clock
+let toggle[0] = vdd_v
+let toggle[2] = t4_v - period_v/4 - slew_v/2
+let toggle[5] = 16*period_v
+let toggle[6] = 32*period_v
+alter @vtoggle[pulse] = toggle
+alter @vhold[dc] = 0
+let static_stop = t4_v - period_v/4 + 8*period_v
+let static_from = static_stop - period_v/4
+tran {{print_step}} $&static_stop 0 {{coarse_step}}
+
+meas tran i_d_in avg i(vsense_d_in) from=$&static_from to=$&static_stop
+meas tran i_d_load avg i(vsense_d_out) from=$&static_from to=$&static_stop
+meas tran i_clk_in avg i(vsense_clk_in) from=$&static_from to=$&static_stop
+meas tran i_clk_load avg i(vsense_clk_out) from=$&static_from to=$&static_stop
+let d_in_after = i_d_in
+let d_load_after = i_d_load
+let clk_in_before = i_clk_in
+let clk_load_before = i_clk_load
+destroy all
+
+* D AND Q AT 1, CLK HIGH
+* The clock gives edge 4 alone and holds it, and Q takes D's 1 there.
+let clock[0] = vdd_v
+let clock[1] = 0
+let clock[2] = t4_v - slew_v/2
+let clock[5] = 16*period_v
+let clock[6] = 32*period_v
+let clock[7] = 1
+alter @vclk[pulse] = clock
+let clock[0] = 0
+let clock[1] = vdd_v
+alter @vclk_load[pulse] = clock
+let static_stop = t4_v + 8*period_v
+let static_from = static_stop - period_v/4
+tran {{print_step}} $&static_stop 0 {{coarse_step}}
+
+meas tran i_clk_in avg i(vsense_clk_in) from=$&static_from to=$&static_stop
+meas tran i_clk_load avg i(vsense_clk_out) from=$&static_from to=$&static_stop
+meas tran q_level avg v(q) from=$&static_from to=$&static_stop
+let clk_in_after = i_clk_in
+let clk_load_after = i_clk_load
+let q_took = q_level gt vdd_v/2
+
+* DRIVER GAINS
+* Net charge out of each driver into its pin and dummies over the net charge
+* the source drives into it, as the refine deck forms them.
+let d_before = d_gain_edge - d_gain_from
+let d_after = d_gain_to - d_gain_edge
+let clk_before = clk_gain_edge - clk_gain_from
+let clk_after = clk_gain_to - clk_gain_edge
+let gain_clk = -(gross_clk_load - clk_load_before*clk_before - clk_load_after*clk_after)/(gross_clk_in - clk_in_before*clk_before - clk_in_after*clk_after)
+let gain_d = -(gross_d_load - d_load_before*d_before - d_load_after*d_after)/(gross_d_in - d_in_before*d_before - d_in_after*d_after)
+echo "NS q_clk_in=$&gross_clk_in q_clk_load=$&gross_clk_load q_d_in=$&gross_d_in q_d_load=$&gross_d_load d_in_before=$&d_in_before d_load_before=$&d_load_before d_in_after=$&d_in_after d_load_after=$&d_load_after clk_in_before=$&clk_in_before clk_load_before=$&clk_load_before clk_in_after=$&clk_in_after clk_load_after=$&clk_load_after q_high=$&q_level q_took=$&q_took gain_clk=$&gain_clk gain_d=$&gain_d"
 .endc
 
 .end

@@ -53,8 +53,7 @@ set num_threads=1
 
 * WINDOWS
 * Each window runs from the start of a ramp to the start of the next one, so
-* it holds the whole ramp and the settling after it. The last quarter of a
-* window gives the static current of the state it holds.
+* it holds the whole ramp and the settling after it.
 let vdd_v = {{vdd}}
 let period_v = {{period_ns}}e-9
 let slew_v = {{slew_ps}}e-12
@@ -62,9 +61,30 @@ let rise_from = 1.5*period_v - slew_v/2
 let rise_to = 2*period_v - slew_v/2
 let fall_to = 2.5*period_v - slew_v/2
 let window = rise_to - rise_from
-let high_from = rise_to - window/4
-let low_from = fall_to - window/4
 let step_max = slew_v/50
+let hold_step = slew_v/10
+
+* Vectors carried past "destroy all" live in the const plot, so they are made
+* before the first transient.
+let gross_d_rise = 0
+let gross_d_fall = 0
+let gross_d0_rise = 0
+let gross_d0_fall = 0
+let gross_d1_rise = 0
+let gross_d1_fall = 0
+let gross_inv_rise = 0
+let gross_inv_fall = 0
+let high_d = 0
+let high_d0 = 0
+let high_d1 = 0
+let high_inv = 0
+let low_d = 0
+let low_d0 = 0
+let low_d1 = 0
+let low_inv = 0
+let held = vector(7)
+let hold_stop = 0
+let settled_from = 0
 tran $&step_max $&fall_to
 
 * CHARGE FROM EACH SOURCE
@@ -78,39 +98,88 @@ meas tran q_d1_rise integ i(vclk_d1) from=$&rise_from to=$&rise_to
 meas tran q_d1_fall integ i(vclk_d1) from=$&rise_to to=$&fall_to
 meas tran q_inv_rise integ i(vinv_in) from=$&rise_from to=$&rise_to
 meas tran q_inv_fall integ i(vinv_in) from=$&rise_to to=$&fall_to
+let gross_d_rise = q_d_rise
+let gross_d_fall = q_d_fall
+let gross_d0_rise = q_d0_rise
+let gross_d0_fall = q_d0_fall
+let gross_d1_rise = q_d1_rise
+let gross_d1_fall = q_d1_fall
+let gross_inv_rise = q_inv_rise
+let gross_inv_fall = q_inv_fall
+destroy all
 
 * STATIC CURRENT
-* A pin's leakage flows all through its window, and at low supply it is as
-* large as the charge of the edge, so each charge is taken net of the static
-* current of the state the window holds.
-meas tran i_d_high avg i(vd_pin) from=$&high_from to=$&rise_to
-meas tran i_d_low avg i(vd_pin) from=$&low_from to=$&fall_to
-meas tran i_d0_high avg i(vclk_d0) from=$&high_from to=$&rise_to
-meas tran i_d0_low avg i(vclk_d0) from=$&low_from to=$&fall_to
-meas tran i_d1_high avg i(vclk_d1) from=$&high_from to=$&rise_to
-meas tran i_d1_low avg i(vclk_d1) from=$&low_from to=$&fall_to
-meas tran i_inv_high avg i(vinv_in) from=$&high_from to=$&rise_to
-meas tran i_inv_low avg i(vinv_in) from=$&low_from to=$&fall_to
+* Leakage flows all through a window, and at low supply it rivals the charge
+* of the edge, so each charge is taken net of the static current of each state
+* over the part of the window it holds: the old state's up to the source's
+* midpoint and the new state's after it. A pin's current at the end of its
+* window can still carry a slow tail of the edge (the SAFF's CLK, 15 nA 1.3 ns
+* after its fall at 1.8 V and 0.45 nA after 8 periods), so each state's
+* current is read over the last quarter period of a hold of eight periods, in
+* a run where every source gives the window's edge and then holds.
+let held[0] = 0
+let held[1] = vdd_v
+let held[2] = rise_from
+let held[3] = slew_v
+let held[4] = slew_v
+let held[5] = 16*period_v
+let held[6] = 32*period_v
+alter @vd_pin[pulse] = held
+alter @vclk_d0[pulse] = held
+alter @vclk_d1[pulse] = held
+alter @vinv_in[pulse] = held
+let hold_stop = 9.5*period_v
+let settled_from = hold_stop - period_v/4
+tran $&step_max $&hold_stop 0 $&hold_step
+meas tran i_d avg i(vd_pin) from=$&settled_from to=$&hold_stop
+meas tran i_d0 avg i(vclk_d0) from=$&settled_from to=$&hold_stop
+meas tran i_d1 avg i(vclk_d1) from=$&settled_from to=$&hold_stop
+meas tran i_inv avg i(vinv_in) from=$&settled_from to=$&hold_stop
+let high_d = i_d
+let high_d0 = i_d0
+let high_d1 = i_d1
+let high_inv = i_inv
+destroy all
 
-let d_rise = -(q_d_rise - i_d_high*window)/vdd_v
-let d_fall = (q_d_fall - i_d_low*window)/vdd_v
-let clk_d0_rise = -(q_d0_rise - i_d0_high*window)/vdd_v
-let clk_d0_fall = (q_d0_fall - i_d0_low*window)/vdd_v
-let clk_d1_rise = -(q_d1_rise - i_d1_high*window)/vdd_v
-let clk_d1_fall = (q_d1_fall - i_d1_low*window)/vdd_v
-let inv_rise = -(q_inv_rise - i_inv_high*window)/vdd_v
-let inv_fall = (q_inv_fall - i_inv_low*window)/vdd_v
-echo "NS d_rise=$&d_rise d_fall=$&d_fall clk_d0_rise=$&clk_d0_rise clk_d0_fall=$&clk_d0_fall clk_d1_rise=$&clk_d1_rise clk_d1_fall=$&clk_d1_fall inv_rise=$&inv_rise inv_fall=$&inv_fall"
+let held[5] = period_v/2 - slew_v
+alter @vd_pin[pulse] = held
+alter @vclk_d0[pulse] = held
+alter @vclk_d1[pulse] = held
+alter @vinv_in[pulse] = held
+let hold_stop = 10*period_v
+let settled_from = hold_stop - period_v/4
+tran $&step_max $&hold_stop 0 $&hold_step
+meas tran i_d avg i(vd_pin) from=$&settled_from to=$&hold_stop
+meas tran i_d0 avg i(vclk_d0) from=$&settled_from to=$&hold_stop
+meas tran i_d1 avg i(vclk_d1) from=$&settled_from to=$&hold_stop
+meas tran i_inv avg i(vinv_in) from=$&settled_from to=$&hold_stop
+let low_d = i_d
+let low_d0 = i_d0
+let low_d1 = i_d1
+let low_inv = i_inv
 
-* The same charges before the static current is taken out
-let d_rise = -q_d_rise/vdd_v
-let d_fall = q_d_fall/vdd_v
-let clk_d0_rise = -q_d0_rise/vdd_v
-let clk_d0_fall = q_d0_fall/vdd_v
-let clk_d1_rise = -q_d1_rise/vdd_v
-let clk_d1_fall = q_d1_fall/vdd_v
-let inv_rise = -q_inv_rise/vdd_v
-let inv_fall = q_inv_fall/vdd_v
+* NET CHARGE OVER SWING
+let before = slew_v/2
+let after = window - slew_v/2
+let d_rise = -(gross_d_rise - low_d*before - high_d*after)/vdd_v
+let d_fall = (gross_d_fall - high_d*before - low_d*after)/vdd_v
+let clk_d0_rise = -(gross_d0_rise - low_d0*before - high_d0*after)/vdd_v
+let clk_d0_fall = (gross_d0_fall - high_d0*before - low_d0*after)/vdd_v
+let clk_d1_rise = -(gross_d1_rise - low_d1*before - high_d1*after)/vdd_v
+let clk_d1_fall = (gross_d1_fall - high_d1*before - low_d1*after)/vdd_v
+let inv_rise = -(gross_inv_rise - low_inv*before - high_inv*after)/vdd_v
+let inv_fall = (gross_inv_fall - high_inv*before - low_inv*after)/vdd_v
+echo "NS d_rise=$&d_rise d_fall=$&d_fall clk_d0_rise=$&clk_d0_rise clk_d0_fall=$&clk_d0_fall clk_d1_rise=$&clk_d1_rise clk_d1_fall=$&clk_d1_fall inv_rise=$&inv_rise inv_fall=$&inv_fall high_d=$&high_d low_d=$&low_d high_d0=$&high_d0 low_d0=$&low_d0 high_d1=$&high_d1 low_d1=$&low_d1"
+
+* The same charges with the static current left in
+let d_rise = -gross_d_rise/vdd_v
+let d_fall = gross_d_fall/vdd_v
+let clk_d0_rise = -gross_d0_rise/vdd_v
+let clk_d0_fall = gross_d0_fall/vdd_v
+let clk_d1_rise = -gross_d1_rise/vdd_v
+let clk_d1_fall = gross_d1_fall/vdd_v
+let inv_rise = -gross_inv_rise/vdd_v
+let inv_fall = gross_inv_fall/vdd_v
 echo "NS raw=1 d_rise=$&d_rise d_fall=$&d_fall clk_d0_rise=$&clk_d0_rise clk_d0_fall=$&clk_d0_fall clk_d1_rise=$&clk_d1_rise clk_d1_fall=$&clk_d1_fall inv_rise=$&inv_rise inv_fall=$&inv_fall"
 .endc
 

@@ -95,20 +95,19 @@ let sample_f = t4_v + late_v
 let stop = sample_f + {{stop_margin}}
 
 * Driver gains come from the toggling run, where the D pin changes a quarter
-* period before every rising clock edge. Each is the charge out of the driver
-* into its pin and dummies over the charge the source drives into it, in a
-* window that starts with the source's ramp and ends settled before anything
-* else moves the pin: the D pin's rise before edge 4 with CLK low throughout,
-* then edge 4 itself. A window thus holds one state after its edge, and each
-* charge is taken net of that state's static current over the whole window,
-* read over the window's last quarter, since at low supply leakage over the
-* window rivals the charge of the edge.
-let d_gain_from = t4_v - period_v/4 - slew_v/2
-let d_gain_to = t4_v - slew_v/2
-let clk_gain_from = t4_v - slew_v/2
+* period before every rising clock edge. Each is the net charge out of the
+* driver into its pin and dummies over the net charge the source drives into
+* it, in a window that holds one rising pin edge and starts and ends settled:
+* the D pin's rise before edge 4 with CLK low throughout, then edge 4 itself.
+* At low supply leakage over a window rivals the charge of its edge, so each
+* charge is taken net of the static current of the state on either side of the
+* edge, split at the source's midpoint (STATIC CURRENTS below).
+let d_gain_from = t4_v - 3*period_v/8
+let d_gain_edge = t4_v - period_v/4
+let d_gain_to = t4_v - period_v/8
+let clk_gain_from = t4_v - period_v/8
+let clk_gain_edge = t4_v
 let clk_gain_to = t4_v + period_v/4
-let d_gain_settled = d_gain_to - (d_gain_to - d_gain_from)/4
-let clk_gain_settled = clk_gain_to - (clk_gain_to - clk_gain_from)/4
 
 * Whole cycles from a quiet point, after a data edge and before a clock edge
 let power_from = t2_v - period_v/8
@@ -123,6 +122,22 @@ let wave[3] = vdd_v
 let wave[5] = 0
 let wave[7] = 0
 let wave[9] = vdd_v
+
+* GAIN STATE
+* The toggling run's charges and the static currents of the states around
+* each gain window's edge, kept for the gains formed at the end.
+let gross_clk_in = 0
+let gross_clk_load = 0
+let gross_d_in = 0
+let gross_d_load = 0
+let d_in_before = 0
+let d_load_before = 0
+let d_in_after = 0
+let d_load_after = 0
+let clk_in_before = 0
+let clk_load_before = 0
+let clk_in_after = 0
+let clk_load_after = 0
 
 * GOLDEN-SECTION STATE
 * A point that does not capture scores 1 s, worse than any delay. On a tie
@@ -678,20 +693,18 @@ while run lt 3
   let p_load = -vdd_v*i_load
   let p_dummy = -vdd_v*i_dummy
 
-  * DRIVER GAINS
+  * DRIVER GAIN CHARGES
   set gain_fields = ""
   if run eq 0
     meas tran q_clk_in integ i(vsense_clk_in) from=$&clk_gain_from to=$&clk_gain_to
     meas tran q_clk_load integ i(vsense_clk_out) from=$&clk_gain_from to=$&clk_gain_to
     meas tran q_d_in integ i(vsense_d_in) from=$&d_gain_from to=$&d_gain_to
     meas tran q_d_load integ i(vsense_d_out) from=$&d_gain_from to=$&d_gain_to
-    meas tran i_clk_in_static avg i(vsense_clk_in) from=$&clk_gain_settled to=$&clk_gain_to
-    meas tran i_clk_load_static avg i(vsense_clk_out) from=$&clk_gain_settled to=$&clk_gain_to
-    meas tran i_d_in_static avg i(vsense_d_in) from=$&d_gain_settled to=$&d_gain_to
-    meas tran i_d_load_static avg i(vsense_d_out) from=$&d_gain_settled to=$&d_gain_to
-    let gain_clk = -(q_clk_load - i_clk_load_static*(clk_gain_to - clk_gain_from))/(q_clk_in - i_clk_in_static*(clk_gain_to - clk_gain_from))
-    let gain_d = -(q_d_load - i_d_load_static*(d_gain_to - d_gain_from))/(q_d_in - i_d_in_static*(d_gain_to - d_gain_from))
-    set gain_fields = "q_clk_in=$&q_clk_in q_clk_load=$&q_clk_load q_d_in=$&q_d_in q_d_load=$&q_d_load i_clk_in_static=$&i_clk_in_static i_clk_load_static=$&i_clk_load_static i_d_in_static=$&i_d_in_static i_d_load_static=$&i_d_load_static gain_clk=$&gain_clk gain_d=$&gain_d"
+    let gross_clk_in = q_clk_in
+    let gross_clk_load = q_clk_load
+    let gross_d_in = q_d_in
+    let gross_d_load = q_d_load
+    set gain_fields = "q_clk_in=$&q_clk_in q_clk_load=$&q_clk_load q_d_in=$&q_d_in q_d_load=$&q_d_load"
   end
 
   echo "NS power=$&run $held_fields p_unit=$&p_unit p_clk=$&p_clk p_d=$&p_d p_load=$&p_load p_dummy=$&p_dummy $gain_fields"
@@ -699,39 +712,114 @@ while run lt 3
   let run = run + 1
 end
 
-* LEAKAGE
-* Both clocks give edge 1 alone, which stores the held 0, and then stay low
-* with D held at 0. After a period and a half of settling, the supplies are
-* averaged over one period.
-let leak_from = t3_v
-let leak_to = t4_v
-let leak_stop = leak_to + {{stop_margin}}
-let clock = vector(7)
+* STATIC CURRENTS AND LEAKAGE
+* Three runs each give the edges that lead to one state around the gain
+* windows' edges and then hold every source for eight periods, so that slow
+* tails of the edges die away, and read the state's currents over the last
+* quarter period: D and Q at 0 with CLK low after edge 1 alone, D at 1 with CLK
+* low after edges 1 to 3, and D and Q at 1 with CLK held high from edge 4. The
+* first is the leakage run, with the supplies split as in the power runs.
+let clock = vector(8)
+let static_stop = 0
+let static_from = 0
+
+* D AND Q AT 0, CLK LOW
 let clock[0] = vdd_v
 let clock[1] = 0
 let clock[2] = t1_v - slew_v/2
 let clock[3] = slew_v
 let clock[4] = slew_v
 let clock[5] = period_v/2 - slew_v
-let clock[6] = 4*leak_stop
+let clock[6] = period_v
+let clock[7] = 1
 alter @vclk[pulse] = clock
 let clock[0] = 0
 let clock[1] = vdd_v
 alter @vclk_load[pulse] = clock
+let toggle[0] = 0
+alter @vtoggle[pulse] = toggle
 alter @vhold[dc] = vdd_v
-tran {{print_step}} $&leak_stop 0 {{coarse_step}}
+let static_stop = t1_v + period_v/2 + 8*period_v
+let static_from = static_stop - period_v/4
+tran {{print_step}} $&static_stop 0 {{coarse_step}}
 
-meas tran i_unit avg i(vdut) from=$&leak_from to=$&leak_to
-meas tran i_clk avg i(vdrv_clk) from=$&leak_from to=$&leak_to
-meas tran i_d avg i(vdrv_d) from=$&leak_from to=$&leak_to
-meas tran i_load avg i(vload) from=$&leak_from to=$&leak_to
-meas tran i_dummy avg i(vdummy) from=$&leak_from to=$&leak_to
+meas tran i_unit avg i(vdut) from=$&static_from to=$&static_stop
+meas tran i_clk avg i(vdrv_clk) from=$&static_from to=$&static_stop
+meas tran i_d avg i(vdrv_d) from=$&static_from to=$&static_stop
+meas tran i_load avg i(vload) from=$&static_from to=$&static_stop
+meas tran i_dummy avg i(vdummy) from=$&static_from to=$&static_stop
+meas tran i_d_in avg i(vsense_d_in) from=$&static_from to=$&static_stop
+meas tran i_d_load avg i(vsense_d_out) from=$&static_from to=$&static_stop
+let d_in_before = i_d_in
+let d_load_before = i_d_load
 let p_unit = -vdd_v*i_unit
 let p_clk = -vdd_v*i_clk
 let p_d = -vdd_v*i_d
 let p_load = -vdd_v*i_load
 let p_dummy = -vdd_v*i_dummy
 echo "NS leak=1 p_unit=$&p_unit p_clk=$&p_clk p_d=$&p_d p_load=$&p_load p_dummy=$&p_dummy"
+destroy all
+
+* D AT 1, CLK LOW
+* D's pin rises a quarter period before edge 4 and stays there.
+let clock[0] = vdd_v
+let clock[1] = 0
+let clock[7] = 3
+alter @vclk[pulse] = clock
+let clock[0] = 0
+let clock[1] = vdd_v
+alter @vclk_load[pulse] = clock
+let toggle[0] = vdd_v
+let toggle[2] = t4_v - period_v/4 - slew_v/2
+let toggle[5] = 16*period_v
+let toggle[6] = 32*period_v
+alter @vtoggle[pulse] = toggle
+alter @vhold[dc] = 0
+let static_stop = t4_v - period_v/4 + 8*period_v
+let static_from = static_stop - period_v/4
+tran {{print_step}} $&static_stop 0 {{coarse_step}}
+
+meas tran i_d_in avg i(vsense_d_in) from=$&static_from to=$&static_stop
+meas tran i_d_load avg i(vsense_d_out) from=$&static_from to=$&static_stop
+meas tran i_clk_in avg i(vsense_clk_in) from=$&static_from to=$&static_stop
+meas tran i_clk_load avg i(vsense_clk_out) from=$&static_from to=$&static_stop
+let d_in_after = i_d_in
+let d_load_after = i_d_load
+let clk_in_before = i_clk_in
+let clk_load_before = i_clk_load
+destroy all
+
+* D AND Q AT 1, CLK HIGH
+* The clock gives edge 4 alone and holds it, and Q takes D's 1 there.
+let clock[0] = vdd_v
+let clock[1] = 0
+let clock[2] = t4_v - slew_v/2
+let clock[5] = 16*period_v
+let clock[6] = 32*period_v
+let clock[7] = 1
+alter @vclk[pulse] = clock
+let clock[0] = 0
+let clock[1] = vdd_v
+alter @vclk_load[pulse] = clock
+let static_stop = t4_v + 8*period_v
+let static_from = static_stop - period_v/4
+tran {{print_step}} $&static_stop 0 {{coarse_step}}
+
+meas tran i_clk_in avg i(vsense_clk_in) from=$&static_from to=$&static_stop
+meas tran i_clk_load avg i(vsense_clk_out) from=$&static_from to=$&static_stop
+meas tran q_level avg v(q) from=$&static_from to=$&static_stop
+let clk_in_after = i_clk_in
+let clk_load_after = i_clk_load
+let q_took = q_level gt vdd_v/2
+
+* DRIVER GAINS
+let d_before = d_gain_edge - d_gain_from
+let d_after = d_gain_to - d_gain_edge
+let clk_before = clk_gain_edge - clk_gain_from
+let clk_after = clk_gain_to - clk_gain_edge
+let gain_clk = -(gross_clk_load - clk_load_before*clk_before - clk_load_after*clk_after)/(gross_clk_in - clk_in_before*clk_before - clk_in_after*clk_after)
+let gain_d = -(gross_d_load - d_load_before*d_before - d_load_after*d_after)/(gross_d_in - d_in_before*d_before - d_in_after*d_after)
+echo "NS gains=1 d_in_before=$&d_in_before d_load_before=$&d_load_before d_in_after=$&d_in_after d_load_after=$&d_load_after clk_in_before=$&clk_in_before clk_load_before=$&clk_load_before clk_in_after=$&clk_in_after clk_load_after=$&clk_load_after q_high=$&q_level q_took=$&q_took gain_clk=$&gain_clk gain_d=$&gain_d"
 .endc
 
 .end

@@ -122,8 +122,9 @@ PinCaps read_input_cap(const engine::JobResult& result) {
   return caps;
 }
 
-// One transient holds every pin and the inverter, each on its own source.
-int input_cap_transients(const Config&) { return 1; }
+// One transient holds every pin and the inverter, each on its own source, and two more hold
+// their high and low states for the static currents.
+int input_cap_transients(const Config&) { return 3; }
 
 // DRIVER SIZE
 

@@ -288,6 +288,19 @@ SupplyPower read_power(const spice::Record& record) {
   return power;
 }
 
+// The static currents of the CLK window's later state belong to Q at 1, so a static run that
+// left Q elsewhere gives no gain.
+DriverGains read_gains(const spice::Record& record) {
+  const double took = record.at("q_took");
+  if (took != 1) {
+    if (took != 0) throw BenchError("driver gain: q_took is " + fit::message_number(took) + ", not 0 or 1");
+    throw BenchError("driver gain: the static run with D at 1 and CLK held high left Q at " +
+                     fit::message_number(record.at("q_high")) + " V, below half the supply, so the CLK window's "
+                     "later state is not the one its static current belongs to");
+  }
+  return {positive(record, "gain_clk"), positive(record, "gain_d")};
+}
+
 double total_power(const SupplyPower& power, const PinCaps& caps, const DriverSize& clk, const DriverSize& d) {
   return power.unit + counted_driver_power(power.clk, caps.clk_f, clk.dummies * caps.min_inverter_f) +
          counted_driver_power(power.d, caps.d_f, d.dummies * caps.min_inverter_f);
@@ -395,16 +408,16 @@ void check_output_loads(const std::string& deck, const std::string& cell, const 
 int sweep_transients(const Config& config) { return config.bench.sweep_points; }
 
 // Golden-section steps, parabola points, the evaluation, the held-data run, three power runs and
-// the leakage run.
+// three static runs, the first of them for leakage.
 int refine_transients(const Config& config) {
   int points = 0;
   for (const auto& shape : parabola_rounds) points += shape.points;
-  return config.bench.golden_steps + points + 6;
+  return config.bench.golden_steps + points + 8;
 }
 
-// Each parabola round adds its result to its points' records.
+// Each parabola round adds its result to its points' records, and the gains follow the leakage.
 int refine_records(const Config& config) {
-  return config.bench.golden_steps + static_cast<int>(round_records()) + 6;
+  return config.bench.golden_steps + static_cast<int>(round_records()) + 7;
 }
 
 double worst_delay(const BenchFigures& figures) {
@@ -554,11 +567,11 @@ engine::Job plan_driver_gain(const Config& config, const Corner& corner, const C
 DriverGains read_driver_gain(const engine::JobResult& result) {
   if (result.records.size() != 1)
     throw BenchError("driver gain: expected 1 record, found " + std::to_string(result.records.size()));
-  const auto& record = result.records.front();
-  return {positive(record, "gain_clk"), positive(record, "gain_d")};
+  return read_gains(result.records.front());
 }
 
-int driver_gain_transients(const Config&) { return 1; }
+// The toggling run and the static runs of the three states around the windows' edges.
+int driver_gain_transients(const Config&) { return 4; }
 
 // REFINE
 engine::Job plan_refine(const Config& config, const Corner& corner, const CellEntry& cell,
@@ -645,8 +658,6 @@ BenchFigures read_refine(const engine::JobResult& result, const Config& config, 
   require_key(held_high, "activity", 0, "D=1 power record");
   require_key(held_high, "d_held", 1, "D=1 power record");
 
-  figures.gain_clk = positive(toggling, "gain_clk");
-  figures.gain_d = positive(toggling, "gain_d");
 
   const auto active = read_power(toggling);
   figures.power_unit_w = active.unit;
@@ -664,6 +675,13 @@ BenchFigures read_refine(const engine::JobResult& result, const Config& config, 
   const auto leak = read_power(static_run);
   figures.power_leak_unit_w = leak.unit;
   figures.power_leak_w = total_power(leak, caps, clk, d);
+
+  // DRIVER GAINS
+  const auto& gains = records[evaluation + 6];
+  require_key(gains, "gains", 1, "gain record");
+  const auto net = read_gains(gains);
+  figures.gain_clk = net.clk;
+  figures.gain_d = net.d;
 
   const double worse = worst_delay(figures);
   figures.pdp_j = pdp(figures.power_w, worse);

@@ -167,15 +167,15 @@ TEST(CountedDriverPower, HandCalculation) {
 
 // INPUT CAPACITANCE
 
-// At 1.8 V the static current moves dfxtp_1's pins by at most 0.03 aF.
+// At 1.8 V dfxtp_1's static currents are tens of fA, which move its pins by 0.01 aF at most.
 TEST(InputCap, ReadsTheDfxtpRun) {
   const auto caps = bench::read_input_cap(read_records_case("input_cap_dfxtp_tt_025C_1v80.txt"));
-  EXPECT_DOUBLE_EQ(caps.d_f, 0.5 * (1.82699e-15 + 1.82685e-15));
+  EXPECT_DOUBLE_EQ(caps.d_f, 0.5 * (1.82699e-15 + 1.82688e-15));
   EXPECT_DOUBLE_EQ(caps.clk_rise_f, 0.5 * (2.03489e-15 + 2.0349e-15));
   EXPECT_DOUBLE_EQ(caps.clk_f, 0.25 * (2.03489e-15 + 2.03463e-15 + 2.0349e-15 + 2.03463e-15));
   EXPECT_DOUBLE_EQ(caps.min_inverter_f, 0.5 * (2.34926e-15 + 2.35088e-15));
-  EXPECT_DOUBLE_EQ(caps.d_gross_f, 0.5 * (1.82699e-15 + 1.82688e-15));
-  EXPECT_NEAR(caps.d_gross_f - caps.d_f, 0.015e-18, 1e-24);
+  EXPECT_DOUBLE_EQ(caps.d_gross_f, caps.d_f);
+  EXPECT_NEAR(caps.clk_gross_f, caps.clk_f, 0.01e-18);
 }
 
 TEST(InputCap, RiseAndFallMustAgree) {
@@ -217,8 +217,8 @@ TEST(InputCap, BadRecordsFail) {
 // Each pin is a known capacitor with a resistor to half the supply, whose current flips sign with
 // the pin's state. Over a 1.5 ns window 0.9 V on 5 Mohm adds 0.9 V / 5 Mohm x 1.4 ns / 1.8 V =
 // 0.14 fF to the charge over swing (the ramp's own 100 ps cancels), 7 % of CLK's 2 fF and 4.7 %
-// of D's 3 fF. Taken net of the current at the end of each window, a pin reads 100 ps x 0.9 V /
-// 5 Mohm / 1.8 V = 0.01 fF low, within 1 %.
+// of D's 3 fF. Taken net of each state's current over the part of the window it holds, a pin
+// reads its capacitor within 1 %.
 TEST(InputCap, ChargeNetOfStaticCurrentIsTheCapacitor) {
   ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
   TempDir folder("input_cap_leaky_");
@@ -229,8 +229,8 @@ TEST(InputCap, ChargeNetOfStaticCurrentIsTheCapacitor) {
   const CellEntry leaky{"node_settle__leaky_pins_1", "leaky", "tests/cases/leaky_pins.spice", "own"};
   const auto results = engine::run_jobs({bench::plan_input_cap(config, corner, leaky, {}, 3.8305)}, pool_options(folder.path));
   const auto caps = bench::read_input_cap(results.front());
-  EXPECT_NEAR(caps.clk_f, 1.99 * fF, 0.01 * fF);
-  EXPECT_NEAR(caps.d_f, 2.99 * fF, 0.01 * fF);
+  EXPECT_NEAR(caps.clk_f, 2 * fF, 0.01 * fF);
+  EXPECT_NEAR(caps.d_f, 3 * fF, 0.01 * fF);
   EXPECT_LT(std::abs(caps.clk_f / (2 * fF) - 1), 0.01);
   EXPECT_LT(std::abs(caps.d_f / (3 * fF) - 1), 0.01);
   for (const auto value : {caps.clk_rise_f, caps.clk_fall_f})
@@ -256,7 +256,7 @@ TEST(InputCap, PlansTheJob) {
   EXPECT_EQ(job.stage, "sizing");
   EXPECT_EQ(job.values.at("cell"), "node_settle__msff_1");
   EXPECT_EQ(job.values.at("ratio"), "2.5");
-  EXPECT_EQ(job.transients, 1);
+  EXPECT_EQ(job.transients, 3);
   EXPECT_EQ(job.values.at("period_ns"), "3");
   EXPECT_EQ(bench::plan_input_cap(config, corner, msff, {}, 2.5, 2.0).values.at("slew_ps"), "200");
   EXPECT_THROW(bench::plan_input_cap(config, corner, msff, {}, 2.5, 0), std::invalid_argument);

@@ -144,10 +144,12 @@ std::string refine_text(int steps, const std::function<double(double)>& rise,
           printed(fall(off_f)) + " tcq_f=" + printed(fall(off_f) - off_f) + " cap_f=1\n";
   text += "NS held=1 q_low_r=1.79 q_high_f=0.012\n";
   text += "NS power=0 activity=1 p_unit=3E-05 p_clk=8E-06 p_d=4E-06 p_load=1E-04 p_dummy=4E-06 q_clk_in=-3E-15"
-          " q_clk_load=1.2E-14 q_d_in=-2.9E-15 q_d_load=1.16E-14 gain_clk=4 gain_d=4\n";
+          " q_clk_load=1.2E-14 q_d_in=-2.9E-15 q_d_load=1.16E-14\n";
   text += "NS power=1 activity=0 d_held=0 p_unit=1.4E-05 p_clk=8E-06 p_d=2E-12 p_load=5E-05 p_dummy=3E-06\n";
   text += "NS power=2 activity=0 d_held=1 p_unit=1.5E-05 p_clk=8E-06 p_d=-2E-12 p_load=6E-05 p_dummy=3E-06\n";
   text += "NS leak=1 p_unit=2E-10 p_clk=4E-11 p_d=8E-11 p_load=8E-10 p_dummy=1E-11\n";
+  text += "NS gains=1 d_in_before=1E-12 d_load_before=2E-12 d_in_after=1E-12 d_load_after=-2E-12 clk_in_before=1E-12"
+          " clk_load_before=-2E-12 clk_in_after=1E-12 clk_load_after=2E-12 q_high=1.79 q_took=1 gain_clk=4.1 gain_d=3.9\n";
   return text;
 }
 
@@ -218,7 +220,9 @@ TEST(StudyBench, RefineReadsSearchEvaluationAndPower) {
   EXPECT_NEAR(figures.power_stable_w, 16.5 * uW, 1e-12);
   EXPECT_NEAR(figures.power_clk_driver_w, 8 * uW, 1e-12);
   EXPECT_NEAR(figures.power_load_w, 100 * uW, 1e-12);
-  EXPECT_EQ(figures.steps.size(), static_cast<std::size_t>(config.bench.golden_steps + 18));
+  EXPECT_EQ(figures.steps.size(), static_cast<std::size_t>(config.bench.golden_steps + 19));
+  EXPECT_DOUBLE_EQ(figures.gain_clk, 4.1);
+  EXPECT_DOUBLE_EQ(figures.gain_d, 3.9);
 
   // Leakage splits as power does: 200 pW + 40 pW / 4 + 80 pW / 4.
   EXPECT_NEAR(figures.power_leak_w, 230e-12, 1e-20);
@@ -240,7 +244,8 @@ TEST(StudyBench, WorseEdgeInBothOrders) {
 TEST(StudyBench, RefineWithMissingKeyFails) {
   Config config = bench_config();
   const auto text = refine_text(config.bench.golden_steps, delay(460, 80, 65), delay(500, 82, 70));
-  for (const std::string token : {" p_load=1E-04", " gain_d=4", " best_step_f=", " d_held=1", " leak=1", " p_unit=2E-10"}) {
+  for (const std::string token : {" p_load=1E-04", " gain_d=3.9", " best_step_f=", " d_held=1", " leak=1", " p_unit=2E-10",
+                                   " gains=1", " q_took=1"}) {
     EXPECT_ANY_THROW(
         bench::read_refine(records(without(text, token)), config, unit_caps, three_dummies, three_dummies))
         << token;
@@ -518,8 +523,8 @@ TEST(StudyBench, TemplatesRenderWithTheirRecordCounts) {
   const auto refine = bench::plan_refine(config, corner, cell, header, 2.0, three_dummies, three_dummies, bracket,
                                          bracket);
   const auto refine_deck = engine::render_job(refine);
-  EXPECT_EQ(spice::read_directives(refine_deck).records, config.bench.golden_steps + 18);
-  EXPECT_EQ(refine.transients, config.bench.golden_steps + 16);
+  EXPECT_EQ(spice::read_directives(refine_deck).records, config.bench.golden_steps + 19);
+  EXPECT_EQ(refine.transients, config.bench.golden_steps + 18);
   EXPECT_EQ(refine.values.at("round1_points"), "5");
   EXPECT_EQ(refine.values.at("round1_spacing_ps"), "5");
   EXPECT_EQ(refine.values.at("round2_spacing_ps"), "2.5");
@@ -603,13 +608,15 @@ TEST(DriverGain, DeckHoldsTheRefineDecksCircuitAndMeasures) {
   for (std::string line; std::getline(lines, line);) {
     line = stripped(line);
     if (!(line.starts_with("meas ") || line.starts_with("let gain_") || line.starts_with("let d_gain") ||
-          line.starts_with("let clk_gain")))
+          line.starts_with("let clk_gain") || line.starts_with("alter ") || line.starts_with("let clock[") ||
+          line.starts_with("let static_") || line.starts_with("let d_before") || line.starts_with("let clk_after")))
       continue;
     ++measures;
     EXPECT_NE(refine.find(line), std::string::npos) << line;
   }
-  // four charges and their four static currents, two windows, their settled stretches and two gains
-  EXPECT_EQ(measures, 16);
+  // Four charges, two windows with their edges, the parts on either side and two gains, and three
+  // static runs with their stimuli, stretches and nine measures
+  EXPECT_EQ(measures, 64);
   EXPECT_EQ(line_starting(gain, "tran "), "tran 2p $&stop 0 5p");
   EXPECT_NE(refine.find("tran 2p $&power_stop 0 5p"), std::string::npos);
 }
@@ -621,7 +628,7 @@ TEST(DriverGain, PlansTheJob) {
   const bench::DriverSize clk{1.35, 0, 0, 4.0, 0};
   const auto job = bench::plan_driver_gain(config, tt_corner, cell, half_thresholds(), 3.8305, clk, three_dummies);
   EXPECT_EQ(job.stage, "gain");
-  EXPECT_EQ(job.transients, 1);
+  EXPECT_EQ(job.transients, 4);
   EXPECT_EQ(job.template_path.filename(), "driver_gain.sp");
   EXPECT_EQ(job.values.at("clk_scale"), "1.3500000000000001");
   EXPECT_EQ(job.values.at("clk_dummy_lines"), "* no clk dummies");
@@ -636,11 +643,12 @@ TEST(DriverGain, PlansTheJob) {
                ConfigError);
 }
 
-// Pins of 2 fF (CLK) and 3 fF (D) with 5 Mohm to half the supply draw 0.9 V / 5 Mohm = 0.18 uA in
-// the state each gain window ends in, and left in over the windows (0.8 and 0.75 ns) that current
-// adds 3.8 % to CLK's load charge and 2.5 % to D's. Taken out, the gains are those of the same pins
-// without the resistors within 1.5 %: a pin lags its source by its driver's delay, about 100 ps,
-// in which the other state's current still flows, 2 x 0.18 uA x 100 ps of CLK's 3.6 fC.
+// Pins of 2 fF (CLK) and 3 fF (D) with 5 Mohm to half the supply draw 0.9 V / 5 Mohm = 0.18 uA,
+// in and out with the state. A pin lags its source's midpoint by its driver's delay t, about 25 ps
+// here, in which the old state's current still flows, so the gain windows (P/8 of the old state,
+// then P/4 of the new for CLK and P/8 for D) take 0.18 uA x (P/8 - 2t) = 0.06 fC more into CLK's
+// 3.6 fC of load, 1.4 % of its gain, and 0.18 uA x 2t = 0.01 fC less into D's 5.4 fC. Taken out,
+// the gains are those of the same pins without the resistors within 1 %, both short by 2t's share.
 TEST(DriverGain, StaticCurrentIsTakenOutOfEachCharge) {
   ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
   TempDir folder("driver_gain_leaky_");
@@ -653,37 +661,48 @@ TEST(DriverGain, StaticCurrentIsTakenOutOfEachCharge) {
                                          bench::plan_driver_gain(config, tt_corner, tight, header, 3.8305, driver, driver)},
                                         pool_options(folder.path, 2));
   const auto& record = results[0].records.front();
-  EXPECT_NEAR(record.at("i_clk_load_static"), 0.18e-6, 0.0002e-6);
-  EXPECT_NEAR(record.at("i_d_load_static"), 0.18e-6, 0.0002e-6);
+  EXPECT_NEAR(record.at("clk_load_after"), 0.18e-6, 0.0002e-6);
+  EXPECT_NEAR(record.at("d_load_after"), 0.18e-6, 0.0002e-6);
+  EXPECT_NEAR(record.at("clk_load_before"), -0.18e-6, 0.0002e-6);
+  EXPECT_NEAR(record.at("d_load_before"), -0.18e-6, 0.0002e-6);
 
   const auto with_leak = bench::read_driver_gain(results[0]);
   const auto without = bench::read_driver_gain(results[1]);
-  EXPECT_NEAR(with_leak.clk / without.clk, 1, 0.015);
-  EXPECT_NEAR(with_leak.d / without.d, 1, 0.015);
+  EXPECT_NEAR(with_leak.clk / without.clk, 1, 0.01);
+  EXPECT_NEAR(with_leak.d / without.d, 1, 0.01);
 
   const double gross_clk = -record.at("q_clk_load") / record.at("q_clk_in");
-  const double gross_d = -record.at("q_d_load") / record.at("q_d_in");
-  EXPECT_NEAR(gross_clk / without.clk, 1.038, 0.01);
-  EXPECT_NEAR(gross_d / without.d, 1.025, 0.01);
-  EXPECT_GT(gross_clk / without.clk, 1.015);
-  EXPECT_GT(gross_d / without.d, 1.015);
+  EXPECT_NEAR(gross_clk / without.clk, 1.014, 0.003);
+  EXPECT_GT(gross_clk / without.clk, 1.01);
 }
 
 TEST(DriverGain, ReadsBothGains) {
   const auto gains = bench::read_driver_gain(records(
-      "NS q_clk_in=-5.28338E-15 q_clk_load=2.28812E-14 q_d_in=-5.07289E-15 q_d_load=2.02731E-14 gain_clk=4.33078 "
-      "gain_d=3.99635"));
+      "NS q_clk_in=-5.28338E-15 q_clk_load=2.28812E-14 q_d_in=-5.07289E-15 q_d_load=2.02731E-14 q_high=1.79 q_took=1 "
+      "gain_clk=4.33078 gain_d=3.99635"));
   EXPECT_DOUBLE_EQ(gains.clk, 4.33078);
   EXPECT_DOUBLE_EQ(gains.d, 3.99635);
 }
 
 TEST(DriverGain, BadRecordsFail) {
-  EXPECT_THROW(bench::read_driver_gain(records("NS gain_clk=4.3")), spice::ParseError);
-  EXPECT_THROW(bench::read_driver_gain(records("NS gain_clk=4.3 gain_d=")), spice::ParseError);
-  EXPECT_THROW(bench::read_driver_gain(records("NS gain_clk=-4.3 gain_d=4")), bench::BenchError);
-  EXPECT_THROW(bench::read_driver_gain(records("NS gain_clk=4.3 gain_d=0")), bench::BenchError);
-  EXPECT_THROW(bench::read_driver_gain(records("NS gain_clk=4 gain_d=4\nNS gain_clk=4 gain_d=4")), bench::BenchError);
+  EXPECT_THROW(bench::read_driver_gain(records("NS q_high=1.79 q_took=1 gain_clk=4.3")), spice::ParseError);
+  EXPECT_THROW(bench::read_driver_gain(records("NS q_high=1.79 q_took=1 gain_clk=4.3 gain_d=")), spice::ParseError);
+  EXPECT_THROW(bench::read_driver_gain(records("NS q_high=1.79 q_took=1 gain_clk=-4.3 gain_d=4")), bench::BenchError);
+  EXPECT_THROW(bench::read_driver_gain(records("NS q_high=1.79 q_took=1 gain_clk=4.3 gain_d=0")), bench::BenchError);
+  EXPECT_THROW(bench::read_driver_gain(records("NS q_high=1.79 q_took=1 gain_clk=4 gain_d=4\n"
+                                               "NS q_high=1.79 q_took=1 gain_clk=4 gain_d=4")),
+               bench::BenchError);
   EXPECT_THROW(bench::read_driver_gain(engine::JobResult{}), bench::BenchError);
+
+  // Q left below half the supply in the static run of its later state, and a garbled or missing flag
+  EXPECT_THROW(bench::read_driver_gain(records("NS gain_clk=4 gain_d=4")), spice::ParseError);
+  try {
+    bench::read_driver_gain(records("NS q_high=0.61 q_took=0 gain_clk=4 gain_d=4"));
+    ADD_FAILURE() << "a static run that left Q at 0 gave gains";
+  } catch (const bench::BenchError& error) {
+    EXPECT_NE(std::string(error.what()).find("left Q at 0.61 V, below half the supply"), std::string::npos) << error.what();
+  }
+  EXPECT_THROW(bench::read_driver_gain(records("NS q_high=1.79 q_took=0.5 gain_clk=4 gain_d=4")), bench::BenchError);
 }
 
 // THE SDFF'S WINDOW

@@ -427,7 +427,7 @@ TEST(CountStages, GainStageCountsAtMostEveryRoundOfEveryCell) {
       at_most = stage.at_most;
     }
     EXPECT_EQ(gain_jobs, 3 * rounds);
-    EXPECT_EQ(gain_transients, 3 * rounds);
+    EXPECT_EQ(gain_transients, 4 * 3 * rounds);   // the toggling run and three static runs
     EXPECT_TRUE(at_most);
   }
 }
