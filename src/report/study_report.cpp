@@ -653,7 +653,7 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
     md << "Driver columns give each driver's whole supply power and the share counted for the unit, which is the "
        << "pin's share of the driver's load. Power is at 100 % data activity except in the stable-data column "
        << "(the mean of D held at 0 and at 1). Leakage is the same sum with both clocks stopped low after an edge "
-       << "that stores D = 0, averaged over one period after a period and a half of settling. PDP is total power times the worst D-to-output delay over both data edges (and over Q and QN, "
+       << "that stores D = 0, averaged over the last quarter period of a hold of eight periods. PDP is total power times the worst D-to-output delay over both data edges (and over Q and QN, "
        << "where the cell has both), and EDP is "
        << "PDP times that delay again.\n\n"
        << power.markdown() << "\n";
