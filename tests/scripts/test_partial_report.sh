@@ -16,10 +16,12 @@ check() {
   fi
 }
 
-# The project configuration with the MSFF alone, and the given text appended.
+# The project configuration with the MSFF alone, and the given text appended. With a second
+# argument the design point benches the MSFF alone among the cells the text adds.
 variant() {
-  local name=$1
-  awk 'BEGIN { RS = ""; ORS = "\n\n" } !/\[\[cell\]\]/ || /node_settle__msff_1/' config/node-settle.toml > "$work/$name.toml"
+  local name=$1 alone=${2:-}
+  awk 'BEGIN { RS = ""; ORS = "\n\n" } !/\[\[cell\]\]/ || /node_settle__msff_1/' config/node-settle.toml |
+    if [ -n "$alone" ]; then sed 's/^temp = 25$/temp = 25\ncells = ["msff"]/'; else cat; fi > "$work/$name.toml"
   cat >> "$work/$name.toml"
   echo "$work/$name.toml"
 }
@@ -27,47 +29,59 @@ variant() {
 # Runs that configuration into $work/NAME, setting status and report.
 run_variant() {
   local name=$1 config
-  config=$(variant "$name")
+  config=$(variant "$name" "${2:-}")
   "$bin" --config "$config" run -j 2 --out "$work/$name" > "$work/$name.log" 2>&1
   status=$?
   report=$work/$name/study_bench.md
 }
 
-# LOW SUPPLY
-# At 0.5 V with the 1.8 V period the MSFF captures at no offset. That is a finding, and the design
-# point's figures stand beside it.
-run_variant low <<'TOML'
+# A CELL THAT CAPTURES NOWHERE
+# The bench's period follows the ring, and the MSFF captures at every supply where the ring runs. An
+# ideal flop whose data passes 350 ps of RC captures only with data 450 ps ahead of the clock, and
+# the 1.8 V sweep starts 400 ps ahead, so at ff 1.8 V it captures at no offset. That is a finding,
+# and the design point, which benches the MSFF alone, keeps its figures beside it.
+run_variant low alone <<'TOML'
+[[cell]]
+name = "node_settle__late_data_1"
+tag = "late"
+netlist = "tests/cases/late_data_ff.spice"
+view = "extracted"
+
 [[corner]]
-name = "tt_025C_0v50"
-process = "tt"
-vdd = 0.5
+name = "ff_025C_1v80"
+process = "ff"
+vdd = 1.8
 temp = 25
+cells = ["late"]
 TOML
-check "the low-supply run exits 0 (it exited $status)" '[ $status -eq 0 ]'
-check "the low-supply run writes its report" '[ -s "$report" ]'
-check "the report lists the finding at 0.5 V" \
-  'grep -q "node_settle__msff_1 (own) did not capture: at tt_025C_0v50, rising data: at no offset" "$report"'
-check "the finding says that the drivers did not switch the pins" 'grep -q "the cell was not driven at this supply" "$report"'
+check "the run with a finding exits 0 (it exited $status)" '[ $status -eq 0 ]'
+check "the run with a finding writes its report" '[ -s "$report" ]'
+check "the report lists the finding at ff 1.8 V" \
+  'grep -q "node_settle__late_data_1 (extracted) did not capture: at ff_025C_1v80, rising data captured at no offset" "$report"'
+check "the finding says that Q kept its stored value" 'grep -q "so it kept the stored 0" "$report"'
 check "the design point keeps its setup figures" \
-  'awk "/^## tt_025C_1v80/,/^## tt_025C_0v50/" "$report" | grep -Eq "^\| node_settle__msff_1 +\| own +\| rise +\| +[0-9.]+ \|"'
+  'awk "/^## tt_025C_1v80/,/^## ff_025C_1v80/" "$report" | grep -Eq "^\| node_settle__msff_1 +\| own +\| rise +\| +[0-9.]+ \|"'
 check "nothing is marked failed" '! grep -Eq "Failed jobs|\| failed" "$report"'
 check "the reported figures hold the design point" 'grep -q "^.param tt_025C_1v80_msff_setup_rise = " "$work/low/reported.spice"'
-check "the reported figures leave out the corner without capture" '! grep -q "tt_025C_0v50_msff_setup_rise" "$work/low/reported.spice"'
+check "the reported figures leave out the corner without capture" '! grep -q "ff_025C_1v80_late_setup_rise" "$work/low/reported.spice"'
 
-# A direct run reads the design point's figures, and one that selects the corner without them stops
-# there with the names it lacks. The corner code goes after the deck, where signoff writes it.
+# A direct run selects its corner by corner_code's process and temperature and by its own vdd, which
+# signoff writes after the deck. Each corner here lacks a cell, so a run at either stops and says why:
+# at the design point the cells list leaves the late flop out, and at ff no cell captured, so the
+# corner lacks even the minimum inverter's capacitance.
 direct() {
-  printf '* direct run\n.include %s\n.csparam setup = {msff_setup_rise}\nv1 a 0 1\nr1 a 0 1\n.control\necho "setup $&setup"\nop\n.endc\n%s\n.end\n' \
-    "$work/low/reported.spice" "$1" > "$work/direct.sp"
+  printf '* direct run\n.include %s\n.csparam setup = {msff_setup_rise}\nv1 a 0 1\nr1 a 0 1\n.control\necho "setup $&setup"\nop\n.endc\n.param vdd = 1.8\n%s\n.end\n' \
+    "$work/$2/reported.spice" "$1" > "$work/direct.sp"
   OMP_NUM_THREADS=1 ngspice -b "$work/direct.sp" > "$work/direct.log" 2>&1
 }
-direct ""
+direct "" low
 status=$?
-check "a direct run at the design point reads its figure (exit $status)" '[ $status -eq 0 ] && grep -q "^setup [0-9]" "$work/direct.log"'
-direct ".param corner_code = 10500298"
+check "a direct run at the design point stops on the cell it does not bench (exit $status)" \
+  '[ $status -ne 0 ] && grep -q "Error: tt_025C_1v80 does not bench late, which its cells list leaves out" "$work/direct.log"'
+direct ".param corner_code = 21800298" low
 status=$?
 check "a direct run at the corner without figures stops (exit $status)" \
-  '[ $status -ne 0 ] && grep -q "Error: the reported figures at tt_025C_0v50 lack .*msff_setup_rise" "$work/direct.log"'
+  '[ $status -ne 0 ] && grep -q "Error: the reported figures at ff_025C_1v80 lack min_inverter_cap, because a cell did not capture there" "$work/direct.log"'
 
 # A FAILED JOB
 # A plain-view cell whose device lacks a node fails in ngspice. The run fails, after reporting the
@@ -90,6 +104,11 @@ check "the kept deck exists" '[ -n "$deck" ] && [ -s "$deck" ]'
 check "stderr names the failure" 'grep -q "1 job(s) failed" "$work/broken.log"'
 check "the reported figures hold the MSFF and not the broken cell" \
   'grep -q "^.param tt_025C_1v80_msff_setup_rise = " "$work/broken/reported.spice" && ! grep -q "_broken_" "$work/broken/reported.spice"'
+# The plain netlist's figures are never reported, so the design point is whole and a direct run there
+# reads the MSFF's figure.
+direct "" broken
+status=$?
+check "a direct run at the design point reads its figure (exit $status)" '[ $status -eq 0 ] && grep -q "^setup [0-9]" "$work/direct.log"'
 [ -n "$deck" ] && rm -rf "$(dirname "$deck")"
 
 echo "$((checks - failed)) passed, $failed failed"
