@@ -54,7 +54,18 @@ Before the sweeps, each cell's drivers are measured at the design point in the b
 deck's own measurement stays inside 5 %) is sized again for the load that its measurement gives,
 and a cell whose drivers still miss after `bench.gain_rounds` measurements (3 unless set) fails,
 naming the pin and its gain. `plan --count` counts every round, so its gain figures are upper
-bounds.
+bounds. Elsewhere the gain is measured and reported and never fails the run.
+
+At a corner whose supply differs from the design point's, every time of the bench decks (the
+period, the source slew, the sweep, the search's spacings, the step limits and the margins) is
+multiplied by the corner's stage delay over the design point's, both from the ring, and the sweep
+starts a quarter period less the source slew before the clock edge. At 1.8 V the factor is exactly
+1, so those decks are the 1.8 V bench's. A corner whose ring does not oscillate has no clock period,
+and its bench jobs fail. Each pin charge, in the pin capacitances and in the drivers' gains, is
+taken net of the static current of the states its window holds, read at the end of an eight-period
+hold of each state. The refine deck's first hold also gives the cell's leakage, with both clocks
+stopped low. A corner's `cells` list limits the cells benched there, and the report and
+reported.spice name the others as not benched.
 
 The reports, `build/study_bench/reported.spice` and `build/study_bench/config` are written as one
 set. Each is rendered and then written under a temporary name of its own before the first is
@@ -71,9 +82,11 @@ ngspice processes (`JOBS=N` overrides), resuming from the cache after a stop, wr
 `reports/release/study_bench.md` and `.csv`, and runs `signoff run signoff/node-settle-release.toml`
 whole. The P/N ratio and the drivers are found at tt 1.8 V and kept at every corner; a corner is
 named the kit's way from its process, temperature and supply, and its figures carry that name.
-The direct runs read each corner's reported figures by `corner_code`, which the release sign-off
-sets for every corner but the design point. Only tt, ff, ss, sf and fs have a code, so a corner
-at another of the kit's sections is refused before the first job.
+The direct runs read each corner's reported figures by the process and temperature of
+`corner_code`, which the release sign-off sets for every corner but the design point, and by the
+deck's own `vdd`. A run at a supply that no reported corner holds stops, naming the supply. Only
+tt, ff, ss, sf and fs have a code, so a corner at another of the kit's sections is refused before
+the first job.
 
 The release report records the digest of its inputs: the configuration, the templates and
 sources that git tracks, the cell netlists, the kit header and the model files the decks reach,
