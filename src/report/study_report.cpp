@@ -452,11 +452,13 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
     md << "### Driver P/N ratio\n\n";
     Table ring({{"Wp/Wn", Align::right}, {"t_rise (ps)", Align::right}, {"t_fall (ps)", Align::right},
                 {"stage delay (ps)", Align::right}});
-    if (corner.ring_failure.empty())
+    if (!corner.ring_failure.empty())
+      ring.add_row({"failed", "failed", "failed", "failed"});
+    else if (!corner.ring.oscillates)
+      ring.add_row({format_fixed(corner.ring.ratio, 4), "no oscillation", "no oscillation", "no oscillation"});
+    else
       ring.add_row({format_fixed(corner.ring.ratio, 4), ps(corner.ring.trise_s), ps(corner.ring.tfall_s),
                     ps(corner.ring.stage_delay_s)});
-    else
-      ring.add_row({"failed", "failed", "failed", "failed"});
     auto stages = count_word(config.ring.stages);
     stages.front() = static_cast<char>(std::toupper(static_cast<unsigned char>(stages.front())));
     md << stages << "-stage ring, each stage loaded by " << count_word(config.ring.fanout)
@@ -483,6 +485,8 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
            << " ns x " << format_fixed(*corner.time_scale, 3) << " = "
            << format_fixed(config.bench.period_ns * *corner.time_scale, 3) << " ns, and the source slew, the sweep, "
            << "the search's spacings and every step limit are scaled alike.\n\n";
+      else if (corner.ring_failure.empty() && !corner.ring.oscillates)
+        md << "The ring does not oscillate here, so no clock period follows it and the bench did not run.\n\n";
       else
         md << "The ring gives this corner no time scale, so the bench has no clock period here and did not run.\n\n";
     }
@@ -734,7 +738,8 @@ std::string render_reported_params(const bench::StudyResult& study, const Config
   };
   for (const auto& corner : study.corners) {
     const auto& name = corner.corner.name;
-    if (corner.ring_failure.empty()) {
+    // A ring that does not oscillate has no times to report.
+    if (corner.ring_failure.empty() && corner.ring.oscillates) {
       put(name, "pn_ratio", corner.ring.ratio);
       put(name, "ring_trise", corner.ring.trise_s);
       put(name, "ring_tfall", corner.ring.tfall_s);

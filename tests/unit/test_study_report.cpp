@@ -463,6 +463,41 @@ TEST(StudyReport, ACellACornerDoesNotBenchIsSaidSo) {
   EXPECT_EQ(log.find("did not capture"), std::string::npos) << log;
 }
 
+// Where the ring does not oscillate the corner has no time scale: the report says so, its cells'
+// figures are failed, and reported.spice holds no ring figure, time scale or period for it.
+TEST(StudyReport, ACornerWhoseRingDoesNotOscillateHasNoClock) {
+  TempDir folder("study_report_stopped_");
+  auto study = study_at({{"tt_025C_1v80", "tt", 1.8, 25}, {"tt_025C_0v30", "tt", 0.3, 25}});
+  study.design_ring = study.corners.front().ring;
+  auto& stopped = study.corners.back();
+  stopped.ring.oscillates = false;
+  stopped.time_scale.reset();
+  auto& cell = stopped.cells.front();
+  cell.captured = false;
+  cell.figures = {};
+  cell.caps = {};
+  cell.failure = "the ring does not oscillate at tt_025C_0v30, so no clock period follows it and the bench did not run";
+  study.run.failures = {"job 9 failed"};
+  Config config;
+  config.design = study.corners.front().corner;
+  report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
+  report::write_study_reports(study, config, info, folder.path);
+  const auto markdown = read(folder.path / "study_bench.md");
+  const auto low = markdown.substr(markdown.find("## tt_025C_0v30"));
+  EXPECT_NE(low.find("| 3.9305 | no oscillation | no oscillation |   no oscillation |"), std::string::npos) << low;
+  EXPECT_NE(low.find("The ring does not oscillate here, so no clock period follows it and the bench did not run."),
+            std::string::npos)
+      << low;
+  EXPECT_NE(low.find("- node_settle__saff_1 (own): the ring does not oscillate at tt_025C_0v30"), std::string::npos) << low;
+
+  report::write_reported_params(study, config, folder.path / "reported.spice");
+  const auto params = read(folder.path / "reported.spice");
+  for (const auto* name : {"tt_025C_0v30_ring_stage_delay", "tt_025C_0v30_time_scale", "tt_025C_0v30_bench_period",
+                           "tt_025C_0v30_pn_ratio"})
+    EXPECT_EQ(params.find(name), std::string::npos) << name;
+  EXPECT_NE(params.find(".param tt_025C_1v80_time_scale = 1\n"), std::string::npos) << params;
+}
+
 TEST(StudyReport, CornerCodesOfTheReleaseSignOffMatchTheConfiguration) {
   // Every corner of the release configuration but the design point has its code in the sign-off
   // configuration's [[corner]] params, and the sign-off configuration has no corner beyond them.
