@@ -531,9 +531,9 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
                      ", or the run fails."
                : "The sizes are the design point's, and the gain here is measured and reported without a limit, "
                  "since each pin's charge moves with the corner.")
-       << " Pin capacitances are this corner's. Each charge, here and in the gains, is taken net of the pin's "
-       << "static current over its window, read at the window's settled end (the CSV keeps the gross pin figures "
-       << "too).\n\n"
+       << " Pin capacitances are this corner's. Each charge, here and in the gains, is taken net of the static "
+       << "current of the states its window holds, each read at the end of an eight-period hold of that state (the "
+       << "CSV keeps the gross pin figures too).\n\n"
        << drivers.markdown() << "\n";
 
     // Only cells sized again get a line, so the section of cells that met the gain at their
