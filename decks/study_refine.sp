@@ -92,22 +92,27 @@ let sample_r = t2_v + late_v
 let open_f = t4_v - period_v/4
 let close_f = t4_v + period_v/4
 let sample_f = t4_v + late_v
-let stop = sample_f + 20e-12
+let stop = sample_f + {{stop_margin}}
 
 * Driver gains come from the toggling run, where the D pin changes a quarter
 * period before every rising clock edge. Each is the net charge out of the
 * driver into its pin and dummies over the net charge the source drives into
 * it, in a window that holds one rising pin edge and starts and ends settled:
 * the D pin's rise before edge 4 with CLK low throughout, then edge 4 itself.
+* At low supply leakage over a window rivals the charge of its edge, so each
+* charge is taken net of the static current of the state on either side of the
+* edge, split at the source's midpoint (STATIC CURRENTS below).
 let d_gain_from = t4_v - 3*period_v/8
+let d_gain_edge = t4_v - period_v/4
 let d_gain_to = t4_v - period_v/8
 let clk_gain_from = t4_v - period_v/8
+let clk_gain_edge = t4_v
 let clk_gain_to = t4_v + period_v/4
 
 * Whole cycles from a quiet point, after a data edge and before a clock edge
 let power_from = t2_v - period_v/8
 let power_to = power_from + {{power_cycles}}*period_v
-let power_stop = power_to + 20e-12
+let power_stop = power_to + {{stop_margin}}
 
 * DATA WAVE
 let wave = vector(10)
@@ -117,6 +122,22 @@ let wave[3] = vdd_v
 let wave[5] = 0
 let wave[7] = 0
 let wave[9] = vdd_v
+
+* GAIN STATE
+* The toggling run's charges and the static currents of the states around
+* each gain window's edge, kept for the gains formed at the end.
+let gross_clk_in = 0
+let gross_clk_load = 0
+let gross_d_in = 0
+let gross_d_load = 0
+let d_in_before = 0
+let d_load_before = 0
+let d_in_after = 0
+let d_load_after = 0
+let clk_in_before = 0
+let clk_load_before = 0
+let clk_in_after = 0
+let clk_load_after = 0
 
 * GOLDEN-SECTION STATE
 * A point that does not capture scores 1 s, worse than any delay. On a tie
@@ -252,7 +273,7 @@ while step le {{golden_steps}}
 
   * A 20 ps step limit puts D-Q within about 1 ps of a 2 ps limit at a
   * eighth of the run time.
-  tran 2p $&stop 0 20p
+  tran {{print_step}} $&stop 0 {{coarse_step}}
 
   meas tran q_before_r find v(q) at=$&open_r
   meas tran q_after_r find v(q) at=$&sample_r
@@ -341,12 +362,12 @@ while round le 2
     let count = {{round1_points}}
     let spacing = {{round1_spacing_ps}}*1e-12
     let fits = {{round1_fits}}
-    let step_limit = 10e-12
+    let step_limit = {{round1_step}}
   else
     let count = {{round2_points}}
     let spacing = {{round2_spacing_ps}}*1e-12
     let fits = {{round2_fits}}
-    let step_limit = 5e-12
+    let step_limit = {{round2_step}}
   end
   let n_r = 0
   let su_r = 0
@@ -375,7 +396,7 @@ while round le 2
     let wave[6] = t4_v - best_off_f - shift_f - slew_v/2
     let wave[8] = t4_v - best_off_f - shift_f + slew_v/2
     alter @vdata[pwl] = wave
-    tran 2p $&stop 0 $&step_limit
+    tran {{print_step}} $&stop 0 $&step_limit
 
     meas tran q_before_r find v(q) at=$&open_r
     meas tran q_after_r find v(q) at=$&sample_r
@@ -514,7 +535,7 @@ let wave[4] = t2_v - off_eval_r + slew_v/2
 let wave[6] = t4_v - off_eval_f - slew_v/2
 let wave[8] = t4_v - off_eval_f + slew_v/2
 alter @vdata[pwl] = wave
-tran 2p $&stop 0 5p
+tran {{print_step}} $&stop 0 {{fine_step}}
 
 meas tran q_before_r find v(q) at=$&open_r
 meas tran q_after_r find v(q) at=$&sample_r
@@ -613,7 +634,7 @@ let held[19] = 0
 let held[20] = t4_v - off_eval_f + slew_v/2
 let held[21] = vdd_v
 alter @vdata[pwl] = held
-tran 2p $&stop 0 5p
+tran {{print_step}} $&stop 0 {{fine_step}}
 
 meas tran q_low_r min v(q) from=$&open_r to=$&sample_r
 meas tran q_high_f max v(q) from=$&open_f to=$&sample_f
@@ -659,7 +680,7 @@ while run lt 3
   alter @vhold[dc] = held
   * A 20 ps step limit read the driver gains 2 % low against a 2 ps limit,
   * and 5 ps reads them within 0.1 %.
-  tran 2p $&power_stop 0 5p
+  tran {{print_step}} $&power_stop 0 {{fine_step}}
 
   meas tran i_unit avg i(vdut) from=$&power_from to=$&power_to
   meas tran i_clk avg i(vdrv_clk) from=$&power_from to=$&power_to
@@ -672,22 +693,133 @@ while run lt 3
   let p_load = -vdd_v*i_load
   let p_dummy = -vdd_v*i_dummy
 
-  * DRIVER GAINS
+  * DRIVER GAIN CHARGES
   set gain_fields = ""
   if run eq 0
     meas tran q_clk_in integ i(vsense_clk_in) from=$&clk_gain_from to=$&clk_gain_to
     meas tran q_clk_load integ i(vsense_clk_out) from=$&clk_gain_from to=$&clk_gain_to
     meas tran q_d_in integ i(vsense_d_in) from=$&d_gain_from to=$&d_gain_to
     meas tran q_d_load integ i(vsense_d_out) from=$&d_gain_from to=$&d_gain_to
-    let gain_clk = -q_clk_load/q_clk_in
-    let gain_d = -q_d_load/q_d_in
-    set gain_fields = "q_clk_in=$&q_clk_in q_clk_load=$&q_clk_load q_d_in=$&q_d_in q_d_load=$&q_d_load gain_clk=$&gain_clk gain_d=$&gain_d"
+    let gross_clk_in = q_clk_in
+    let gross_clk_load = q_clk_load
+    let gross_d_in = q_d_in
+    let gross_d_load = q_d_load
+    set gain_fields = "q_clk_in=$&q_clk_in q_clk_load=$&q_clk_load q_d_in=$&q_d_in q_d_load=$&q_d_load"
   end
 
   echo "NS power=$&run $held_fields p_unit=$&p_unit p_clk=$&p_clk p_d=$&p_d p_load=$&p_load p_dummy=$&p_dummy $gain_fields"
   destroy all
   let run = run + 1
 end
+
+* STATIC CURRENTS AND LEAKAGE
+* Three runs each give the edges that lead to one state around the gain
+* windows' edges and then hold every source for eight periods, so that slow
+* tails of the edges die away, and read the state's currents over the last
+* quarter period: D and Q at 0 with CLK low after edge 1 alone, D at 1 with CLK
+* low after edges 1 to 3, and D and Q at 1 with CLK held high from edge 4. The
+* first is the leakage run, with the supplies split as in the power runs.
+let clock = vector(8)
+let static_stop = 0
+let static_from = 0
+
+* D AND Q AT 0, CLK LOW
+let clock[0] = vdd_v
+let clock[1] = 0
+let clock[2] = t1_v - slew_v/2
+let clock[3] = slew_v
+let clock[4] = slew_v
+let clock[5] = period_v/2 - slew_v
+let clock[6] = period_v
+let clock[7] = 1
+alter @vclk[pulse] = clock
+let clock[0] = 0
+let clock[1] = vdd_v
+alter @vclk_load[pulse] = clock
+let toggle[0] = 0
+alter @vtoggle[pulse] = toggle
+alter @vhold[dc] = vdd_v
+let static_stop = t1_v + period_v/2 + 8*period_v
+let static_from = static_stop - period_v/4
+tran {{print_step}} $&static_stop 0 {{coarse_step}}
+
+meas tran i_unit avg i(vdut) from=$&static_from to=$&static_stop
+meas tran i_clk avg i(vdrv_clk) from=$&static_from to=$&static_stop
+meas tran i_d avg i(vdrv_d) from=$&static_from to=$&static_stop
+meas tran i_load avg i(vload) from=$&static_from to=$&static_stop
+meas tran i_dummy avg i(vdummy) from=$&static_from to=$&static_stop
+meas tran i_d_in avg i(vsense_d_in) from=$&static_from to=$&static_stop
+meas tran i_d_load avg i(vsense_d_out) from=$&static_from to=$&static_stop
+let d_in_before = i_d_in
+let d_load_before = i_d_load
+let p_unit = -vdd_v*i_unit
+let p_clk = -vdd_v*i_clk
+let p_d = -vdd_v*i_d
+let p_load = -vdd_v*i_load
+let p_dummy = -vdd_v*i_dummy
+echo "NS leak=1 p_unit=$&p_unit p_clk=$&p_clk p_d=$&p_d p_load=$&p_load p_dummy=$&p_dummy"
+destroy all
+
+* D AT 1, CLK LOW
+* D's pin rises a quarter period before edge 4 and stays there.
+let clock[0] = vdd_v
+let clock[1] = 0
+let clock[7] = 3
+alter @vclk[pulse] = clock
+let clock[0] = 0
+let clock[1] = vdd_v
+alter @vclk_load[pulse] = clock
+let toggle[0] = vdd_v
+let toggle[2] = t4_v - period_v/4 - slew_v/2
+let toggle[5] = 16*period_v
+let toggle[6] = 32*period_v
+alter @vtoggle[pulse] = toggle
+alter @vhold[dc] = 0
+let static_stop = t4_v - period_v/4 + 8*period_v
+let static_from = static_stop - period_v/4
+tran {{print_step}} $&static_stop 0 {{coarse_step}}
+
+meas tran i_d_in avg i(vsense_d_in) from=$&static_from to=$&static_stop
+meas tran i_d_load avg i(vsense_d_out) from=$&static_from to=$&static_stop
+meas tran i_clk_in avg i(vsense_clk_in) from=$&static_from to=$&static_stop
+meas tran i_clk_load avg i(vsense_clk_out) from=$&static_from to=$&static_stop
+let d_in_after = i_d_in
+let d_load_after = i_d_load
+let clk_in_before = i_clk_in
+let clk_load_before = i_clk_load
+destroy all
+
+* D AND Q AT 1, CLK HIGH
+* The clock gives edge 4 alone and holds it, and Q takes D's 1 there.
+let clock[0] = vdd_v
+let clock[1] = 0
+let clock[2] = t4_v - slew_v/2
+let clock[5] = 16*period_v
+let clock[6] = 32*period_v
+let clock[7] = 1
+alter @vclk[pulse] = clock
+let clock[0] = 0
+let clock[1] = vdd_v
+alter @vclk_load[pulse] = clock
+let static_stop = t4_v + 8*period_v
+let static_from = static_stop - period_v/4
+tran {{print_step}} $&static_stop 0 {{coarse_step}}
+
+meas tran i_clk_in avg i(vsense_clk_in) from=$&static_from to=$&static_stop
+meas tran i_clk_load avg i(vsense_clk_out) from=$&static_from to=$&static_stop
+meas tran q_level avg v(q) from=$&static_from to=$&static_stop
+let clk_in_after = i_clk_in
+let clk_load_after = i_clk_load
+let q_took = q_level gt vdd_v/2
+
+* DRIVER GAINS
+let d_before = d_gain_edge - d_gain_from
+let d_after = d_gain_to - d_gain_edge
+let clk_before = clk_gain_edge - clk_gain_from
+let clk_after = clk_gain_to - clk_gain_edge
+let gain_clk = -(gross_clk_load - clk_load_before*clk_before - clk_load_after*clk_after)/(gross_clk_in - clk_in_before*clk_before - clk_in_after*clk_after)
+let gain_d = -(gross_d_load - d_load_before*d_before - d_load_after*d_after)/(gross_d_in - d_in_before*d_before - d_in_after*d_after)
+echo "NS gains=1 d_in_before=$&d_in_before d_load_before=$&d_load_before d_in_after=$&d_in_after d_load_after=$&d_load_after clk_in_before=$&clk_in_before clk_load_before=$&clk_load_before clk_in_after=$&clk_in_after clk_load_after=$&clk_load_after q_high=$&q_level q_took=$&q_took gain_clk=$&gain_clk gain_d=$&gain_d"
 .endc
 
 .end

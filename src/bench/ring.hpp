@@ -23,7 +23,7 @@ struct RingResult {
   int found_try = 0;                   // the try that found the cycles, from 1
   double last_window_s = 0;
   double settled_v = 0;
-  std::vector<spice::Record> tries;    // each calibration try, then the run again at a fiftieth of the period
+  std::vector<spice::Record> tries{};  // each calibration try, then the run again at a fiftieth of the period
 };
 
 // The ring's calibration widens its window tenfold at each try, from these.

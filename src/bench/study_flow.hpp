@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -19,6 +20,7 @@ struct CellStudy {
   PinCaps caps;
   DriverSize clk_driver, d_driver;
   std::vector<DriverGains> gain_rounds;   // the gain stage's measurements, in order
+  bool benched = true;            // false where the corner's cells list leaves the cell out
   bool captured = false;          // true once the refine's figures are read
   std::string finding;            // the cell captured at no offset of its sweep: the edge and Q's levels
   std::string failure;            // a job this cell's figures need failed or did not run: which, and its kept deck
@@ -29,8 +31,16 @@ struct CornerStudy {
   Corner corner;
   RingResult ring;                // at the design point's ratio
   std::string ring_failure;       // the ring or stage-delay job failed or did not run
+  std::optional<double> time_scale;   // on the bench's time axes, once the ring gives it
   std::vector<CellStudy> cells;
 };
+
+// The factor on every time axis of a corner's bench decks. It is exactly 1 at the design point's
+// supply, at any process and temperature, and elsewhere the corner's stage delay over the design
+// point's, both from the ring at the design point's ratio. A corner whose ring does not oscillate
+// has no clock period to follow, so this throws BenchError naming the corner.
+double bench_time_scale(const Config& config, const Corner& corner, const RingResult& design_ring,
+                        const RingResult& corner_ring);
 
 // An error while reading a stage's results, with the stage, corner and cell.
 struct StudyError : std::runtime_error {
@@ -123,6 +133,10 @@ bool take_gain_round(CellStudy& cell, const DriverGains& measured, int round, co
 // Each driver's measured gain against the target (design review R1), at the
 // design point only, where the drivers are sized. Returns one line per miss.
 std::vector<std::string> gain_misses(const StudyResult& study, const Corner& design, double gain, double tolerance);
+
+// The run's exit status: 1 when a job failed, else 3 when gain_misses names a driver, else 0. A
+// finding and a gain away from the design point never fail the run.
+int run_status(const StudyResult& study, const Config& config);
 
 struct StageCount {
   std::string stage;

@@ -46,6 +46,7 @@ constexpr double held_glitch_limit = 0.5;
 
 std::string ps(double seconds) { return format_fixed(seconds_to_ps(seconds), 1); }
 std::string uw(double watts) { return format_fixed(watts_to_uw(watts), 2); }
+std::string pw(double watts) { return format_fixed(watts * 1e12, 1); }
 std::string ff(double farads) { return format_fixed(farads * 1e15, 3); }
 
 // A setting at `digits` decimals, or with every digit it has where those would show another value.
@@ -252,7 +253,7 @@ CornerRankings rank_corner(const bench::CornerStudy& corner) {
   };
   CornerRankings out;
   for (const auto& cell : corner.cells) {
-    if (cell.cell.view == "plain") continue;
+    if (cell.cell.view == "plain" || !cell.benched) continue;
     if (cell.captured) out.ranked.push_back(&cell);
     else out.left_out.push_back(cell.cell.name);
   }
@@ -435,15 +436,29 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
     const auto& name = corner.corner.name;
     md << "\n## " << name << "\n\n";
 
+    // CELLS LEFT OUT
+    std::vector<std::string> left_out;
+    for (const auto& cell : corner.cells) {
+      if (cell.benched) continue;
+      left_out.push_back(cell.cell.name + " (" + cell.cell.view + ")");
+      csv.add_row({name, cell.cell.name, cell.cell.tag, cell.cell.view, "status", "", "not benched", ""});
+    }
+    if (!left_out.empty())
+      md << "The configuration's cells list for this corner leaves out " << joined(left_out)
+         << ", so the bench does not run " << (left_out.size() == 1 ? "it" : "them")
+         << " here and no figure of " << (left_out.size() == 1 ? "it" : "theirs") << " is reported at this corner.\n\n";
+
     // P/N RATIO
     md << "### Driver P/N ratio\n\n";
     Table ring({{"Wp/Wn", Align::right}, {"t_rise (ps)", Align::right}, {"t_fall (ps)", Align::right},
                 {"stage delay (ps)", Align::right}});
-    if (corner.ring_failure.empty())
+    if (!corner.ring_failure.empty())
+      ring.add_row({"failed", "failed", "failed", "failed"});
+    else if (!corner.ring.oscillates)
+      ring.add_row({format_fixed(corner.ring.ratio, 4), "no oscillation", "no oscillation", "no oscillation"});
+    else
       ring.add_row({format_fixed(corner.ring.ratio, 4), ps(corner.ring.trise_s), ps(corner.ring.tfall_s),
                     ps(corner.ring.stage_delay_s)});
-    else
-      ring.add_row({"failed", "failed", "failed", "failed"});
     auto stages = count_word(config.ring.stages);
     stages.front() = static_cast<char>(std::toupper(static_cast<unsigned char>(stages.front())));
     md << stages << "-stage ring, each stage loaded by " << count_word(config.ring.fanout)
@@ -460,32 +475,52 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
     }
     md << ring.markdown() << "\n";
 
+    // TIME SCALE
+    if (corner.corner.vdd != config.design.vdd) {
+      const double design_delay = study.design_ring.stage_delay_s;
+      if (corner.time_scale)
+        md << "Every time of the bench here follows the ring. The stage delay here over the design point's ("
+           << ps(corner.ring.stage_delay_s) << " ps over " << ps(design_delay) << " ps) gives a time scale of "
+           << format_fixed(*corner.time_scale, 3) << ", so the clock period is " << setting(config.bench.period_ns, 1)
+           << " ns x " << format_fixed(*corner.time_scale, 3) << " = "
+           << format_fixed(config.bench.period_ns * *corner.time_scale, 3) << " ns, and the source slew, the sweep, "
+           << "the search's spacings and every step limit are scaled alike.\n\n";
+      else if (corner.ring_failure.empty() && !corner.ring.oscillates)
+        md << "The ring does not oscillate here, so no clock period follows it and the bench did not run.\n\n";
+      else
+        md << "The ring gives this corner no time scale, so the bench has no clock period here and did not run.\n\n";
+    }
+
     // DRIVERS
     md << "### Drivers\n\n";
     Table drivers({{"cell"}, {"view"}, {"pin"}, {"pin (fF)", Align::right}, {"min. inverter (fF)", Align::right},
                    {"scale", Align::right}, {"dummies", Align::right}, {"dummy share", Align::right},
                    {"gain, measured", Align::right}});
     for (const auto& cell : corner.cells) {
+      if (!cell.benched) continue;
       // A figure that was never measured reads "failed" where a job failed and "not run" where the
       // cell did not capture, never a number.
       const std::string missing = cell.failure.empty() ? "not run" : "failed";
       const bool measured_caps = cell.caps.min_inverter_f > 0;
-      auto add = [&](const std::string& pin, double pin_f, const bench::DriverSize& size, double measured) {
+      auto add = [&](const std::string& pin, double pin_f, double gross_f, const bench::DriverSize& size, double measured) {
         const bool sized = size.load_f > 0;
         drivers.add_row({cell.cell.name, cell.cell.view, pin, measured_caps ? ff(pin_f) : missing,
                          measured_caps ? ff(cell.caps.min_inverter_f) : missing,
                          sized ? format_fixed(size.scale, 3) : missing, sized ? std::to_string(size.dummies) : missing,
                          sized ? format_fixed(size.dummy_share, 3) : missing,
                          cell.captured ? format_fixed(measured, 3) : missing});
-        if (measured_caps) csv_row(name, cell, pin + "_pin_cap", "", pin_f, "F");
+        if (measured_caps) {
+          csv_row(name, cell, pin + "_pin_cap", "", pin_f, "F");
+          csv_row(name, cell, pin + "_pin_cap_gross", "", gross_f, "F");
+        }
         if (sized) {
           csv_row(name, cell, pin + "_driver_scale", "", size.scale, "");
           csv_row(name, cell, pin + "_driver_dummies", "", size.dummies, "");
         }
         if (cell.captured) csv_row(name, cell, pin + "_driver_gain", "", measured, "");
       };
-      add("CLK", cell.caps.clk_f, cell.clk_driver, cell.figures.gain_clk);
-      add("D", cell.caps.d_f, cell.d_driver, cell.figures.gain_d);
+      add("CLK", cell.caps.clk_f, cell.caps.clk_gross_f, cell.clk_driver, cell.figures.gain_clk);
+      add("D", cell.caps.d_f, cell.caps.d_gross_f, cell.d_driver, cell.figures.gain_d);
     }
     md << "Scale multiplies the minimum legal inverter (Wn 0.42 um, Wp " << format_fixed(corner.ring.ratio, 3)
        << " x 0.42 um). Dummies are minimum inverters on the driver's output. The measured gain is the "
@@ -496,7 +531,9 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
                      ", or the run fails."
                : "The sizes are the design point's, and the gain here is measured and reported without a limit, "
                  "since each pin's charge moves with the corner.")
-       << " Pin capacitances are this corner's.\n\n"
+       << " Pin capacitances are this corner's. Each charge, here and in the gains, is taken net of the static "
+       << "current of the states its window holds, each read at the end of an eight-period hold of that state (the "
+       << "CSV keeps the gross pin figures too).\n\n"
        << drivers.markdown() << "\n";
 
     // Only cells sized again get a line, so the section of cells that met the gain at their
@@ -591,12 +628,12 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
     md << "### Power, PDP and EDP\n\n";
     Table power({{"cell"}, {"view"}, {"unit (uW)", Align::right}, {"CLK driver (uW)", Align::right},
                  {"counted", Align::right}, {"D driver (uW)", Align::right}, {"counted", Align::right},
-                 {"total (uW)", Align::right}, {"stable data (uW)", Align::right}, {"PDP (fJ)", Align::right},
-                 {"EDP (fJ.ns)", Align::right}});
+                 {"total (uW)", Align::right}, {"stable data (uW)", Align::right}, {"leakage (pW)", Align::right},
+                 {"PDP (fJ)", Align::right}, {"EDP (fJ.ns)", Align::right}});
     for (const auto& cell : corner.cells) {
       if (!cell.failure.empty()) {
         std::vector<std::string> row{cell.cell.name, cell.cell.view};
-        row.resize(11, "failed");
+        row.resize(12, "failed");
         power.add_row(row);
       }
       if (!cell.captured) continue;
@@ -606,19 +643,21 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
       const double d_counted = bench::counted_driver_power(f.power_d_driver_w, cell.caps.d_f,
                                                            cell.d_driver.dummies * cell.caps.min_inverter_f);
       power.add_row({cell.cell.name, cell.cell.view, uw(f.power_unit_w), uw(f.power_clk_driver_w), uw(clk_counted),
-                     uw(f.power_d_driver_w), uw(d_counted), uw(f.power_w), uw(f.power_stable_w),
+                     uw(f.power_d_driver_w), uw(d_counted), uw(f.power_w), uw(f.power_stable_w), pw(f.power_leak_w),
                      format_fixed(joules_to_fj(f.pdp_j), 2), format_fixed(joule_seconds_to_fj_ns(f.edp_js), 3)});
       csv_row(name, cell, "power_unit", "", f.power_unit_w, "W");
       csv_row(name, cell, "power_clk_driver", "", f.power_clk_driver_w, "W");
       csv_row(name, cell, "power_d_driver", "", f.power_d_driver_w, "W");
       csv_row(name, cell, "power", "", f.power_w, "W");
       csv_row(name, cell, "power_stable", "", f.power_stable_w, "W");
+      csv_row(name, cell, "power_leak", "", f.power_leak_w, "W");
       csv_row(name, cell, "pdp", "", f.pdp_j, "J");
       csv_row(name, cell, "edp", "", f.edp_js, "J*s");
     }
     md << "Driver columns give each driver's whole supply power and the share counted for the unit, which is the "
        << "pin's share of the driver's load. Power is at 100 % data activity except in the stable-data column "
-       << "(the mean of D held at 0 and at 1). PDP is total power times the worst D-to-output delay over both data edges (and over Q and QN, "
+       << "(the mean of D held at 0 and at 1). Leakage is the same sum with both clocks stopped low after an edge "
+       << "that stores D = 0, averaged over the last quarter period of a hold of eight periods. PDP is total power times the worst D-to-output delay over both data edges (and over Q and QN, "
        << "where the cell has both), and EDP is "
        << "PDP times that delay again.\n\n"
        << power.markdown() << "\n";
@@ -676,21 +715,40 @@ void write_study_reports(const bench::StudyResult& study, const Config& config, 
   write_text_files(render_study_reports(study, config, info, folder));
 }
 
+namespace {
+
+// The tags of the cells that the corner's cells list leaves out, the kit's plain netlist aside,
+// since it is never re-run.
+std::vector<std::string> not_benched(const bench::CornerStudy& corner) {
+  std::vector<std::string> tags;
+  for (const auto& cell : corner.cells)
+    if (!cell.benched && cell.cell.view != "plain") tags.push_back(cell.cell.tag);
+  return tags;
+}
+
+}  // namespace
+
 std::string render_reported_params(const bench::StudyResult& study, const Config& config) {
   // Each corner's values under its own name; the plain names are chosen below.
   std::vector<std::string> keys;
   std::map<std::string, std::map<std::string, double>> values;   // key -> corner -> value
+  std::map<std::string, std::string> owner;                      // a cell's key -> its tag
   auto put = [&](const std::string& corner, const std::string& key, double value) {
     if (values.find(key) == values.end()) keys.push_back(key);
     values[key][corner] = value;
   };
   for (const auto& corner : study.corners) {
     const auto& name = corner.corner.name;
-    if (corner.ring_failure.empty()) {
+    // A ring that does not oscillate has no times to report.
+    if (corner.ring_failure.empty() && corner.ring.oscillates) {
       put(name, "pn_ratio", corner.ring.ratio);
       put(name, "ring_trise", corner.ring.trise_s);
       put(name, "ring_tfall", corner.ring.tfall_s);
       put(name, "ring_stage_delay", corner.ring.stage_delay_s);
+    }
+    if (corner.time_scale) {
+      put(name, "time_scale", *corner.time_scale);
+      put(name, "bench_period", config.bench.period_ns * 1e-9 * *corner.time_scale);
     }
     bool inverter_written = false;
     for (const auto& cell : corner.cells) {
@@ -698,7 +756,10 @@ std::string render_reported_params(const bench::StudyResult& study, const Config
       if (!cell.captured) continue;
       const auto& t = cell.cell.tag;
       const auto& f = cell.figures;
-      auto param = [&](const std::string& key, double value) { put(name, t + "_" + key, value); };
+      auto param = [&](const std::string& key, double value) {
+        put(name, t + "_" + key, value);
+        owner[t + "_" + key] = t;
+      };
       if (!inverter_written) {
         put(name, "min_inverter_cap", cell.caps.min_inverter_f);
         inverter_written = true;
@@ -731,6 +792,7 @@ std::string render_reported_params(const bench::StudyResult& study, const Config
       }
       param("power", f.power_w);
       param("power_stable", f.power_stable_w);
+      param("power_leak", f.power_leak_w);
     }
   }
 
@@ -742,13 +804,21 @@ std::string render_reported_params(const bench::StudyResult& study, const Config
   std::ostringstream out;
   const auto origin = config.files.empty() ? std::string("its configuration") : config.files.back().string();
   out << "* Generated by node-settle run from " << origin << " for the direct runs in benches/; edits are lost.\n"
-      << "* Every corner's figures carry the corner's name. corner_code picks one corner for the plain names: the\n"
-      << "* design point's unless the sign-off configuration's [[corner]] sets params = {corner_code = N}, which\n"
-      << "* signoff writes after the deck, where it takes the place of the default. A code that names no corner of\n"
-      << "* this file stops the run, so a corner is never judged against another corner's figures.\n";
+      << "* Every corner's figures carry the corner's name. The plain names take one corner's: its process and\n"
+      << "* temperature come from corner_code, the design point's unless the sign-off configuration's [[corner]]\n"
+      << "* sets params = {corner_code = N}, which signoff writes after the deck, where it takes the place of the\n"
+      << "* default, and its supply is the deck's own vdd. A run whose process, temperature and supply name no\n"
+      << "* corner of this file stops, so a corner is never judged against another corner's figures.\n";
   out << ".param corner_code = " << corner_code(*design) << "\n";
+  // The code of the run's point: the digit of corner_code's process, vdd in millivolts and corner_code's kelvin
+  out << ".param reported_code = {floor(corner_code/1e7)*1e7 + floor(vdd*1000 + 0.5)*1e3 + corner_code - "
+         "floor(corner_code/1e3)*1e3}\n";
   for (const auto& corner : study.corners) {
     out << "\n* " << corner.corner.name << ", corner_code = " << corner_code(corner.corner) << "\n";
+    const auto left_out = not_benched(corner);
+    if (!left_out.empty())
+      out << "* " << corner.corner.name << " does not bench " << joined(left_out)
+          << ", which the configuration's cells list for it leaves out\n";
     for (const auto& key : keys) {
       const auto& by_corner = values[key];
       if (const auto found = by_corner.find(corner.corner.name); found != by_corner.end())
@@ -772,35 +842,48 @@ std::string render_reported_params(const bench::StudyResult& study, const Config
     std::string expression = base->name + "_" + key;
     for (auto corner = study.corners.rbegin(); corner != study.corners.rend(); ++corner) {
       if (corner->corner.name == base->name || !by_corner.count(corner->corner.name)) continue;
-      expression = "corner_code == " + std::to_string(corner_code(corner->corner)) + " ? " + corner->corner.name + "_" +
-                   key + " : " + expression;
+      expression = "reported_code == " + std::to_string(corner_code(corner->corner)) + " ? " + corner->corner.name +
+                   "_" + key + " : " + expression;
     }
     out << ".param " << key << " = {" << expression << "}\n";
   }
   std::string known, found;
   for (const auto& corner : study.corners) {
     known += (known.empty() ? "" : ", ") + corner.corner.name + " (" + std::to_string(corner_code(corner.corner)) + ")";
-    found += (found.empty() ? "" : " || ") + std::string("corner_code == ") + std::to_string(corner_code(corner.corner));
+    found += (found.empty() ? "" : " || ") + std::string("reported_code == ") + std::to_string(corner_code(corner.corner));
   }
   // The codes are compared in the parameter expressions, which compare exactly. A .csparam holding
   // the code itself reads back 2e-9 off in the control language.
   std::string checks;
   for (std::size_t c = 0; c < study.corners.size(); ++c) {
     const auto& corner = study.corners[c].corner;
+    // Names that a cell left out of the corner's cells list lacks are said so, apart from those
+    // that a finding or a failed job withholds.
+    const auto left_out = not_benched(study.corners[c]);
     std::string lacking;
-    for (const auto& key : keys)
-      if (!values[key].count(corner.name)) lacking += (lacking.empty() ? "" : " ") + key;
-    if (lacking.empty()) continue;
+    for (const auto& key : keys) {
+      if (values[key].count(corner.name)) continue;
+      const auto found = owner.find(key);
+      const bool chosen = found != owner.end() && std::find(left_out.begin(), left_out.end(), found->second) != left_out.end();
+      if (!chosen) lacking += (lacking.empty() ? "" : " ") + key;
+    }
+    if (lacking.empty() && left_out.empty()) continue;
+    std::string reason;
+    if (!lacking.empty()) reason = "the reported figures at " + corner.name + " lack " + lacking +
+                                   ", because a cell did not capture there or a job failed";
+    if (!left_out.empty())
+      reason += (reason.empty() ? "" : ", and ") + corner.name + " does not bench " + joined(left_out) +
+                ", which its cells list leaves out, so their figures there do not exist";
     const auto flag = "reported_corner_incomplete_" + std::to_string(c + 1);
-    out << ".csparam " << flag << " = {corner_code == " << corner_code(corner) << "}\n";
-    checks += "if " + flag + " > 0.5\n  echo \"Error: the reported figures at " + corner.name + " lack " + lacking +
-              ", because a cell did not capture there or a job failed\"\n  quit 1\nend\n";
+    out << ".csparam " << flag << " = {reported_code == " << corner_code(corner) << "}\n";
+    checks += "if " + flag + " > 0.5\n  echo \"Error: " + reason + "\"\n  quit 1\nend\n";
   }
   out << ".csparam reported_corner_found = {" << found << "}\n"
+      << ".csparam reported_vdd = {vdd}\n"
       << ".control\n"
       << "if reported_corner_found < 0.5\n"
-      << "  echo \"Error: this run's corner_code names no corner of the reported figures, which hold "
-      << known << "\"\n"
+      << "  echo \"Error: no reported corner holds this run's supply of $&reported_vdd V at the process and "
+      << "temperature of its corner_code; the reported figures hold " << known << "\"\n"
       << "  quit 1\n"
       << "end\n"
       << checks << ".endc\n";

@@ -2,6 +2,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <map>
 #include <regex>
 
 #include "support.hpp"
@@ -98,6 +99,29 @@ TEST(GainCheck, OnlyAtTheDesignPoint) {
   auto both = study_with_gains(4.0, 3.0);
   both.corners.push_back(study_with_gains(4.27, 3.5, low_supply).corners.front());
   EXPECT_EQ(ns::bench::gain_misses(both, design, 4.0, 0.05).size(), 1u);
+}
+
+// A gain just past 5 % fails the run at tt 1.8 V, and the same gain at another supply or process is
+// reported and passes; a failed job fails the run first.
+TEST(GainCheck, JustPastTheToleranceFailsOnlyAtTheDesignPoint) {
+  ns::Config config;
+  config.design = design;
+  const ns::Corner ff{"ff_025C_1v80", "ff", 1.8, 25};
+  const ns::Corner v_low{"tt_025C_0v74", "tt", 0.74, 25};
+  for (const double gain : {4.2001, 3.7999}) {
+    EXPECT_EQ(ns::bench::run_status(study_with_gains(gain, 4.0), config), 3) << gain;
+    EXPECT_EQ(ns::bench::run_status(study_with_gains(4.0, gain), config), 3) << gain;
+    for (const auto* corner : {&ff, &v_low}) {
+      EXPECT_EQ(ns::bench::run_status(study_with_gains(gain, gain, *corner), config), 0) << corner->name;
+      EXPECT_TRUE(ns::bench::gain_misses(study_with_gains(gain, gain, *corner), design, 4.0, 0.05).empty());
+    }
+  }
+  EXPECT_EQ(ns::bench::run_status(study_with_gains(4.19, 3.81), config), 0);
+  auto failed = study_with_gains(4.0, 4.0, v_low);
+  failed.run.failures.push_back("job 3 failed");
+  EXPECT_EQ(ns::bench::run_status(failed, config), 1);
+  failed.corners.push_back(study_with_gains(4.3, 4.0).corners.front());
+  EXPECT_EQ(ns::bench::run_status(failed, config), 1);
 }
 
 // GAIN ROUNDS
@@ -366,6 +390,29 @@ TEST(CountStages, OtherCornerRunsTheRingAtTheRatio) {
   EXPECT_EQ(sweep_jobs, 6);
 }
 
+// A corner's cells list limits the bench there: the low-supply corner runs the MSFF alone, while
+// sizing and gain rounds at the design point serve every cell.
+TEST(CountStages, ACornersCellsListLimitsItsJobs) {
+  auto config = own_cells_only();
+  auto low = low_supply;
+  low.cells = {"msff"};
+  config.corners.push_back(low);
+  std::map<std::string, int> jobs;
+  for (const auto& stage : ns::bench::count_stages(config)) jobs[stage.stage] = stage.jobs;
+  EXPECT_EQ(jobs["sizing"], 3);
+  EXPECT_EQ(jobs["delay"], 1);
+  EXPECT_EQ(jobs["caps"], 1);
+  EXPECT_EQ(jobs["sweep"], 4);
+  EXPECT_EQ(jobs["refine"], 4);
+
+  config.corners.front().cells = {"saff", "sdff"};
+  jobs.clear();
+  for (const auto& stage : ns::bench::count_stages(config)) jobs[stage.stage] = stage.jobs;
+  EXPECT_EQ(jobs["sizing"], 3);
+  EXPECT_EQ(jobs["caps"], 1);
+  EXPECT_EQ(jobs["sweep"], 3);
+}
+
 TEST(CountStages, GainStageCountsAtMostEveryRoundOfEveryCell) {
   auto config = own_cells_only();
   for (const int rounds : {1, 3}) {
@@ -381,7 +428,7 @@ TEST(CountStages, GainStageCountsAtMostEveryRoundOfEveryCell) {
       at_most = stage.at_most;
     }
     EXPECT_EQ(gain_jobs, 3 * rounds);
-    EXPECT_EQ(gain_transients, 3 * rounds);
+    EXPECT_EQ(gain_transients, 4 * 3 * rounds);   // the toggling run and three static runs
     EXPECT_TRUE(at_most);
   }
 }

@@ -43,6 +43,7 @@ bench::CellStudy saff() {
   f.gain_d = 3.992;
   f.power_w = 31.92e-6;
   f.power_stable_w = 16.22e-6;
+  f.power_leak_w = 215.34e-12;
   f.pdp_j = f.power_w * 225.5e-12;
   f.edp_js = f.pdp_j * 225.5e-12;
   return cell;
@@ -58,6 +59,24 @@ bench::CornerStudy saff_corner() {
 }
 
 }  // namespace
+
+TEST(StudyReport, LeakageIsReportedBesideThePower) {
+  TempDir folder("study_report_leak_");
+  bench::StudyResult study;
+  study.corners.push_back(saff_corner());
+  Config config;
+  config.design = study.corners.front().corner;
+  report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
+  report::write_study_reports(study, config, info, folder.path);
+  const auto markdown = read(folder.path / "study_bench.md");
+  EXPECT_NE(markdown.find("| stable data (uW) | leakage (pW) | PDP (fJ) |"), std::string::npos) << markdown;
+  EXPECT_NE(markdown.find("|            16.22 |        215.3 |"), std::string::npos) << markdown;
+  EXPECT_NE(read(folder.path / "study_bench.csv").find("tt_025C_1v80,node_settle__saff_1,saff,own,power_leak,,2.1534e-10,W"),
+            std::string::npos);
+  report::write_reported_params(study, config, folder.path / "reported.spice");
+  EXPECT_NE(read(folder.path / "reported.spice").find(".param tt_025C_1v80_saff_power_leak = 2.1534e-10\n"),
+            std::string::npos);
+}
 
 TEST(StudyReport, QnFiguresOfTheSaffAreReported) {
   TempDir folder("study_report_");
@@ -136,6 +155,38 @@ TEST(StudyReport, GainRoundsOfACellSizedAgainAreReported) {
   EXPECT_EQ(two.find("CLK 3.996 and D 3.992"), std::string::npos) << two;
 }
 
+// A gain 5 % and a little off 4 is held to its limit at the design point only. At another supply
+// the report gives it and says it has no limit there, and lists no finding or failure for it.
+TEST(StudyReport, GainAwayFromTheDesignPointIsReportedWithoutALimit) {
+  TempDir folder("study_report_gain_");
+  Config config;
+  config.design = {"tt_025C_1v80", "tt", 1.8, 25};
+  report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
+  auto drivers_section = [&](const Corner& where) {
+    bench::StudyResult study;
+    auto corner = saff_corner();
+    corner.corner = where;
+    corner.cells.front().figures.gain_clk = 4.2001;
+    corner.cells.front().figures.gain_d = 3.7999;
+    auto& figures = corner.cells.front().figures;
+    figures.rise.held_q_v = figures.fall.held_qn_v = where.vdd;
+    study.corners.push_back(corner);
+    report::write_study_reports(study, config, info, folder.path);
+    const auto markdown = read(folder.path / "study_bench.md");
+    EXPECT_EQ(markdown.find("### Findings"), std::string::npos) << markdown;
+    EXPECT_EQ(markdown.find("failed"), std::string::npos) << markdown;
+    const auto from = markdown.find("### Drivers");
+    return markdown.substr(from, markdown.find("### Setup") - from);
+  };
+  const auto design = drivers_section(config.design);
+  EXPECT_NE(design.find("it must lie within 5 % of 4, or the run fails."), std::string::npos) << design;
+  const auto low = drivers_section({"tt_025C_0v74", "tt", 0.74, 25});
+  EXPECT_NE(low.find("the gain here is measured and reported without a limit"), std::string::npos) << low;
+  EXPECT_EQ(low.find("or the run fails"), std::string::npos) << low;
+  EXPECT_NE(low.find("|          4.200 |"), std::string::npos) << low;
+  EXPECT_NE(low.find("|          3.800 |"), std::string::npos) << low;
+}
+
 TEST(StudyReport, HeldGlitchPastHalfTheSupplyIsAFinding) {
   TempDir folder("study_report_held_");
   Config config;
@@ -171,15 +222,15 @@ TEST(StudyReport, HeldGlitchPastHalfTheSupplyIsAFinding) {
 
 namespace {
 
-// Three corners whose every figure differs: corner k's values are k times the SAFF's.
-bench::StudyResult three_corners() {
+// Corners whose every figure differs: corner k's values are k times the SAFF's, and its time
+// scale is 1 at 1.8 V and 100 + k elsewhere.
+bench::StudyResult study_at(const std::vector<Corner>& corners) {
   bench::StudyResult study;
-  const std::vector<Corner> corners{{"tt_025C_1v80", "tt", 1.8, 25}, {"ff_025C_1v80", "ff", 1.8, 25},
-                                    {"ss_025C_1v80", "ss", 1.8, 25}};
   for (std::size_t k = 0; k < corners.size(); ++k) {
     const double factor = static_cast<double>(k + 1);
     bench::CornerStudy corner;
     corner.corner = corners[k];
+    corner.time_scale = corners[k].vdd == 1.8 ? 1.0 : 100.0 + factor;
     corner.ring = {3.8305 + 0.1 * k, 71.7e-12 * factor, 71.8e-12 * factor, 87.5e-12 * factor, {}};   // the ratio too, for this test
     auto cell = saff();
     cell.caps.clk_f *= factor;
@@ -199,26 +250,36 @@ bench::StudyResult three_corners() {
     cell.figures.gain_d *= factor;
     cell.figures.power_w *= factor;
     cell.figures.power_stable_w *= factor;
+    cell.figures.power_leak_w *= factor;
     corner.cells.push_back(cell);
     study.corners.push_back(corner);
   }
   return study;
 }
 
-// Reads every plain name of `params` in ngspice with corner_code set after the deck, as signoff
-// sets a corner's params, and returns the values by name, or the log when the run fails.
+bench::StudyResult three_corners() {
+  return study_at({{"tt_025C_1v80", "tt", 1.8, 25}, {"ff_025C_1v80", "ff", 1.8, 25}, {"ss_025C_1v80", "ss", 1.8, 25}});
+}
+
+// Reads every plain name of `params` in ngspice with the deck's vdd and with corner_code set after
+// the deck, as signoff sets a corner's params, and returns the values by name, or the log when the
+// run fails. The deck sets vdd after the include, or before it where `vdd_first` is set.
 std::map<std::string, double> read_plain_names(const std::filesystem::path& params, const std::string& code,
-                                               const std::filesystem::path& folder, std::string& log) {
+                                               const std::filesystem::path& folder, std::string& log,
+                                               const std::string& vdd = "1.8", bool vdd_first = false) {
   const auto text = read(params);
   std::vector<std::string> names;
   const std::regex plain(R"(^\.param ([a-z_]+) = \{)");
   std::istringstream lines(text);
   for (std::string line; std::getline(lines, line);) {
     std::smatch match;
-    if (std::regex_search(line, match, plain)) names.push_back(match[1]);
+    if (std::regex_search(line, match, plain) && match[1] != "reported_code") names.push_back(match[1]);
   }
   std::ostringstream deck;
-  deck << "reading the reported values\n.include " << params.string() << "\n";
+  deck << "reading the reported values\n";
+  if (vdd_first) deck << ".param vdd = " << vdd << "\n";
+  deck << ".include " << params.string() << "\n";
+  if (!vdd_first) deck << ".param vdd = " << vdd << "\n";
   for (const auto& name : names) deck << ".csparam read_" << name << " = {" << name << "}\n";
   deck << "v1 n 0 1\nr1 n 0 1\n.control\nop\n";
   for (const auto& name : names) deck << "echo \"VALUE " << name << " $&read_" << name << "\"\n";
@@ -266,7 +327,9 @@ TEST(StudyReport, EachCornerCodeReadsItsOwnCornersValues) {
     for (const auto& [key, value] : written[name]) {
       ASSERT_TRUE(values.count(key)) << key;
       EXPECT_NEAR(values.at(key), value, 1e-5 * std::abs(value)) << name << " " << key;
-      // Every other corner's value differs, so a name read from another corner fails here.
+      // Every other corner's value differs, so a name read from another corner fails here. The
+      // time scale is 1 at every 1.8 V corner, and the period with it.
+      if (key == "time_scale" || key == "bench_period") continue;
       for (const auto& [other, other_values] : written)
         if (other != name) EXPECT_NE(other_values.at(key), value) << other << " " << key;
     }
@@ -276,7 +339,163 @@ TEST(StudyReport, EachCornerCodeReadsItsOwnCornersValues) {
   std::string log;
   const auto values = read_plain_names(file, "21800233", folder.path, log);
   EXPECT_TRUE(values.empty()) << log;
-  EXPECT_NE(log.find("Error: this run's corner_code names no corner"), std::string::npos) << log;
+  EXPECT_NE(log.find("Error: no reported corner holds this run's supply of 1.8 V at the process and temperature of "
+                     "its corner_code; the reported figures hold tt_025C_1v80 (11800298), ff_025C_1v80 (21800298), "
+                     "ss_025C_1v80 (31800298)"),
+            std::string::npos)
+      << log;
+}
+
+// The plain names take the corner of corner_code's process and temperature at the deck's own vdd,
+// wherever the deck sets it, so a run at 0.74 V with the design point's code reads tt_025C_0v74,
+// and one at 0.75 V, which no corner holds, stops naming its supply.
+TEST(StudyReport, TheDecksSupplyPicksTheCorner) {
+  TempDir folder("study_report_supply_");
+  const std::vector<Corner> corners{{"tt_025C_1v80", "tt", 1.8, 25}, {"tt_025C_0v74", "tt", 0.74, 25},
+                                    {"ff_025C_0v74", "ff", 0.74, 25}};
+  auto study = study_at(corners);
+  Config config;
+  config.design = corners.front();
+  const auto file = folder.path / "reported.spice";
+  report::write_reported_params(study, config, file);
+  const auto text = read(file);
+  EXPECT_NE(text.find(".param tt_025C_1v80_time_scale = 1\n"), std::string::npos) << text;
+  EXPECT_NE(text.find(".param tt_025C_1v80_bench_period = 3.0000000000000004e-09\n"), std::string::npos) << text;
+  EXPECT_NE(text.find(".param tt_025C_0v74_time_scale = 102\n"), std::string::npos) << text;
+
+  struct Case {
+    std::string code, vdd;
+    bool vdd_first;
+    std::size_t corner;
+  };
+  for (const auto& run : std::vector<Case>{{"", "1.8", false, 0},
+                                           {"", "0.74", false, 1},
+                                           {"", "0.74", true, 1},
+                                           {"11800298", "0.74", false, 1},
+                                           {"20740298", "0.74", false, 2},
+                                           {"21800298", "0.74", true, 2}}) {
+    SCOPED_TRACE("corner_code " + run.code + ", vdd " + run.vdd);
+    std::string log;
+    const auto values = read_plain_names(file, run.code, folder.path, log, run.vdd, run.vdd_first);
+    ASSERT_FALSE(values.empty()) << log;
+    const double factor = static_cast<double>(run.corner + 1);
+    EXPECT_NEAR(values.at("saff_power"), 31.92e-6 * factor, 1e-12);
+    EXPECT_NEAR(values.at("pn_ratio"), 3.8305 + 0.1 * static_cast<double>(run.corner), 1e-9);
+    const double scale = run.corner == 0 ? 1 : 100 + factor;
+    EXPECT_NEAR(values.at("time_scale"), scale, 1e-9);
+    EXPECT_NEAR(values.at("bench_period"), 3e-9 * scale, 1e-18);
+  }
+
+  for (const auto& [code, vdd] : std::vector<std::pair<std::string, std::string>>{
+           {"", "0.75"}, {"20740298", "1.8"}, {"30740298", "0.74"}, {"11800233", "0.74"}}) {
+    std::string log;
+    const auto values = read_plain_names(file, code, folder.path, log, vdd);
+    EXPECT_TRUE(values.empty()) << code << " " << vdd;
+    EXPECT_NE(log.find("Error: no reported corner holds this run's supply of " + vdd + " V at the process and "
+                       "temperature of its corner_code; the reported figures hold tt_025C_1v80 (11800298), "
+                       "tt_025C_0v74 (10740298), ff_025C_0v74 (20740298)"),
+              std::string::npos)
+        << log;
+  }
+}
+
+// A cell that a corner's cells list leaves out is said to be left out there, never failed or a
+// finding, and a direct run at that corner stops saying so.
+TEST(StudyReport, ACellACornerDoesNotBenchIsSaidSo) {
+  TempDir folder("study_report_not_benched_");
+  const std::vector<Corner> corners{{"tt_025C_1v80", "tt", 1.8, 25}, {"tt_025C_0v74", "tt", 0.74, 25}};
+  auto study = study_at(corners);
+  for (auto& corner : study.corners) {
+    auto msff = corner.cells.front();
+    msff.cell = {"node_settle__msff_1", "msff", "cells/node_settle__msff_1.spice", "own"};
+    msff.outputs = {"q"};
+    msff.figures.has_qn = false;
+    corner.cells.push_back(msff);
+    for (auto& cell : corner.cells) {
+      cell.figures.rise.held_q_v = cell.figures.fall.held_qn_v = corner.corner.vdd;
+      cell.figures.rise.held_qn_v = cell.figures.fall.held_q_v = 0;
+    }
+  }
+  auto& left_out = study.corners.back().cells.back();
+  left_out.benched = false;
+  left_out.captured = false;
+  left_out.figures = {};
+  left_out.caps = {};
+  study.design_ring = study.corners.front().ring;
+  Config config;
+  config.design = corners.front();
+  report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
+  report::write_study_reports(study, config, info, folder.path);
+  const auto markdown = read(folder.path / "study_bench.md");
+  const auto low = markdown.substr(markdown.find("## tt_025C_0v74"));
+  EXPECT_NE(low.find("The configuration's cells list for this corner leaves out node_settle__msff_1 (own), so the "
+                     "bench does not run it here and no figure of it is reported at this corner."),
+            std::string::npos)
+      << low;
+  EXPECT_EQ(low.find("| node_settle__msff_1"), std::string::npos) << low;
+  EXPECT_EQ(low.find("failed"), std::string::npos) << low;
+  EXPECT_EQ(low.find("did not capture"), std::string::npos) << low;
+  EXPECT_EQ(low.find("Findings"), std::string::npos) << low;
+  EXPECT_NE(markdown.find("| node_settle__msff_1"), std::string::npos);
+  EXPECT_NE(low.find("The stage delay here over the design point's (175.0 ps over 87.5 ps) gives a time scale of "
+                     "102.000, so the clock period is 3.0 ns x 102.000 = 306.000 ns"),
+            std::string::npos)
+      << low;
+  EXPECT_EQ(markdown.find("time scale"), markdown.find("time scale", markdown.find("## tt_025C_0v74"))) << markdown;
+  const auto csv = read(folder.path / "study_bench.csv");
+  EXPECT_NE(csv.find("tt_025C_0v74,node_settle__msff_1,msff,own,status,,not benched,"), std::string::npos) << csv;
+  EXPECT_EQ(csv.find("tt_025C_0v74,node_settle__msff_1,msff,own,setup"), std::string::npos) << csv;
+
+  const auto file = folder.path / "reported.spice";
+  report::write_reported_params(study, config, file);
+  const auto params = read(file);
+  EXPECT_NE(params.find("* tt_025C_0v74 does not bench msff, which the configuration's cells list for it leaves out\n"),
+            std::string::npos)
+      << params;
+  EXPECT_EQ(params.find("tt_025C_0v74_msff_"), std::string::npos) << params;
+  std::string log;
+  EXPECT_NEAR(read_plain_names(file, "", folder.path, log, "1.8").at("msff_power"), 31.92e-6, 1e-12) << log;
+  EXPECT_TRUE(read_plain_names(file, "", folder.path, log, "0.74").empty()) << log;
+  EXPECT_NE(log.find("Error: tt_025C_0v74 does not bench msff, which its cells list leaves out, so their figures "
+                     "there do not exist"),
+            std::string::npos)
+      << log;
+  EXPECT_EQ(log.find("did not capture"), std::string::npos) << log;
+}
+
+// Where the ring does not oscillate the corner has no time scale: the report says so, its cells'
+// figures are failed, and reported.spice holds no ring figure, time scale or period for it.
+TEST(StudyReport, ACornerWhoseRingDoesNotOscillateHasNoClock) {
+  TempDir folder("study_report_stopped_");
+  auto study = study_at({{"tt_025C_1v80", "tt", 1.8, 25}, {"tt_025C_0v30", "tt", 0.3, 25}});
+  study.design_ring = study.corners.front().ring;
+  auto& stopped = study.corners.back();
+  stopped.ring.oscillates = false;
+  stopped.time_scale.reset();
+  auto& cell = stopped.cells.front();
+  cell.captured = false;
+  cell.figures = {};
+  cell.caps = {};
+  cell.failure = "the ring does not oscillate at tt_025C_0v30, so no clock period follows it and the bench did not run";
+  study.run.failures = {"job 9 failed"};
+  Config config;
+  config.design = study.corners.front().corner;
+  report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
+  report::write_study_reports(study, config, info, folder.path);
+  const auto markdown = read(folder.path / "study_bench.md");
+  const auto low = markdown.substr(markdown.find("## tt_025C_0v30"));
+  EXPECT_NE(low.find("| 3.9305 | no oscillation | no oscillation |   no oscillation |"), std::string::npos) << low;
+  EXPECT_NE(low.find("The ring does not oscillate here, so no clock period follows it and the bench did not run."),
+            std::string::npos)
+      << low;
+  EXPECT_NE(low.find("- node_settle__saff_1 (own): the ring does not oscillate at tt_025C_0v30"), std::string::npos) << low;
+
+  report::write_reported_params(study, config, folder.path / "reported.spice");
+  const auto params = read(folder.path / "reported.spice");
+  for (const auto* name : {"tt_025C_0v30_ring_stage_delay", "tt_025C_0v30_time_scale", "tt_025C_0v30_bench_period",
+                           "tt_025C_0v30_pn_ratio"})
+    EXPECT_EQ(params.find(name), std::string::npos) << name;
+  EXPECT_NE(params.find(".param tt_025C_1v80_time_scale = 1\n"), std::string::npos) << params;
 }
 
 TEST(StudyReport, CornerCodesOfTheReleaseSignOffMatchTheConfiguration) {
@@ -354,7 +573,7 @@ TEST(StudyReport, FiguresOfAFailedJobAreMarkedAndNeverWritten) {
   EXPECT_EQ(params.find("msff_"), std::string::npos) << params;
   EXPECT_NE(params.find(".param tt_025C_1v80_pn_ratio = "), std::string::npos) << params;
   EXPECT_EQ(params.find("ss_025C_1v80_pn_ratio"), std::string::npos) << params;
-  EXPECT_NE(params.find(".csparam reported_corner_incomplete_2 = {corner_code == 31800298}"), std::string::npos) << params;
+  EXPECT_NE(params.find(".csparam reported_corner_incomplete_2 = {reported_code == 31800298}"), std::string::npos) << params;
   EXPECT_NE(params.find("Error: the reported figures at ss_025C_1v80 lack pn_ratio ring_trise ring_tfall ring_stage_delay, because"),
             std::string::npos)
       << params;
