@@ -296,7 +296,7 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
 
     // TIME SCALE
     // A corner away from the design point's supply waits for its own stage delay. Where its ring
-    // does not oscillate, each bench job fails in its planning, naming the corner.
+    // does not oscillate, the sweep makes each cell a finding and nothing more runs there.
     std::vector<std::size_t> scale_needs;
     if (is_scaled(config, corner)) scale_needs.push_back(ring_tasks[c]);
     auto scale_of = [&, c](const std::string& stage, const std::string& tag) {
@@ -318,8 +318,15 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
       // COARSE SWEEP
       // A cell that captures at no offset of the sweep is a finding and has nothing more to run here.
       auto sweep = task_of("sweep", corner, tag, sweep_transients(config), needing({ring_task, driver_tasks[i]}));
-      sweep.plan = [&, c, i, scale_of] {
-        const auto& cell = result.corners[c].cells[i];
+      sweep.plan = [&, c, i, scale_of]() -> std::optional<engine::Job> {
+        auto& cell = result.corners[c].cells[i];
+        // Where the ring settles, the logic has no gain to run a clock: a finding for every cell there.
+        const auto& study = result.corners[c];
+        if (is_scaled(config, study.corner) && !study.ring.oscillates) {
+          cell.finding = "at " + study.corner.name + ", the ring does not oscillate, so no clock period follows the "
+                         "logic and the bench did not run";
+          return std::nullopt;
+        }
         const double scale = scale_of("sweep", cell.cell.tag);
         return std::optional(
             plan_sweep(config, config.corners[c], cell.cell, header, ratio(), cell.clk_driver, cell.d_driver, scale));

@@ -33,9 +33,12 @@ const std::string kConfig = read_text("config/node-settle.toml");
 TEST(Config, ReadsTheProjectConfiguration) {
   ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set";
   auto config = ns::load_config("config/node-settle.toml", ".");
-  ASSERT_EQ(config.corners.size(), 1u);
+  ASSERT_EQ(config.corners.size(), 2u);
   EXPECT_EQ(config.corners[0].process, "tt");
   EXPECT_DOUBLE_EQ(config.corners[0].vdd, 1.8);
+  EXPECT_EQ(config.corners[1].name, "tt_025C_0v30");
+  EXPECT_EQ(config.corners[1].supply_of, "v_low");
+  EXPECT_EQ(config.corners[1].cells, (std::vector<std::string>{"dfxtp", "msff", "sdff", "saff"}));
   EXPECT_EQ(config.cells.size(), 5u);
   EXPECT_EQ(config.ring.stages, 5);
   EXPECT_DOUBLE_EQ(config.bench.period_ns, 3.0);
@@ -126,10 +129,13 @@ TEST(Config, ReleaseIncludesTheSampleAndAddsCorners) {
   const auto release = ns::load_config("config/node-settle-release.toml", ".");
   EXPECT_EQ(release.files.size(), 2u);
   EXPECT_EQ(release.cells.size(), sample.cells.size());
-  ASSERT_EQ(release.corners.size(), 3u);
-  EXPECT_EQ(release.corners[0].name, "tt_025C_1v80");
-  EXPECT_EQ(release.corners[1].name, "ff_025C_1v80");
-  EXPECT_EQ(release.corners[2].name, "ss_025C_1v80");
+  std::vector<std::string> names;
+  for (const auto& corner : release.corners) names.push_back(corner.name);
+  EXPECT_EQ(names, (std::vector<std::string>{"tt_025C_1v80", "tt_025C_0v30", "ff_025C_1v80", "ss_025C_1v80",
+                                             "ff_025C_0v30", "ss_025C_0v30", "tt_025C_1v00"}));
+  // Every study cell is searched at tt, ff and ss, the MSFF at tt by the sample.
+  ASSERT_EQ(release.lowest.size(), 4u);
+  EXPECT_EQ(release.lowest[0].cells, std::vector<std::string>{"msff"});
   EXPECT_EQ(release.report_folder, "reports/release");
   EXPECT_EQ(sample.report_folder, "reports");
 }
@@ -298,9 +304,10 @@ TEST(Config, EachCornerKeepsTheFileThatNamesIt) {
       "corner_top", "include = \"" + base.string() + "\"\n\n[[corner]]\nname = \"ff_025C_1v80\"\nprocess = \"ff\"\n"
                     "vdd = 1.8\ntemp = 25\n");
   const auto config = ns::load_config(top, ".");
-  ASSERT_EQ(config.corner_files.size(), 2u);
+  ASSERT_EQ(config.corner_files.size(), 3u);
   EXPECT_EQ(config.corner_files[0], base);
-  EXPECT_EQ(config.corner_files[1], top);
+  EXPECT_EQ(config.corner_files[1], base);
+  EXPECT_EQ(config.corner_files[2], top);
 }
 
 // SUPPLY SEARCH

@@ -64,6 +64,12 @@ std::string plan_failure(const ns::Config& config) {
 ns::Config own_cells_only(const std::string& pattern = "", const std::string& replacement = "") {
   auto config = config_with(pattern, replacement);
   std::erase_if(config.cells, [](const ns::CellEntry& cell) { return cell.view != "own"; });
+  // Without the sample's V_low corner, which names the kit's cell as well.
+  for (std::size_t c = config.corners.size(); c-- > 0;) {
+    if (config.corners[c].supply_of.empty()) continue;
+    config.corners.erase(config.corners.begin() + static_cast<long>(c));
+    config.corner_files.erase(config.corner_files.begin() + static_cast<long>(c));
+  }
   return config;
 }
 
