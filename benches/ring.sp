@@ -45,6 +45,7 @@ xstage5 n5 n1 vring 0 ring_stage
 .csparam rep_stage_delay = {ring_stage_delay}
 .csparam rep_trise = {ring_trise}
 .csparam rep_tfall = {ring_tfall}
+.csparam scale = {time_scale}
 
 .control
 set num_threads=1
@@ -65,11 +66,15 @@ let slew_ratio = 0
 let rise_ratio = 0
 let fall_ratio = 0
 
-* Rise and fall times of n3 are averaged over its second to fourth cycles.
+* Rise and fall times of n3 are averaged over its second to fourth cycles. The run's step limit
+* and length follow time_scale, the corner's stage delay over the design point's, so it holds
+* as many cycles at every corner and supply.
+let step_limit = 2p*scale
+let stop = 5n*scale
 foreach factor 1 0.9 1.1
   alterparam ratio_scale = $factor
   reset
-  tran 2p 5n
+  tran $&step_limit $&stop
   meas tran rise2 trig v(n3) val=$&low rise=2 targ v(n3) val=$&high rise=2
   meas tran rise3 trig v(n3) val=$&low rise=3 targ v(n3) val=$&high rise=3
   meas tran rise4 trig v(n3) val=$&low rise=4 targ v(n3) val=$&high rise=4
@@ -85,9 +90,9 @@ foreach factor 1 0.9 1.1
     * Three whole periods of n3 give the stage delay, a tenth of the period.
     meas tran periods trig v(n3) val=$&mid rise=2 targ v(n3) val=$&mid rise=5
     let stage_delay = periods/30
-    let stage_delay_ratio = abs(stage_delay - rep_stage_delay)/max(0.05*rep_stage_delay, 2p)
-    let rise_ratio = abs(rise_time - rep_trise)/max(0.05*rep_trise, 2p)
-    let fall_ratio = abs(fall_time - rep_tfall)/max(0.05*rep_tfall, 2p)
+    let stage_delay_ratio = abs(stage_delay - rep_stage_delay)/max(0.05*rep_stage_delay, 2p*scale)
+    let rise_ratio = abs(rise_time - rep_trise)/max(0.05*rep_trise, 2p*scale)
+    let fall_ratio = abs(fall_time - rep_tfall)/max(0.05*rep_tfall, 2p*scale)
     let slew_ratio = max(rise_ratio, fall_ratio)
     echo "ring_stage_delay_direct = $&stage_delay"
     echo "ring_trise_direct = $&rise_time"

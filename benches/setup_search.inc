@@ -4,17 +4,18 @@
 * The netlist places the edge data_off early, and the search moves it with alter from a vector,
 * which keeps the times in full precision. alterparam would need a reset, which reloads the
 * circuit and the kit's models at every point.
-.param data_off = 100p
+.param data_off = {100p*time_scale}
 .param test_edge = {first_edge + period}
-.param src_start = {data_rise > 0.5 ? vdd : 0}
+.param src_start = {data_rise > 0.5 ? supply : 0}
 vd_src d_src 0 pwl(0 {src_start} {test_edge - data_off - slew/2} {src_start}
-+ {test_edge - data_off + slew/2} {vdd - src_start})
++ {test_edge - data_off + slew/2} {supply - src_start})
 
 .csparam edge_time = {test_edge}
 .csparam slew_time = {slew}
 .csparam start_level = {src_start}
-.csparam end_level = {vdd - src_start}
-.csparam vdd_level = {vdd}
+.csparam end_level = {supply - src_start}
+.csparam vdd_level = {supply}
+.csparam scale = {time_scale}
 .csparam rising = {data_rise}
 .csparam rep_setup = {rep_setup}
 .csparam rep_clk_dummies = {clk_dummies}
@@ -29,13 +30,31 @@ set num_threads=1
 * step around the best captured point, and the vertex of a parabola through the best point and
 * its neighbours at fit_step gives the offset of least D-Q delay. A point that does not capture
 * only bounds the search.
+* Away from the design point's supply the setup can grow to near a quarter period, the lead of
+* the lowest-supply check, so the sweep starts at the earliest data that the window of t_d
+* allows (a third of a period before the edge, less one slew) and keeps its count of points.
+let coarse_points = 25
 let coarse_first = 320p
 let coarse_step = 20p
-let coarse_points = 25
+if scale ne 1
+  let coarse_first = 1n*scale - slew_time
+  let coarse_step = (coarse_first + 160p*scale)/(coarse_points - 1)
+end
 let zoom_levels = 2
-let fit_step = 2.5p
+let fit_step = 2.5p*scale
 let run_limit = coarse_points + 2*zoom_levels + 3
 let vhalf = vdd_level/2
+
+* TIMES
+let stop = 4.8n*scale
+let step_limit = 5p*scale
+let old_sample = 3.4n*scale
+let late_sample = 4.7n*scale
+let clk_from = 3n*scale
+let clk_to = 4n*scale
+let d_from = 2.5n*scale
+let d_to = 4.5n*scale
+let q_from = 3.5n*scale
 
 * STATE
 * Every vector is made here, before the first run, so that it lives in the const plot and keeps
@@ -84,13 +103,13 @@ while runs < run_limit
   let wave[2] = edge_time - off - slew_time/2
   let wave[4] = edge_time - off + slew_time/2
   alter @vd_src[pwl] = wave
-  tran 5p 4.8n
+  tran $&step_limit $&stop
 
   * CAPTURE AND DELAYS
-  meas tran q_before find v(q) at=3.4n
-  meas tran q_late find v(q) at=4.7n
-  meas tran t_clk when v(clk)=$&vhalf rise=1 from=3n to=4n
-  meas tran t_d when v(d)=$&vhalf cross=1 from=2.5n to=4.5n
+  meas tran q_before find v(q) at=$&old_sample
+  meas tran q_late find v(q) at=$&late_sample
+  meas tran t_clk when v(clk)=$&vhalf rise=1 from=$&clk_from to=$&clk_to
+  meas tran t_d when v(d)=$&vhalf cross=1 from=$&d_from to=$&d_to
   if abs(q_before - vdd_level*(1 - rising)) > vhalf
     echo "Error: the edge before the one under test did not store the opposite value"
     quit 1
@@ -100,7 +119,7 @@ while runs < run_limit
     let captured = 1
   end
   if captured
-    meas tran t_q when v(q)=$&vhalf cross=1 from=3.5n to=4.7n
+    meas tran t_q when v(q)=$&vhalf cross=1 from=$&q_from to=$&late_sample
     let dq = t_q - t_d
     let setup_pin = t_clk - t_d
   end
@@ -212,7 +231,7 @@ if phase < 3
 end
 
 * RESULTS
-let tolerance = max(0.05*abs(rep_setup), 2p)
+let tolerance = max(0.05*abs(rep_setup), 2p*scale)
 let ratio = abs(setup - rep_setup)/tolerance
 if rising
   echo "setup_rise_direct = $&setup"

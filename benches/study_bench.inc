@@ -1,16 +1,28 @@
 * TIMING OF THE IDEAL SOURCES
-* Period and slew repeat [bench] of config/node-settle.toml, and must follow it.
-.param period = 3n
-.param slew = 100p
-.param first_edge = 0.5n
+* The period is the selected corner's bench_period. Slew and first edge repeat [bench] of
+* config/node-settle.toml at the design point, and like every other time of the benches they are
+* multiplied by the corner's time_scale. The benches' fixed times are laid out for a 3 ns period
+* at the design point, so a reported period that is not 3 ns there stops the run.
+.param period = {bench_period}
+.param slew = {100p*time_scale}
+.param first_edge = {0.5n*time_scale}
+.param supply = {vdd}
+.csparam design_period = {bench_period/time_scale}
+
+.control
+if abs(design_period/3n - 1) > 1e-9
+  echo "Error: the reported bench_period over time_scale is $&design_period s, and the direct runs are laid out for 3 ns"
+  quit 1
+end
+.endc
 
 * SUPPLIES
 * The dummy inverters have a supply of their own, so their switching stays out of the driver energy.
-vdut vdut 0 {vdd}
-vdrv_clk vdrv_clk 0 {vdd}
-vdrv_d vdrv_d 0 {vdd}
-vload vload 0 {vdd}
-vdummy vdummy 0 {vdd}
+vdut vdut 0 {supply}
+vdrv_clk vdrv_clk 0 {supply}
+vdrv_d vdrv_d 0 {supply}
+vload vload 0 {supply}
+vdummy vdummy 0 {supply}
 
 * DRIVER AND DUMMY INVERTERS
 * Junctions follow the diffusion rule of cells/README.md, as in the ring.
@@ -49,5 +61,5 @@ xd_dum4 d_dum vdummy 0 dummy_slot link={d_dummies > 3.5 ? 1 : 1e15}
 
 * IDEAL CLOCKS
 * The unit's clock source is inverted by its driver, while the load copies take the pin's polarity.
-vclk_src clk_src 0 pulse({vdd} 0 {first_edge - slew/2} {slew} {slew} {period/2 - slew} {period})
-vclk_load clk_load 0 pulse(0 {vdd} {first_edge - slew/2} {slew} {slew} {period/2 - slew} {period})
+vclk_src clk_src 0 pulse({supply} 0 {first_edge - slew/2} {slew} {slew} {period/2 - slew} {period})
+vclk_load clk_load 0 pulse(0 {supply} {first_edge - slew/2} {slew} {slew} {period/2 - slew} {period})

@@ -5,7 +5,7 @@
 .param data_level = 0
 .param data_lead_rise = {rep_src_off_rise}
 .param data_lead_fall = {rep_src_off_fall}
-.param src_idle = {data_toggle > 0.5 ? vdd : (data_level > 0.5 ? 0 : vdd)}
+.param src_idle = {data_toggle > 0.5 ? supply : (data_level > 0.5 ? 0 : supply)}
 .param src_active = {data_toggle > 0.5 ? 0 : src_idle}
 .param src_fall = {first_edge + period - data_lead_rise}
 .param src_rise = {first_edge + 2*period - data_lead_fall}
@@ -14,7 +14,8 @@ vd_src d_src d_dip pulse({src_idle} {src_active} {src_fall - slew/2} {slew} {sle
 * The held-data runs add a pulse here by alter, and it stays at 0 V otherwise.
 vd_dip d_dip 0 pwl(0 0 1 0)
 
-.csparam vdd_level = {vdd}
+.csparam vdd_level = {supply}
+.csparam scale = {time_scale}
 .csparam period_length = {period}
 .csparam quarter_period = {period/4}
 .csparam rep_tcq_rise = {rep_tcq_rise}
@@ -80,12 +81,41 @@ if rep_d_dummies > 4.5
   quit 1
 end
 
+* TIMES
+* The clock pin rises at 0.5 ns and every 3 ns after it at the design point, and every time
+* below is scaled with it.
+let step_limit = 5p*scale
+let stop = 16.5n*scale
+let edge2 = 3.5n*scale
+let edge3 = 6.5n*scale
+let before_edge2 = 3.4n*scale
+let after_edge2 = 4.7n*scale
+let after_edge3 = 7.7n*scale
+let after_edge4 = 10.7n*scale
+let after_edge5 = 13.7n*scale
+let clk2_from = 3n*scale
+let clk2_to = 4n*scale
+let clk3_from = 6n*scale
+let clk3_to = 7n*scale
+let clk4_from = 9n*scale
+let clk4_to = 10n*scale
+let d2_from = 2.8n*scale
+let d2_to = 4.4n*scale
+let d3_from = 5.6n*scale
+let d3_to = 7.4n*scale
+let power_from = 4.4n*scale
+let power_to = 16.4n*scale
+let dip2 = 2.75n*scale
+let dip3 = 5.75n*scale
+let held2_stop = 4.8n*scale
+let held3_stop = 7.8n*scale
+
 * TIMING AT THE REPORTED OFFSETS
-* Clock edges at 3.5 ns (data rising) and 6.5 ns (data falling) give clock-to-Q and D-to-Q.
-tran 5p 16.5n
-meas tran q_low find v(q) at=3.4n
-meas tran q_high find v(q) at=4.7n
-meas tran q_low_again find v(q) at=7.7n
+* Clock edges 2 (data rising) and 3 (data falling) give clock-to-Q and D-to-Q.
+tran $&step_limit $&stop
+meas tran q_low find v(q) at=$&before_edge2
+meas tran q_high find v(q) at=$&after_edge2
+meas tran q_low_again find v(q) at=$&after_edge3
 if q_low > vhalf
   echo "Error: the first clock edge did not store a low level"
   quit 1
@@ -98,29 +128,29 @@ if q_low_again > vhalf
   echo "Error: falling data at the reported offset was not captured"
   quit 1
 end
-meas tran t_clk_rise when v(clk)=$&vhalf rise=1 from=3n to=4n
-meas tran t_q_rise when v(q)=$&vhalf rise=1 from=3.5n to=4.7n
-meas tran t_clk_fall when v(clk)=$&vhalf rise=1 from=6n to=7n
-meas tran t_q_fall when v(q)=$&vhalf fall=1 from=6.5n to=7.7n
+meas tran t_clk_rise when v(clk)=$&vhalf rise=1 from=$&clk2_from to=$&clk2_to
+meas tran t_q_rise when v(q)=$&vhalf rise=1 from=$&edge2 to=$&after_edge2
+meas tran t_clk_fall when v(clk)=$&vhalf rise=1 from=$&clk3_from to=$&clk3_to
+meas tran t_q_fall when v(q)=$&vhalf fall=1 from=$&edge3 to=$&after_edge3
 let tcq_rise = t_q_rise - t_clk_rise
 let tcq_fall = t_q_fall - t_clk_fall
-meas tran t_d_rise when v(d)=$&vhalf rise=1 from=2.8n to=4.4n
-meas tran t_d_fall when v(d)=$&vhalf fall=1 from=5.6n to=7.4n
+meas tran t_d_rise when v(d)=$&vhalf rise=1 from=$&d2_from to=$&d2_to
+meas tran t_d_fall when v(d)=$&vhalf fall=1 from=$&d3_from to=$&d3_to
 let tdq_rise = t_q_rise - t_d_rise
 let tdq_fall = t_q_fall - t_d_fall
 
 * QN, WHERE THE CELL HAS IT
 * QN falls for rising data and rises for falling data.
 if qn_present
-  meas tran qn_high find v(qn) at=3.4n
-  meas tran qn_low find v(qn) at=4.7n
-  meas tran qn_high_again find v(qn) at=7.7n
+  meas tran qn_high find v(qn) at=$&before_edge2
+  meas tran qn_low find v(qn) at=$&after_edge2
+  meas tran qn_high_again find v(qn) at=$&after_edge3
   if (qn_high < vhalf) | (qn_low > vhalf) | (qn_high_again < vhalf)
     echo "Error: QN did not take the complement of Q at the reported offsets"
     quit 1
   end
-  meas tran t_qn_fall when v(qn)=$&vhalf fall=1 from=3.5n to=4.7n
-  meas tran t_qn_rise when v(qn)=$&vhalf rise=1 from=6.5n to=7.7n
+  meas tran t_qn_fall when v(qn)=$&vhalf fall=1 from=$&edge2 to=$&after_edge2
+  meas tran t_qn_rise when v(qn)=$&vhalf rise=1 from=$&edge3 to=$&after_edge3
   let tcqn_rise = t_qn_fall - t_clk_rise
   let tcqn_fall = t_qn_rise - t_clk_fall
   let tdqn_rise = t_qn_fall - t_d_rise
@@ -128,16 +158,16 @@ if qn_present
 end
 
 * ACTIVITY 100 %
-* Data changes a quarter period before every clock edge from 2.75 ns on, and Q must follow it at
+* Data changes a quarter period before every clock edge from edge 2 on, and Q must follow it at
 * each edge of the power window.
 alterparam data_lead_rise = $&quarter_period
 alterparam data_lead_fall = $&quarter_period
 reset
-tran 5p 16.5n
-meas tran q_cycle2 find v(q) at=4.7n
-meas tran q_cycle3 find v(q) at=7.7n
-meas tran q_cycle4 find v(q) at=10.7n
-meas tran q_cycle5 find v(q) at=13.7n
+tran $&step_limit $&stop
+meas tran q_cycle2 find v(q) at=$&after_edge2
+meas tran q_cycle3 find v(q) at=$&after_edge3
+meas tran q_cycle4 find v(q) at=$&after_edge4
+meas tran q_cycle5 find v(q) at=$&after_edge5
 if (q_cycle2 < vhalf) | (q_cycle4 < vhalf)
   echo "Error: rising data a quarter period ahead of the clock was not captured"
   quit 1
@@ -147,18 +177,19 @@ if (q_cycle3 > vhalf) | (q_cycle5 > vhalf)
   quit 1
 end
 
-* Each supply is averaged over the four cycles from 4.4 ns, where Q has settled and the clock is high.
-meas tran i_dut avg i(vdut) from=4.4n to=16.4n
-meas tran i_clk_drv avg i(vdrv_clk) from=4.4n to=16.4n
-meas tran i_d_drv avg i(vdrv_d) from=4.4n to=16.4n
+* Each supply is averaged over the four cycles from 0.9 ns after edge 2, where Q has settled and
+* the clock is high.
+meas tran i_dut avg i(vdut) from=$&power_from to=$&power_to
+meas tran i_clk_drv avg i(vdrv_clk) from=$&power_from to=$&power_to
+meas tran i_d_drv avg i(vdrv_d) from=$&power_from to=$&power_to
 let power = -vdd_level*(i_dut + clk_share*i_clk_drv + d_share*i_d_drv)
 
 * DRIVER GAIN
-* Both gains are taken around the clock edge at 9.5 ns, whose data rose at 8.75 ns. Net charge
-* leaves out what flows back and forth inside the cell while it switches.
+* Both gains are taken around clock edge 4, whose data rose a quarter period before it. Net
+* charge leaves out what flows back and forth inside the cell while it switches.
 let clk_load_current = i(vclk_pin) + i(vclk_dum)
 let d_load_current = i(vd_pin) + i(vd_dum)
-meas tran t_edge when v(clk)=$&vhalf rise=1 from=9n to=10n
+meas tran t_edge when v(clk)=$&vhalf rise=1 from=$&clk4_from to=$&clk4_to
 let edge_time = t_edge
 let window_start = edge_time - period_length/8
 let window_end = edge_time + period_length/4
@@ -181,67 +212,67 @@ let gain_d = abs(d_load_charge)/abs(d_in_charge)
 alterparam data_toggle = 0
 alterparam data_level = 0
 reset
-tran 5p 16.5n
-meas tran q_stable_low find v(q) at=16.4n
+tran $&step_limit $&stop
+meas tran q_stable_low find v(q) at=$&power_to
 if q_stable_low > vhalf
   echo "Error: Q did not hold the low level with data held low"
   quit 1
 end
-meas tran i_dut_low avg i(vdut) from=4.4n to=16.4n
-meas tran i_clk_drv_low avg i(vdrv_clk) from=4.4n to=16.4n
-meas tran i_d_drv_low avg i(vdrv_d) from=4.4n to=16.4n
+meas tran i_dut_low avg i(vdut) from=$&power_from to=$&power_to
+meas tran i_clk_drv_low avg i(vdrv_clk) from=$&power_from to=$&power_to
+meas tran i_d_drv_low avg i(vdrv_d) from=$&power_from to=$&power_to
 let power_stable_low = -vdd_level*(i_dut_low + clk_share*i_clk_drv_low + d_share*i_d_drv_low)
 
 alterparam data_level = 1
 reset
-tran 5p 16.5n
-meas tran q_stable_high find v(q) at=16.4n
+tran $&step_limit $&stop
+meas tran q_stable_high find v(q) at=$&power_to
 if q_stable_high < vhalf
   echo "Error: Q did not hold the high level with data held high"
   quit 1
 end
-meas tran i_dut_high avg i(vdut) from=4.4n to=16.4n
-meas tran i_clk_drv_high avg i(vdrv_clk) from=4.4n to=16.4n
-meas tran i_d_drv_high avg i(vdrv_d) from=4.4n to=16.4n
+meas tran i_dut_high avg i(vdut) from=$&power_from to=$&power_to
+meas tran i_clk_drv_high avg i(vdrv_clk) from=$&power_from to=$&power_to
+meas tran i_d_drv_high avg i(vdrv_d) from=$&power_from to=$&power_to
 let power_stable_high = -vdd_level*(i_dut_high + clk_share*i_clk_drv_high + d_share*i_d_drv_high)
 let power_stable = (power_stable_low + power_stable_high)/2
 
 * HELD DATA AT THE REPORTED OFFSETS
-* D's pin holds 1 through the edge at 0.5 ns, leaves it at 2.75 ns and comes back at the reported
-* rising offset before the edge at 3.5 ns, so Q must stay high. Then it holds 0 and comes back to 0
-* at the falling offset before 6.5 ns, so Q must stay low. Each run adds a dip to the held source.
+* D's pin holds 1 through edge 1, leaves it a quarter period before edge 2 and comes back at the
+* reported rising offset before edge 2, so Q must stay high. Then it holds 0 and comes back to 0
+* at the falling offset before edge 3, so Q must stay low. Each run adds a dip to the held source.
 alterparam data_level = 1
 reset
 let dip[0] = 0
 let dip[1] = 0
-let dip[2] = 2.75n - slew_time/2
+let dip[2] = dip2 - slew_time/2
 let dip[3] = 0
-let dip[4] = 2.75n + slew_time/2
+let dip[4] = dip2 + slew_time/2
 let dip[5] = vdd_level
-let dip[6] = 3.5n - rep_src_off_rise - slew_time/2
+let dip[6] = edge2 - rep_src_off_rise - slew_time/2
 let dip[7] = vdd_level
-let dip[8] = 3.5n - rep_src_off_rise + slew_time/2
+let dip[8] = edge2 - rep_src_off_rise + slew_time/2
 let dip[9] = 0
 alter @vd_dip[pwl] = dip
-tran 5p 4.8n
-meas tran held_q_rise min v(q) from=2.75n to=4.7n
+tran $&step_limit $&held2_stop
+meas tran held_q_rise min v(q) from=$&dip2 to=$&after_edge2
 if qn_present
-  meas tran held_qn_rise max v(qn) from=2.75n to=4.7n
+  meas tran held_qn_rise max v(qn) from=$&dip2 to=$&after_edge2
 end
 
 alterparam data_level = 0
 reset
-let dip[2] = 5.75n - slew_time/2
-let dip[4] = 5.75n + slew_time/2
+let dip[2] = dip3 - slew_time/2
+let dip[4] = dip3 + slew_time/2
 let dip[5] = -vdd_level
-let dip[6] = 6.5n - rep_src_off_fall - slew_time/2
+let dip[6] = edge3 - rep_src_off_fall - slew_time/2
 let dip[7] = -vdd_level
-let dip[8] = 6.5n - rep_src_off_fall + slew_time/2
+let dip[8] = edge3 - rep_src_off_fall + slew_time/2
 alter @vd_dip[pwl] = dip
-tran 5p 7.8n
-meas tran held_q_fall max v(q) from=5.75n to=7.7n
+tran $&step_limit $&held3_stop
+meas tran held_q_fall max v(q) from=$&dip3 to=$&after_edge3
 if qn_present
-  meas tran held_qn_fall min v(qn) from=5.75n to=7.7n
+  meas tran held_qn_fall min v(qn) from=$&dip3 to=$&after_edge3
 end
 
 * RESULTS
@@ -256,19 +287,19 @@ echo "power_stable_low_direct = $&power_stable_low"
 echo "power_stable_high_direct = $&power_stable_high"
 echo "power_stable_direct = $&power_stable"
 let reported = rep_tcq_rise
-let tolerance = max(0.05*abs(reported), 2p)
+let tolerance = max(0.05*abs(reported), 2p*scale)
 let ratio = abs(tcq_rise - reported)/tolerance
 echo "tcq_rise_err_ratio = $&ratio"
 let reported = rep_tcq_fall
-let tolerance = max(0.05*abs(reported), 2p)
+let tolerance = max(0.05*abs(reported), 2p*scale)
 let ratio = abs(tcq_fall - reported)/tolerance
 echo "tcq_fall_err_ratio = $&ratio"
 let reported = rep_tdq_rise
-let tolerance = max(0.05*abs(reported), 2p)
+let tolerance = max(0.05*abs(reported), 2p*scale)
 let ratio = abs(tdq_rise - reported)/tolerance
 echo "tdq_rise_err_ratio = $&ratio"
 let reported = rep_tdq_fall
-let tolerance = max(0.05*abs(reported), 2p)
+let tolerance = max(0.05*abs(reported), 2p*scale)
 let ratio = abs(tdq_fall - reported)/tolerance
 echo "tdq_fall_err_ratio = $&ratio"
 if qn_present
@@ -277,19 +308,19 @@ if qn_present
   echo "tdqn_rise_direct = $&tdqn_rise"
   echo "tdqn_fall_direct = $&tdqn_fall"
   let reported = rep_tcqn_rise
-  let tolerance = max(0.05*abs(reported), 2p)
+  let tolerance = max(0.05*abs(reported), 2p*scale)
   let ratio = abs(tcqn_rise - reported)/tolerance
   echo "tcqn_rise_err_ratio = $&ratio"
   let reported = rep_tcqn_fall
-  let tolerance = max(0.05*abs(reported), 2p)
+  let tolerance = max(0.05*abs(reported), 2p*scale)
   let ratio = abs(tcqn_fall - reported)/tolerance
   echo "tcqn_fall_err_ratio = $&ratio"
   let reported = rep_tdqn_rise
-  let tolerance = max(0.05*abs(reported), 2p)
+  let tolerance = max(0.05*abs(reported), 2p*scale)
   let ratio = abs(tdqn_rise - reported)/tolerance
   echo "tdqn_rise_err_ratio = $&ratio"
   let reported = rep_tdqn_fall
-  let tolerance = max(0.05*abs(reported), 2p)
+  let tolerance = max(0.05*abs(reported), 2p*scale)
   let ratio = abs(tdqn_fall - reported)/tolerance
   echo "tdqn_fall_err_ratio = $&ratio"
 end

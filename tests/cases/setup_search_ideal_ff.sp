@@ -2,6 +2,8 @@
 * (clk_r and d_r with 10 fF). tests/scripts/test_setup_search_ends.sh sets them for each case.
 .include build/models/tt.spice
 .param vdd = 1.8
+.param time_scale = 1
+.param bench_period = 3n
 .param pn_ratio = 3.83
 .param clk_drv_scale = 1
 .param d_drv_scale = 1
