@@ -1,4 +1,4 @@
-sky130_fd_sc_hd__dfxtp_1 clock-to-Q and D-to-Q at the reported offsets, driver gain and power
+sky130_fd_sc_hd__dfxtp_1 clock-to-Q and D-to-Q at the reported offsets, driver gain, power and leakage
 .include $ROOT/build/study_bench/reported.spice
 .param clk_drv_scale = {dfxtp_clk_drv_scale}
 .param d_drv_scale = {dfxtp_d_drv_scale}
@@ -18,6 +18,7 @@ sky130_fd_sc_hd__dfxtp_1 clock-to-Q and D-to-Q at the reported offsets, driver g
 .param rep_held_q_fall = {dfxtp_held_q_fall}
 .param rep_power = {dfxtp_power}
 .param rep_power_stable = {dfxtp_power_stable}
+.param rep_power_leak = {dfxtp_power_leak}
 .param has_qn = 0
 .include $ROOT/benches/study_bench.inc
 

@@ -1,4 +1,4 @@
-node_settle__msff_1 clock-to-Q and D-to-Q at the reported offsets, driver gain and power
+node_settle__msff_1 clock-to-Q and D-to-Q at the reported offsets, driver gain, power and leakage
 .include $ROOT/build/study_bench/reported.spice
 .param clk_drv_scale = {msff_clk_drv_scale}
 .param d_drv_scale = {msff_d_drv_scale}
@@ -18,6 +18,7 @@ node_settle__msff_1 clock-to-Q and D-to-Q at the reported offsets, driver gain a
 .param rep_held_q_fall = {msff_held_q_fall}
 .param rep_power = {msff_power}
 .param rep_power_stable = {msff_power_stable}
+.param rep_power_leak = {msff_power_leak}
 .param has_qn = 0
 .include $ROOT/benches/study_bench.inc
 

@@ -1,4 +1,4 @@
-node_settle__saff_1 clock-to-Q, clock-to-QN, D-to-Q and D-to-QN at the reported offsets, driver gain and power
+node_settle__saff_1 clock-to-Q, clock-to-QN, D-to-Q and D-to-QN at the reported offsets, driver gain, power and leakage
 .include $ROOT/build/study_bench/reported.spice
 .param clk_drv_scale = {saff_clk_drv_scale}
 .param d_drv_scale = {saff_d_drv_scale}
@@ -18,6 +18,7 @@ node_settle__saff_1 clock-to-Q, clock-to-QN, D-to-Q and D-to-QN at the reported 
 .param rep_held_q_fall = {saff_held_q_fall}
 .param rep_power = {saff_power}
 .param rep_power_stable = {saff_power_stable}
+.param rep_power_leak = {saff_power_leak}
 .param has_qn = 1
 .csparam rep_tcqn_rise = {saff_tcqn_rise}
 .csparam rep_tcqn_fall = {saff_tcqn_fall}

@@ -1,4 +1,4 @@
-node_settle__sdff_1 clock-to-Q and D-to-Q at the reported offsets, driver gain and power
+node_settle__sdff_1 clock-to-Q and D-to-Q at the reported offsets, driver gain, power and leakage
 .include $ROOT/build/study_bench/reported.spice
 .param clk_drv_scale = {sdff_clk_drv_scale}
 .param d_drv_scale = {sdff_d_drv_scale}
@@ -18,6 +18,7 @@ node_settle__sdff_1 clock-to-Q and D-to-Q at the reported offsets, driver gain a
 .param rep_held_q_fall = {sdff_held_q_fall}
 .param rep_power = {sdff_power}
 .param rep_power_stable = {sdff_power_stable}
+.param rep_power_leak = {sdff_power_leak}
 .param has_qn = 0
 .include $ROOT/benches/study_bench.inc
 

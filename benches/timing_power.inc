@@ -26,12 +26,14 @@ vd_dip d_dip 0 pwl(0 0 1 0)
 .csparam rep_gain_d = {rep_gain_d}
 .csparam rep_power = {rep_power}
 .csparam rep_power_stable = {rep_power_stable}
+.csparam rep_power_leak = {rep_power_leak}
 .csparam qn_present = {has_qn}
 .csparam rep_held_q_rise = {rep_held_q_rise}
 .csparam rep_held_q_fall = {rep_held_q_fall}
 .csparam rep_src_off_rise = {rep_src_off_rise}
 .csparam rep_src_off_fall = {rep_src_off_fall}
 .csparam slew_time = {slew}
+.csparam first_edge_time = {first_edge}
 .csparam rep_clk_dummies = {clk_dummies}
 .csparam rep_d_dummies = {d_dummies}
 
@@ -63,6 +65,8 @@ let power = 0
 let power_stable_low = 0
 let power_stable_high = 0
 let power_stable = 0
+let power_leak = 0
+let clock_once = vector(7)
 let edge_time = 0
 let window_start = 0
 let window_end = 0
@@ -275,6 +279,33 @@ if qn_present
   meas tran held_qn_fall min v(qn) from=$&dip3 to=$&after_edge3
 end
 
+* LEAKAGE
+* D's pin is held low, and the clock makes its first edge only, which stores 0. Both sources are
+* then held, with the clock pin low, and each supply is averaged over the power window.
+alterparam data_level = 0
+reset
+let clock_once[0] = vdd_level
+let clock_once[1] = 0
+let clock_once[2] = first_edge_time - slew_time/2
+let clock_once[3] = slew_time
+let clock_once[4] = slew_time
+let clock_once[5] = period_length/2 - slew_time
+let clock_once[6] = 2*stop
+alter @vclk_src[pulse] = clock_once
+let clock_once[0] = 0
+let clock_once[1] = vdd_level
+alter @vclk_load[pulse] = clock_once
+tran $&step_limit $&stop
+meas tran q_leak find v(q) at=$&power_from
+if q_leak > vhalf
+  echo "Error: Q did not store the low level before the leakage run"
+  quit 1
+end
+meas tran i_dut_leak avg i(vdut) from=$&power_from to=$&power_to
+meas tran i_clk_drv_leak avg i(vdrv_clk) from=$&power_from to=$&power_to
+meas tran i_d_drv_leak avg i(vdrv_d) from=$&power_from to=$&power_to
+let power_leak = -vdd_level*(i_dut_leak + clk_share*i_clk_drv_leak + d_share*i_d_drv_leak)
+
 * RESULTS
 echo "tcq_rise_direct = $&tcq_rise"
 echo "tcq_fall_direct = $&tcq_fall"
@@ -286,6 +317,7 @@ echo "power_direct = $&power"
 echo "power_stable_low_direct = $&power_stable_low"
 echo "power_stable_high_direct = $&power_stable_high"
 echo "power_stable_direct = $&power_stable"
+echo "power_leak_direct = $&power_leak"
 let reported = rep_tcq_rise
 let tolerance = max(0.05*abs(reported), 2p*scale)
 let ratio = abs(tcq_rise - reported)/tolerance
@@ -351,4 +383,7 @@ echo "power_err_ratio = $&ratio"
 let reported = rep_power_stable
 let ratio = abs(power_stable - reported)/(0.05*abs(reported))
 echo "power_stable_err_ratio = $&ratio"
+let reported = rep_power_leak
+let ratio = abs(power_leak - reported)/(0.05*abs(reported))
+echo "power_leak_err_ratio = $&ratio"
 .endc
