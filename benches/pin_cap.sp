@@ -2,22 +2,31 @@ Input capacitance of CLK and D of every flip-flop and of the minimum inverter, b
 .include $ROOT/build/study_bench/reported.spice
 
 * EDGE TIMES
-* Every pin is an ideal ramp. Edges are 1.5 ns apart, and each charge is taken over the 1.5 ns
-* around its edge, so every window starts and ends with the cell settled. The first clock cycle
-* at each data level only stores that level and is not measured.
-.param slew = 100p
+* Every pin is an ideal ramp. Edges are 1.5 ns apart at the design point, and each charge is
+* taken from the start of its ramp to the start of the next one, as the study's input_cap deck
+* takes it. The first clock cycle at each data level only stores that level and is not measured.
+* Every time is multiplied by the selected corner's time_scale.
+.param slew = {100p*time_scale}
 .param half = {slew/2}
-.param clk_rise_settle_low = 1n
-.param clk_fall_settle_low = 2.5n
-.param clk_rise_low = 4n
-.param clk_fall_low = 5.5n
-.param d_rise = 7n
-.param clk_rise_settle_high = 8.5n
-.param clk_fall_settle_high = 10n
-.param clk_rise_high = 11.5n
-.param clk_fall_high = 13n
-.param d_fall = 14.5n
-.param stop = 15.5n
+.param clk_rise_settle_low = {1n*time_scale}
+.param clk_fall_settle_low = {2.5n*time_scale}
+.param clk_rise_low = {4n*time_scale}
+.param clk_fall_low = {5.5n*time_scale}
+.param d_rise = {7n*time_scale}
+.param clk_rise_settle_high = {8.5n*time_scale}
+.param clk_fall_settle_high = {10n*time_scale}
+.param clk_rise_high = {11.5n*time_scale}
+.param clk_fall_high = {13n*time_scale}
+.param d_fall = {14.5n*time_scale}
+.param stop = {16n*time_scale}
+
+* CELLS MEASURED
+* A row at a corner that benches fewer cells sets the others' flags to 0 with its at key. Their
+* instances stay, and nothing of theirs is checked or printed.
+.param with_dfxtp = 1
+.param with_msff = 1
+.param with_sdff = 1
+.param with_saff = 1
 
 * MINIMUM INVERTER
 * Junctions follow the diffusion rule of cells/README.md.
@@ -61,7 +70,6 @@ xsdff clk_sdff d_sdff 0 0 vsupply vsupply q_sdff node_settle__sdff_1
 xsaff clk_saff d_saff 0 0 vsupply vsupply q_saff qn_saff node_settle__saff_1
 
 * INVERTER AND ITS FOUR LOADS
-* The inverter's input follows the clock, and its charge is taken at the first measured clock cycle.
 xinv inv_in inv_out vsupply 0 min_inv
 xinv_load1 inv_out inv_load1 vsupply 0 min_inv
 xinv_load2 inv_out inv_load2 vsupply 0 min_inv
@@ -69,6 +77,11 @@ xinv_load3 inv_out inv_load3 vsupply 0 min_inv
 xinv_load4 inv_out inv_load4 vsupply 0 min_inv
 
 .csparam vdd_level = {vdd}
+.csparam scale = {time_scale}
+.csparam with_dfxtp = {with_dfxtp}
+.csparam with_msff = {with_msff}
+.csparam with_sdff = {with_sdff}
+.csparam with_saff = {with_saff}
 .csparam rep_dfxtp_clk_cap = {dfxtp_clk_cap}
 .csparam rep_dfxtp_d_cap = {dfxtp_d_cap}
 .csparam rep_msff_clk_cap = {msff_clk_cap}
@@ -88,104 +101,93 @@ xinv_load4 inv_out inv_load4 vsupply 0 min_inv
 
 .control
 set num_threads=1
-tran 2p $&stop
+let step_limit = 2p*scale
+tran $&step_limit $&stop
 
 * CHARGE WINDOWS
-let reach = 0.75n
-let a1 = clk_rise_low - reach
-let b1 = clk_rise_low + reach
-let a2 = clk_fall_low - reach
-let b2 = clk_fall_low + reach
-let a3 = d_rise - reach
-let b3 = d_rise + reach
-let a4 = clk_rise_high - reach
-let b4 = clk_rise_high + reach
-let a5 = clk_fall_high - reach
-let b5 = clk_fall_high + reach
-let a6 = d_fall - reach
-let b6 = d_fall + reach
+* In order: CLK rising and falling with D low, D rising, CLK rising and falling with D high, and
+* D falling. The pin's current in the state held after the edge, averaged over the last 0.25 ns
+* of the window where the cell has settled, is taken out over the whole window, so a pin's static
+* current at low supply is not read as capacitance.
+let reach = 0.75n*scale
+let span = 1.5n*scale
+let settled = 0.25n*scale
+let half_slew = 50p*scale
+let edges = vector(6)
+let edges[0] = clk_rise_low
+let edges[1] = clk_fall_low
+let edges[2] = d_rise
+let edges[3] = clk_rise_high
+let edges[4] = clk_fall_high
+let edges[5] = d_fall
+let net = vector(6)
+let window_start = 0
+let window_end = 0
+let hold_start = 0
+let swing = 2*vdd_level
+let clk_cap = 0
+let d_cap = 0
+let ratio = 0
 
 * STORED LEVELS
 let stored = 1
+let measured = 0
+let low_sample = clk_rise_low - reach
+let high_sample = clk_rise_high - reach
 foreach cell dfxtp msff sdff saff
-  meas tran q_low find v(q_$cell) at=$&a1
-  meas tran q_high find v(q_$cell) at=$&a4
-  if q_low > vdd_level/2 | q_high < vdd_level/2
-    echo "Error: $cell did not store the low and the high level"
-    let stored = 0
+  let measured = with_$cell
+  if measured
+    meas tran q_low find v(q_$cell) at=$&low_sample
+    meas tran q_high find v(q_$cell) at=$&high_sample
+    if q_low > vdd_level/2 | q_high < vdd_level/2
+      echo "Error: $cell did not store the low and the high level"
+      let stored = 0
+    end
   end
 end
 if stored = 0
   quit 1
 end
 
-* CHARGES
-* A sensing source's current flows from its positive node into the pin.
-meas tran dfxtp_clk_rise_low integ i(vclk_dfxtp) from=$&a1 to=$&b1
-meas tran dfxtp_clk_fall_low integ i(vclk_dfxtp) from=$&a2 to=$&b2
-meas tran dfxtp_clk_rise_high integ i(vclk_dfxtp) from=$&a4 to=$&b4
-meas tran dfxtp_clk_fall_high integ i(vclk_dfxtp) from=$&a5 to=$&b5
-meas tran dfxtp_d_rise integ i(vd_dfxtp) from=$&a3 to=$&b3
-meas tran dfxtp_d_fall integ i(vd_dfxtp) from=$&a6 to=$&b6
-meas tran msff_clk_rise_low integ i(vclk_msff) from=$&a1 to=$&b1
-meas tran msff_clk_fall_low integ i(vclk_msff) from=$&a2 to=$&b2
-meas tran msff_clk_rise_high integ i(vclk_msff) from=$&a4 to=$&b4
-meas tran msff_clk_fall_high integ i(vclk_msff) from=$&a5 to=$&b5
-meas tran msff_d_rise integ i(vd_msff) from=$&a3 to=$&b3
-meas tran msff_d_fall integ i(vd_msff) from=$&a6 to=$&b6
-meas tran sdff_clk_rise_low integ i(vclk_sdff) from=$&a1 to=$&b1
-meas tran sdff_clk_fall_low integ i(vclk_sdff) from=$&a2 to=$&b2
-meas tran sdff_clk_rise_high integ i(vclk_sdff) from=$&a4 to=$&b4
-meas tran sdff_clk_fall_high integ i(vclk_sdff) from=$&a5 to=$&b5
-meas tran sdff_d_rise integ i(vd_sdff) from=$&a3 to=$&b3
-meas tran sdff_d_fall integ i(vd_sdff) from=$&a6 to=$&b6
-meas tran saff_clk_rise_low integ i(vclk_saff) from=$&a1 to=$&b1
-meas tran saff_clk_fall_low integ i(vclk_saff) from=$&a2 to=$&b2
-meas tran saff_clk_rise_high integ i(vclk_saff) from=$&a4 to=$&b4
-meas tran saff_clk_fall_high integ i(vclk_saff) from=$&a5 to=$&b5
-meas tran saff_d_rise integ i(vd_saff) from=$&a3 to=$&b3
-meas tran saff_d_fall integ i(vd_saff) from=$&a6 to=$&b6
-meas tran inv_rise integ i(vinv) from=$&a1 to=$&b1
-meas tran inv_fall integ i(vinv) from=$&a2 to=$&b2
-
 * CAPACITANCES
-let swing = 2*vdd_level
-let dfxtp_clk_cap = (dfxtp_clk_rise_low - dfxtp_clk_fall_low + dfxtp_clk_rise_high - dfxtp_clk_fall_high)/(2*swing)
-let dfxtp_d_cap = (dfxtp_d_rise - dfxtp_d_fall)/swing
-let msff_clk_cap = (msff_clk_rise_low - msff_clk_fall_low + msff_clk_rise_high - msff_clk_fall_high)/(2*swing)
-let msff_d_cap = (msff_d_rise - msff_d_fall)/swing
-let sdff_clk_cap = (sdff_clk_rise_low - sdff_clk_fall_low + sdff_clk_rise_high - sdff_clk_fall_high)/(2*swing)
-let sdff_d_cap = (sdff_d_rise - sdff_d_fall)/swing
-let saff_clk_cap = (saff_clk_rise_low - saff_clk_fall_low + saff_clk_rise_high - saff_clk_fall_high)/(2*swing)
-let saff_d_cap = (saff_d_rise - saff_d_fall)/swing
-let min_inverter_cap = (inv_rise - inv_fall)/swing
+* A sensing source's current flows from its positive node into the pin.
+foreach cell dfxtp msff sdff saff
+  let measured = with_$cell
+  if measured
+    let window = 0
+    foreach pin clk clk d clk clk d
+      let window_start = edges[window] - half_slew
+      let window_end = window_start + span
+      let hold_start = window_end - settled
+      meas tran charge integ i(v{$pin}_{$cell}) from=$&window_start to=$&window_end
+      meas tran hold avg i(v{$pin}_{$cell}) from=$&hold_start to=$&window_end
+      let net[window] = charge - hold*(window_end - window_start)
+      let window = window + 1
+    end
+    let clk_cap = (net[0] - net[1] + net[3] - net[4])/(2*swing)
+    let d_cap = (net[2] - net[5])/swing
+    echo "{$cell}_clk_cap_direct = $&clk_cap"
+    echo "{$cell}_d_cap_direct = $&d_cap"
+    let ratio = abs(clk_cap - rep_{$cell}_clk_cap)/(0.05*rep_{$cell}_clk_cap)
+    echo "{$cell}_clk_cap_err_ratio = $&ratio"
+    let ratio = abs(d_cap - rep_{$cell}_d_cap)/(0.05*rep_{$cell}_d_cap)
+    echo "{$cell}_d_cap_err_ratio = $&ratio"
+  end
+end
 
-* RESULTS
-echo "dfxtp_clk_cap_direct = $&dfxtp_clk_cap"
-echo "dfxtp_d_cap_direct = $&dfxtp_d_cap"
-echo "msff_clk_cap_direct = $&msff_clk_cap"
-echo "msff_d_cap_direct = $&msff_d_cap"
-echo "sdff_clk_cap_direct = $&sdff_clk_cap"
-echo "sdff_d_cap_direct = $&sdff_d_cap"
-echo "saff_clk_cap_direct = $&saff_clk_cap"
-echo "saff_d_cap_direct = $&saff_d_cap"
+* The inverter's input follows the clock, and its charge is taken at the first measured cycle.
+let window = 0
+while window < 2
+  let window_start = edges[window] - half_slew
+  let window_end = window_start + span
+  let hold_start = window_end - settled
+  meas tran charge integ i(vinv) from=$&window_start to=$&window_end
+  meas tran hold avg i(vinv) from=$&hold_start to=$&window_end
+  let net[window] = charge - hold*(window_end - window_start)
+  let window = window + 1
+end
+let min_inverter_cap = (net[0] - net[1])/swing
 echo "min_inverter_cap_direct = $&min_inverter_cap"
-let ratio = abs(dfxtp_clk_cap - rep_dfxtp_clk_cap)/(0.05*rep_dfxtp_clk_cap)
-echo "dfxtp_clk_cap_err_ratio = $&ratio"
-let ratio = abs(dfxtp_d_cap - rep_dfxtp_d_cap)/(0.05*rep_dfxtp_d_cap)
-echo "dfxtp_d_cap_err_ratio = $&ratio"
-let ratio = abs(msff_clk_cap - rep_msff_clk_cap)/(0.05*rep_msff_clk_cap)
-echo "msff_clk_cap_err_ratio = $&ratio"
-let ratio = abs(msff_d_cap - rep_msff_d_cap)/(0.05*rep_msff_d_cap)
-echo "msff_d_cap_err_ratio = $&ratio"
-let ratio = abs(sdff_clk_cap - rep_sdff_clk_cap)/(0.05*rep_sdff_clk_cap)
-echo "sdff_clk_cap_err_ratio = $&ratio"
-let ratio = abs(sdff_d_cap - rep_sdff_d_cap)/(0.05*rep_sdff_d_cap)
-echo "sdff_d_cap_err_ratio = $&ratio"
-let ratio = abs(saff_clk_cap - rep_saff_clk_cap)/(0.05*rep_saff_clk_cap)
-echo "saff_clk_cap_err_ratio = $&ratio"
-let ratio = abs(saff_d_cap - rep_saff_d_cap)/(0.05*rep_saff_d_cap)
-echo "saff_d_cap_err_ratio = $&ratio"
 let ratio = abs(min_inverter_cap - rep_min_inverter_cap)/(0.05*rep_min_inverter_cap)
 echo "min_inverter_cap_err_ratio = $&ratio"
 .endc
