@@ -1,0 +1,30 @@
+node_settle__sdff_1 captures at its lowest supply at tt and not 10 mV below
+* CELL AND PROCESS
+* The process and tag in the names below pick the search result that is confirmed. The search
+* writes the point 10 mV below only where it ran it, so its two names start at -1 here and the
+* reported figures replace them. A clean minimum that lacks them stops the run.
+.param tt_sdff_below_v = -1
+.param tt_sdff_below_period = -1
+.include $ROOT/build/study_bench/reported.spice
+.param lowest_v = {tt_sdff_lowest_v}
+.param lowest_period = {tt_sdff_lowest_period}
+.param lowest_kind = {tt_sdff_lowest_kind}
+.param below_v = {tt_sdff_below_v}
+.param below_period = {tt_sdff_below_period}
+.param clk_drv_scale = {sdff_clk_drv_scale}
+.param d_drv_scale = {sdff_d_drv_scale}
+.param clk_dummies = {sdff_clk_dummies}
+.param d_dummies = {sdff_d_dummies}
+.param has_qn = 0
+.include $ROOT/benches/study_bench.inc
+
+* UNIT
+* The unit drives no load copies. At the clock's fall their D pins pull the MSFF's Q through
+* mid-rail for a moment (to 0.70 V at tt and 1.8 V), which the check would read as a lost value.
+xdut clk d 0 0 vdut vdut q node_settle__sdff_1
+
+.control
+set lowest_name = "node_settle__sdff_1 at tt"
+.endc
+.include $ROOT/benches/lowest_supply.inc
+.end
