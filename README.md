@@ -101,7 +101,10 @@ differ only in the line that names the run.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not
 part of this repository. It simulates our cells again, independently of our code, and runs the
-direct-run benches in `benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+direct-run benches in `benches/`. Each bench takes its clock period from the selected corner's
+`bench_period` and multiplies every other time by its `time_scale`, so it runs as many cycles at a
+low supply as at 1.8 V, and a bench whose reported figures lack either name stops. Only a run
+whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the list of
 figures not met yet and parts not built yet, which CI prints.
 
