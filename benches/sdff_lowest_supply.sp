@@ -18,10 +18,12 @@ node_settle__sdff_1 captures at its lowest supply at tt and not 10 mV below
 .param has_qn = 0
 .include $ROOT/benches/study_bench.inc
 
-* UNIT
-* The unit drives no load copies. At the clock's fall their D pins pull the MSFF's Q through
-* mid-rail for a moment (to 0.70 V at tt and 1.8 V), which the check would read as a lost value.
+* UNIT AND LOAD COPIES
 xdut clk d 0 0 vdut vdut q node_settle__sdff_1
+xload1 clk_load q 0 0 vload vload q_load1 node_settle__sdff_1
+xload2 clk_load q 0 0 vload vload q_load2 node_settle__sdff_1
+xload3 clk_load q 0 0 vload vload q_load3 node_settle__sdff_1
+xload4 clk_load q 0 0 vload vload q_load4 node_settle__sdff_1
 
 .control
 set lowest_name = "node_settle__sdff_1 at tt"
