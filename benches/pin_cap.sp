@@ -106,12 +106,12 @@ tran $&step_limit $&stop
 
 * CHARGE WINDOWS
 * In order: CLK rising and falling with D low, D rising, CLK rising and falling with D high, and
-* D falling. The pin's current in the state held after the edge, averaged over the last 0.25 ns
-* of the window where the cell has settled, is taken out over the whole window, so a pin's static
-* current at low supply is not read as capacitance.
+* D falling. The pin's current in the state held after the edge, averaged over the last quarter
+* of the window where the cell has settled, is taken out over the whole window, as the study's
+* input_cap deck takes it, so a pin's static current at low supply is not read as capacitance.
 let reach = 0.75n*scale
 let span = 1.5n*scale
-let settled = 0.25n*scale
+let settled = span/4
 let half_slew = 50p*scale
 let edges = vector(6)
 let edges[0] = clk_rise_low
