@@ -67,6 +67,9 @@ let power_stable_high = 0
 let power_stable = 0
 let power_leak = 0
 let clock_once = vector(7)
+let leak_from = 0
+let leak_to = 0
+let leak_stop = 0
 let edge_time = 0
 let window_start = 0
 let window_end = 0
@@ -281,29 +284,34 @@ end
 
 * LEAKAGE
 * D's pin is held low, and the clock makes its first edge only, which stores 0. Both sources are
-* then held, with the clock pin low, and each supply is averaged over the power window.
+* then held, with the clock pin low, and after a period and a half of settling each supply is
+* averaged over the next period, as the study's refine deck does. The SDFF's and the SAFF's
+* currents still fall from one period to the next there, so another window gives another figure.
 alterparam data_level = 0
 reset
+let leak_from = first_edge_time + 2*period_length
+let leak_to = leak_from + period_length
+let leak_stop = leak_to + 0.1n*scale
 let clock_once[0] = vdd_level
 let clock_once[1] = 0
 let clock_once[2] = first_edge_time - slew_time/2
 let clock_once[3] = slew_time
 let clock_once[4] = slew_time
 let clock_once[5] = period_length/2 - slew_time
-let clock_once[6] = 2*stop
+let clock_once[6] = 4*leak_stop
 alter @vclk_src[pulse] = clock_once
 let clock_once[0] = 0
 let clock_once[1] = vdd_level
 alter @vclk_load[pulse] = clock_once
-tran $&step_limit $&stop
-meas tran q_leak find v(q) at=$&power_from
+tran $&step_limit $&leak_stop
+meas tran q_leak find v(q) at=$&leak_from
 if q_leak > vhalf
   echo "Error: Q did not store the low level before the leakage run"
   quit 1
 end
-meas tran i_dut_leak avg i(vdut) from=$&power_from to=$&power_to
-meas tran i_clk_drv_leak avg i(vdrv_clk) from=$&power_from to=$&power_to
-meas tran i_d_drv_leak avg i(vdrv_d) from=$&power_from to=$&power_to
+meas tran i_dut_leak avg i(vdut) from=$&leak_from to=$&leak_to
+meas tran i_clk_drv_leak avg i(vdrv_clk) from=$&leak_from to=$&leak_to
+meas tran i_d_drv_leak avg i(vdrv_d) from=$&leak_from to=$&leak_to
 let power_leak = -vdd_level*(i_dut_leak + clk_share*i_clk_drv_leak + d_share*i_d_drv_leak)
 
 * RESULTS
