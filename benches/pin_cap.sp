@@ -5,7 +5,8 @@ Input capacitance of CLK and D of every flip-flop and of the minimum inverter, b
 * Every pin is an ideal ramp. Edges are 1.5 ns apart at the design point, and each charge is
 * taken from the start of its ramp to the start of the next one, as the study's input_cap deck
 * takes it. The first clock cycle at each data level only stores that level and is not measured.
-* Every time is multiplied by the selected corner's time_scale.
+* d_rise and d_fall set the clocked copies' D levels, and the D charge is taken at the D train's
+* second cycle. Every time is multiplied by the selected corner's time_scale.
 .param slew = {100p*time_scale}
 .param half = {slew/2}
 .param clk_rise_settle_low = {1n*time_scale}
@@ -19,6 +20,8 @@ Input capacitance of CLK and D of every flip-flop and of the minimum inverter, b
 .param clk_fall_high = {13n*time_scale}
 .param d_fall = {14.5n*time_scale}
 .param stop = {16n*time_scale}
+.param d_train_rise = {4.5n*time_scale}
+.param d_train_fall = {6n*time_scale}
 
 * CELLS MEASURED
 * A row at a corner that benches fewer cells sets the others' flags to 0 with its at key. Their
@@ -53,21 +56,32 @@ vclk clk 0 pwl(0 0
 + {clk_rise_high - half} 0 {clk_rise_high + half} {vdd}
 + {clk_fall_high - half} {vdd} {clk_fall_high + half} 0)
 vd d 0 pwl(0 0 {d_rise - half} 0 {d_rise + half} {vdd} {d_fall - half} {vdd} {d_fall + half} 0)
+* The D copies' own D rises every 3 ns from 1.5 ns and falls 1.5 ns after each rise, and the
+* second cycle is measured, as in the study's input_cap deck. The SDFF's D charge depends on how
+* long D was low before it rises.
+vd_train d_train 0 pulse(0 {vdd} {1.5n*time_scale - half} {slew} {slew} {1.5n*time_scale - slew}
++ {3n*time_scale})
 vclk_dfxtp clk clk_dfxtp 0
 vclk_msff clk clk_msff 0
 vclk_sdff clk clk_sdff 0
 vclk_saff clk clk_saff 0
-vd_dfxtp d d_dfxtp 0
-vd_msff d d_msff 0
-vd_sdff d d_sdff 0
-vd_saff d d_saff 0
+vd_dfxtp d_train d_dfxtp 0
+vd_msff d_train d_msff 0
+vd_sdff d_train d_sdff 0
+vd_saff d_train d_saff 0
 vinv clk inv_in 0
 
 * CELLS
-xdfxtp clk_dfxtp d_dfxtp 0 0 vsupply vsupply q_dfxtp sky130_fd_sc_hd__dfxtp_1
-xmsff clk_msff d_msff 0 0 vsupply vsupply q_msff node_settle__msff_1
-xsdff clk_sdff d_sdff 0 0 vsupply vsupply q_sdff node_settle__sdff_1
-xsaff clk_saff d_saff 0 0 vsupply vsupply q_saff qn_saff node_settle__saff_1
+* The CLK charge is taken from copies clocked with D low and high, and the D charge from copies
+* whose CLK stays low from the start, as the study's input_cap deck takes them.
+xdfxtp clk_dfxtp d 0 0 vsupply vsupply q_dfxtp sky130_fd_sc_hd__dfxtp_1
+xmsff clk_msff d 0 0 vsupply vsupply q_msff node_settle__msff_1
+xsdff clk_sdff d 0 0 vsupply vsupply q_sdff node_settle__sdff_1
+xsaff clk_saff d 0 0 vsupply vsupply q_saff qn_saff node_settle__saff_1
+xdfxtp_d 0 d_dfxtp 0 0 vsupply vsupply q_dfxtp_d sky130_fd_sc_hd__dfxtp_1
+xmsff_d 0 d_msff 0 0 vsupply vsupply q_msff_d node_settle__msff_1
+xsdff_d 0 d_sdff 0 0 vsupply vsupply q_sdff_d node_settle__sdff_1
+xsaff_d 0 d_saff 0 0 vsupply vsupply q_saff_d qn_saff_d node_settle__saff_1
 
 * INVERTER AND ITS FOUR LOADS
 xinv inv_in inv_out vsupply 0 min_inv
@@ -93,10 +107,10 @@ xinv_load4 inv_out inv_load4 vsupply 0 min_inv
 .csparam rep_min_inverter_cap = {min_inverter_cap}
 .csparam clk_rise_low = {clk_rise_low}
 .csparam clk_fall_low = {clk_fall_low}
-.csparam d_rise = {d_rise}
+.csparam d_train_rise = {d_train_rise}
 .csparam clk_rise_high = {clk_rise_high}
 .csparam clk_fall_high = {clk_fall_high}
-.csparam d_fall = {d_fall}
+.csparam d_train_fall = {d_train_fall}
 .csparam stop = {stop}
 
 .control
@@ -116,10 +130,10 @@ let half_slew = 50p*scale
 let edges = vector(6)
 let edges[0] = clk_rise_low
 let edges[1] = clk_fall_low
-let edges[2] = d_rise
+let edges[2] = d_train_rise
 let edges[3] = clk_rise_high
 let edges[4] = clk_fall_high
-let edges[5] = d_fall
+let edges[5] = d_train_fall
 let net = vector(6)
 let window_start = 0
 let window_end = 0
