@@ -30,9 +30,14 @@ double positive(const spice::Record& record, const std::string& key) {
   return value;
 }
 
-void require_settled(const std::string& what, double rise, double fall) {
+void require_settled(const std::string& what, double rise, double fall, std::vector<std::string>* mismatches = nullptr) {
   const double mean = 0.5 * (rise + fall);
   if (std::abs(rise - fall) > charge_mismatch * mean) {
+    if (mismatches) {
+      mismatches->push_back(what + ": rise " + fit::message_number(rise) + " F and fall " + fit::message_number(fall) +
+                            " F differ by " + fit::message_number(100 * std::abs(rise - fall) / mean) + " %");
+      return;
+    }
     throw std::runtime_error("input capacitance of " + what + ": rise " + fit::message_number(rise) + " F and fall " +
                              fit::message_number(fall) + " F differ by more than " + fit::message_number(100 * charge_mismatch) +
                              " %, so the charge window did not settle");
@@ -78,7 +83,7 @@ engine::Job plan_input_cap(const Config& config, const Corner& corner, const Cel
   return job;
 }
 
-PinCaps read_input_cap(const engine::JobResult& result) {
+PinCaps read_input_cap(const engine::JobResult& result, bool hold_agreement) {
   if (result.records.size() != 2) {
     throw std::runtime_error("input capacitance: expected 2 records, found " +
                              std::to_string(result.records.size()));
@@ -98,10 +103,11 @@ PinCaps read_input_cap(const engine::JobResult& result) {
   caps.min_inverter_rise_f = positive(record, "inv_rise");
   caps.min_inverter_fall_f = positive(record, "inv_fall");
 
-  require_settled("D", caps.d_rise_f, caps.d_fall_f);
-  require_settled("CLK with D low", clk_d0_rise, clk_d0_fall);
-  require_settled("CLK with D high", clk_d1_rise, clk_d1_fall);
-  require_settled("the minimum inverter", caps.min_inverter_rise_f, caps.min_inverter_fall_f);
+  auto* record_to = hold_agreement ? nullptr : &caps.mismatches;
+  require_settled("D", caps.d_rise_f, caps.d_fall_f, record_to);
+  require_settled("CLK with D low", clk_d0_rise, clk_d0_fall, record_to);
+  require_settled("CLK with D high", clk_d1_rise, clk_d1_fall, record_to);
+  require_settled("the minimum inverter", caps.min_inverter_rise_f, caps.min_inverter_fall_f, record_to);
 
   caps.clk_rise_f = 0.5 * (clk_d0_rise + clk_d1_rise);
   caps.clk_fall_f = 0.5 * (clk_d0_fall + clk_d1_fall);

@@ -26,6 +26,7 @@ struct PinCaps {
   double clk_gross_f = 0;           // the plain figures with the static current left in
   double d_gross_f = 0;
   double min_inverter_gross_f = 0;
+  std::vector<std::string> mismatches;   // pins whose rise and fall charges differ past the limit, where not held
 };
 
 // time_scale stretches the bench's period and source slew, for a supply whose
@@ -33,7 +34,10 @@ struct PinCaps {
 engine::Job plan_input_cap(const Config& config, const Corner& corner, const CellEntry& cell,
                            const liberty::KitHeader& header, double ratio, double time_scale = 1);
 // Two records: the net figures, then the gross ones (raw=1).
-PinCaps read_input_cap(const engine::JobResult& result);
+// With hold_agreement, a pin whose rising and falling charges differ by more than 1 % fails the
+// reading. Without it (corners off the design point's supply, where the static current taken out is
+// many times the pin's charge) the difference is recorded in mismatches instead.
+PinCaps read_input_cap(const engine::JobResult& result, bool hold_agreement = true);
 int input_cap_transients(const Config& config);
 
 // A driver is the minimum inverter scaled by `scale`, loaded by the unit's pin

@@ -365,7 +365,10 @@ StudyResult run_study(const Config& config, const engine::PoolOptions& options) 
         };
         caps.take = [&, c, i](const engine::JobResult& job) {
           auto& cell = result.corners[c].cells[i];
-          cell.caps = within("caps", result.corners[c].corner, cell.cell.tag, [&] { return read_input_cap(job); });
+          // Off the design point's supply the charges stand on static currents many times their size, so
+          // a rise and fall that disagree are reported rather than failing the corner.
+          const bool hold = !is_scaled(config, result.corners[c].corner);
+          cell.caps = within("caps", result.corners[c].corner, cell.cell.tag, [&] { return read_input_cap(job, hold); });
         };
         caps_task = add(caps);
       }

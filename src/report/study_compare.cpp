@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <iomanip>
+#include <limits>
 #include <map>
 #include <sstream>
 
@@ -34,13 +35,20 @@ void check_point(const PointFigures& point, const std::string& role) {
   if (!(point.period_s > 0 && std::isfinite(point.period_s))) throw CompareError(where + ": the period is not positive");
   if (!(point.delay_s > 0 && std::isfinite(point.delay_s))) throw CompareError(where + ": the delay is not positive");
   if (!(point.power_w > 0 && std::isfinite(point.power_w))) throw CompareError(where + ": the power is not positive");
-  if (!(point.leak_w >= 0 && point.leak_w < point.power_w))
-    throw CompareError(where + ": the leakage is negative or not below the power at full activity");
+  if (!(point.leak_w >= 0 && std::isfinite(point.leak_w))) throw CompareError(where + ": the leakage is negative");
 }
 
 bool is_high(const PointFigures& point) { return std::abs(point.vdd - 1.8) < 1e-9; }
 
-std::string ratio_text(double ratio) { return fixed(ratio, 3); }
+// Ratios near 1 with three decimals; the millionfold ones of a supply near threshold with four
+// significant digits.
+std::string ratio_text(double ratio) {
+  if (!std::isfinite(ratio)) return "none";
+  if (std::abs(ratio) < 1000) return fixed(ratio, 3);
+  std::ostringstream text;
+  text << std::scientific << std::setprecision(3) << ratio;
+  return text.str();
+}
 
 }  // namespace
 
@@ -57,7 +65,12 @@ PointRatios point_ratios(const PointFigures& high, const PointFigures& low) {
   const double energy_high = high.power_w * high.period_s;
   const double energy_low = low.power_w * low.period_s;
   out.energy = energy_low / energy_high;
-  out.switching = (low.power_w - low.leak_w) * low.period_s / ((high.power_w - high.leak_w) * high.period_s);
+  // A static state can draw more than the average over a toggling cycle, so the difference is not
+  // always switching energy; such a point has no switching ratio.
+  const double switching_high = (high.power_w - high.leak_w) * high.period_s;
+  const double switching_low = (low.power_w - low.leak_w) * low.period_s;
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+  out.switching = switching_high > 0 && switching_low > 0 ? switching_low / switching_high : nan;
   out.energy_delay = out.switching * out.delay;
   out.energy_delay2 = out.energy_delay * out.delay;
   out.leak_share = low.leak_w / low.power_w;
@@ -125,6 +138,10 @@ std::string study_compare_section(const std::vector<PointFigures>& points, const
     md << "No cell has figures at 1.8 V and at a lower supply of the same process, so no ratio is given.\n\n";
   } else {
     md << ratios.markdown() << "\n";
+    if (std::any_of(found.begin(), found.end(), [](const Found& entry) { return !std::isfinite(entry.ratios.switching); }))
+      md << "A switching ratio of none marks a point whose static run drew at least the power of the toggling runs, "
+         << "so the difference is no measure of switching energy there; such a cell is left out of the study's "
+         << "statements on energy.\n\n";
   }
   for (const auto& gap : gaps) md << "- No ratio for " << gap << ".\n";
   if (!gaps.empty()) md << "\n";
@@ -143,7 +160,7 @@ std::string study_compare_section(const std::vector<PointFigures>& points, const
                              : statement.figure == "switching"    ? r.switching
                              : statement.figure == "energy_delay" ? r.energy_delay
                                                                   : r.energy_delay2;
-        ours.push_back({entry.low.cell, value});
+        if (std::isfinite(value)) ours.push_back({entry.low.cell, value});
       }
       std::string range = "no cell measured";
       std::string verdict = "not compared";

@@ -30,14 +30,15 @@ struct PointRatios {
   double period = 0;
   double delay = 0;
   double energy = 0;          // E = P x T
-  double switching = 0;       // (P - P_leak) x T
+  double switching = 0;       // (P - P_leak) x T; NaN where the leakage reaches the power
   double energy_delay = 0;    // E x D
   double energy_delay2 = 0;   // E x D^2
   double leak_share = 0;      // P_leak / P at the low point
 };
 
 // Throws CompareError when either point is not measured, from another cell or process, or holds a
-// period, delay or power that is not positive, or leakage that is negative or not below the power.
+// period, delay or power that is not positive, or leakage that is negative. Where the leakage at
+// either point reaches its power, the switching ratio and the two that use it are NaN.
 PointRatios point_ratios(const PointFigures& high, const PointFigures& low);
 
 // One of the study's statements: the ratio it gives from 1.8 V to 1.0 V at a fixed 3 ns clock, and

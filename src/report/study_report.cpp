@@ -1,5 +1,7 @@
 #include "report/study_report.hpp"
 
+#include "report/study_compare.hpp"
+
 #include <fcntl.h>
 #include <unistd.h>
 
@@ -388,6 +390,45 @@ RunInfo describe_run(int argc, char** argv, int workers) {
   return info;
 }
 
+namespace {
+
+// The study's own low supply, for the comparison row beside V_low.
+constexpr double study_low_supply = 1.0;
+
+double v_low_volts(const bench::StudyResult& study, const Config& config) {
+  if (!study.v_low.defined) return 0;
+  return bench::grid_volts(config.search, study.v_low.index);
+}
+
+// Every benched study cell at every corner, as the comparison with the study reads it. The kit's
+// plain netlist is left out, since the study's cells are the four of the extracted and own views.
+std::vector<PointFigures> compare_points(const bench::StudyResult& study, const Config& config) {
+  std::vector<PointFigures> points;
+  for (const auto& corner : study.corners) {
+    for (const auto& cell : corner.cells) {
+      if (cell.cell.view == "plain" || !config.benches(corner.corner, cell.cell.tag)) continue;
+      PointFigures point;
+      point.cell = cell.cell.tag;
+      point.corner = corner.corner.name;
+      point.process = corner.corner.process;
+      point.vdd = corner.corner.vdd;
+      point.measured = cell.captured && corner.time_scale.has_value();
+      if (point.measured) {
+        point.period_s = config.bench.period_ns * 1e-9 * *corner.time_scale;
+        point.delay_s = bench::worst_delay(cell.figures);
+        point.power_w = cell.figures.power_w;
+        point.leak_w = cell.figures.power_leak_w;
+      } else {
+        point.missing = !cell.finding.empty() ? cell.finding : !cell.failure.empty() ? cell.failure : "no figures";
+      }
+      points.push_back(point);
+    }
+  }
+  return points;
+}
+
+}  // namespace
+
 std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, const Config& config, const RunInfo& info,
                                              const std::filesystem::path& folder) {
   std::ostringstream md;
@@ -535,6 +576,18 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
        << "current of the states its window holds, each read at the end of an eight-period hold of that state (the "
        << "CSV keeps the gross pin figures too).\n\n"
        << drivers.markdown() << "\n";
+
+    // Away from the design point's supply the static current taken out of each charge can be many
+    // times the charge, so a pin's rise and fall are compared here rather than held to 1 %.
+    std::vector<std::string> mismatches;
+    for (const auto& cell : corner.cells)
+      for (const auto& line : cell.caps.mismatches) mismatches.push_back(cell.cell.name + " " + line);
+    if (!mismatches.empty()) {
+      md << "Rising and falling charges that differ by more than 1 % (held at the design point's supply, reported "
+         << "here; each pin's figure is their mean):\n\n";
+      for (const auto& line : mismatches) md << "- " << line << "\n";
+      md << "\n";
+    }
 
     // Only cells sized again get a line, so the section of cells that met the gain at their
     // first measurement reads as before.
@@ -697,6 +750,8 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
 
   md << corner_ranking_section(study, config.design);
   md << lowest_supply_section(study, config);
+  md << study_compare_section(compare_points(study, config), config.design.name, v_low_volts(study, config), study_low_supply)
+     << "\n";
 
   md << "## Checks\n\n"
      << "`signoff run signoff/node-settle.toml` (and `signoff/node-settle-release.toml` at every corner of the release, "

@@ -64,7 +64,9 @@ TEST(StudyCompare, PointsThatCannotBeComparedFail) {
   EXPECT_THROW(ns::report::point_ratios(unmeasured, high), ns::report::CompareError);
   auto leak_all = low;
   leak_all.leak_w = leak_all.power_w;
-  EXPECT_THROW(ns::report::point_ratios(high, leak_all), ns::report::CompareError);
+  EXPECT_TRUE(std::isnan(ns::report::point_ratios(high, leak_all).switching));
+  EXPECT_TRUE(std::isnan(ns::report::point_ratios(leak_all, high).energy_delay2));
+  EXPECT_NEAR(ns::report::point_ratios(high, leak_all).delay, 2.4, 1e-12);
   auto negative_leak = low;
   negative_leak.leak_w = -1e-9;
   EXPECT_THROW(ns::report::point_ratios(high, negative_leak), ns::report::CompareError);
@@ -110,4 +112,12 @@ TEST(StudyCompare, ARankingChangeIsNamed) {
       point("saff", "tt", 1.8, 3e-9, 240e-12, 32e-6, 1e-6), point("saff", "tt", 1.0, 6e-9, 500e-12, 5e-6, 0.05e-6)};
   const auto text = ns::report::study_compare_section(points, "tt_025C_1v80", 0, 1.0);
   EXPECT_NE(text.find("D-Q delay: msff < saff where tt_025C_1v80 has saff < msff"), std::string::npos) << text;
+}
+
+TEST(StudyCompare, LargeRatiosKeepFourSignificantDigits) {
+  std::vector<PointFigures> points{point("msff", "tt", 1.8, 3e-9, 250e-12, 30e-6, 1e-6),
+                                   point("msff", "tt", 0.3, 3e-9 * 3602971.33, 250e-12 * 3611141.17, 1e-9, 0.8e-9)};
+  const auto text = ns::report::study_compare_section(points, "tt_025C_1v80", 0.3, 1.0);
+  EXPECT_NE(text.find("3.603e+06"), std::string::npos) << text;
+  EXPECT_NE(text.find("3.611e+06"), std::string::npos) << text;
 }

@@ -10,6 +10,7 @@
 
 #include <atomic>
 #include <map>
+#include <set>
 #include <regex>
 #include <thread>
 
@@ -502,7 +503,11 @@ TEST(StudyReport, CornerCodesOfTheReleaseSignOffMatchTheConfiguration) {
   // Every corner of the release configuration but the design point has its code in the sign-off
   // configuration's [[corner]] params, and the sign-off configuration has no corner beyond them.
   const auto release = load_config("config/node-settle-release.toml", NODE_SETTLE_SOURCE_DIR);
-  const auto signoff = read(std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "signoff/node-settle-release.toml");
+  // The release sign-off includes the CI sample's, which holds V_low at tt.
+  const auto signoff = read(std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "signoff/node-settle.toml") +
+                       read(std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "signoff/node-settle-release.toml");
+  // The ring does not oscillate at ss 0.30 V, so no cell has figures there for a direct run to read.
+  const std::set<std::string> left_out{"ss_025C_0v30"};
   std::map<std::string, std::string> listed;
   const std::regex corner(R"re(\[\[corner\]\]\s*name = "([^"]+)"\s*process = "([a-z]+)"\s*vdd = ([0-9.]+)\s*temp = (-?[0-9.]+)\s*params = \{corner_code = ([0-9]+)\})re");
   for (auto it = std::sregex_iterator(signoff.begin(), signoff.end(), corner); it != std::sregex_iterator(); ++it) {
@@ -513,7 +518,7 @@ TEST(StudyReport, CornerCodesOfTheReleaseSignOffMatchTheConfiguration) {
   }
   std::size_t others = 0;
   for (const auto& entry : release.corners) {
-    if (same_point(entry, release.design)) continue;
+    if (same_point(entry, release.design) || left_out.count(entry.name)) continue;
     ++others;
     EXPECT_TRUE(listed.count(entry.name)) << entry.name << " has no corner code in signoff/node-settle-release.toml";
   }
