@@ -21,11 +21,12 @@ fail() {
   this_failed=1
 }
 
-# The project configuration with the MSFF alone, so no netlist of make netlists is needed,
-# and with the sed expression, if any, applied.
+# The project configuration with the MSFF alone at the design point, without the search and the
+# V_low corner it ties, so no netlist of make netlists is needed, and with the sed expression, if
+# any, applied.
 variant() {
   local name=$1 expression=$2
-  awk 'BEGIN { RS = ""; ORS = "\n\n" } !/\[\[cell\]\]/ || /node_settle__msff_1/' config/node-settle.toml |
+  awk 'BEGIN { RS = ""; ORS = "\n\n" } (!/\[\[cell\]\]/ || /node_settle__msff_1/) && !/\[\[lowest\]\]/ && !/supply_of/' config/node-settle.toml |
     sed -e "$expression" > "$work/$name.toml"
   echo "$work/$name.toml"
 }

@@ -48,7 +48,7 @@ fi
 
 # THE REAL COMMAND
 # The MSFF alone, so no netlist of make netlists is needed.
-awk 'BEGIN { RS = ""; ORS = "\n\n" } !/\[\[cell\]\]/ || /node_settle__msff_1/' config/node-settle.toml > "$work/msff.toml"
+awk 'BEGIN { RS = ""; ORS = "\n\n" } (!/\[\[cell\]\]/ || /node_settle__msff_1/) && !/\[\[lowest\]\]/ && !/supply_of/' config/node-settle.toml > "$work/msff.toml"
 if digest=$("$bin" --config "$work/msff.toml" plan --digest); then
   sed "s/^Input digest .*/Input digest (node-settle plan --digest): \`$digest\`/" "$cases/digest_report_equal.md" \
     > "$work/current.md"

@@ -20,7 +20,7 @@ check() {
 # argument the design point benches the MSFF alone among the cells the text adds.
 variant() {
   local name=$1 alone=${2:-}
-  awk 'BEGIN { RS = ""; ORS = "\n\n" } !/\[\[cell\]\]/ || /node_settle__msff_1/' config/node-settle.toml |
+  awk 'BEGIN { RS = ""; ORS = "\n\n" } (!/\[\[cell\]\]/ || /node_settle__msff_1/) && !/\[\[lowest\]\]/ && !/supply_of/' config/node-settle.toml |
     if [ -n "$alone" ]; then sed 's/^temp = 25$/temp = 25\ncells = ["msff"]/'; else cat; fi > "$work/$name.toml"
   cat >> "$work/$name.toml"
   echo "$work/$name.toml"

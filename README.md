@@ -41,7 +41,8 @@ its first job. Among them, every own cell must keep the device rules of `cells/R
 cell's instances may carry only the parameters their models declare, and a cell netlist may hold
 nothing outside its `.subckt` blocks but comments and `.include` or `.lib` lines.
 
-The CI sample is the four cells at `tt_025C_1v80` (`config/node-settle.toml`). Each job runs as
+The CI sample is the four cells at `tt_025C_1v80` and at V_low at tt (`tt_025C_0v30`), with the
+MSFF's lowest-supply search at tt (`config/node-settle.toml`). Each job runs as
 soon as the results its deck holds exist, so one cell's refine runs beside another's sweep, and
 a failed job stops only the jobs that need it. The reports are written all the same: each figure
 that a failed job withholds is marked failed, with the failed job and its kept deck named, and the
@@ -61,9 +62,12 @@ period, the source slew, the sweep, the search's spacings, the step limits and t
 multiplied by the corner's stage delay over the design point's, both from the ring, and the sweep
 starts a quarter period less the source slew before the clock edge. At 1.8 V the factor is exactly
 1, so those decks are the 1.8 V bench's. A corner whose ring does not oscillate has no clock period,
-and its bench jobs fail. Each pin charge, in the pin capacitances and in the drivers' gains, is
+and each cell there is a finding. Each pin charge, in the pin capacitances and in the drivers' gains, is
 taken net of the static current of the states its window holds, read at the end of an eight-period
-hold of each state. The refine deck's first hold also gives the cell's leakage, with both clocks
+hold of each state. A pin whose rising and falling charges differ by more than 1 % fails the sizing
+at the design point's supply; elsewhere, where the static current taken out can be several times the
+charge (the MSFF's D pin at tt 0.30 V), the report lists the difference and the pin's figure is the
+mean of the two. The refine deck's first hold also gives the cell's leakage, with both clocks
 stopped low. A corner's `cells` list limits the cells benched there, and the report and
 reported.spice name the others as not benched.
 
@@ -92,7 +96,9 @@ method the study's.
 ## Release
 
 `make release` characterises every cell at the kit's `tt`, `ff` and `ss` sections at 1.8 V and
-25 C (`config/node-settle-release.toml`, which includes the CI sample and adds the corners) on 8
+25 C, the four study cells at V_low at each of them and at tt 1.0 V (the study's own low supply), and
+searches every study cell's lowest supply at tt, ff and ss (`config/node-settle-release.toml`, which
+includes the CI sample and adds the corners and searches) on 8
 ngspice processes (`JOBS=N` overrides), resuming from the cache after a stop, writes
 `reports/release/study_bench.md` and `.csv`, and runs `signoff run signoff/node-settle-release.toml`
 whole. The P/N ratio and the drivers are found at tt 1.8 V and kept at every corner; a corner is
