@@ -18,6 +18,10 @@ repairs of faults that probes of the tool, run as a new user would, found with r
 bad input; the rows give the failing case of each probe. Rows V1 to V9 come from the review of the
 repair plan for the faults that change the design (P4, P6 and P7), made before it was built, with
 short ngspice runs of the low-supply corners and of the gain run where a case needed a number.
+Rows T2 to T4 are the design review's faults of the low-voltage point, and rows W1 to W10 come from
+the review of the plan for the lowest-supply search, the bench away from 1.8 V and the comparison
+with the study, made before they were built, with short ngspice runs where a case needed a number.
+Row W11 was found by the CI sample's first run at V_low.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A fault whose part is not built yet names that part, and the part stays on
 ``signoff/pending``.
@@ -802,3 +806,149 @@ run that covers it. A fault whose part is not built yet names that part, and the
        The gain stage measures the drivers whether or not the cell captures, and the direct runs
        at the design point stop on the names the cell lacks (V3), so sign-off fails.
      - ``partial_report`` (the stop at a corner without figures).
+   * - T2
+     - With the period scaled by the ring, tt periods grow from 0.875 ns at 1.8 V to 3.15 ms at
+       0.30 V. The ring deck's calibration run of 10 ms ended before a fourth fall at tt 0.30 V
+       ("out of interval"), an unlisted failure, so the job failed; at ss 0.30 V the ring does
+       not oscillate at all (s1 settles at 0.1386 V within 0.5 s), so no window finds a cycle.
+     - high
+     - The calibration window and its step limit grow tenfold for at most
+       ``ring.calibration_tries`` tries, each try echoing whether it found the cycles, and a ring
+       without cycles is an outcome of the stage-delay job, not a failure. The search runs both
+       grid ends first; a cell that captures at 0.30 V is at or below 0.30 V and one that fails
+       at 1.80 V likewise, both findings. A supply where the ring stops has no clock and bounds
+       the search from below (W4). The scaled period stands beside each lowest supply.
+     - ``StageDelay.GivesADelayAtTtAtTheFloor`` (3.15397 ms at tt 0.30 V, found on the second
+       try), ``StageDelay.ReportsNoCyclesAtSsAtTheFloor``, ``RingCalibration.*``,
+       ``SupplySearch.*``. The issue's case "the ring at ss 0.30 V gives a stage delay" is kept as
+       ``StageDelay.DISABLED_GivesADelayAtSsAtTheFloor``, a listed miss: this ring has no cycle
+       there.
+   * - T3
+     - The MSFF's D input is a transmission gate whose charge falls less with supply than gate
+       charge, so its driver's gain read 4.27 at 0.74 V, and at 0.30 V leakage over the half
+       period read as 17.5 fF of input capacitance. A gain miss stopped the run.
+     - high
+     - The gain is held to 4 within 5 % at tt 1.8 V only, where the drivers are sized; elsewhere
+       it is measured and reported. Every charge is taken net of the static current of the state
+       its window holds (W1).
+     - ``GainCheck.JustPastTheToleranceFailsOnlyAtTheDesignPoint`` (a gain just past 5 % fails at
+       tt 1.8 V and not at another supply), ``StudyReport.GainAwayFromTheDesignPointIsReportedWithoutALimit``,
+       ``InputCap.ChargeNetOfStaticCurrentIsTheCapacitor``, ``DriverGain.StaticCurrentIsTakenOutOfEachCharge``,
+       and the CI sample's run, whose bench of the MSFF at its lowest supply (tt_025C_0v30) must exit 0.
+   * - T4
+     - The study keeps a 3 ns clock at both supplies. With the period scaled 238 times at 0.74 V,
+       power fell to 0.08 % of its 1.8 V value and PDP read 85 % better, an agreement with the
+       study that does not exist; at a fixed clock the MSFF's PDP is about 35 times worse.
+     - high
+     - The comparison with the study gives energy per cycle, its switching part, switching
+       energy times delay and times delay squared, each from 1.8 V to the lower supply, with both
+       periods run beside them, and adds a row at 1.0 V, the study's own low supply.
+     - ``StudyCompare.RatiosMatchAHandCalculation`` (every ratio from two rows by hand, and the
+       swapped rows giving the reciprocals), ``StudyCompare.AgreementStopsJustPastTheFactor``,
+       ``StudyCompare.SectionGivesRatiosVerdictsAndRanking``.
+   * - W1
+     - Run: the MSFF's D pin at tt 0.30 V with CLK low, a 10.81 ms period and the half-period
+       window reads 17.4 fF raw. Its static current is +0.91 pA with D low and -0.88 pA with D
+       high, so taking out the current from before the edge gives 33.8 fF, twice the error.
+     - high
+     - Each charge is taken net of the static current of the state its window holds, read at
+       the end of a separate hold of eight periods of that state; where a window holds two
+       states, each current is taken out over its own part, split at the source's midpoint. The
+       end of the window itself was not settled at 1.8 V (the SAFF's CLK pin still carried 15 nA
+       1.3 ns after its edge), so the holds are separate runs.
+     - ``InputCap.ChargeNetOfStaticCurrentIsTheCapacitor`` (a capacitor with a resistor to
+       mid-supply: C within 1 %, and the uncorrected figure outside it),
+       ``DriverGain.StaticCurrentIsTakenOutOfEachCharge``.
+   * - W2
+     - Reasoning: a cell limited by setup at its lowest supply captures with data a quarter period
+       ahead, but the bench's sweep starts at 400 ps times the time scale (0.13 of the period) and
+       the direct runs' search at 320 ps, so neither would capture there.
+     - high
+     - Away from the design point's supply the sweep starts at a quarter period less the scaled
+       source slew, the farthest its window allows, and the direct runs' coarse search at the
+       edge of their own data window; a sweep with no captured point stays a finding.
+     - ``SweepReach.ScaledSweepStartsAtTheWindowsEdge``, ``SweepReach.LateDataCapturesInTheScaledSweep``,
+       ``setup_search_scaled``.
+   * - W3
+     - Reasoning, with a run: data that toggles every cycle never meets a stored value with an
+       equal one, which is where the SDFF lost a stored 1 at tt 1.8 V (98.9 % of the supply), so a
+       cell that fails on held data would still get a lowest supply.
+     - high
+     - After a stored 0 the capture check's data runs 1, 1, 0, 0 for ``capture_cycles`` edges,
+       so each value is both taken in and held. Each edge is judged by the extremes of Q (and QN)
+       from a quarter period after each clock transition to the next, since the load copies' D
+       pins pull Q to 0.696 V for a moment as the clock falls at 1.8 V.
+     - ``CaptureRecords.PatternTakesEachValueInAndHoldsIt``, ``CaptureDeck.DataTakesEachValueAQuarterPeriodBeforeItsEdge``,
+       ``CaptureRecords.LevelAtHalfTheSupplyTakesEitherFlag``.
+   * - W4
+     - Run: the ring does not oscillate at ss 0.30 V and does at 0.31 V (17.7 ms) and 0.32 V
+       (13.4 ms), so every cell at ss would read as a clean minimum at 0.31 V, set by the ring and
+       not by the cell.
+     - medium
+     - A supply without ring cycles has no clock and is its own outcome. It bounds the search from
+       below, and a cell found just above it is reported as bounded by the ring. A bench corner
+       whose ring does not oscillate makes each cell there a finding.
+     - ``SupplySearch.RingStopJustBelowBoundsTheSupply``, ``StageDelay.ReportsNoCyclesAtSsAtTheFloor``,
+       ``TimeScale.ACornerWhoseRingDoesNotOscillateHasNoScale``, the release run (ss_025C_0v30).
+   * - W5
+     - Run and calculation: at tt 0.30 V the MSFF alone leaks 3.6 pA, 11.7 fJ over a 10.81 ms
+       cycle against about 2.7 fJ switched, so a ratio of energy per cycle is mostly leakage.
+     - medium
+     - The refine deck adds a static run with both clocks stopped after storing 0, reported as
+       leakage power. The comparison gives energy per cycle and its switching part
+       ((P - P_leak) x T), and uses the switching part against the study. A point whose static run
+       draws at least the toggling power (the SAFF at tt 0.30 V, 100.1 % in the CI sample) has no
+       switching ratio and is left out of the statements on energy.
+     - ``StudyBench.RefineFromRealRun`` (the static run's 70.2625 pW for the MSFF at tt 1.8 V
+       against 70.2627 pW from an operating point), ``StudyCompare.RatiosMatchAHandCalculation``,
+       ``StudyCompare.PointsThatCannotBeComparedFail``.
+   * - W6
+     - Reasoning: with one cell not clean (a confirmation fails above its found supply) or failing
+       at 1.80 V, the greatest of the others would stand as V_low at a supply where that cell fails.
+     - medium
+     - V_low is undefined, a finding, when any cell searched at tt fails at the top or failed a
+       confirmation; a corner with ``supply_of = "v_low"`` then fails its jobs naming the cell.
+     - ``VLow.GreatestOfFourCellsInBothOrders``, ``VLow.UndefinedWhenACellFailsAtTheTopOrAConfirmation``,
+       ``CornerSupply.UndefinedVLowNamesTheCell``.
+   * - W7
+     - Reasoning: a cell at or below the floor has no point 10 mV below, and reported.spice held
+       no period for V - 10 mV, so the direct run of a lowest supply had nothing to fail at.
+     - medium
+     - reported.spice holds each search's supply, its period, the point below and its period
+       where it ran, and the outcome. The direct run checks capture at the supply and none below
+       for a clean minimum, and capture at the floor for a cell at or below it.
+     - ``lowest_supply_check``, ``LowestReport.ReportedNamesOfEachSearch``, the release's
+       ``*_lowest_supply`` rows.
+   * - W8
+     - Calculation: stage delays at 1.8 V are 87.5 ps at tt, 105.0 ps at ss and 77.0 ps at ff,
+       while the 1.8 V corners run 3 ns, so a period ratio from ss 1.8 V to ss V_low is 1.20 times
+       the ring's own ratio there.
+     - low
+     - The comparison gives the periods actually run beside each ratio.
+     - ``StudyCompare.SectionGivesRatiosVerdictsAndRanking``.
+   * - W9
+     - Run: at ss 0.31 V the third calibration try's 10 ms steps put the falls 29.9 ms apart
+       against 17.7 ms with 200 us steps; at 1.8 V the first try read 1.14 ns against 0.854 ns.
+     - low
+     - After a try finds the cycles the calibration runs again with a step limit of the period
+       over 50. At 1.8 V this moved the design point's ratio from 3.83051 to 3.83136 and its stage
+       delay from 87.5406 ps to 87.5433 ps, so every 1.8 V figure was run again.
+     - ``RingCalibration.FoundOnTheFirstTry``, ``RingCalibration.FoundOnTheSecondTry``,
+       ``RingCalibration.FoundOnTheLastTry``.
+   * - W10
+     - Reasoning: read when D changes, the old value would pass a cell whose Q follows D in the
+       last quarter period before the clock.
+     - low
+     - The old value is read just before the clock ramp starts.
+     - ``CaptureDeck.DataTakesEachValueAQuarterPeriodBeforeItsEdge``, ``CaptureRecords.GarbledOrMissingRecordsFail``.
+   * - W11
+     - Run: the MSFF's D pin at tt 0.30 V gave 2.5494 fF rising and 2.5766 fF falling, 1.07 %
+       apart, so the sizing deck's 1 % agreement check failed the corner. Doubling and quadrupling
+       the period moved both by under 0.05 %, ``abstol`` 1e-14 and 1e-16 changed nothing, and a
+       slew ten times faster widened the gap to 3.5 %: the window is settled, and the gap comes from
+       the static current taken out (about 4.8 fC over the window against 0.77 fC of charge).
+     - medium
+     - The 1 % agreement stays a failure at the design point's supply, where the drivers are
+       sized from the pins. Elsewhere the report lists each pin whose charges differ by more than
+       1 %, with both figures, and the pin's figure is their mean.
+     - ``InputCap.RiseAndFallMustAgree``, ``InputCap.RiseAndFallThatDisagreeAreRecordedWhereNotHeld``.

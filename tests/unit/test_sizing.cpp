@@ -184,6 +184,20 @@ TEST(InputCap, RiseAndFallMustAgree) {
   EXPECT_THROW(bench::read_input_cap(caps_record("1.0101E-15", "1.0E-15")), std::runtime_error);
 }
 
+// Off the design point's supply the gap is recorded with its size, and the pin takes the mean.
+TEST(InputCap, RiseAndFallThatDisagreeAreRecordedWhereNotHeld) {
+  const auto inside = bench::read_input_cap(caps_record("1.0E-15", "1.0099E-15"), false);
+  EXPECT_TRUE(inside.mismatches.empty());
+  for (const auto& [rise, fall] : {std::pair{"1.0E-15", "1.0101E-15"}, std::pair{"1.0101E-15", "1.0E-15"}}) {
+    const auto caps = bench::read_input_cap(caps_record(rise, fall), false);
+    ASSERT_FALSE(caps.mismatches.empty()) << rise << " " << fall;
+    EXPECT_NE(caps.mismatches.front().find("differ by 1.00"), std::string::npos) << caps.mismatches.front();
+    EXPECT_DOUBLE_EQ(caps.d_f, 0.5 * (1.0e-15 + 1.0101e-15));
+  }
+  // A garbled record still fails.
+  EXPECT_THROW(bench::read_input_cap(caps_record("-1.0E-15", "-1.0E-15"), false), std::runtime_error);
+}
+
 TEST(InputCap, BadRecordsFail) {
   EXPECT_THROW(bench::read_input_cap(caps_record("-1.0E-15", "-1.0E-15")), std::runtime_error);
   auto missing = caps_record("1.0E-15", "1.0E-15");
