@@ -87,6 +87,15 @@ echoes `pins_r` and `pins_f` (1 when they did) with CLK's highest level and D's 
 towards its new value. A supply at which the bench's drivers cannot switch the pins within the
 period then reads as an undriven bench, not as a cell that kept its old value.
 
+The ring deck's calibration echoes one record a try, with its window and a `found` flag. A try
+whose window ends before the ring's third fall lists its failed crossings as measures that may
+fail under that flag, and the next try runs ten times as long with a step limit ten times as
+large. A ring that no try finds oscillating echoes its points as not run, which the stage-delay
+reading takes as a ring without a clock. The capture deck of the lowest-supply search echoes one
+record per tested clock edge, with the value due, Q's level just before the clock ramp and the
+extremes of Q (and QN) over the judged stretch, so the reading can check every flag against the
+levels.
+
 A run fails when ngspice exits non-zero or is ended by a signal, prints an error other than a
 listed measure's failure, echoes a garbled record, leaves an unlisted value empty, or echoes
 another number of records than the template states. A failed run keeps its folder under
