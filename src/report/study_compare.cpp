@@ -96,7 +96,7 @@ bool agrees(double ours, double study) {
 }
 
 std::string study_compare_section(const std::vector<PointFigures>& points, const std::string& design, double v_low,
-                                  double study_low) {
+                                  double study_low, const std::vector<SlowLowest>& slow_lowest) {
   std::ostringstream md;
   md << "## Against the study\n\n"
      << "The study keeps a 3 ns clock at 1.8 V and at 1.0 V, so its power ratio is a ratio of energy per cycle. "
@@ -246,11 +246,26 @@ std::string study_compare_section(const std::vector<PointFigures>& points, const
       failing.push_back(point.cell + " at " + point.corner + (point.missing.empty() ? "" : ": " + point.missing));
   }
   if (!any_low_ss)
-    md << "No corner of this run lies at ss below 1.8 V, so this is not compared.\n";
+    md << "No corner of this run lies at ss below 1.8 V.\n";
   else if (failing.empty())
     md << "Every cell benched at ss below 1.8 V has figures there.\n";
   else
     for (const auto& line : failing) md << "- " << line << "\n";
+
+  // The searches at ss say which cell gives out first as the supply falls.
+  if (!slow_lowest.empty()) {
+    auto order = slow_lowest;
+    std::stable_sort(order.begin(), order.end(), [](const SlowLowest& a, const SlowLowest& b) { return a.vdd > b.vdd; });
+    md << "\nThe lowest-supply searches at ss, highest first:";
+    for (std::size_t k = 0; k < order.size(); ++k)
+      md << (k ? "," : "") << " " << order[k].cell << " " << volts(order[k].vdd) << " (" << order[k].outcome << ")";
+    md << ". ";
+    if (order.size() > 1 && order[0].vdd > order[1].vdd)
+      md << order[0].cell << " gives out first as the supply falls at ss.";
+    else
+      md << "No single cell gives out first.";
+    md << "\n";
+  }
   return md.str();
 }
 

@@ -60,7 +60,14 @@ bool agrees(double ours, double study);
 // agrees; then the ranking at every point against the design point's, and the cells that do not
 // capture at a low supply on ss. `design` names the design point's corner, `v_low` the low-voltage
 // point (0 where undefined) and `study_low` the study's own low supply.
+// A searched cell's lowest supply at ss, where the study's master-slave latch starts to fail.
+struct SlowLowest {
+  std::string cell;
+  double vdd = 0;
+  std::string outcome;   // as the lowest-supply section words it
+};
+
 std::string study_compare_section(const std::vector<PointFigures>& points, const std::string& design,
-                                  double v_low, double study_low);
+                                  double v_low, double study_low, const std::vector<SlowLowest>& slow_lowest = {});
 
 }  // namespace ns::report

@@ -493,10 +493,11 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
     md << "### Driver P/N ratio\n\n";
     Table ring({{"Wp/Wn", Align::right}, {"t_rise (ps)", Align::right}, {"t_fall (ps)", Align::right},
                 {"stage delay (ps)", Align::right}});
-    if (!corner.ring_failure.empty())
-      ring.add_row({"failed", "failed", "failed", "failed"});
-    else if (!corner.ring.oscillates)
+    // A ring job that failed leaves oscillates at its default, so a false one ran and settled.
+    if (!corner.ring.oscillates)
       ring.add_row({format_fixed(corner.ring.ratio, 4), "no oscillation", "no oscillation", "no oscillation"});
+    else if (!corner.ring_failure.empty())
+      ring.add_row({"failed", "failed", "failed", "failed"});
     else
       ring.add_row({format_fixed(corner.ring.ratio, 4), ps(corner.ring.trise_s), ps(corner.ring.tfall_s),
                     ps(corner.ring.stage_delay_s)});
@@ -526,7 +527,7 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
            << " ns x " << format_fixed(*corner.time_scale, 3) << " = "
            << format_fixed(config.bench.period_ns * *corner.time_scale, 3) << " ns, and the source slew, the sweep, "
            << "the search's spacings and every step limit are scaled alike.\n\n";
-      else if (corner.ring_failure.empty() && !corner.ring.oscillates)
+      else if (!corner.ring.oscillates)
         md << "The ring does not oscillate here, so no clock period follows it and the bench did not run.\n\n";
       else
         md << "The ring gives this corner no time scale, so the bench has no clock period here and did not run.\n\n";
@@ -725,15 +726,21 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
       any = true;
       md << "- " << text << "\n";
     };
+    // A ring that settles is a finding of the corner, and its cells have no clock rather than a miss.
+    const bool ring_stopped = !corner.ring.oscillates;
+    if (ring_stopped)
+      finding("The ring has no clock here: " + (corner.ring_failure.empty() ? std::string("it does not oscillate") : corner.ring_failure) + ".");
     for (const auto& cell : corner.cells) {
-      if (!cell.finding.empty()) finding(cell.cell.name + " (" + cell.cell.view + ") did not capture: " + cell.finding);
+      if (cell.finding.empty()) continue;
+      finding(cell.cell.name + " (" + cell.cell.view + ")" + (ring_stopped ? " was not benched: " : " did not capture: ") +
+              cell.finding);
     }
     for (const auto& glitch : glitches) finding(glitch);
     if (any) md << "\n";
 
     // FAILED JOBS
     std::vector<std::string> failed;
-    if (!corner.ring_failure.empty()) failed.push_back("The ring's figures: " + corner.ring_failure + ".");
+    if (!corner.ring_failure.empty() && !ring_stopped) failed.push_back("The ring's figures: " + corner.ring_failure + ".");
     for (const auto& cell : corner.cells) {
       if (cell.failure.empty()) continue;
       failed.push_back(cell.cell.name + " (" + cell.cell.view + "): " + cell.failure + ".");
@@ -750,7 +757,13 @@ std::vector<OutputFile> render_study_reports(const bench::StudyResult& study, co
 
   md << corner_ranking_section(study, config.design);
   md << lowest_supply_section(study, config);
-  md << study_compare_section(compare_points(study, config), config.design.name, v_low_volts(study, config), study_low_supply)
+  std::vector<SlowLowest> slow_lowest;
+  for (const auto& search : study.lowest)
+    if (search.process == "ss" && search.concluded && search.result.found >= 0)
+      slow_lowest.push_back({search.cell.tag, bench::grid_volts(config.search, search.result.found),
+                             bench::kind_text(search.result.kind)});
+  md << study_compare_section(compare_points(study, config), config.design.name, v_low_volts(study, config), study_low_supply,
+                              slow_lowest)
      << "\n";
 
   md << "## Checks\n\n"

@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <algorithm>
 #include <cstdio>
 
 #include "report/study_compare.hpp"
@@ -120,4 +121,21 @@ TEST(StudyCompare, LargeRatiosKeepFourSignificantDigits) {
   const auto text = ns::report::study_compare_section(points, "tt_025C_1v80", 0.3, 1.0);
   EXPECT_NE(text.find("3.603e+06"), std::string::npos) << text;
   EXPECT_NE(text.find("3.611e+06"), std::string::npos) << text;
+}
+
+// The cell with the highest lowest supply at ss gives out first, whichever order the searches come in.
+TEST(StudyCompare, CellThatGivesOutFirstAtSsInBothOrders) {
+  std::vector<ns::report::SlowLowest> searches{{"saff", 0.35, "clean minimum"}, {"msff", 0.41, "clean minimum"},
+                                               {"dfxtp", 0.39, "clean minimum"}};
+  for (int order = 0; order < 2; ++order) {
+    const auto text = ns::report::study_compare_section({}, "tt_025C_1v80", 0, 1.0, searches);
+    EXPECT_NE(text.find("highest first: msff 0.41 V (clean minimum), dfxtp 0.39 V (clean minimum), saff 0.35 V"),
+              std::string::npos)
+        << text;
+    EXPECT_NE(text.find("msff gives out first as the supply falls at ss."), std::string::npos) << text;
+    std::reverse(searches.begin(), searches.end());
+  }
+  const auto tied = ns::report::study_compare_section({}, "tt_025C_1v80", 0, 1.0,
+                                                      {{"saff", 0.41, "clean minimum"}, {"msff", 0.41, "clean minimum"}});
+  EXPECT_NE(tied.find("No single cell gives out first."), std::string::npos) << tied;
 }

@@ -477,8 +477,9 @@ TEST(StudyReport, ACornerWhoseRingDoesNotOscillateHasNoClock) {
   cell.captured = false;
   cell.figures = {};
   cell.caps = {};
-  cell.failure = "the ring does not oscillate at tt_025C_0v30, so no clock period follows it and the bench did not run";
-  study.run.failures = {"job 9 failed"};
+  // As run_study leaves it: each cell a finding, the ring's figures withheld, and no failed job.
+  cell.finding = "at tt_025C_0v30, the ring does not oscillate, so no clock period follows the logic and the bench did not run";
+  stopped.ring_failure = "the ring does not oscillate: no calibration try up to a window of 1 s found its cycles at tt_025C_0v30";
   Config config;
   config.design = study.corners.front().corner;
   report::RunInfo info{"node-settle run", "abc1234", "2026-12-20 00:00 UTC", 8, 4};
@@ -489,7 +490,11 @@ TEST(StudyReport, ACornerWhoseRingDoesNotOscillateHasNoClock) {
   EXPECT_NE(low.find("The ring does not oscillate here, so no clock period follows it and the bench did not run."),
             std::string::npos)
       << low;
-  EXPECT_NE(low.find("- node_settle__saff_1 (own): the ring does not oscillate at tt_025C_0v30"), std::string::npos) << low;
+  EXPECT_NE(low.find("- The ring has no clock here: the ring does not oscillate"), std::string::npos) << low;
+  EXPECT_NE(low.find("- node_settle__saff_1 (own) was not benched: at tt_025C_0v30, the ring does not oscillate"),
+            std::string::npos)
+      << low;
+  EXPECT_EQ(low.find("### Failed jobs"), std::string::npos) << low;
 
   report::write_reported_params(study, config, folder.path / "reported.spice");
   const auto params = read(folder.path / "reported.spice");
@@ -506,8 +511,9 @@ TEST(StudyReport, CornerCodesOfTheReleaseSignOffMatchTheConfiguration) {
   // The release sign-off includes the CI sample's, which holds V_low at tt.
   const auto signoff = read(std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "signoff/node-settle.toml") +
                        read(std::filesystem::path(NODE_SETTLE_SOURCE_DIR) / "signoff/node-settle-release.toml");
-  // The ring does not oscillate at ss 0.30 V, so no cell has figures there for a direct run to read.
-  const std::set<std::string> left_out{"ss_025C_0v30"};
+  // The ring does not oscillate at ss 0.30 V, and the SDFF does not capture at ff 0.30 V, so the
+  // direct runs there would stop on the names those corners lack (design review V3).
+  const std::set<std::string> left_out{"ff_025C_0v30", "ss_025C_0v30"};
   std::map<std::string, std::string> listed;
   const std::regex corner(R"re(\[\[corner\]\]\s*name = "([^"]+)"\s*process = "([a-z]+)"\s*vdd = ([0-9.]+)\s*temp = (-?[0-9.]+)\s*params = \{corner_code = ([0-9]+)\})re");
   for (auto it = std::sregex_iterator(signoff.begin(), signoff.end(), corner); it != std::sregex_iterator(); ++it) {
