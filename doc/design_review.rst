@@ -843,7 +843,7 @@ run that covers it. A fault whose part is not built yet names that part, and the
      - The comparison with the study gives energy per cycle, its switching part, switching
        energy times delay and times delay squared, each from 1.8 V to the lower supply, with both
        periods run beside them, and adds a row at 1.0 V, the study's own low supply.
-     - ``StudyCompare.RatiosMatchAHandCalculation`` (every ratio from two rows by hand, and the
+     - ``StudyCompare.RatiosMatchAHandCalculation`` (every ratio against a hand calculation from two rows, and the
        swapped rows giving the reciprocals), ``StudyCompare.AgreementStopsJustPastTheFactor``,
        ``StudyCompare.SectionGivesRatiosVerdictsAndRanking``.
    * - W1

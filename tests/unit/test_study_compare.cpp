@@ -30,7 +30,7 @@ PointFigures point(const std::string& cell, const std::string& process, double v
 
 }  // namespace
 
-// By hand: energy 30 uW x 3 ns = 90 fJ at 1.8 V and 1 uW x 60 ns = 60 fJ low; switching energy
+// Hand calculation: energy 30 uW x 3 ns = 90 fJ at 1.8 V and 1 uW x 60 ns = 60 fJ low; switching energy
 // 29 uW x 3 ns = 87 fJ and 0.8 uW x 60 ns = 48 fJ, so 48/87 = 0.551724; delay 600/250 = 2.4.
 TEST(StudyCompare, RatiosMatchAHandCalculation) {
   const auto high = point("msff", "tt", 1.8, 3e-9, 250e-12, 30e-6, 1e-6);
@@ -138,4 +138,22 @@ TEST(StudyCompare, CellThatGivesOutFirstAtSsInBothOrders) {
   const auto tied = ns::report::study_compare_section({}, "tt_025C_1v80", 0, 1.0,
                                                       {{"saff", 0.41, "clean minimum"}, {"msff", 0.41, "clean minimum"}});
   EXPECT_NE(tied.find("No single cell gives out first."), std::string::npos) << tied;
+}
+
+// Two rows of the release report (reports/release/study_bench.csv, the MSFF at tt_025C_1v80 and
+// tt_025C_1v00; the 1.0 V period from its time scale 8.9718116634853846). Hand calculation:
+// D-Q 3233.63 ps / 286.433 ps = 11.2893; switching energy (832.685 nW - 15.553 pW) x 26.9154 ns over
+// (26.2091 uW - 72.842 pW) x 3 ns = 0.285038; total energy 832.685 nW x 26.9154 ns over
+// 26.2091 uW x 3 ns = 0.285042; E x D = 3.21788; E x D^2 = 36.3276; period 8.97181.
+TEST(StudyCompare, ReleaseRowsOfTheMsffFrom18To10Volts) {
+  const auto high = point("msff", "tt", 1.8, 3e-9, 2.8643299999999999e-10, 2.6209080990024931e-05, 7.2841682271967569e-11);
+  const auto low = point("msff", "tt", 1.0, 2.6915434990456158e-08, 3.2336300000000001e-09, 8.3268543367404434e-07,
+                         1.5553060151016325e-11);
+  const auto r = ns::report::point_ratios(high, low);
+  EXPECT_NEAR(r.delay, 11.2893, 1e-4);
+  EXPECT_NEAR(r.switching, 0.285038, 1e-6);
+  EXPECT_NEAR(r.energy, 0.285042, 1e-6);
+  EXPECT_NEAR(r.energy_delay, 3.21788, 1e-5);
+  EXPECT_NEAR(r.energy_delay2, 36.3276, 1e-4);
+  EXPECT_NEAR(r.period, 8.97181, 1e-5);
 }
