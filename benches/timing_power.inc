@@ -67,6 +67,22 @@ let power_stable_high = 0
 let power_stable = 0
 let power_leak = 0
 let clock_once = vector(7)
+let gross_clk_in = 0
+let gross_clk_load = 0
+let gross_d_in = 0
+let gross_d_load = 0
+let clk_before = 0
+let clk_after = 0
+let d_before = 0
+let d_after = 0
+let d_in_low = 0
+let d_load_low = 0
+let d_in_high = 0
+let d_load_high = 0
+let clk_in_low = 0
+let clk_load_low = 0
+let clk_in_high = 0
+let clk_load_high = 0
 let leak_from = 0
 let leak_to = 0
 let leak_stop = 0
@@ -202,7 +218,10 @@ let window_start = edge_time - period_length/8
 let window_end = edge_time + period_length/4
 meas tran clk_load_charge integ clk_load_current from=$&window_start to=$&window_end
 meas tran clk_in_charge integ i(vclk_src) from=$&window_start to=$&window_end
-let gain_clk = abs(clk_load_charge)/abs(clk_in_charge)
+let gross_clk_load = clk_load_charge
+let gross_clk_in = clk_in_charge
+let clk_before = edge_time - window_start
+let clk_after = window_end - edge_time
 let window_start = edge_time - 3*period_length/8
 let window_end = edge_time - period_length/8
 meas tran t_d_edge when v(d)=$&vhalf rise=1 from=$&window_start to=$&window_end
@@ -212,7 +231,10 @@ if abs(edge_time - t_d_edge - quarter_period) > period_length/16
 end
 meas tran d_load_charge integ d_load_current from=$&window_start to=$&window_end
 meas tran d_in_charge integ i(vd_src) from=$&window_start to=$&window_end
-let gain_d = abs(d_load_charge)/abs(d_in_charge)
+let gross_d_load = d_load_charge
+let gross_d_in = d_in_charge
+let d_before = t_d_edge - window_start
+let d_after = window_end - t_d_edge
 
 * STABLE DATA
 * Data is held low and then high, and the two powers are averaged.
@@ -284,13 +306,13 @@ end
 
 * LEAKAGE
 * D's pin is held low, and the clock makes its first edge only, which stores 0. Both sources are
-* then held, with the clock pin low, and after a period and a half of settling each supply is
-* averaged over the next period, as the study's refine deck does. The SDFF's and the SAFF's
-* currents still fall from one period to the next there, so another window gives another figure.
+* then held, with the clock pin low, for eight periods after the clock's fall, and each supply is
+* averaged over the last quarter period, as the refine deck's static run does. The SDFF's and the
+* SAFF's currents still fall from one period to the next, so another window gives another figure.
 alterparam data_level = 0
 reset
-let leak_from = first_edge_time + 2*period_length
-let leak_to = leak_from + period_length
+let leak_to = first_edge_time + period_length/2 + 8*period_length
+let leak_from = leak_to - period_length/4
 let leak_stop = leak_to + 0.1n*scale
 let clock_once[0] = vdd_level
 let clock_once[1] = 0
@@ -313,6 +335,57 @@ meas tran i_dut_leak avg i(vdut) from=$&leak_from to=$&leak_to
 meas tran i_clk_drv_leak avg i(vdrv_clk) from=$&leak_from to=$&leak_to
 meas tran i_d_drv_leak avg i(vdrv_d) from=$&leak_from to=$&leak_to
 let power_leak = -vdd_level*(i_dut_leak + clk_share*i_clk_drv_leak + d_share*i_d_drv_leak)
+let d_load_now = i(vd_pin) + i(vd_dum)
+meas tran d_in_held avg i(vd_src) from=$&leak_from to=$&leak_to
+meas tran d_load_held avg d_load_now from=$&leak_from to=$&leak_to
+let d_in_low = d_in_held
+let d_load_low = d_load_held
+
+* STATIC CURRENTS OF THE GAIN WINDOWS
+* Each gain's charges are taken net of the static current of the state on either side of its pin's
+* edge, split at the pin's crossing, as the refine deck does: D low then high with the clock pin
+* low, and the clock pin low then high with D high. Each state is held for eight periods after the
+* clock's edges and read over the last quarter period, like the leakage. Q holds 1 in the held
+* states with D high, where the toggling run's D window has Q at 0; the pins' static currents
+* are taken to depend on Q only weakly.
+alterparam data_level = 1
+reset
+let clock_once[0] = vdd_level
+let clock_once[1] = 0
+alter @vclk_src[pulse] = clock_once
+let clock_once[0] = 0
+let clock_once[1] = vdd_level
+alter @vclk_load[pulse] = clock_once
+tran $&step_limit $&leak_stop
+let d_load_now = i(vd_pin) + i(vd_dum)
+let clk_load_now = i(vclk_pin) + i(vclk_dum)
+meas tran d_in_held avg i(vd_src) from=$&leak_from to=$&leak_to
+meas tran d_load_held avg d_load_now from=$&leak_from to=$&leak_to
+meas tran clk_in_held avg i(vclk_src) from=$&leak_from to=$&leak_to
+meas tran clk_load_held avg clk_load_now from=$&leak_from to=$&leak_to
+let d_in_high = d_in_held
+let d_load_high = d_load_held
+let clk_in_low = clk_in_held
+let clk_load_low = clk_load_held
+
+* The clock pin rises at the first edge and stays high.
+reset
+let clock_once[0] = vdd_level
+let clock_once[1] = 0
+let clock_once[5] = 16*leak_stop
+alter @vclk_src[pulse] = clock_once
+let clock_once[0] = 0
+let clock_once[1] = vdd_level
+alter @vclk_load[pulse] = clock_once
+tran $&step_limit $&leak_stop
+let clk_load_now = i(vclk_pin) + i(vclk_dum)
+meas tran clk_in_held avg i(vclk_src) from=$&leak_from to=$&leak_to
+meas tran clk_load_held avg clk_load_now from=$&leak_from to=$&leak_to
+let clk_in_high = clk_in_held
+let clk_load_high = clk_load_held
+
+let gain_clk = abs(gross_clk_load - clk_load_low*clk_before - clk_load_high*clk_after)/abs(gross_clk_in - clk_in_low*clk_before - clk_in_high*clk_after)
+let gain_d = abs(gross_d_load - d_load_low*d_before - d_load_high*d_after)/abs(gross_d_in - d_in_low*d_before - d_in_high*d_after)
 
 * RESULTS
 echo "tcq_rise_direct = $&tcq_rise"

@@ -65,7 +65,7 @@ vclk_load clk_load 0 PULSE(0 {vdd} {t1 - slew/2} {slew} {slew} {period/2 - slew}
 
 .control
 set num_threads=1
-save vsense_clk_in#branch vsense_clk_out#branch vsense_d_in#branch vsense_d_out#branch v(q)
+save clk d vsense_clk_in#branch vsense_clk_out#branch vsense_d_in#branch vsense_d_out#branch v(q)
 
 * WINDOWS
 * The refine deck's gain windows: the D pin's rise before edge 4 with CLK low
@@ -78,6 +78,7 @@ let clk_gain_edge = t4_v
 let clk_gain_to = t4_v + period_v/4
 let stop = clk_gain_to + {{stop_margin}}
 let vdd_v = {{vdd}}
+let vhalf = vdd_v/2
 
 * GAIN STATE
 let gross_clk_in = 0
@@ -106,6 +107,10 @@ let gross_clk_in = q_clk_in
 let gross_clk_load = q_clk_load
 let gross_d_in = q_d_in
 let gross_d_load = q_d_load
+meas tran d_pin_edge when v(d)=$&vhalf rise=1 from=$&d_gain_from to=$&d_gain_to
+meas tran clk_pin_edge when v(clk)=$&vhalf rise=1 from=$&clk_gain_from to=$&clk_gain_to
+let d_gain_edge = d_pin_edge
+let clk_gain_edge = clk_pin_edge
 destroy all
 
 * STATIC CURRENTS

@@ -101,7 +101,9 @@ let stop = sample_f + {{stop_margin}}
 * the D pin's rise before edge 4 with CLK low throughout, then edge 4 itself.
 * At low supply leakage over a window rivals the charge of its edge, so each
 * charge is taken net of the static current of the state on either side of the
-* edge, split at the source's midpoint (STATIC CURRENTS below).
+* edge, split where the pin crosses half the supply (STATIC CURRENTS below).
+* The pin lags its source by the driver's delay, and at 0.30 V a split at the
+* source's midpoint put the MSFF's D gain at 2.80 against 3.76.
 let d_gain_from = t4_v - 3*period_v/8
 let d_gain_edge = t4_v - period_v/4
 let d_gain_to = t4_v - period_v/8
@@ -704,6 +706,10 @@ while run lt 3
     let gross_clk_load = q_clk_load
     let gross_d_in = q_d_in
     let gross_d_load = q_d_load
+    meas tran d_pin_edge when v(d)=$&vhalf rise=1 from=$&d_gain_from to=$&d_gain_to
+    meas tran clk_pin_edge when v(clk)=$&vhalf rise=1 from=$&clk_gain_from to=$&clk_gain_to
+    let d_gain_edge = d_pin_edge
+    let clk_gain_edge = clk_pin_edge
     set gain_fields = "q_clk_in=$&q_clk_in q_clk_load=$&q_clk_load q_d_in=$&q_d_in q_d_load=$&q_d_load"
   end
 

@@ -614,9 +614,9 @@ TEST(DriverGain, DeckHoldsTheRefineDecksCircuitAndMeasures) {
     ++measures;
     EXPECT_NE(refine.find(line), std::string::npos) << line;
   }
-  // Four charges, two windows with their edges, the parts on either side and two gains, and three
-  // static runs with their stimuli, stretches and nine measures
-  EXPECT_EQ(measures, 64);
+  // Four charges, two windows with their edges, the pins' crossings that split them, the parts on
+  // either side and two gains, and three static runs with their stimuli, stretches and nine measures
+  EXPECT_EQ(measures, 68);
   EXPECT_EQ(line_starting(gain, "tran "), "tran 2p $&stop 0 5p");
   EXPECT_NE(refine.find("tran 2p $&power_stop 0 5p"), std::string::npos);
 }
