@@ -952,3 +952,24 @@ run that covers it. A fault whose part is not built yet names that part, and the
        sized from the pins. Elsewhere the report lists each pin whose charges differ by more than
        1 %, with both figures, and the pin's figure is their mean.
      - ``InputCap.RiseAndFallMustAgree``, ``InputCap.RiseAndFallThatDisagreeAreRecordedWhereNotHeld``.
+   * - W12
+     - Run: the release sign-off's direct run of the MSFF at tt 0.30 V measured the D driver's gain
+       at 3.76 against 2.80 reported. Both took out the same static currents (-0.879 pA with D low,
+       0.822 pA with D high), but the refine deck split them at the source's midpoint, and the pin
+       crosses half the supply a driver delay later (0.3 ms at 0.30 V), so 1.7 pA over that delay
+       (0.6 fC) went to the wrong state against a net charge of 1.5 fC.
+     - high
+     - The refine and gain decks split each window's static currents where the pin crosses half
+       the supply, as the direct run does.
+     - The sign-off rows ``msff_gain_d`` and ``msff_gain_clk`` at tt_025C_0v30 (CI) and every V_low
+       and 1.0 V corner of the release, and ``DriverGain.DeckHoldsTheRefineDecksCircuitAndMeasures``
+       (the gain deck measures as the refine deck does).
+   * - W13
+     - Run: the release sign-off measured the SDFF's and the SAFF's leakage 55 to 69 times its
+       tolerance away from the reported figure at every corner, because the direct run averaged
+       the period that starts two periods after the storing edge while the refine deck reads the
+       last quarter period of an eight-period hold, and their static currents still fall between
+       the two (the SDFF's unit from 3.0 to 1.4 nA over three periods at tt 1.8 V).
+     - high
+     - The direct run reads the leakage over the refine deck's stretch.
+     - The sign-off rows ``*_power_leak`` at every corner.
