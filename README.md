@@ -109,6 +109,13 @@ deck's own `vdd`. A run at a supply that no reported corner holds stops, naming 
 tt, ff, ss, sf and fs have a code, so a corner at another of the kit's sections is refused before
 the first job.
 
+The release run at commit feec916 found every study cell capturing at the grid's floor at tt, so
+V_low is 0.30 V (a 10.8 ms clock there), while at ss the cells give out between 0.35 V (SAFF) and
+0.41 V (MSFF) and at ff the SDFF below 0.66 V. The ring does not oscillate at ss 0.30 V, so no cell
+is benched there, and the SDFF does not capture at ff 0.30 V. Both are findings of the release
+report. The release sign-off runs no direct run at those two corners, since reported.spice stops
+every direct run at a corner that lacks a cell's figures; `signoff/pending` keeps that part open.
+
 The release report records the digest of its inputs: the configuration, the templates and
 sources that git tracks, the cell netlists, the kit header and the model files the decks reach,
 ngspice and its set-up, the Makefile and the compiler. `node-settle --config
