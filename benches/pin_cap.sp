@@ -116,17 +116,14 @@ xinv_load4 inv_out inv_load4 vsupply 0 min_inv
 .control
 set num_threads=1
 let step_limit = 2p*scale
-tran $&step_limit $&stop
+let hold_step_limit = 10p*scale
 
-* CHARGE WINDOWS
-* In order: CLK rising and falling with D low, D rising, CLK rising and falling with D high, and
-* D falling. The pin's current in the state held after the edge, averaged over the last quarter
-* of the window where the cell has settled, is taken out over the whole window, as the study's
-* input_cap deck takes it, so a pin's static current at low supply is not read as capacitance.
+* STATE
+* Vectors that live through every run are made before the first one.
 let reach = 0.75n*scale
 let span = 1.5n*scale
-let settled = span/4
 let half_slew = 50p*scale
+let period_length = 3n*scale
 let edges = vector(6)
 let edges[0] = clk_rise_low
 let edges[1] = clk_fall_low
@@ -134,18 +131,36 @@ let edges[2] = d_train_rise
 let edges[3] = clk_rise_high
 let edges[4] = clk_fall_high
 let edges[5] = d_train_fall
-let net = vector(6)
+let swing = 2*vdd_level
+let stored = 1
+let measured = 0
+let window = 0
 let window_start = 0
 let window_end = 0
-let hold_start = 0
-let swing = 2*vdd_level
 let clk_cap = 0
 let d_cap = 0
 let ratio = 0
+foreach cell dfxtp msff sdff saff
+  let gross_{$cell} = vector(6)
+  let held_clk_{$cell} = vector(4)
+  let held_d_{$cell} = vector(2)
+end
+let gross_inv = vector(2)
+let held_inv = vector(2)
+let hold_clk = vector(34)
+let hold_d = vector(10)
+let hold_train = vector(7)
+let level = 0
+let falls = 0
+let point = 0
+let held = 0
+let hold_stop = 0
+let settled_from = 0
+let run = 0
+
+tran $&step_limit $&stop
 
 * STORED LEVELS
-let stored = 1
-let measured = 0
 let low_sample = clk_rise_low - reach
 let high_sample = clk_rise_high - reach
 foreach cell dfxtp msff sdff saff
@@ -163,8 +178,10 @@ if stored = 0
   quit 1
 end
 
-* CAPACITANCES
-* A sensing source's current flows from its positive node into the pin.
+* CHARGE WINDOWS
+* In order: CLK rising and falling with D low, D rising, CLK rising and falling with D high, and
+* D falling, each from half a slew before its edge to the next edge's ramp. A sensing source's
+* current flows from its positive node into the pin.
 foreach cell dfxtp msff sdff saff
   let measured = with_$cell
   if measured
@@ -172,14 +189,112 @@ foreach cell dfxtp msff sdff saff
     foreach pin clk clk d clk clk d
       let window_start = edges[window] - half_slew
       let window_end = window_start + span
-      let hold_start = window_end - settled
       meas tran charge integ i(v{$pin}_{$cell}) from=$&window_start to=$&window_end
-      meas tran hold avg i(v{$pin}_{$cell}) from=$&hold_start to=$&window_end
-      let net[window] = charge - hold*(window_end - window_start)
+      let gross_{$cell}[window] = charge
       let window = window + 1
     end
-    let clk_cap = (net[0] - net[1] + net[3] - net[4])/(2*swing)
-    let d_cap = (net[2] - net[5])/swing
+  end
+end
+let window = 0
+while window < 2
+  let window_start = edges[window] - half_slew
+  let window_end = window_start + span
+  meas tran charge integ i(vinv) from=$&window_start to=$&window_end
+  let gross_inv[window] = charge
+  let window = window + 1
+end
+
+* STATIC CURRENTS
+* Leakage flows all through a window, and at low supply it rivals the charge of the edge, so each
+* charge is taken net of the static current of each state over the part of the window it holds,
+* the old state's up to the edge and the new state's after it, as the input_cap deck takes them.
+* Each state's current is read over the last quarter period of a run that clocks the stored level
+* in once and then holds for eight periods, because a pin's current at the end of its window still
+* carries a slow tail of the edge. Runs 0 and 1 hold D low with the clock high, then low; runs 2
+* and 3 hold D high likewise. The D copies' D is high in runs 0 and 2 and low in runs 1 and 3.
+let hold_train[0] = 0
+let hold_train[1] = vdd_level
+let hold_train[2] = 1.5n*scale - half_slew
+let hold_train[3] = 2*half_slew
+let hold_train[4] = 2*half_slew
+let hold_train[6] = 32*period_length
+let run = 0
+while run < 4
+  * The sources keep their count of points, each point after the edges at the held level.
+  let level = vdd_level*(run gt 1.5)
+  let point = 0
+  while point < 5
+    let hold_d[2*point] = point*16*period_length
+    let hold_d[2*point + 1] = level
+    let point = point + 1
+  end
+  alter @vd[pwl] = hold_d
+  let falls = (run eq 1) | (run eq 3)
+  let hold_clk[0] = 0
+  let hold_clk[1] = 0
+  let hold_clk[2] = 1.5n*scale - half_slew
+  let hold_clk[3] = 0
+  let hold_clk[4] = 1.5n*scale + half_slew
+  let hold_clk[5] = vdd_level
+  let hold_clk[6] = 3n*scale - half_slew
+  let hold_clk[7] = vdd_level
+  let hold_clk[8] = 3n*scale + half_slew
+  let hold_clk[9] = vdd_level*(1 - falls)
+  let point = 5
+  while point < 17
+    let hold_clk[2*point] = (point - 4)*16*period_length
+    let hold_clk[2*point + 1] = vdd_level*(1 - falls)
+    let point = point + 1
+  end
+  alter @vclk[pwl] = hold_clk
+  if falls
+    let hold_train[5] = 1.5n*scale - 2*half_slew
+    let hold_stop = 10*period_length
+  else
+    let hold_train[5] = 16*period_length
+    let hold_stop = 9.5*period_length
+  end
+  alter @vd_train[pulse] = hold_train
+  let settled_from = hold_stop - period_length/4
+  tran $&hold_step_limit $&hold_stop
+  foreach cell dfxtp msff sdff saff
+    let measured = with_$cell
+    if measured
+      meas tran held avg i(vclk_{$cell}) from=$&settled_from to=$&hold_stop
+      let held_clk_{$cell}[run] = held
+      if run lt 2
+        meas tran held avg i(vd_{$cell}) from=$&settled_from to=$&hold_stop
+        let held_d_{$cell}[run] = held
+      end
+    end
+  end
+  if run lt 2
+    meas tran held avg i(vinv) from=$&settled_from to=$&hold_stop
+    let held_inv[run] = held
+  end
+  destroy all
+  let run = run + 1
+end
+
+* CAPACITANCES
+* Window by window, the states before and after its edge: CLK low then high with D low (runs 1
+* and 0), high then low; D low then high (D copies, runs 1 and 0); the same with D high (runs 3
+* and 2); D high then low.
+let after = span - half_slew
+foreach cell dfxtp msff sdff saff
+  let measured = with_$cell
+  if measured
+    let s = held_clk_{$cell}
+    let e = held_d_{$cell}
+    let g = gross_{$cell}
+    let n0 = g[0] - s[1]*half_slew - s[0]*after
+    let n1 = g[1] - s[0]*half_slew - s[1]*after
+    let n2 = g[2] - e[1]*half_slew - e[0]*after
+    let n3 = g[3] - s[3]*half_slew - s[2]*after
+    let n4 = g[4] - s[2]*half_slew - s[3]*after
+    let n5 = g[5] - e[0]*half_slew - e[1]*after
+    let clk_cap = (n0 - n1 + n3 - n4)/(2*swing)
+    let d_cap = (n2 - n5)/swing
     echo "{$cell}_clk_cap_direct = $&clk_cap"
     echo "{$cell}_d_cap_direct = $&d_cap"
     let ratio = abs(clk_cap - rep_{$cell}_clk_cap)/(0.05*rep_{$cell}_clk_cap)
@@ -189,18 +304,10 @@ foreach cell dfxtp msff sdff saff
   end
 end
 
-* The inverter's input follows the clock, and its charge is taken at the first measured cycle.
-let window = 0
-while window < 2
-  let window_start = edges[window] - half_slew
-  let window_end = window_start + span
-  let hold_start = window_end - settled
-  meas tran charge integ i(vinv) from=$&window_start to=$&window_end
-  meas tran hold avg i(vinv) from=$&hold_start to=$&window_end
-  let net[window] = charge - hold*(window_end - window_start)
-  let window = window + 1
-end
-let min_inverter_cap = (net[0] - net[1])/swing
+* The inverter's input follows the clock: low then high, high then low.
+let n0 = gross_inv[0] - held_inv[1]*half_slew - held_inv[0]*after
+let n1 = gross_inv[1] - held_inv[0]*half_slew - held_inv[1]*after
+let min_inverter_cap = (n0 - n1)/swing
 echo "min_inverter_cap_direct = $&min_inverter_cap"
 let ratio = abs(min_inverter_cap - rep_min_inverter_cap)/(0.05*rep_min_inverter_cap)
 echo "min_inverter_cap_err_ratio = $&ratio"
