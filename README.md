@@ -115,6 +115,9 @@ V_low is 0.30 V (a 10.8 ms clock there), while at ss the cells give out between 
 is benched there, and the SDFF does not capture at ff 0.30 V. Both are findings of the release
 report. The release sign-off runs no direct run at those two corners, since reported.spice stops
 every direct run at a corner that lacks a cell's figures; `signoff/pending` keeps that part open.
+At tt 1.0 V the SAFF's setup for falling data and its leakage miss their direct runs (2.26 and 3.32
+times their tolerances), so the release sign-off leaves that corner out and
+`signoff/node-settle-release.toml` lists both misses.
 
 The release report records the digest of its inputs: the configuration, the templates and
 sources that git tracks, the cell netlists, the kit header and the model files the decks reach,
