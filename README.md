@@ -68,7 +68,10 @@ hold of each state. A pin whose rising and falling charges differ by more than 1
 at the design point's supply; elsewhere, where the static current taken out can be several times the
 charge (the MSFF's D pin at tt 0.30 V), the report lists the difference and the pin's figure is the
 mean of the two. The refine deck's first hold also gives the cell's leakage, with both clocks
-stopped low. A corner's `cells` list limits the cells benched there, and the report and
+stopped low. It is the supply current over the last quarter period of an eight-period hold, while
+the internal nodes of the SDFF and the SAFF are still charging through off devices. At 1.8 V their
+figures therefore lie far above their static leakage, and at 1.0 V so does every cell's figure but
+the MSFF's. A corner's `cells` list limits the cells benched there, and the report and
 reported.spice name the others as not benched.
 
 Each cell that a `[[lowest]]` entry names has its lowest supply searched at that process on the
@@ -110,8 +113,12 @@ tt, ff, ss, sf and fs have a code, so a corner at another of the kit's sections 
 the first job.
 
 The release run at commit feec916 found every study cell capturing at the grid's floor at tt, so
-V_low is 0.30 V (a 10.8 ms clock there), while at ss the cells give out between 0.35 V (SAFF) and
-0.41 V (MSFF) and at ff the SDFF below 0.66 V. The ring does not oscillate at ss 0.30 V, so no cell
+V_low is 0.30 V (a 10.8 ms clock there). Every search ran at 25 C with the kit's nominal models,
+and V_low holds only there. At 125 C the SDFF fails to capture far above it, and at -40 C every
+cell's lowest supply lies well above it. With the kit's device mismatch, samples of every cell fail
+to capture at V_low, and samples of the SDFF and the SAFF still fail far above it. Monte Carlo is
+not built yet (`signoff/pending`). At ss the cells give out between 0.35 V (SAFF) and 0.41 V
+(MSFF), and at ff the SDFF below 0.66 V. The ring does not oscillate at ss 0.30 V, so no cell
 is benched there, and the SDFF does not capture at ff 0.30 V. Both are findings of the release
 report. The release sign-off runs no direct run at those two corners, since reported.spice stops
 every direct run at a corner that lacks a cell's figures; `signoff/pending` keeps that part open.

@@ -12,8 +12,13 @@ output to the slave, which has the same structure and holds while the clock is l
 inverter drives `Q` from the slave node, so `Q` equals `D` as it stood at the rising edge and the
 output load never sits inside a loop.
 
-Both feedback loops are opened by the clock rather than overdriven by the incoming data. Nothing
-in the cell is ratioed, which is why the feedback devices are at minimum width.
+At the falling edge the input gate opens one inverter delay before the master feedback gate
+closes, because `clkb` rises before `clkd` falls. For that interval a `D` that differs from the
+held value fights the master's feedback inverter through the input gate, and the `D` pin kicks
+back onto its driver. With four MSFF loads, an MSFF's `Q` falls to 0.696 V at tt 1.8 V after it
+captures a 1, past half the supply, and recovers before the next rising edge (design review W3).
+The feedback devices are at minimum width because they only hold a node between edges, and a
+narrow loop loads the latch node least and gives way to the incoming data soonest.
 
 The device names, widths and the diffusion rule are in `cells/README.md`. By stage:
 
@@ -145,7 +150,13 @@ Every device follows the diffusion rule of `cells/README.md`.
 | `Q` | value captured at the last rising edge | newly captured value, from `yb` |
 
 At the rising edge the stack conducts as soon as `CLK` is high and stops when `s` falls. This
-interval is the window in which `D` is sampled, so `D` must be stable through it. At tt, 1.8 V and 25 C with the function
+interval is the window in which `D` is sampled, so `D` must be stable through it. The window
+closes two inverters and the NAND after `CLK` crosses half the supply, while the foot and the
+precharge PMOS take their gate from `CLK` itself. On a slow clock edge the foot is still only
+partly on and the precharge still partly conducts when `s` falls. `x` has then fallen only part
+of the way, the stack is cut and `x` recovers, and a 1 is lost. Clock edges inside the kit's hd
+transition range do this. The SDFF therefore captures only with a clock edge close to that of the
+bench's gain-4 driver, and its figures hold only there. At tt, 1.8 V and 25 C with the function
 deck's stimulus, `s` crosses half the supply about 110 ps after `CLK` does, and a high `D`
 brings `x` through half the supply about 70 ps after `CLK`. A `D` that rises after the window
 finds the stack cut and leaves `x` high. A `D` that falls after `x` has fallen leaves `x` low,
