@@ -68,11 +68,11 @@ hold of each state. A pin whose rising and falling charges differ by more than 1
 at the design point's supply; elsewhere, where the static current taken out can be several times the
 charge (the MSFF's D pin at tt 0.30 V), the report lists the difference and the pin's figure is the
 mean of the two. The refine deck's first hold also gives the cell's leakage, with both clocks
-stopped low. It is the supply current over the last quarter period of an eight-period hold, while
-the internal nodes of the SDFF and the SAFF are still charging through off devices. At 1.8 V their
-figures therefore lie far above their static leakage, and at 1.0 V so does every cell's figure but
-the MSFF's. A corner's `cells` list limits the cells benched there, and the report and
-reported.spice name the others as not benched.
+stopped low. It is the supply current at the end of that hold, while the internal nodes of the
+SDFF and the SAFF are still charging through off devices. At 1.8 V their figures therefore lie
+far above their static leakage, and at 1.0 V so does every cell's figure but the MSFF's. A
+corner's `cells` list limits the cells benched there, and the report and reported.spice name the
+others as not benched.
 
 Each cell that a `[[lowest]]` entry names has its lowest supply searched at that process on the
 `[supply_search]` grid (10 mV steps from 0.30 V to 1.80 V). The search runs the top of the grid,

@@ -74,8 +74,7 @@ operation). `clkb` is the inverted clock and `clkd` the clock restored by a seco
 
 The output inverter has the size of dfxtp_1's output stage. The clock inverters and the master
 forward inverter get 0.64 um PMOS because the hvt PMOS is weak. Every other device is at minimum
-width, feedback included, which keeps the master loop weak where `D` fights it for one inverter
-delay at the falling edge.
+width, feedback included.
 
 ## node_settle__sdff_1
 

@@ -13,12 +13,12 @@ inverter drives `Q` from the slave node, so `Q` equals `D` as it stood at the ri
 output load never sits inside a loop.
 
 At the falling edge the input gate opens one inverter delay before the master feedback gate
-closes, because `clkb` rises before `clkd` falls. For that interval a `D` that differs from the
-held value fights the master's feedback inverter through the input gate, and the `D` pin kicks
-back onto its driver. With four MSFF loads, an MSFF's `Q` falls to 0.696 V at tt 1.8 V after it
-captures a 1, past half the supply, and recovers before the next rising edge (design review W3).
-The feedback devices are at minimum width because they only hold a node between edges, and a
-narrow loop loads the latch node least and gives way to the incoming data soonest.
+closes. For that interval a `D` that differs from the held value fights the master's feedback
+inverter through the input gate, and the `D` pin kicks back onto its driver. With four MSFF loads,
+an MSFF's `Q` falls to 0.696 V at tt 1.8 V after it captures a 1, past half the supply, and
+recovers before the next rising edge (design review W3). The feedback devices are at minimum
+width because they only hold a node between edges, and a narrow loop loads the latch node least
+and gives way to the incoming data soonest.
 
 The device names, widths and the diffusion rule are in `cells/README.md`. By stage:
 
